@@ -1,0 +1,36 @@
+# pinmargin set-up, main job and tests
+
+PYTHON ?= python3.11
+VENV := .venv
+BIN := $(VENV)/bin
+STAMP := $(VENV)/.installed
+
+.PHONY: venv study test signoff pytest pending
+
+venv: $(STAMP)
+
+$(STAMP): requirements.txt pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/python -m pip install --quiet --upgrade pip
+	$(BIN)/python -m pip install --quiet -r requirements.txt
+	$(BIN)/python -m pip install --quiet --no-deps --no-build-isolation -e .
+	touch $@
+
+# Main job: ring study at the stress supply and the inverter check
+study: venv
+	$(BIN)/python -m pinmargin study --report doc/reports/release1.md
+
+# Tests: signoff whole, then pytest, then the open items
+test: venv
+	@$(MAKE) --no-print-directory signoff pytest pending
+
+signoff: venv
+	@start=$$(date +%s); signoff run signoff/pinmargin.toml; status=$$?; \
+	echo "step signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+
+pytest: venv
+	@start=$$(date +%s); $(BIN)/python -m pytest -q -p no:cacheprovider tests; status=$$?; \
+	echo "step pytest: $$(( $$(date +%s) - start )) s"; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"; cat signoff/pending

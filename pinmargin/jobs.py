@@ -1,0 +1,139 @@
+# Parallel ngspice runs with a result cache
+
+import json
+import os
+import shutil
+import sqlite3
+import sys
+import time
+from concurrent.futures import FIRST_COMPLETED, Executor, ProcessPoolExecutor, wait
+from pathlib import Path
+
+from .spice import Deck, Simulator, SpiceError, deck_key, run_deck
+
+
+class ResultCache:
+    """Results by deck key in SQLite; only the client process writes it."""
+
+    def __init__(self, path: Path):
+        self.path = Path(path)
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+        self.connection = sqlite3.connect(self.path, timeout=120)
+        self.connection.execute("pragma journal_mode=wal")
+        self.connection.execute(
+            "create table if not exists result (key text primary key, deck text, values_json text, created real)"
+        )
+        self.connection.commit()
+
+    def get(self, key: str) -> dict[str, float] | None:
+        row = self.connection.execute("select values_json from result where key = ?", (key,)).fetchone()
+        return None if row is None else json.loads(row[0])
+
+    def put(self, key: str, deck_name: str, values: dict[str, float]) -> None:
+        self.connection.execute(
+            "insert or replace into result values (?, ?, ?, ?)", (key, deck_name, json.dumps(values), time.time())
+        )
+        self.connection.commit()
+
+    def close(self) -> None:
+        self.connection.close()
+
+
+class Progress:
+    """A one-line progress bar on stderr."""
+
+    def __init__(self, label: str, total: int, stream=None):
+        self.label = label
+        self.total = total
+        self.done = 0
+        self.stream = stream or sys.stderr
+        self.started = time.monotonic()
+        self.interactive = self.stream.isatty()
+        self.last_line = 0.0
+
+    def step(self, count: int = 1) -> None:
+        self.done += count
+        now = time.monotonic()
+        final = self.done >= self.total
+        if not self.interactive and not final and now - self.last_line < 10:
+            return
+        self.last_line = now
+        width = 30
+        filled = int(width * self.done / max(self.total, 1))
+        bar = "#" * filled + "." * (width - filled)
+        text = f"{self.label} [{bar}] {self.done}/{self.total} runs, {now - self.started:.0f} s"
+        end = "\n" if final or not self.interactive else ""
+        self.stream.write(("\r" if self.interactive else "") + text + end)
+        self.stream.flush()
+
+
+def _task(deck: Deck, folder: str, simulator: Simulator) -> dict[str, float]:
+    values = run_deck(deck, Path(folder), simulator)
+    shutil.rmtree(folder, ignore_errors=True)
+    return values
+
+
+def default_jobs() -> int:
+    return max(1, os.cpu_count() or 1)
+
+
+class Runner:
+    """Runs decks through an executor; a repeated deck is read from the cache."""
+
+    def __init__(self, simulator: Simulator, build: Path = Path("build"), jobs: int | None = None,
+                 executor: Executor | None = None, quiet: bool = False):
+        self.simulator = simulator
+        self.build = Path(build)
+        self.jobs = jobs or default_jobs()
+        self.executor = executor
+        self.quiet = quiet
+        self.cache = ResultCache(self.build / "cache.sqlite")
+        self.simulated = 0
+        self.cached = 0
+
+    def run(self, decks: list[Deck], label: str = "ngspice") -> list[dict[str, float]]:
+        keys = [deck_key(deck, self.simulator) for deck in decks]
+        results: list[dict[str, float] | None] = [self.cache.get(key) for key in keys]
+        missing: dict[str, list[int]] = {}
+        for index, (key, result) in enumerate(zip(keys, results)):
+            if result is None:
+                missing.setdefault(key, []).append(index)
+            else:
+                self.cached += 1
+        progress = Progress(label, len(decks), stream=open(os.devnull, "w") if self.quiet else None)
+        progress.step(len(decks) - sum(len(indices) for indices in missing.values()))
+        if missing:
+            self._simulate(decks, keys, missing, results, progress)
+        return [dict(result) for result in results]
+
+    def _simulate(self, decks, keys, missing, results, progress) -> None:
+        own = self.executor is None
+        executor = self.executor or ProcessPoolExecutor(max_workers=min(self.jobs, len(missing)))
+        try:
+            futures = {}
+            for key, indices in missing.items():
+                folder = str((self.build / "runs" / key[:20]).resolve())
+                future = executor.submit(_task, decks[indices[0]], folder, self.simulator)
+                futures[future] = key
+            pending = set(futures)
+            while pending:
+                done, pending = wait(pending, return_when=FIRST_COMPLETED)
+                for future in done:
+                    key = futures[future]
+                    error = future.exception()
+                    if error is not None:
+                        for other in pending:
+                            other.cancel()
+                        if isinstance(error, SpiceError):
+                            raise SpiceError(str(error)) from error
+                        raise error
+                    values = future.result()
+                    indices = missing[key]
+                    self.cache.put(key, decks[indices[0]].name, values)
+                    self.simulated += 1
+                    for index in indices:
+                        results[index] = values
+                    progress.step(len(indices))
+        finally:
+            if own:
+                executor.shutdown(wait=True, cancel_futures=True)

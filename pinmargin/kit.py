@@ -1,0 +1,71 @@
+# Kit access
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+KNOWN_KITS = ("asap7",)
+
+
+class KitError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    pdk_root: Path
+    flow_home: Path | None
+
+    @property
+    def root(self) -> Path:
+        return self.pdk_root / self.name
+
+    def netlist(self, vt: str = "R") -> Path:
+        return self.require(self.root / "netlist" / f"asap7sc7p5t_28_{vt}.sp")
+
+    def cdl(self, vt: str = "R") -> Path:
+        return self.require(self.root / "netlist" / f"asap7sc7p5t_28_{vt}.cdl")
+
+    def models(self, process: str = "tt") -> Path:
+        return self.require(self.root / "models" / "ngspice" / f"7nm_{process.upper()}.pm")
+
+    def osdi(self) -> Path:
+        return self.require(self.root / "models" / "osdi" / "bsimcmg.osdi")
+
+    def shipped_liberty(self, vt: str, process: str) -> Path:
+        if self.flow_home is None:
+            raise KitError("FLOW_HOME is not set; the shipped Liberty headers live under $FLOW_HOME/platforms/asap7")
+        vt_name = {"R": "RVT", "L": "LVT"}[vt]
+        name = f"asap7sc7p5t_SEQ_{vt_name}_{process.upper()}_nldm_220123.lib"
+        return self.require(self.flow_home / "platforms" / "asap7" / "lib" / "NLDM" / name)
+
+    @staticmethod
+    def require(path: Path) -> Path:
+        if not path.is_file():
+            raise KitError(f"kit file missing: {path}")
+        return path
+
+
+def cell_vt(cell: str) -> str:
+    """Return the Vt letter of an ASAP7 cell name (R, L or SL)."""
+    suffix = cell.rsplit("_", 1)[-1]
+    if suffix not in ("R", "L", "SL"):
+        raise KitError(f"cannot tell the Vt flavour of cell {cell!r}")
+    return suffix
+
+
+def open_kit(name: str = "asap7", environ=None) -> Kit:
+    environ = os.environ if environ is None else environ
+    if name not in KNOWN_KITS:
+        raise KitError(f"unknown kit {name!r}; this project supports {', '.join(KNOWN_KITS)}")
+
+    pdk_root = environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set; it must point at the folder that holds asap7/")
+    root = Path(pdk_root)
+    if not (root / name).is_dir():
+        raise KitError(f"kit folder missing: {root / name} (from PDK_ROOT)")
+
+    flow_home = environ.get("FLOW_HOME")
+    return Kit(name=name, pdk_root=root, flow_home=Path(flow_home) if flow_home else None)
