@@ -16,9 +16,10 @@ $(STAMP): requirements.txt pyproject.toml
 	$(BIN)/python -m pip install --quiet --no-deps -e .
 	touch $@
 
-# Main job: ring study at the stress supply and the inverter check
+# Main job: supply study, calibration, inverter check, stress classes and aged netlists
 study: venv
-	$(BIN)/python -m pinmargin study --report doc/reports/release1.md
+	$(BIN)/python -m pinmargin ring study --report doc/reports/ring_study.md
+	$(BIN)/python -m pinmargin age --report doc/reports/stress_classification.md
 
 # Tests: signoff whole, then pytest, then the open items
 test: venv

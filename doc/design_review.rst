@@ -20,15 +20,16 @@ or run that covers it. R1 to R11 come from the first review of the plan, S1 to S
      - high
      - Overdrive against the lower channel terminal for NMOS and the higher one for PMOS, with the
        shift weighted by (Vov/V)^m. The ring stress law already uses it.
-     - ``tests/test_stress.py`` (rail on the drain pin, both polarities). The cell test is not built
-       yet (``plan:stress_classification``).
+     - ``tests/test_stress.py`` (rail on the drain pin, both polarities),
+       ``tests/test_ageing_spice.py`` (M9 and M17 unstressed held at 1, M5 and M21 held at 0).
    * - R2
      - The structural cross-check demanded that every clock-gated device be AC, which the clean
        ICGx1 and a DFF pass gate with equal terminals break.
      - high
      - One-directional rule: no device gated by a CLK-only net is DC, and DC needs a constant gate
        net in the held state.
-     - Not built yet (``plan:structural_trace``).
+     - ``pinmargin check-stress`` on all six cells and both held states, in ``tests/test_ageing_spice.py``
+       and in the ``clock_path_dc`` fault entry, which must make it fail.
    * - R3
      - Latch setup, latch hold and a blocking ICG enable have no clock-to-output edge, so half the
        latch and ICG tables had no criterion.
@@ -62,8 +63,8 @@ or run that covers it. R1 to R11 come from the first review of the plan, S1 to S
      - medium
      - A fresh run folder per task, named by the deck hash and made inside the task. Only the client
        writes the cache.
-     - Run folders are per task now. The LocalCluster test is not built yet
-       (``plan:distributed_executor``).
+     - ``tests/test_distributed.py`` (four ring decks on a LocalCluster with two threads per
+       worker give exactly the local pool's results).
    * - R8
      - 3x3 constraint grids miss by up to 6.9 ps, and 7x7 at the old rates took 87 minutes of CI.
      - high
@@ -91,12 +92,13 @@ or run that covers it. R1 to R11 come from the first review of the plan, S1 to S
      - Nothing compares the size of the shift. A factor of 2 in A leaves every n row passing, because
        n does not depend on the scale.
      - high
-     - At the rings, own rows bound the fitted shift at 1e5 s to within 10% of the planted shift
-       (measured 1% to 3%). The calibration and the aged netlists must compare the 10-year shift at
-       0.7 V with the planted 50 mV and 35 mV, and one DC and one AC source value with a hand
-       calculation.
-     - Rows ``ring_pbti_shift_recovery`` and ``ring_nbti_shift_recovery``. The calibration and
-       netlist checks are not built yet (``plan:calibration_shift_size``, ``plan:aged_netlists``).
+     - At the rings, own rows bound the fitted shift at 1e5 s to within 10% of the planted shift.
+       The 10-year shift at 0.7 V rebuilt from the calibration must lie within 25% of the planted
+       50 mV and 35 mV, because an n error of 0.02 alone moves that extrapolation by 17.5%. The aged
+       netlists must compare one DC and one AC source value with a hand calculation.
+     - Rows ``ring_pbti_shift_recovery`` and ``ring_nbti_shift_recovery``,
+       ``tests/test_calibration_file.py``, ``tests/test_ageing.py`` (one DC and one AC source value of
+       an aged netlist against a hand calculation).
    * - S2
      - An ICG hold with a passed pulse passes both criteria when ENA falls just after the edge and
        GCLK drops while CLK is still high.
@@ -108,9 +110,10 @@ or run that covers it. R1 to R11 come from the first review of the plan, S1 to S
      - The calibration lacks the voltage exponent, so two readers could use m = 3 or m from A(V),
        nearly 2 to 1 for a 0.5 V overdrive at 0.7 V, and A has no rule at 0.63 V and 0.77 V.
      - medium
-     - Fit m from A(V) for each BTI kind, write it to the calibration, and define A at any supply by
-       that power law. Test with a series whose m is not 3.
-     - Not built yet (``plan:calibration``).
+     - m is fitted from A(V) for each BTI kind and written to the calibration, and A at any supply
+       follows that power law.
+     - ``tests/test_supply_spice.py`` (a planted m of 5 is recovered within 0.5),
+       ``tests/test_calibration.py``.
    * - S4
      - Independent supply and temperature draws for each planted n let one NBTI series of the
        sensitive ring alone land within 0.003 of its n, so the least single-ring error fell below
@@ -119,3 +122,26 @@ or run that covers it. R1 to R11 come from the first review of the plan, S1 to S
      - One draw per ring pair serves the three planted n, as one measurement campaign would. The
        row still depends on the drawn offsets, so a new seed must be judged on it again.
      - Rows ``ring_*_single_ring``.
+   * - S5
+     - A ring of the aged format with every source at 0 V ran about 4 ppm apart from the same ring of the
+       kit cell (two counts in the last printed digit), because the extra branches move the time
+       steps at the default reltol.
+     - low
+     - The ring decks set ``reltol=1e-5``, at which both print the same frequency.
+     - ``tests/test_ring_spice.py`` (exact equality of the printed frequency).
+   * - S6
+     - The kit's extraction links two ports of a parasitic subcircuit with 10 uOhm in every sequential
+       cell. In SDFHx1 ngspice took 1341 time points of 35 Newton iterations each for 20 ps of a static
+       state, so a three-cycle stress deck did not finish in ten minutes.
+     - high
+     - A parasitic link below 1 mOhm is a short: the transformer drops it and merges its two nets. The
+       rings and INVx1 have no such link.
+     - ``tests/test_fresh_netlist_spice.py`` (clock-to-QN of the fresh DFFHQNx1 netlist equals the kit
+       cell, which keeps its links), ``pinmargin check-stress`` on SDFHx1.
+   * - S7
+     - The first rule for a constant gate net (swing under 10% of VDD) flagged DC devices of DFFHQNx1
+       whose storage nodes keep their level while clock feedthrough moves them by up to 0.14 V.
+     - low
+     - A gate net is constant when it makes no logic transition, taken as a swing under VDD/2 over
+       the cycle.
+     - ``tests/test_structure.py`` (a swing just under and just over VDD/2).

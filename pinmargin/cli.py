@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -11,11 +12,15 @@ from . import config as config_module
 from .jobs import Runner
 from .kit import KitError, open_kit
 from .netlist import CellNetlist, NetlistError, header_includes
+from .calibration import CalibrationError
+from .cells import CellError
+from .stress import StressError
 from .ring.extract import FitError, SeriesError
 from .ring.oscillator import Condition
 from .spice import Simulator, SpiceError
 
-EXPECTED = (KitError, NetlistError, SpiceError, FitError, SeriesError, config_module.ConfigError, ValueError)
+EXPECTED = (KitError, NetlistError, SpiceError, FitError, SeriesError, CalibrationError, CellError, StressError,
+            config_module.ConfigError, ValueError)
 
 
 def log(message: str) -> None:
@@ -29,7 +34,15 @@ class Setup:
         self.config = config_module.load(args.config)
         self.kit = open_kit(self.config.get("kit", "asap7"))
         self.simulator = Simulator(str(self.kit.osdi()))
-        self.runner = Runner(self.simulator, build=Path(args.build), jobs=args.jobs)
+        executor, jobs = None, args.jobs
+        if getattr(args, "scheduler", None):
+            from distributed import Client
+
+            client = Client(args.scheduler)
+            executor = client.get_executor()
+            jobs = sum(client.nthreads().values())
+            log(f"scheduler {args.scheduler}: {len(client.nthreads())} workers, {jobs} threads")
+        self.runner = Runner(self.simulator, build=Path(args.build), jobs=jobs, executor=executor)
         self.signoff = signoff
         if signoff:
             header = _environment("SIGNOFF_HEADER")
@@ -69,39 +82,178 @@ def _ring_condition(setup: Setup, args) -> Condition:
                      args.temp if args.temp is not None else ring["stress_temp"])
 
 
-def _ring_studies(setup: Setup, kinds, condition: Condition) -> list:
+def command_ring_run(args) -> int:
     from .ring.study import run_ring_study
 
-    studies = []
-    for kind in kinds:
+    setup = Setup(args)
+    condition = _ring_condition(setup, args)
+    failed = False
+    for kind in args.kinds:
         cell = setup.cell(setup.config["ring"][kind]["cell"])
         study = run_ring_study(kind, setup.config, cell, setup.models, condition, setup.runner, log=log)
-        studies.append(study)
         print_figures({f"{kind}.{name}": value for name, value in study.figures().items()})
-    return studies
+        failed = failed or bool(study.failures)
+    return 1 if failed else 0
 
 
-def command_ring(args) -> int:
-    setup = Setup(args)
-    studies = _ring_studies(setup, args.kinds, _ring_condition(setup, args))
-    return 1 if any(study.failures for study in studies) else 0
-
-
-def command_study(args) -> int:
+def command_ring_study(args) -> int:
+    from . import calibration
     from .inverter import run_inverter_check
-    from .report.release1 import write_release1_report
+    from .report.plots import plot_supply_study
+    from .report.ring_study import run_identity, write_ring_report
+    from .ring.supply import run_supply_study, write_calibration
 
     started = time.monotonic()
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     setup = Setup(args)
-    studies = _ring_studies(setup, ("pbti", "nbti"), _ring_condition(setup, args))
-    settings = setup.config["inverter"]
-    inverter = run_inverter_check(setup.config, setup.cell(settings["cell"]), setup.models,
+    config = setup.config
+    identity = run_identity(sys.argv[1:])
+    cells = {kind: setup.cell(config["ring"][kind]["cell"]) for kind in ("nbti", "pbti")}
+    supply_studies = run_supply_study(config, cells, setup.models, setup.runner, log=log)
+
+    settings = config["inverter"]
+    inverter = run_inverter_check(config, setup.cell(settings["cell"]), setup.models,
                                   Condition(settings["vdd"], settings["temp"]), setup.runner, log=log)
-    print_figures({f"inverter.{name}": value for name, value in inverter.figures().items()})
-    write_release1_report(Path(args.report), studies, inverter, setup.runner, sys.argv[1:],
-                          time.monotonic() - started, setup.config)
+
+    # Write the calibration only when every fit stands
+    calibration_path = Path(args.calibration or config["calibration"]["path"])
+    failures = [failure for study in supply_studies for failure in study.failures]
+    written = None
+    if failures:
+        for failure in failures:
+            log(f"fit failed: {failure}")
+        log(f"calibration not written; {calibration_path} is left as it was")
+    else:
+        write_calibration(calibration_path, supply_studies, config, identity)
+        written = calibration.load(calibration_path)
+        log(f"calibration written to {calibration_path}")
+
+    plots = plot_supply_study(supply_studies, Path(args.build) / "reports")
+    stress_vdd = float(config["ring"]["stress_vdd"])
+    top_studies = [study.point(stress_vdd).study for study in supply_studies if study.points]
+    link_studies = sorted((point.study for study in supply_studies for point in study.points),
+                          key=lambda study: (study.kind, study.condition.vdd))
+    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = cpu_after.ru_utime + cpu_after.ru_stime - cpu_before.ru_utime - cpu_before.ru_stime
+    write_ring_report(Path(args.report), identity, setup.runner, time.monotonic() - started, cpu_s, config,
+                      link_studies, top_studies, supply_studies, written, calibration_path, inverter, plots)
     log(f"report written to {args.report}")
-    return 1 if any(study.failures for study in studies) else 0
+    return 1 if failures else 0
+
+
+def command_ring_fit(args) -> int:
+    from .ring.importer import fit_measured_series
+
+    setup = Setup(args) if args.link_pct_per_mv is None else None
+    return fit_measured_series(args, setup, log=log)
+
+
+def _ageing_clock(config: dict):
+    from .ageing import Clock
+
+    ageing = config_module.require(config, "ageing", "configuration")
+    values = {key: config_module.require(ageing, key, "ageing")
+              for key in ("clock_period_ns", "clock_slew_ps", "cycles", "sample_step_ps")}
+    return Clock(values["clock_period_ns"] * 1e-9, values["clock_slew_ps"] * 1e-12, int(values["cycles"]),
+                 values["sample_step_ps"] * 1e-12)
+
+
+def classify_cells(setup: Setup, names, clock, condition: Condition):
+    """Classify every cell and held state; returns (cell, held state, netlist, description, stresses)."""
+    from . import cells as cell_module
+    from .ageing import classify_cells as classify
+
+    jobs = []
+    for name in names:
+        description = cell_module.load(name)
+        cell = setup.cell(name)
+        description.check_netlist(cell)
+        jobs += [(description, cell, held_state) for held_state in sorted(description.held)]
+    stresses = classify(jobs, condition, clock, setup.models, setup.runner)
+    return [(description.name, held_state, cell, description, found)
+            for (description, cell, held_state), found in zip(jobs, stresses)]
+
+
+def command_age(args) -> int:
+    from . import calibration
+    from .ageing import assign_shifts, write_netlist
+    from .cells import CHARACTERISED
+    from .report.classification import write_classification_report
+    from .report.ring_study import run_identity
+    from .structure import cross_check
+
+    setup = Setup(args)
+    config = setup.config
+    identity = run_identity(sys.argv[1:])
+    ageing = config["ageing"]
+    years = float(ageing["years"])
+    clock = _ageing_clock(config)
+    calibration_path = Path(config["calibration"]["path"])
+    cal = calibration.load(calibration_path)
+    corners = config.get("corner", [])
+    aged_supplies = sorted({float(corner["vdd"]) for corner in corners if corner["netlist"] == "aged"})
+    if len(aged_supplies) != 1:
+        raise config_module.ConfigError(f"the aged corners must share one supply, not {aged_supplies}")
+    condition = Condition(aged_supplies[0], float(ageing["stress_temp"]))
+    names = args.cells or list(CHARACTERISED)
+
+    # Classify, then give each device its shift
+    results = classify_cells(setup, names, clock, condition)
+    violations = []
+    for name, held_state, cell, description, stresses in results:
+        assign_shifts(stresses, cal, years, condition.vdd)
+        violations += cross_check(cell, stresses, condition.vdd, description.clock)
+
+    # Write a netlist for every cell and corner
+    written = []
+    folder = Path(ageing["netlists"])
+    for corner in corners:
+        for name in names:
+            cell = setup.cell(name)
+            shifts = {}
+            if corner["netlist"] == "aged":
+                (stresses,) = [entry[4] for entry in results if entry[0] == name and entry[1] == corner["held"]]
+                shifts = {stress.name: stress.shift_mv for stress in stresses}
+            path = folder / corner["name"] / f"{name}.sp"
+            header = [f"{name} for corner {corner['name']}, generated by `{identity['command']}`",
+                      f"at commit {identity['commit']}; gate sources hold the threshold shifts in volts"]
+            write_netlist(path, cell, shifts, header)
+            written.append(path)
+    log(f"{len(written)} netlists written under {folder}")
+
+    report_rows = [(name, held_state, stresses) for name, held_state, _, _, stresses in results]
+    write_classification_report(args.report, identity, condition, clock, years, calibration_path, report_rows,
+                                violations, written)
+    log(f"report written to {args.report}")
+    for violation in violations:
+        log(f"cross-check: {violation}")
+    return 1 if violations else 0
+
+
+def command_check_stress(args) -> int:
+    from .cells import CHARACTERISED
+    from .structure import cross_check
+
+    setup = Setup(args)
+    config = setup.config
+    clock = _ageing_clock(config)
+    aged = [corner for corner in config.get("corner", []) if corner["netlist"] == "aged"]
+    if not aged:
+        raise config_module.ConfigError("no aged corner to check")
+    condition = Condition(float(aged[0]["vdd"]), float(config["ageing"]["stress_temp"]))
+    results = classify_cells(setup, args.cells or list(CHARACTERISED), clock, condition)
+    violations = []
+    for name, held_state, cell, description, stresses in results:
+        found = cross_check(cell, stresses, condition.vdd, description.clock)
+        classes = {key: sum(1 for stress in stresses if stress.stress_class == key) for key in ("DC", "AC", "unstressed")}
+        log(f"{name} held {held_state}: {classes['DC']} DC, {classes['AC']} AC, {classes['unstressed']} unstressed, "
+            f"{len(found)} cross-check violations")
+        violations += found
+    for violation in violations:
+        print(f"cross-check failed: {violation}")
+    if not violations:
+        print(f"cross-check passed: {len(results)} cells and held states")
+    return 1 if violations else 0
 
 
 def command_inverter(args) -> int:
@@ -143,19 +295,38 @@ def parser() -> argparse.ArgumentParser:
     main.add_argument("--config", type=Path, default=None, help="configuration (default: the embedded asap7.toml)")
     main.add_argument("--build", default="build", help="build folder for the cache and run folders")
     main.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: one per core)")
+    main.add_argument("--scheduler", default=None, help="address of a Dask distributed scheduler to run decks on")
     commands = main.add_subparsers(dest="command", required=True)
 
-    ring = commands.add_parser("ring", help="first-order link, planted series and n recovery")
-    ring.add_argument("--kinds", nargs="+", choices=("pbti", "nbti"), default=["pbti", "nbti"])
-    ring.add_argument("--vdd", type=float, default=None, help="stress supply (default: [ring] stress_vdd)")
-    ring.add_argument("--temp", type=float, default=None, help="stress temperature in C")
-    ring.set_defaults(handler=command_ring)
+    ring = commands.add_parser("ring", help="ring-oscillator method").add_subparsers(dest="ring_command", required=True)
 
-    study = commands.add_parser("study", help="both ring pairs and the inverter check, with a report")
-    study.add_argument("--vdd", type=float, default=None, help="stress supply (default: [ring] stress_vdd)")
-    study.add_argument("--temp", type=float, default=None, help="stress temperature in C")
-    study.add_argument("--report", default="doc/reports/release1.md", help="Markdown report to write")
-    study.set_defaults(handler=command_study)
+    run = ring.add_parser("run", help="first-order link, planted series and n recovery at one supply")
+    run.add_argument("--kinds", nargs="+", choices=("pbti", "nbti"), default=["pbti", "nbti"])
+    run.add_argument("--vdd", type=float, default=None, help="stress supply (default: [ring] stress_vdd)")
+    run.add_argument("--temp", type=float, default=None, help="stress temperature in C")
+    run.set_defaults(handler=command_ring_run)
+
+    study = ring.add_parser("study", help="supply study, calibration, inverter check and report")
+    study.add_argument("--report", default="doc/reports/ring_study.md", help="Markdown report to write")
+    study.add_argument("--calibration", default=None, help="calibration to write (default: [calibration] path)")
+    study.set_defaults(handler=command_ring_study)
+
+    fit = ring.add_parser("fit", help="extract and fit measured ring frequencies")
+    fit.add_argument("--series", type=Path, required=True, help="CSV of time_s, f_sensitive_hz, f_insensitive_hz")
+    fit.add_argument("--kind", choices=("pbti", "nbti"), required=True)
+    fit.add_argument("--link-pct-per-mv", type=float, default=None,
+                     help="first-order link S; simulated at the series supply and temperature when left out")
+    fit.add_argument("--output", type=Path, default=None, help="write the fitted A, n and B here as TOML")
+    fit.set_defaults(handler=command_ring_fit)
+
+    age = commands.add_parser("age", help="stress classes, aged netlists and the classification report")
+    age.add_argument("--cells", nargs="+", default=None, help="cells to age (default: the six characterised cells)")
+    age.add_argument("--report", default="doc/reports/stress_classification.md", help="Markdown report to write")
+    age.set_defaults(handler=command_age)
+
+    check = commands.add_parser("check-stress", help="structural cross-check of the stress classes")
+    check.add_argument("--cells", nargs="+", default=None)
+    check.set_defaults(handler=command_check_stress)
 
     inverter = commands.add_parser("inverter", help="maximum-gain shift of INVx1 against the formula")
     inverter.add_argument("--vdd", type=float, default=None)

@@ -92,6 +92,8 @@ class Runner:
         self.cached = 0
 
     def run(self, decks: list[Deck], label: str = "ngspice") -> list[dict[str, float]]:
+        if not decks:
+            return []
         keys = [deck_key(deck, self.simulator) for deck in decks]
         results: list[dict[str, float] | None] = [self.cache.get(key) for key in keys]
         missing: dict[str, list[int]] = {}

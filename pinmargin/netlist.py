@@ -8,6 +8,12 @@ from pathlib import Path
 SOURCE_PREFIX = "VBTI_"
 GATE_NODE_PREFIX = "g_bti_"
 
+# The kit's extraction writes 10 uOhm links between two ports of a parasitic subcircuit. ngspice
+# cannot converge the current through such a link in SDFHx1 (1341 time points of 35 Newton
+# iterations for 20 ps of a static state), so a link below this value is treated as a short and
+# its two nets are merged.
+SHORT_LINK_OHM = 1e-3
+
 
 class NetlistError(ValueError):
     pass
@@ -156,7 +162,9 @@ class CellNetlist:
         self.ports = list(self.top.ports)
         self.devices: dict[str, Device] = {}
         self.others: list[Line] = []
+        self.merged: list[tuple[str, str]] = []
         self._read_top()
+        self._merge_short_links()
 
     @classmethod
     def from_file(cls, path: Path, cell: str) -> "CellNetlist":
@@ -222,6 +230,54 @@ class CellNetlist:
             raise NetlistError(f"{where}: gate sources without a device: {', '.join(sorted(sources))}")
         if not self.devices:
             raise NetlistError(f"{where}: cell {self.cell} has no transistors")
+
+    def _merge_short_links(self) -> None:
+        """Drop parasitic resistors below SHORT_LINK_OHM between two subcircuit ports and merge their nets."""
+        by_name = {subckt.name: subckt for subckt in self.subckts}
+        renames: dict[str, str] = {}
+        replaced: dict[str, Subckt] = {}
+        for line in self.others:
+            if line.tokens[0][0].lower() != "x":
+                continue
+            name = _instance_subckt(line)
+            sub = by_name[name]
+            nets = [token for token in line.tokens[1:] if "=" not in token][:-1]
+            port_net = dict(zip(sub.ports, nets))
+            kept = []
+            for element in sub.body:
+                parts = element.tokens
+                if parts[0][0].lower() == "r" and len(parts) >= 4 and parts[1] in port_net and parts[2] in port_net:
+                    try:
+                        value = float(parts[3])
+                    except ValueError:
+                        raise NetlistError(f"{sub.source}:{element.number}: resistor value unreadable: {element.text}") from None
+                    if value < SHORT_LINK_OHM:
+                        first, second = port_net[parts[1]], port_net[parts[2]]
+                        if second in self.ports:
+                            first, second = second, first
+                        if second in self.ports:
+                            raise NetlistError(f"{sub.source}:{element.number}: a {value:g} Ohm link shorts ports "
+                                               f"{first} and {second} of {self.cell}")
+                        if first != second:
+                            renames[second] = first
+                            self.merged.append((second, first))
+                        continue
+                kept.append(element)
+            if len(kept) != len(sub.body):
+                replaced[name] = Subckt(sub.name, sub.ports, kept, sub.start, sub.source)
+        if not renames:
+            return
+
+        def resolve(net: str) -> str:
+            while net in renames:
+                net = renames[net]
+            return net
+
+        self.subckts = [replaced.get(subckt.name, subckt) for subckt in self.subckts]
+        self.others = [Line(line.number, " ".join(resolve(token) for token in line.tokens)) for line in self.others]
+        for device in self.devices.values():
+            device.drain, device.source, device.bulk = resolve(device.drain), resolve(device.source), resolve(device.bulk)
+            device.gate_pin = resolve(device.gate_pin)
 
     @staticmethod
     def _physical(device: Device, source_value: float) -> float:

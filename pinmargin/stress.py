@@ -69,3 +69,19 @@ class BtiLaw:
 
 def law_kind(polarity: str) -> str:
     return {"nmos": "pbti", "pmos": "nbti"}[polarity]
+
+
+def overdrive_samples(polarity: str, gate_v, drain_v, source_v):
+    """Overdrive law of overdrive() over sampled waveforms."""
+    import numpy as np
+
+    gate, drain, source = (np.asarray(values, dtype=float) for values in (gate_v, drain_v, source_v))
+    if gate.shape != drain.shape or gate.shape != source.shape or gate.size == 0:
+        raise StressError("terminal waveforms must be non-empty and of one length")
+    if not (np.all(np.isfinite(gate)) and np.all(np.isfinite(drain)) and np.all(np.isfinite(source))):
+        raise StressError("a terminal waveform has a missing sample")
+    if polarity == "nmos":
+        return gate - np.minimum(drain, source)
+    if polarity == "pmos":
+        return np.maximum(drain, source) - gate
+    raise StressError(f"unknown polarity {polarity!r}")

@@ -23,3 +23,7 @@ def kit_library(kit):
 @pytest.fixture
 def cases() -> Path:
     return CASES
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "spice: runs ngspice")

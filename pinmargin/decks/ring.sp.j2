@@ -13,6 +13,8 @@ ven {{ enable_net }} 0 {{ enable_level }}
 
 .ic {% for node, level in initial %}v({{ node }})={{ level }} {% endfor %}
 
+* the default reltol lets the 0 V gate sources move the time steps by a few ppm of frequency
+.options reltol=1e-5
 .tran {{ step }} {{ stop }}
 .measure tran tper trig v({{ probe }}) val={{ vdd / 2 }} rise={{ settle + 1 }} targ v({{ probe }}) val={{ vdd / 2 }} rise={{ settle + 1 + periods }}
 .measure tran freq param='{{ periods }}/tper'

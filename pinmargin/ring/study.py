@@ -92,10 +92,11 @@ class RingStudy:
     enable_frequencies_hz: list[float]
     enable_link_per_mv: float
     series: list[SeriesResult] = field(default_factory=list)
+    problems: list[str] = field(default_factory=list)
 
     @property
     def failures(self) -> list[str]:
-        return [failure for result in self.series for failure in result.failures]
+        return self.problems + [failure for result in self.series for failure in result.failures]
 
     def figures(self) -> dict[str, float]:
         """Figures of the study; a figure whose fit failed is left out, never given a value."""
@@ -107,10 +108,10 @@ class RingStudy:
                 figures[f"n_fit_{label}"] = result.fit.n
             if result.single is not None:
                 figures[f"single_ring_n_error_{label}"] = result.single_n_error
-        if all(result.single is not None for result in self.series):
+        if self.series and all(result.single is not None for result in self.series):
             figures["single_ring_n_error_min"] = least_error(
                 {n_label(result.n_planted): result.single_n_error for result in self.series})[1]
-        if all(result.fit is not None for result in self.series):
+        if self.series and all(result.fit is not None for result in self.series):
             figures["shift_recovery_error_pct_max"] = 100 * largest_error(
                 {n_label(result.n_planted): result.shift_recovery_error for result in self.series})[1]
         figures["link_pct_per_mv"] = self.link_per_mv * 100
@@ -129,7 +130,8 @@ def _fit_or_failure(times, shift_mv, what: str, failures: list[str]) -> PowerLaw
 
 
 def run_ring_study(kind: str, config: dict, cell: CellNetlist, models: str, condition: Condition,
-                   runner: Runner, log=print) -> RingStudy:
+                   runner: Runner, log=print, planted_n: list[float] | None = None,
+                   series: bool = True) -> RingStudy:
     settings = config["ring"]
     ring = Ring(kind, cell, settings["stages"], models)
     step_ps = settings["step_ps"]
@@ -166,26 +168,9 @@ def run_ring_study(kind: str, config: dict, cell: CellNetlist, models: str, cond
         for mv in shifts_mv
     ]
 
-    # Build every planted series
-    times = series_times(config)
-    series_decks = []
-    plans = []
-    draws = wobble(config, kind, len(times))
-    for n in settings["planted_n"]:
-        laws = planted_laws(config, n)
-        plans.append((n, laws, draws))
-        for time_s, (supply, temperature) in zip(times, draws):
-            wobbled = Condition(condition.vdd * (1 + supply), condition.temp + temperature)
-            for wiring in ("sensitive", "insensitive"):
-                shifts = ring.planted_shifts(laws, overdrives[wiring], time_s, condition.vdd)
-                series_decks.append(ring.transient_deck(wiring, wobbled, shifts, stop_s, step_ps, settle, periods,
-                                                        f"n {n:.4f} t {time_s:.4g} s"))
-
-    results = runner.run(link_decks + enable_decks + series_decks, label=f"{kind} link and series")
-    link_frequencies = [result["freq"] for result in results[: len(shifts_mv)]]
-    enable_frequencies = [result["freq"] for result in results[len(shifts_mv): 2 * len(shifts_mv)]]
-    series_results = results[2 * len(shifts_mv):]
-
+    link_results = runner.run(link_decks + enable_decks, label=f"{kind} link")
+    link_frequencies = [result["freq"] for result in link_results[: len(shifts_mv)]]
+    enable_frequencies = [result["freq"] for result in link_results[len(shifts_mv):]]
     link_rates = degradation_rate(link_frequencies)
     link_per_mv = link_fit(shifts_mv, link_rates)
     enable_link_per_mv = link_fit(shifts_mv, degradation_rate(enable_frequencies))
@@ -198,6 +183,29 @@ def run_ring_study(kind: str, config: dict, cell: CellNetlist, models: str, cond
     )
     log(f"{kind}: link S = {link_per_mv * 100:.4f} %/mV, enable device {enable_device} "
         f"{enable_link_per_mv * 100:.4f} %/mV")
+
+    # Stop at a link that is not positive, which leaves no shift to extract
+    if not link_per_mv > 0:
+        study.problems.append(f"{kind}: first-order link S = {link_per_mv * 100:.4g} %/mV is not positive, "
+                              "so no threshold shift is extracted")
+        log(f"extraction failed: {study.problems[-1]}")
+        return study
+
+    # Simulate every planted series
+    times = series_times(config)
+    series_decks = []
+    plans = []
+    draws = wobble(config, kind, len(times))
+    for n in (planted_n or settings["planted_n"]) if series else []:
+        laws = planted_laws(config, n)
+        plans.append((n, laws, draws))
+        for time_s, (supply, temperature) in zip(times, draws):
+            wobbled = Condition(condition.vdd * (1 + supply), condition.temp + temperature)
+            for wiring in ("sensitive", "insensitive"):
+                shifts = ring.planted_shifts(laws, overdrives[wiring], time_s, condition.vdd)
+                series_decks.append(ring.transient_deck(wiring, wobbled, shifts, stop_s, step_ps, settle, periods,
+                                                        f"n {n:.4f} t {time_s:.4g} s"))
+    series_results = runner.run(series_decks, label=f"{kind} series")
 
     # Extract and fit each series
     for index, (n, laws, draws) in enumerate(plans):

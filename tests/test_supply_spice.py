@@ -1,0 +1,57 @@
+# Short supply study in ngspice
+
+import copy
+import os
+
+import numpy as np
+import pytest
+
+from pinmargin import config as config_module
+from pinmargin.jobs import Runner
+from pinmargin.netlist import CellNetlist
+from pinmargin.ring.extract import degradation_rate
+from pinmargin.ring.supply import run_supply_study
+from pinmargin.spice import Simulator
+
+PLANTED_M = 5
+SUPPLIES = [0.8, 1.0]
+
+
+@pytest.fixture(scope="module")
+def short_study(kit, tmp_path_factory):
+    settings = copy.deepcopy(config_module.load())
+    settings["ring"]["series_points"] = 4
+    settings["ring"]["study_vdds"] = SUPPLIES
+    settings["ring"]["planted_n"] = [settings["calibration"]["pbti_n"]]
+    settings["bti"]["voltage_exponent"] = PLANTED_M
+    name = settings["ring"]["pbti"]["cell"]
+    cells = {"pbti": CellNetlist.from_file(kit.netlist("R"), name)}
+    runner = Runner(Simulator(str(kit.osdi())), build=tmp_path_factory.mktemp("supply"), jobs=os.cpu_count())
+    print(f"short PBTI supply study at {SUPPLIES} V with m = {PLANTED_M}", flush=True)
+    (study,) = run_supply_study(settings, cells, str(kit.models()), runner, log=print, kinds=("pbti",))
+    runner.cache.close()
+    return study
+
+
+@pytest.mark.spice
+def test_voltage_exponent_other_than_three(short_study):
+    assert not short_study.failures
+    print(f"fitted m = {short_study.m:.3f}, planted {PLANTED_M}")
+    assert abs(short_study.m - PLANTED_M) < 0.5
+
+
+@pytest.mark.spice
+def test_amplitude_against_two_point_hand_calculation(short_study):
+    point = short_study.point(1.0)
+    series = point.series.series
+    fit = point.free
+    link_per_mv = point.study.link_per_mv
+
+    # Take A from the printed D_rate at two time points and the fitted n
+    difference = degradation_rate(series.f_sensitive_hz) - degradation_rate(series.f_insensitive_hz)
+    first, last = 2, len(series.times_s) - 1
+    times = series.times_s
+    amplitude_hand = (difference[last] - difference[first]) / link_per_mv / (times[last] ** fit.n - times[first] ** fit.n)
+    print(f"A by hand {amplitude_hand:.4f} mV/s^n, fitted {fit.amplitude:.4f} mV/s^n")
+    assert amplitude_hand == pytest.approx(fit.amplitude, rel=0.1)
+    assert np.isfinite(amplitude_hand)

@@ -6,9 +6,10 @@ simulated in ngspice, decides which transistors of a cell are under DC and which
 and characterises setup, hold and clock-to-Q of the aged cells into Liberty that OpenSTA and Yosys
 read.
 
-Release 1 is built so far: the ring method on NAND2xp33_ASAP7_75t_R (PBTI) and NOR2xp33_ASAP7_75t_R
-(NBTI) and the inverter check of the gate source on INVx1_ASAP7_75t_R. Every part that is not built
-yet stands in `signoff/pending`.
+Built so far: the ring method on NAND2xp33_ASAP7_75t_R (PBTI) and NOR2xp33_ASAP7_75t_R (NBTI), the
+supply study that writes the calibration, the inverter check of the gate source on INVx1_ASAP7_75t_R,
+and the stress classification and aged netlists of the six sequential cells. Every part that is not
+built yet stands in `signoff/pending`.
 
 ## Set-up and the two commands
 
@@ -18,15 +19,28 @@ virtual environment `.venv` from `requirements.txt` on their first run.
 
 | command | what it does |
 |---|---|
-| `make study` | The main job on the embedded default `config/asap7.toml`: both ring pairs at the stress supply (1.0 V, 125 C) and the inverter check, with the report `doc/reports/release1.md`. |
+| `make study` | The main job on the embedded default `config/asap7.toml`: the planted ring series at 0.7, 0.8, 0.9 and 1.0 V and 125 C, the calibration `calibration/asap7_tt_125c.toml`, the inverter check and the report `doc/reports/ring_study.md` (plots in `build/reports/`), then the stress classes of the six cells, their netlists in `build/netlists/` and the report `doc/reports/stress_classification.md`. |
 | `make test` | `signoff run signoff/pinmargin.toml`, then pytest, then prints `signoff/pending`. It fails when either fails. |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`.
 
 Results are cached in `build/cache.sqlite` by the deck text and every file it reads, so a repeated
-run simulates only what changed. Use `--jobs N` to set the number of ngspice processes (one per core
-by default), for example `.venv/bin/pinmargin --jobs 2 study`.
+or interrupted run simulates only what is missing. Use `--jobs N` to set the number of ngspice
+processes (one per core by default), for example `.venv/bin/pinmargin --jobs 2 ring study`. With
+`--scheduler ADDRESS` the decks run on the workers of a Dask `distributed` scheduler instead, which
+is how a characterisation outgrows one machine.
+
+| command | use |
+|---|---|
+| `pinmargin ring run [--kinds pbti nbti] [--vdd V] [--temp C]` | link, planted series and n recovery at one supply |
+| `pinmargin ring study [--report FILE] [--calibration FILE]` | the ring part of the main job: supply study, calibration, inverter check and report |
+| `pinmargin ring fit --series FILE.csv --kind pbti [--link-pct-per-mv S] [--output FILE.toml]` | extraction and fit of measured ring frequencies |
+| `pinmargin inverter [--vdd V] [--temp C]` | the inverter check alone |
+| `pinmargin age [--cells ...]` | stress classes, aged netlists and their report |
+| `pinmargin check-stress [--cells ...]` | the structural cross-check of the stress classes |
+| `pinmargin bench NAME` | a signoff command bench, which reads the `SIGNOFF_*` variables |
+| `scripts/benchmark_ring_study.py` | the ring study from an empty cache, with runs, CPU-seconds and wall time appended to `doc/reports/benchmark.md` |
 
 ## The threshold shift
 
@@ -63,6 +77,75 @@ offset (within 2 K) from a seeded generator. The threshold shift is `(D_sens - D
 `A * t^n + B` is fitted with lmfit. The sensitive ring alone is fitted too, to show the effect of
 the offsets without the subtraction.
 
+## Supply study and calibration
+
+The study runs the planted series at 0.7, 0.8, 0.9 and 1.0 V, each stressed and measured at its own
+supply, with S simulated again at every supply. At 1.0 V it fits A, n and B. At the lower supplies
+it holds n at the 1.0 V value and fits A and B, as the ring paper does for its voltage dependence
+(section V.B), and it reports the free fit beside it. The voltage exponent m is the slope of log A
+against log V through the held-n amplitudes, and A at any other supply follows that power law.
+
+The calibration keeps NBTI at planted n = 0.20 and PBTI at planted n = 1/6. It holds, for each kind,
+n, m, the amplitude at 0.7 V and the fitted amplitude at each supply, in mV/s^n, and names the command
+and commit that made it. Release 2 reads nothing else. The loader returns the DC shift
+`A(V) * t^n * (Vov / V)^m` and refuses a file with a missing field, a negative amplitude or an n
+outside (0, 1). The calibration is written only when every fit stands.
+
+## Measured ring frequencies
+
+You can replace the planted series by measured frequencies of a sensitive and an insensitive ring:
+
+    # vdd = 1.0, temp = 125
+    time_s,f_sensitive_hz,f_insensitive_hz
+    0,5.66653e9,5.97486e9
+    10,5.62777e9,5.96085e9
+
+These rows are the first two points of the planted PBTI series with n = 1/6 at 1.0 V, supply and
+temperature offsets included. The first row must be the fresh point at t = 0 and the times must
+increase. `pinmargin ring fit`
+runs the same extraction and fit, with S given by `--link-pct-per-mv` or simulated at the supply and
+temperature of the file. A garbled file fails with its line number and changes no file.
+
+## Stress classification and aged netlists
+
+Each cell is described in `pinmargin/cells/CELL.toml`: its pins, clock pin and active edge or level,
+Liberty group and functions, and the data and side inputs of each held state. The held state is the
+value the cell stores for the whole mission (for ICGx1 the enable, for SDFHx1 functional mode with
+SE and SI low).
+
+| cell | group | held state |
+|---|---|---|
+| DFFHQNx1_ASAP7_75t_R, DFFHQNx3_ASAP7_75t_L | ff, rising edge | D |
+| DFFLQNx1_ASAP7_75t_R | ff, falling edge | D |
+| DHLx1_ASAP7_75t_R | latch, transparent high | D |
+| ICGx1_ASAP7_75t_R | clock gate | ENA, with SE low |
+| SDFHx1_ASAP7_75t_R | scan ff, rising edge | D, with SE and SI low |
+
+A stress deck ramps the supply and the held inputs up, toggles the clock at 1 GHz for three cycles
+at 0.7 V and 125 C, and samples the gate, drain and source of every transistor every 5 ps over the
+last cycle. The overdrive law is the one of the rings. A device is DC when its overdrive exceeds
+VDD/2 over the whole cycle, AC when it does over part of it, and unstressed otherwise. A DC device
+gets the 10-year shift of the calibration at its mean overdrive over the stressed part, an AC device
+half of it, following the NBTI inverter paper (section III), which finds the AC shift at about half
+the DC shift and flat in frequency.
+
+The structural cross-check traces the nets that are functions of CLK alone (CLK, and outputs of
+inverters whose input is such a net). No device gated by such a net may be DC, and a DC device must
+have a gate net that makes no logic transition in the held state (a swing under VDD/2).
+
+Netlists are written to `build/netlists/{corner}/{cell}.sp`:
+
+| corner | VDD | temperature | netlist |
+|---|---|---|---|
+| tt_0p70v_25c | 0.70 V | 25 C | fresh, every source at 0 V |
+| tt_0p70v_125c | 0.70 V | 125 C | fresh |
+| tt_0p70v_125c_10y_held0 | 0.70 V | 125 C | aged, stored value 0 |
+| tt_0p70v_125c_10y_held1 | 0.70 V | 125 C | aged, stored value 1 |
+
+The kit's extraction links two ports of a parasitic subcircuit with 10 uOhm in every sequential
+cell. ngspice cannot converge the current through such a link in SDFHx1, so the transformer treats a
+link below 1 mOhm as a short and merges its two nets.
+
 ## Inverter check
 
 INVx1 is swept in DC at 0.5 mV steps, fresh and with a 50 mV PMOS shift. The maximum-gain point is
@@ -76,9 +159,14 @@ at the fresh switching point with the output held at VDD/2.
 defines the command benches `ring_pbti`, `ring_nbti` and `inverter`, which run
 `python -m pinmargin bench NAME` on the netlist that signoff hands over. Its own rows bound the
 fitted shift at the last stress time to within 10% of the planted one, because the n rows cannot
-see the size of the shift. The fault `tests/faults/swapped_subtraction.patch` must fail the n rows.
+see the size of the shift. The fault `tests/faults/swapped_subtraction.patch` must fail the n rows,
+and `tests/faults/flipped_shift_sign.patch`, which makes every aged device stronger, must fail the
+inverter row and the PBTI link row. `tests/faults/clock_path_dc.patch`, which gives the clock path the
+DC shift, must make `pinmargin check-stress` fail.
 
 | document | contents |
 |---|---|
-| `doc/reports/release1.md` | figures of the last `make study` run |
+| `doc/reports/ring_study.md` | figures of the last `make study` run |
+| `calibration/asap7_tt_125c.toml` | the calibration that run wrote |
+| `doc/reports/stress_classification.md` | the stress class and shift of every transistor of the six cells in both held states |
 | `doc/design_review.rst` | failing cases of the design and the tests that cover them |
