@@ -96,7 +96,7 @@ def stress_deck(description: CellDescription, cell: CellNetlist, held_state: int
         clock_delay=f"{delay:.6g}", clock_slew=f"{clock.slew_s:.6g}", clock_width=f"{clock.period_s / 2 - clock.slew_s:.6g}",
         clock_period=f"{clock.period_s:.6g}", inputs=inputs, instance=instance, probes=probes,
         sample_step=f"{clock.sample_step_s:.6g}", stop=f"{stop:.6g}", start=f"{start:.6g}",
-        ramp=f"{delay / 5:.6g}",
+        ramp=f"{delay / 5:.6g}", max_step=f"{min(clock.sample_step_s, clock.slew_s / 4):.6g}",
     )
     return deck, {node: label for node, (label, _) in nodes.items()}, count
 

@@ -10,14 +10,14 @@ from pathlib import Path
 
 from . import config as config_module
 from .jobs import Runner
-from .kit import KitError, open_kit
-from .netlist import CellNetlist, NetlistError, header_includes
+from .kit import KitError, cell_vt, open_kit
 from .calibration import CalibrationError
 from .cells import CellError
-from .stress import StressError
+from .netlist import CellNetlist, NetlistError, header_includes
 from .ring.extract import FitError, SeriesError
 from .ring.oscillator import Condition
 from .spice import Simulator, SpiceError
+from .stress import StressError
 
 EXPECTED = (KitError, NetlistError, SpiceError, FitError, SeriesError, CalibrationError, CellError, StressError,
             config_module.ConfigError, ValueError)
@@ -45,8 +45,10 @@ class Setup:
         self.runner = Runner(self.simulator, build=Path(args.build), jobs=jobs, executor=executor)
         self.signoff = signoff
         if signoff:
-            header = _environment("SIGNOFF_HEADER")
-            includes = header_includes(Path(header).read_text())
+            header = Path(_environment("SIGNOFF_HEADER"))
+            if not header.is_file():
+                raise KitError(f"SIGNOFF_HEADER names {header}, which does not exist")
+            includes = header_includes(header.read_text())
             if len(includes) != 1 or not includes[0].lower().startswith(".include"):
                 raise NetlistError(f"{header}: expected one model .include, found {includes}")
             self.models = includes[0].split(None, 1)[1].strip("\"'")
@@ -56,7 +58,7 @@ class Setup:
             self.netlist_path = None
 
     def cell(self, name: str) -> CellNetlist:
-        path = self.netlist_path or self.kit.netlist(name.rsplit("_", 1)[-1])
+        path = self.netlist_path or self.kit.netlist(cell_vt(name))
         return CellNetlist.from_file(path, name)
 
 

@@ -44,6 +44,9 @@ def cross_check(cell: CellNetlist, stresses: list[DeviceStress], vdd: float, clo
     missing = sorted(set(cell.devices) - found)
     if missing:
         return [f"{cell.cell}: no stress class for {', '.join(missing)}"]
+    unknown = sorted(found - set(cell.devices))
+    if unknown:
+        return [f"{cell.cell}: stress class for {', '.join(unknown)}, which the cell does not have"]
     violations = []
     for stress in stresses:
         if stress.stress_class != "DC":

@@ -53,7 +53,7 @@ def test_unknown_kind_refused(cases):
         load(cases / GOOD)["hci"]
 
 
-# Shift law by hand
+# Shift law written out
 
 def test_pbti_amplitude_hand_value(cases):
     # A(0.9) = 0.85 * (0.9 / 0.7)^3.4

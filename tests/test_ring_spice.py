@@ -162,7 +162,7 @@ def test_first_order_link_matches_hand_calculation(kit, settings, runner):
     f0, f10 = frequencies[0], frequencies[LINK_SHIFTS_MV.index(10.0)]
     link_hand = (f0 - f10) / f0 / 10.0
     link_fitted = extract.link_fit(LINK_SHIFTS_MV, extract.degradation_rate(frequencies))
-    print(f"S by hand {link_hand * 100:.5f} %/mV, fitted {link_fitted * 100:.5f} %/mV")
+    print(f"S from the 0 and 10 mV runs {link_hand * 100:.5f} %/mV, fitted {link_fitted * 100:.5f} %/mV")
 
     assert link_hand > 0
     assert link_fitted == pytest.approx(link_hand, rel=0.05)
@@ -199,7 +199,7 @@ def test_threshold_shift_matches_hand_calculation(kit, settings, runner):
     insensitive = [result["freq"] for result in results[len(LINK_SHIFTS_MV) + count:]]
     link_per_mv = extract.link_fit(LINK_SHIFTS_MV, extract.degradation_rate(link_frequencies))
 
-    # Work out the last time point by hand
+    # Work out the last time point from the printed frequencies
     rate_sensitive = (sensitive[0] - sensitive[-1]) / sensitive[0]
     rate_insensitive = (insensitive[0] - insensitive[-1]) / insensitive[0]
     shift_hand_mv = (rate_sensitive - rate_insensitive) / link_per_mv
@@ -209,7 +209,7 @@ def test_threshold_shift_matches_hand_calculation(kit, settings, runner):
     planted_mv = planted["sensitive"][-1][rail_device] * 1e3
     print(f"t = {SERIES_TIMES_S[-1]:g} s: D_rate sensitive {rate_sensitive:.6e}, insensitive {rate_insensitive:.6e}, "
           f"S {link_per_mv * 100:.5f} %/mV")
-    print(f"dVth by hand {shift_hand_mv:.4f} mV, extracted {shift_mv[-1]:.4f} mV, planted {planted_mv:.4f} mV")
+    print(f"dVth from the printed frequencies {shift_hand_mv:.4f} mV, extracted {shift_mv[-1]:.4f} mV, planted {planted_mv:.4f} mV")
 
     assert extract.degradation_rate(series.f_sensitive_hz)[-1] == pytest.approx(rate_sensitive, rel=1e-9)
     assert extract.degradation_rate(series.f_insensitive_hz)[-1] == pytest.approx(rate_insensitive, rel=1e-9)

@@ -52,6 +52,6 @@ def test_amplitude_against_two_point_hand_calculation(short_study):
     first, last = 2, len(series.times_s) - 1
     times = series.times_s
     amplitude_hand = (difference[last] - difference[first]) / link_per_mv / (times[last] ** fit.n - times[first] ** fit.n)
-    print(f"A by hand {amplitude_hand:.4f} mV/s^n, fitted {fit.amplitude:.4f} mV/s^n")
+    print(f"A from two points {amplitude_hand:.4f} mV/s^n, fitted {fit.amplitude:.4f} mV/s^n")
     assert amplitude_hand == pytest.approx(fit.amplitude, rel=0.1)
     assert np.isfinite(amplitude_hand)

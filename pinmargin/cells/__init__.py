@@ -81,6 +81,8 @@ def parse(text: str, source: str) -> CellDescription:
     for state, levels in held.items():
         if state not in ("0", "1"):
             raise CellError(f"{source}: held state {state!r} must be 0 or 1")
+        if not isinstance(levels, dict):
+            raise CellError(f"{source}: held state {state} must be a table of pin levels")
         for pin, level in levels.items():
             if pin not in pins:
                 raise CellError(f"{source}: held state {state} sets unknown pin {pin}")

@@ -16,7 +16,7 @@ v{{ pin }} {{ pin }} 0 pwl(0 0 {{ ramp }} {{ level }})
 
 .options interp reltol=1e-5
 .control
-tran {{ sample_step }} {{ stop }} {{ start }}
+tran {{ sample_step }} {{ stop }} {{ start }} {{ max_step }}
 {% for name, node in probes %}
 let {{ name }} = v({{ node }})
 {% endfor %}
