@@ -160,6 +160,15 @@ def _ageing_clock(config: dict):
                  values["sample_step_ps"] * 1e-12)
 
 
+def _aged_condition(config: dict) -> Condition:
+    """Stress supply of the aged corners and the stress temperature."""
+    corners = config.get("corner", [])
+    supplies = sorted({float(corner["vdd"]) for corner in corners if corner["netlist"] == "aged"})
+    if len(supplies) != 1:
+        raise config_module.ConfigError(f"the aged corners must share one supply, not {supplies}")
+    return Condition(supplies[0], float(config_module.require(config["ageing"], "stress_temp", "ageing")))
+
+
 def classify_cells(setup: Setup, names, clock, condition: Condition):
     """Classify every cell and held state; returns (cell, held state, netlist, description, stresses)."""
     from . import cells as cell_module
@@ -193,10 +202,7 @@ def command_age(args) -> int:
     calibration_path = Path(config["calibration"]["path"])
     cal = calibration.load(calibration_path)
     corners = config.get("corner", [])
-    aged_supplies = sorted({float(corner["vdd"]) for corner in corners if corner["netlist"] == "aged"})
-    if len(aged_supplies) != 1:
-        raise config_module.ConfigError(f"the aged corners must share one supply, not {aged_supplies}")
-    condition = Condition(aged_supplies[0], float(ageing["stress_temp"]))
+    condition = _aged_condition(config)
     names = args.cells or list(CHARACTERISED)
 
     # Classify, then give each device its shift
@@ -239,10 +245,7 @@ def command_check_stress(args) -> int:
     setup = Setup(args)
     config = setup.config
     clock = _ageing_clock(config)
-    aged = [corner for corner in config.get("corner", []) if corner["netlist"] == "aged"]
-    if not aged:
-        raise config_module.ConfigError("no aged corner to check")
-    condition = Condition(float(aged[0]["vdd"]), float(config["ageing"]["stress_temp"]))
+    condition = _aged_condition(config)
     results = classify_cells(setup, args.cells or list(CHARACTERISED), clock, condition)
     violations = []
     for name, held_state, cell, description, stresses in results:

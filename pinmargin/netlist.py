@@ -328,7 +328,7 @@ class Connectivity:
     """Nets of the cell with the parasitic resistor networks collapsed."""
 
     def __init__(self, cell: CellNetlist):
-        self.parent: dict[str, str] = {}
+        self.groups = _Union()
         by_name = {subckt.name: subckt for subckt in cell.subckts}
         for line in cell.others:
             tokens = line.tokens
@@ -352,16 +352,10 @@ class Connectivity:
         self.ports = set(cell.ports)
 
     def _find(self, net: str) -> str:
-        self.parent.setdefault(net, net)
-        while self.parent[net] != net:
-            self.parent[net] = self.parent[self.parent[net]]
-            net = self.parent[net]
-        return net
+        return self.groups.find(net)
 
     def _join(self, first: str, second: str) -> None:
-        root_first, root_second = self._find(first), self._find(second)
-        if root_first != root_second:
-            self.parent[root_second] = root_first
+        self.groups.join(first, second)
 
     def net(self, node: str) -> str:
         """Name a node by the cell port it belongs to, or by its own root."""

@@ -1,32 +1,17 @@
 # Fresh aged-format netlist against the kit cell in ngspice
 
 import os
-import re
-from pathlib import Path
 
 import pytest
 
 from pinmargin.ageing import write_netlist
 from pinmargin.jobs import Runner
-from pinmargin.netlist import CellNetlist, cell_closure, parse_subckts
+from pinmargin.netlist import CellNetlist
 from pinmargin.spice import Simulator, render
 
+from kit_text import kit_cell_text
+
 CELL = "DFFHQNx1_ASAP7_75t_R"
-
-
-def kit_cell_text(kit) -> str:
-    """The kit cell with only the changes the OSDI model needs: M devices renamed N, W dropped."""
-    library = parse_subckts(Path(kit.netlist("R")).read_text())
-    lines = []
-    for subckt in cell_closure(library, CELL):
-        lines.append(f".subckt {subckt.name} {' '.join(subckt.ports)}")
-        for line in subckt.body:
-            text = line.text
-            if text[0] in "Mm":
-                text = "N" + re.sub(r"\sW=\S+", "", text)
-            lines.append(text)
-        lines.append(".ends")
-    return "\n".join(lines) + "\n"
 
 
 def clock_to_q_deck(kit, text: str, label: str, data_before: float, data_after: float, output_edge: str):
@@ -50,7 +35,7 @@ def test_fresh_netlist_clock_to_q_equals_kit_cell(kit, tmp_path):
     assert "VBTI_M0" in fresh_text
 
     decks = []
-    for label, text in (("fresh netlist", fresh_text), ("kit cell", kit_cell_text(kit))):
+    for label, text in (("fresh netlist", fresh_text), ("kit cell", kit_cell_text(kit, CELL))):
         decks.append(clock_to_q_deck(kit, text, f"{label}, QN falls", 0.0, 0.7, "fall"))
         decks.append(clock_to_q_deck(kit, text, f"{label}, QN rises", 0.7, 0.0, "rise"))
     runner = Runner(Simulator(str(kit.osdi())), build=tmp_path / "build", jobs=min(4, os.cpu_count()), quiet=True)

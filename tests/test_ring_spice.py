@@ -16,6 +16,8 @@ from pinmargin.ring.stage import measure_stage_delay, stage_delay_deck
 from pinmargin.ring.study import planted_laws
 from pinmargin.spice import Simulator, SpiceError, deck_key, render
 
+from kit_text import kit_cell_text
+
 CONDITION = Condition(1.0, 125.0)
 LINK_SHIFTS_MV = [0.0, 10.0, 20.0, 40.0]
 SERIES_TIMES_S = [0.0, 1e2, 1e3, 1e4]
@@ -76,18 +78,6 @@ def ring_deck_renderer(ring, settings, monkeypatch):
         return render(template, f"{name} {label}", measures, files={CELL_FILE: netlist_text}, **{**values, **overrides})
 
     return deck, rerender
-
-
-def kit_cell_text(kit, name: str) -> str:
-    """Cut the cell and its PM_ subcircuits from the kit netlist and make only the changes ngspice needs."""
-    raw = kit.netlist(cell_vt(name)).read_text()
-    pattern = rf"^\.subckt\s+(?:PM_)?{re.escape(name)}(?:%\S*)?\s.*?^\.ends\b[^\n]*"
-    blocks = re.findall(pattern, raw, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    text = "\n\n".join(blocks) + "\n"
-
-    # Name devices for the OSDI model and drop W
-    text = re.sub(r"^M", "NM", text, flags=re.MULTILINE)
-    return re.sub(r"^(NM.*?)\s+W=\S+", r"\1", text, flags=re.MULTILINE)
 
 
 def with_zero_gate_sources(text: str) -> str:
