@@ -127,7 +127,9 @@ or run that covers it. R1 to R11 come from the first review of the plan, S1 to S
        kit cell (two counts in the last printed digit), because the extra branches move the time
        steps at the default reltol.
      - low
-     - The ring decks set ``reltol=1e-5``, at which both print the same frequency.
+     - The ring decks set ``reltol=1e-5``, at which both print the same frequency. The period behind
+       it still differs by one count in its seventh digit, which stays a listed miss
+       (``plan:ring_period_seventh_digit``).
      - ``tests/test_ring_spice.py`` (exact equality of the printed frequency).
    * - S6
      - The kit's extraction links two ports of a parasitic subcircuit with 10 uOhm in every sequential
