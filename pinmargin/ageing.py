@@ -9,10 +9,9 @@ from .calibration import Calibration
 from .cells import CellDescription
 from .netlist import CellNetlist
 from .ring.oscillator import Condition
-from .spice import render
+from .spice import CELL_FILE, render
 from .stress import SECONDS_PER_YEAR, StressError, law_kind, overdrive_samples
 
-CELL_FILE = "cell.sp"
 # A logic transition moves a net by at least half the supply. Clock feedthrough moves the storage
 # nodes of DFFHQNx1 by up to 0.14 V (20% of VDD) while they keep their level.
 CONSTANT_SWING_FRACTION = 0.5

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .stress import SECONDS_PER_YEAR
+from .stress import SECONDS_PER_YEAR, BtiLaw
 
 KINDS = ("nbti", "pbti")
 
@@ -41,10 +41,14 @@ class KindCalibration:
         if not all(value > 0 for value in self.fitted_amplitudes_mv):
             raise CalibrationError(f"[{self.kind}] a fitted amplitude is not positive")
 
+    @property
+    def law(self) -> BtiLaw:
+        return BtiLaw(self.kind, self.amplitude_ref_mv * 1e-3, self.n, self.m, self.reference_vdd)
+
     def amplitude_mv(self, vdd: float) -> float:
         if not vdd > 0:
             raise CalibrationError(f"supply {vdd} must be positive")
-        return self.amplitude_ref_mv * (vdd / self.reference_vdd) ** self.m
+        return 1e3 * self.law.amplitude(vdd)
 
     def dc_shift_mv(self, time_s: float, vdd: float, overdrive_v: float) -> float:
         """DC shift after time_s at supply vdd for a device with stress overdrive overdrive_v."""
@@ -52,9 +56,9 @@ class KindCalibration:
             raise CalibrationError(f"mission time {time_s} is negative or missing")
         if not math.isfinite(overdrive_v):
             raise CalibrationError("overdrive is missing")
-        if overdrive_v <= 0 or time_s == 0:
-            return 0.0
-        return self.amplitude_mv(vdd) * time_s**self.n * (overdrive_v / vdd) ** self.m
+        if not vdd > 0:
+            raise CalibrationError(f"supply {vdd} must be positive")
+        return 1e3 * self.law.shift(time_s, overdrive_v, vdd)
 
 
 @dataclass(frozen=True)

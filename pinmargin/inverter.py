@@ -7,9 +7,8 @@ import numpy as np
 from .jobs import Runner
 from .netlist import CellNetlist
 from .ring.oscillator import Condition
-from .spice import render
+from .spice import CELL_FILE, render
 
-CELL_FILE = "cell.sp"
 BETA_WINDOW_MV = 5.0
 
 

@@ -2,7 +2,7 @@
 
 import functools
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 SOURCE_PREFIX = "VBTI_"
@@ -162,7 +162,6 @@ class CellNetlist:
         self.ports = list(self.top.ports)
         self.devices: dict[str, Device] = {}
         self.others: list[Line] = []
-        self.merged: list[tuple[str, str]] = []
         self._read_top()
         self._merge_short_links()
 
@@ -260,7 +259,6 @@ class CellNetlist:
                                                f"{first} and {second} of {self.cell}")
                         if first != second:
                             renames[second] = first
-                            self.merged.append((second, first))
                         continue
                 kept.append(element)
             if len(kept) != len(sub.body):
@@ -364,9 +362,6 @@ class Connectivity:
             if self._find(port) == root:
                 return port
         return root
-
-    def same(self, first: str, second: str) -> bool:
-        return self._find(first) == self._find(second)
 
 
 class _Union:

@@ -3,6 +3,8 @@
 import math
 from dataclasses import dataclass
 
+import numpy as np
+
 SECONDS_PER_YEAR = 365.25 * 24 * 3600
 
 
@@ -18,11 +20,7 @@ def overdrive(polarity: str, gate_v: float, drain_v: float, source_v: float) -> 
     for value in (gate_v, drain_v, source_v):
         if not math.isfinite(value):
             raise StressError(f"terminal voltage {value} is not a number")
-    if polarity == "nmos":
-        return gate_v - min(drain_v, source_v)
-    if polarity == "pmos":
-        return max(drain_v, source_v) - gate_v
-    raise StressError(f"unknown polarity {polarity!r}")
+    return float(overdrive_samples(polarity, [gate_v], [drain_v], [source_v])[0])
 
 
 def is_stressed(overdrive_v: float, vdd: float) -> bool:
@@ -72,9 +70,7 @@ def law_kind(polarity: str) -> str:
 
 
 def overdrive_samples(polarity: str, gate_v, drain_v, source_v):
-    """Overdrive law of overdrive() over sampled waveforms."""
-    import numpy as np
-
+    """Overdrive of every sample of the terminal waveforms."""
     gate, drain, source = (np.asarray(values, dtype=float) for values in (gate_v, drain_v, source_v))
     if gate.shape != drain.shape or gate.shape != source.shape or gate.size == 0:
         raise StressError("terminal waveforms must be non-empty and of one length")

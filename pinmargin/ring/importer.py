@@ -100,7 +100,7 @@ def write_fit(path: Path, source: Path, kind: str, measured: MeasuredSeries, lin
 
 
 def fit_measured_series(args, setup, log=print) -> int:
-    from ..cli import print_figures
+    from ..report import print_figures
     from .oscillator import Condition
     from .study import run_ring_study
 

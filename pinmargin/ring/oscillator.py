@@ -3,11 +3,10 @@
 from dataclasses import dataclass
 
 from ..netlist import CellNetlist, device_on_pin, rail_and_output_devices
-from ..spice import Deck, render
+from ..spice import CELL_FILE, Deck, render
 from ..stress import BtiLaw, is_stressed, law_kind, overdrive
 
 WIRINGS = ("sensitive", "insensitive")
-CELL_FILE = "cell.sp"
 
 
 @dataclass(frozen=True)

@@ -2,10 +2,7 @@
 
 from dataclasses import dataclass, field
 
-import numpy as np
-
 from .. import calibration
-from ..stress import SECONDS_PER_YEAR
 from .extract import FitError, PowerLaw, fit_power_law
 from .oscillator import Condition
 from .study import RingStudy, SeriesResult, planted_laws, run_ring_study
@@ -137,7 +134,3 @@ def write_calibration(path, studies: list[KindSupplyStudy], config: dict, identi
     }
     calibration.write(path, header, head, kinds)
 
-
-def ten_year_shift_mv(cal: calibration.Calibration, kind: str, years: float, vdd: float) -> float:
-    """Full-overdrive DC shift from the calibration, as the Release 2 netlists will use it."""
-    return cal[kind].dc_shift_mv(years * SECONDS_PER_YEAR, vdd, vdd)
