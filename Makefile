@@ -4,6 +4,12 @@ PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
+JOBS ?=
+SIGNOFF_RUN ?= signoff run signoff/pinmargin.toml
+PYTEST_RUN ?= $(BIN)/python -m pytest -q -p no:cacheprovider tests
+JOBS_OPTION := $(if $(JOBS),--jobs $(JOBS))
+# The source state is recorded once, because the first step of a job rewrites tracked files
+JOB_STATE = PINMARGIN_JOB_STATE="$$($(BIN)/python -c 'from pinmargin.report import source_state; print(source_state())')"
 
 .PHONY: venv study test signoff pytest pending
 
@@ -18,19 +24,25 @@ $(STAMP): requirements.txt pyproject.toml
 
 # Main job: supply study, calibration, inverter check, stress classes and aged netlists
 study: venv
-	$(BIN)/python -m pinmargin ring study --report doc/reports/ring_study.md
-	$(BIN)/python -m pinmargin age --report doc/reports/stress_classification.md
+	export $(JOB_STATE); \
+	$(BIN)/python -m pinmargin $(JOBS_OPTION) ring study --report doc/reports/ring_study.md && \
+	$(BIN)/python -m pinmargin $(JOBS_OPTION) age --report doc/reports/stress_classification.md
 
-# Tests: signoff whole, then pytest, then the open items
+# Tests: signoff whole, then pytest even when signoff failed, then the open items
 test: venv
-	@$(MAKE) --no-print-directory signoff pytest pending
+	@status=0; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	if [ $$status -ne 0 ]; then echo "make test: signoff or pytest failed"; fi; \
+	exit $$status
 
 signoff: venv
-	@start=$$(date +%s); signoff run signoff/pinmargin.toml; status=$$?; \
+	@start=$$(date +%s); $(SIGNOFF_RUN); status=$$?; \
 	echo "step signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 
 pytest: venv
-	@start=$$(date +%s); $(BIN)/python -m pytest -q -p no:cacheprovider tests; status=$$?; \
+	@start=$$(date +%s); $(PYTEST_RUN); status=$$?; \
 	echo "step pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 
 pending:

@@ -103,6 +103,13 @@ def _field(table: dict, key: str, where: str, kind=float):
         raise CalibrationError(f"{where} field {key} = {value!r} is not a {kind.__name__}") from None
 
 
+def _kind(path: Path, fields: dict) -> KindCalibration:
+    try:
+        return KindCalibration(**fields)
+    except CalibrationError as error:
+        raise CalibrationError(f"{path}: {error}") from None
+
+
 def load(path: Path) -> Calibration:
     path = Path(path)
     if not path.is_file():
@@ -127,11 +134,11 @@ def load(path: Path) -> Calibration:
             raise CalibrationError(f"{path} has no [{kind}] table")
         table = data[kind]
         place = f"{path} [{kind}]"
-        kinds[kind] = KindCalibration(
+        kinds[kind] = _kind(path, dict(
             kind=kind, n=_field(table, "n", place), m=_field(table, "m", place),
             amplitude_ref_mv=_field(table, "amplitude_ref_mv", place), reference_vdd=reference_vdd,
             supplies=supplies, fitted_amplitudes_mv=_field(table, "fitted_amplitudes_mv", place, list),
-        )
+        ))
     return Calibration(
         kit=_field(head, "kit", where, str), process=_field(head, "process", where, str),
         stress_temp=_field(head, "stress_temp", where), reference_vdd=reference_vdd, supplies=supplies,

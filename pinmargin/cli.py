@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import config as config_module
 from .jobs import Runner
-from .kit import KitError, cell_vt, open_kit
+from .kit import KitError, cell_vt, check_condition, open_kit
 from .calibration import CalibrationError
 from .cells import CellError
 from .netlist import CellNetlist, NetlistError, header_includes
@@ -70,21 +70,40 @@ def _environment(name: str) -> str:
     return value
 
 
+def _number(text: str, name: str) -> float:
+    try:
+        return float(text)
+    except ValueError:
+        raise KitError(f"{name} = {text!r} is not a number") from None
+
+
 def _signoff_condition() -> Condition:
-    return Condition(float(_environment("SIGNOFF_VDD")), float(_environment("SIGNOFF_TEMP")))
+    vdd = _number(_environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
+    temp = _number(_environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
+    check_condition(vdd, temp, "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    return Condition(vdd, temp)
 
 
-def _ring_condition(setup: Setup, args) -> Condition:
-    ring = setup.config["ring"]
-    return Condition(args.vdd if args.vdd is not None else ring["stress_vdd"],
-                     args.temp if args.temp is not None else ring["stress_temp"])
+def _option_condition(args, defaults: dict, vdd_key: str, temp_key: str, section: str) -> Condition:
+    """Supply and temperature from --vdd and --temp or the configuration, checked before any simulation."""
+    vdd = args.vdd if args.vdd is not None else config_module.require(defaults, vdd_key, section)
+    temp = args.temp if args.temp is not None else config_module.require(defaults, temp_key, section)
+    check_condition(float(vdd), float(temp),
+                    "--vdd" if args.vdd is not None else f"[{section}] {vdd_key}",
+                    "--temp" if args.temp is not None else f"[{section}] {temp_key}")
+    return Condition(float(vdd), float(temp))
+
+
+def _report_path(args, name: str) -> Path:
+    return Path(args.report) if args.report else Path(args.build) / "reports" / name
 
 
 def command_ring_run(args) -> int:
     from .ring.study import run_ring_study
 
+    config = config_module.load(args.config)
+    condition = _option_condition(args, config["ring"], "stress_vdd", "stress_temp", "ring")
     setup = Setup(args)
-    condition = _ring_condition(setup, args)
     failed = False
     for kind in args.kinds:
         cell = setup.cell(setup.config["ring"][kind]["cell"])
@@ -103,9 +122,14 @@ def command_ring_study(args) -> int:
 
     started = time.monotonic()
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    setup = Setup(args)
-    config = setup.config
     identity = run_identity(sys.argv[1:])
+    config = config_module.load(args.config)
+    ring = config["ring"]
+    for vdd in [ring["stress_vdd"], *ring["study_vdds"]]:
+        check_condition(float(vdd), float(ring["stress_temp"]), "[ring] study_vdds", "[ring] stress_temp")
+    _option_condition(argparse.Namespace(vdd=None, temp=None), config["inverter"], "vdd", "temp", "inverter")
+    report = _report_path(args, "ring_study.md")
+    setup = Setup(args)
     cells = {kind: setup.cell(config["ring"][kind]["cell"]) for kind in ("nbti", "pbti")}
     supply_studies = run_supply_study(config, cells, setup.models, setup.runner, log=log)
 
@@ -133,9 +157,10 @@ def command_ring_study(args) -> int:
                           key=lambda study: (study.kind, study.condition.vdd))
     cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_s = cpu_after.ru_utime + cpu_after.ru_stime - cpu_before.ru_utime - cpu_before.ru_stime
-    write_ring_report(Path(args.report), identity, setup.runner, time.monotonic() - started, cpu_s, config,
+    report.parent.mkdir(parents=True, exist_ok=True)
+    write_ring_report(report, identity, setup.runner, time.monotonic() - started, cpu_s, config,
                       link_studies, top_studies, supply_studies, written, calibration_path, inverter, plots)
-    log(f"report written to {args.report}")
+    log(f"report written to {report}")
     return 1 if failures else 0
 
 
@@ -159,10 +184,15 @@ def _ageing_clock(config: dict):
 def _aged_condition(config: dict) -> Condition:
     """Stress supply of the aged corners and the stress temperature."""
     corners = config.get("corner", [])
+    for corner in corners:
+        check_condition(float(corner["vdd"]), float(corner["temp"]), f"corner {corner['name']} vdd",
+                        f"corner {corner['name']} temp")
     supplies = sorted({float(corner["vdd"]) for corner in corners if corner["netlist"] == "aged"})
     if len(supplies) != 1:
         raise config_module.ConfigError(f"the aged corners must share one supply, not {supplies}")
-    return Condition(supplies[0], float(config_module.require(config["ageing"], "stress_temp", "ageing")))
+    stress_temp = float(config_module.require(config["ageing"], "stress_temp", "ageing"))
+    check_condition(supplies[0], stress_temp, "aged corner vdd", "[ageing] stress_temp")
+    return Condition(supplies[0], stress_temp)
 
 
 def classify_cells(setup: Setup, names, clock, condition: Condition):
@@ -199,18 +229,21 @@ def classify_and_check(setup: Setup, names, condition: Condition):
 def command_age(args) -> int:
     from . import calibration
     from .ageing import assign_shifts, write_netlist
-    from .cells import CHARACTERISED
+    from .cells import CHARACTERISED, load as load_description
     from .report.classification import write_classification_report
 
-    setup = Setup(args)
-    config = setup.config
     identity = run_identity(sys.argv[1:])
-    ageing = config["ageing"]
-    years = float(ageing["years"])
+    config = config_module.load(args.config)
+    ageing = config_module.require(config, "ageing", "configuration")
+    years = float(config_module.require(ageing, "years", "ageing"))
     calibration_path = Path(config["calibration"]["path"])
     cal = calibration.load(calibration_path)
     condition = _aged_condition(config)
     names = args.cells or list(CHARACTERISED)
+    for name in names:
+        load_description(name)
+    report = _report_path(args, "stress_classification.md")
+    setup = Setup(args)
 
     # Classify, check, then give each device its shift
     results, violations = classify_and_check(setup, names, condition)
@@ -222,7 +255,7 @@ def command_age(args) -> int:
 
     # Write a netlist for every cell and corner
     written = []
-    folder = Path(ageing["netlists"])
+    folder = Path(args.build) / "netlists"
     for corner in config.get("corner", []):
         for name in names:
             aged = shifts[name, corner["held"]] if corner["netlist"] == "aged" else {}
@@ -234,19 +267,25 @@ def command_age(args) -> int:
     log(f"{len(written)} netlists written under {folder}")
 
     report_rows = [(name, held_state, stresses) for name, held_state, _, _, stresses in results]
-    write_classification_report(args.report, identity, condition, _ageing_clock(config), years, calibration_path,
+    report.parent.mkdir(parents=True, exist_ok=True)
+    write_classification_report(report, identity, condition, _ageing_clock(config), years, calibration_path,
                                 report_rows, violations, written)
-    log(f"report written to {args.report}")
+    log(f"report written to {report}")
     for violation in violations:
         log(f"cross-check: {violation}")
     return 1 if violations else 0
 
 
 def command_check_stress(args) -> int:
-    from .cells import CHARACTERISED
+    from .cells import CHARACTERISED, load as load_description
 
+    config = config_module.load(args.config)
+    condition = _aged_condition(config)
+    names = args.cells or list(CHARACTERISED)
+    for name in names:
+        load_description(name)
     setup = Setup(args)
-    results, violations = classify_and_check(setup, args.cells or list(CHARACTERISED), _aged_condition(setup.config))
+    results, violations = classify_and_check(setup, names, condition)
     for violation in violations:
         print(f"cross-check failed: {violation}")
     if not violations:
@@ -257,10 +296,10 @@ def command_check_stress(args) -> int:
 def command_inverter(args) -> int:
     from .inverter import run_inverter_check
 
+    config = config_module.load(args.config)
+    settings = config["inverter"]
+    condition = _option_condition(args, settings, "vdd", "temp", "inverter")
     setup = Setup(args)
-    settings = setup.config["inverter"]
-    condition = Condition(args.vdd if args.vdd is not None else settings["vdd"],
-                          args.temp if args.temp is not None else settings["temp"])
     result = run_inverter_check(setup.config, setup.cell(settings["cell"]), setup.models, condition, setup.runner, log=log)
     print_figures(result.figures())
     return 0
@@ -269,8 +308,8 @@ def command_inverter(args) -> int:
 def command_bench(args) -> int:
     from .ring.study import run_ring_study
 
-    setup = Setup(args, signoff=True)
     condition = _signoff_condition()
+    setup = Setup(args, signoff=True)
     if args.bench in ("ring_pbti", "ring_nbti"):
         kind = args.bench.split("_")[1]
         cell = setup.cell(setup.config["ring"][kind]["cell"])
@@ -288,53 +327,104 @@ def command_bench(args) -> int:
     return 0
 
 
+def _version() -> str:
+    from importlib.metadata import PackageNotFoundError, version
+
+    try:
+        number = version("pinmargin")
+    except PackageNotFoundError:
+        number = "unknown (not installed)"
+    return f"pinmargin {number}, commit {run_identity([])['commit']}"
+
+
+def _common_options(defaults: bool) -> argparse.ArgumentParser:
+    """Options that go before or after the subcommand; after it they override the ones before."""
+    def default(value):
+        return value if defaults else argparse.SUPPRESS
+
+    options = argparse.ArgumentParser(add_help=False)
+    options.add_argument("--config", type=Path, default=default(None),
+                         help="configuration file (default: the embedded config/asap7.toml)")
+    options.add_argument("--build", default=default("build"),
+                         help="build folder for the cache, run folders, netlists, plots and unasked reports "
+                              "(default: build)")
+    options.add_argument("--jobs", type=int, default=default(None),
+                         help="ngspice processes at once (default: one for each CPU this process may use)")
+    options.add_argument("--scheduler", default=default(None),
+                         help="address of a Dask distributed scheduler to run the decks on (default: local workers)")
+    return options
+
+
 def parser() -> argparse.ArgumentParser:
-    main = argparse.ArgumentParser(prog="pinmargin", description="Aged timing models from BTI ring oscillators")
-    main.add_argument("--config", type=Path, default=None, help="configuration (default: the embedded asap7.toml)")
-    main.add_argument("--build", default="build", help="build folder for the cache and run folders")
-    main.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: one per core)")
-    main.add_argument("--scheduler", default=None, help="address of a Dask distributed scheduler to run decks on")
-    commands = main.add_subparsers(dest="command", required=True)
+    common = _common_options(defaults=False)
+    main = argparse.ArgumentParser(prog="pinmargin", description="Aged timing models from BTI ring oscillators",
+                                   parents=[_common_options(defaults=True)],
+                                   epilog="Reports go to BUILD/reports/ring_study.md and "
+                                          "BUILD/reports/stress_classification.md unless --report names a file; "
+                                          "make study writes them to doc/reports/. The options above may also "
+                                          "follow the command.")
+    main.add_argument("--version", action="version", version=_version(), help="print the version and commit")
+    commands = main.add_subparsers(dest="command", required=True, metavar="COMMAND", help="what to run")
 
-    ring = commands.add_parser("ring", help="ring-oscillator method").add_subparsers(dest="ring_command", required=True)
+    ring = commands.add_parser("ring", help="ring-oscillator method", parents=[common])
+    ring = ring.add_subparsers(dest="ring_command", required=True, metavar="STEP", help="ring step to run")
 
-    run = ring.add_parser("run", help="first-order link, planted series and n recovery at one supply")
-    run.add_argument("--kinds", nargs="+", choices=("pbti", "nbti"), default=["pbti", "nbti"])
-    run.add_argument("--vdd", type=float, default=None, help="stress supply (default: [ring] stress_vdd)")
-    run.add_argument("--temp", type=float, default=None, help="stress temperature in C")
+    run = ring.add_parser("run", help="first-order link, planted series and n recovery at one supply", parents=[common])
+    run.add_argument("--kinds", nargs="+", choices=("pbti", "nbti"), default=["pbti", "nbti"],
+                     help="ring pairs to run (default: pbti nbti)")
+    run.add_argument("--vdd", type=float, default=None, help="stress supply in V (default: [ring] stress_vdd)")
+    run.add_argument("--temp", type=float, default=None, help="stress temperature in C (default: [ring] stress_temp)")
     run.set_defaults(handler=command_ring_run)
 
-    study = ring.add_parser("study", help="supply study, calibration, inverter check and report")
-    study.add_argument("--report", default="doc/reports/ring_study.md", help="Markdown report to write")
-    study.add_argument("--calibration", default=None, help="calibration to write (default: [calibration] path)")
+    study = ring.add_parser("study", help="supply study, calibration, inverter check and report", parents=[common])
+    study.add_argument("--report", default=None,
+                       help="Markdown report to write (default: BUILD/reports/ring_study.md; "
+                            "make study writes doc/reports/ring_study.md)")
+    study.add_argument("--calibration", default=None,
+                       help="calibration to write (default: [calibration] path, calibration/asap7_tt_125c.toml)")
     study.set_defaults(handler=command_ring_study)
 
-    fit = ring.add_parser("fit", help="extract and fit measured ring frequencies")
+    fit = ring.add_parser("fit", help="extract and fit measured ring frequencies", parents=[common])
     fit.add_argument("--series", type=Path, required=True, help="CSV of time_s, f_sensitive_hz, f_insensitive_hz")
-    fit.add_argument("--kind", choices=("pbti", "nbti"), required=True)
+    fit.add_argument("--kind", choices=("pbti", "nbti"), required=True, help="which ring pair measured the series")
     fit.add_argument("--link-pct-per-mv", type=float, default=None,
                      help="first-order link S; simulated at the series supply and temperature when left out")
     fit.add_argument("--output", type=Path, default=None, help="write the fitted A, n and B here as TOML")
     fit.set_defaults(handler=command_ring_fit)
 
-    age = commands.add_parser("age", help="stress classes, aged netlists and the classification report")
+    age = commands.add_parser("age", help="stress classes, aged netlists and the classification report",
+                              parents=[common])
     age.add_argument("--cells", nargs="+", default=None, help="cells to age (default: the six characterised cells)")
-    age.add_argument("--report", default="doc/reports/stress_classification.md", help="Markdown report to write")
+    age.add_argument("--report", default=None,
+                     help="Markdown report to write (default: BUILD/reports/stress_classification.md; "
+                          "make study writes doc/reports/stress_classification.md)")
     age.set_defaults(handler=command_age)
 
-    check = commands.add_parser("check-stress", help="structural cross-check of the stress classes")
-    check.add_argument("--cells", nargs="+", default=None)
+    check = commands.add_parser("check-stress", help="structural cross-check of the stress classes", parents=[common])
+    check.add_argument("--cells", nargs="+", default=None, help="cells to check (default: the six characterised cells)")
     check.set_defaults(handler=command_check_stress)
 
-    inverter = commands.add_parser("inverter", help="maximum-gain shift of INVx1 against the formula")
-    inverter.add_argument("--vdd", type=float, default=None)
-    inverter.add_argument("--temp", type=float, default=None)
+    inverter = commands.add_parser("inverter", help="maximum-gain shift of INVx1 against the formula", parents=[common])
+    inverter.add_argument("--vdd", type=float, default=None, help="supply in V (default: [inverter] vdd)")
+    inverter.add_argument("--temp", type=float, default=None, help="temperature in C (default: [inverter] temp)")
     inverter.set_defaults(handler=command_inverter)
 
-    bench = commands.add_parser("bench", help="a signoff command bench; reads the SIGNOFF_* variables")
-    bench.add_argument("bench", choices=("ring_pbti", "ring_nbti", "inverter"))
+    bench = commands.add_parser("bench", help="a signoff command bench; reads the SIGNOFF_* variables", parents=[common])
+    bench.add_argument("bench", choices=("ring_pbti", "ring_nbti", "inverter"), help="bench to run")
     bench.set_defaults(handler=command_bench)
     return main
+
+
+def _cache_count(build: Path) -> int:
+    from .jobs import ResultCache
+
+    cache = ResultCache(build / "cache.sqlite")
+    try:
+        return cache.count()
+    except Exception:
+        return 0
+    finally:
+        cache.close()
 
 
 def main(argv=None) -> int:
@@ -347,6 +437,10 @@ def main(argv=None) -> int:
     except EXPECTED as error:
         log(f"error: {error}")
         return 1
+    except KeyboardInterrupt:
+        cache = Path(args.build) / "cache.sqlite"
+        log(f"interrupted: {cache} keeps {_cache_count(Path(args.build))} results; run the command again to resume")
+        return 130
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 import json
 import os
 import shutil
+import signal
 import sqlite3
 import sys
 import time
@@ -17,26 +18,42 @@ class ResultCache:
 
     def __init__(self, path: Path):
         self.path = Path(path)
-        self.path.parent.mkdir(parents=True, exist_ok=True)
-        self.connection = sqlite3.connect(self.path, timeout=120)
-        self.connection.execute("pragma journal_mode=wal")
-        self.connection.execute(
-            "create table if not exists result (key text primary key, deck text, values_json text, created real)"
-        )
-        self.connection.commit()
+        self.connection: sqlite3.Connection | None = None
+
+    # Open the file only once it exists or a result is stored, so a failed command leaves no empty cache
+    def _connect(self, create: bool) -> sqlite3.Connection | None:
+        if self.connection is None and (create or self.path.is_file()):
+            self.path.parent.mkdir(parents=True, exist_ok=True)
+            self.connection = sqlite3.connect(self.path, timeout=120)
+            self.connection.execute("pragma journal_mode=wal")
+            self.connection.execute(
+                "create table if not exists result (key text primary key, deck text, values_json text, created real)"
+            )
+            self.connection.commit()
+        return self.connection
 
     def get(self, key: str) -> dict[str, float] | None:
-        row = self.connection.execute("select values_json from result where key = ?", (key,)).fetchone()
+        connection = self._connect(create=False)
+        if connection is None:
+            return None
+        row = connection.execute("select values_json from result where key = ?", (key,)).fetchone()
         return None if row is None else json.loads(row[0])
 
     def put(self, key: str, deck_name: str, values: dict[str, float]) -> None:
-        self.connection.execute(
+        connection = self._connect(create=True)
+        connection.execute(
             "insert or replace into result values (?, ?, ?, ?)", (key, deck_name, json.dumps(values), time.time())
         )
-        self.connection.commit()
+        connection.commit()
+
+    def count(self) -> int:
+        connection = self._connect(create=False)
+        return 0 if connection is None else connection.execute("select count(*) from result").fetchone()[0]
 
     def close(self) -> None:
-        self.connection.close()
+        if self.connection is not None:
+            self.connection.close()
+            self.connection = None
 
 
 class Progress:
@@ -73,8 +90,24 @@ def _task(deck: Deck, folder: str, simulator: Simulator) -> dict[str, float]:
     return values
 
 
+def _ignore_interrupt() -> None:
+    # Workers and their ngspice ignore Ctrl-C; the client stops them and cleans up
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+
+
 def default_jobs() -> int:
-    return max(1, os.cpu_count() or 1)
+    """One worker for each CPU this process may run on."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
+
+
+def _remove_if_empty(folder: Path) -> None:
+    try:
+        folder.rmdir()
+    except OSError:
+        pass
 
 
 class Runner:
@@ -110,11 +143,14 @@ class Runner:
 
     def _simulate(self, decks, keys, missing, results, progress) -> None:
         own = self.executor is None
-        executor = self.executor or ProcessPoolExecutor(max_workers=min(self.jobs, len(missing)))
+        executor = self.executor or ProcessPoolExecutor(max_workers=min(self.jobs, len(missing)),
+                                                        initializer=_ignore_interrupt)
+        folders = []
         try:
             futures = {}
             for key, indices in missing.items():
                 folder = str((self.build / "runs" / key[:20]).resolve())
+                folders.append(folder)
                 future = executor.submit(_task, decks[indices[0]], folder, self.simulator)
                 futures[future] = key
             pending = set(futures)
@@ -136,6 +172,14 @@ class Runner:
                     for index in indices:
                         results[index] = values
                     progress.step(len(indices))
+        except KeyboardInterrupt:
+            # Let the running decks end, then drop every run folder of this batch
+            if own:
+                executor.shutdown(wait=True, cancel_futures=True)
+            for folder in folders:
+                shutil.rmtree(folder, ignore_errors=True)
+            _remove_if_empty(self.build / "runs")
+            raise
         finally:
             if own:
                 executor.shutdown(wait=True, cancel_futures=True)

@@ -69,3 +69,22 @@ def open_kit(name: str = "asap7", environ=None) -> Kit:
 
     flow_home = environ.get("FLOW_HOME")
     return Kit(name=name, pdk_root=root, flow_home=Path(flow_home) if flow_home else None)
+
+
+# The supplies and temperatures the kit's model cards are used at here: the corner supplies
+# (0.63 to 0.77 V) and the ring stress supplies up to 1.0 V with margin, and -40 to 125 C, the
+# span of the corner table. Outside it the BSIM-CMG cards are far from the 0.7 V they were fitted at.
+SUPPLY_RANGE_V = (0.5, 1.1)
+TEMPERATURE_RANGE_C = (-40.0, 125.0)
+
+
+def check_condition(vdd: float, temp: float, vdd_option: str, temp_option: str) -> None:
+    """Refuse a supply or temperature outside the range the kit's models serve here."""
+    low, high = SUPPLY_RANGE_V
+    if not low <= vdd <= high:
+        raise KitError(f"{vdd_option} = {vdd:g} V lies outside the supply range of the kit models here, "
+                       f"{low:g} to {high:g} V")
+    low, high = TEMPERATURE_RANGE_C
+    if not low <= temp <= high:
+        raise KitError(f"{temp_option} = {temp:g} C lies outside the temperature range of the kit models here, "
+                       f"{low:g} to {high:g} C")

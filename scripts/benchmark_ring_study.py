@@ -17,7 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def main() -> int:
     parser = argparse.ArgumentParser(description="Time the ring study from an empty cache")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice workers")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="ngspice workers (default: one for each CPU this process may use)")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "reports" / "benchmark.md",
                         help="Markdown table to append the result to")
     args = parser.parse_args()

@@ -132,7 +132,7 @@ def test_held_state_not_a_table_named(tmp_path):
 
 
 def test_missing_description_named():
-    with pytest.raises(CellError, match=r"no cell description nokit_cell\.toml in .*cells"):
+    with pytest.raises(CellError, match=r"no cell description for nokit_cell; described cells: DFFHQNx1_ASAP7_75t_R, "):
         load("nokit_cell")
 
 

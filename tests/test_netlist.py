@@ -348,6 +348,12 @@ def test_broken_structure(text, message):
         parse_subckts(text)
 
 
+@pytest.mark.parametrize("continuation", ["+A Y", "+ A Y", "+\tA Y", "+  A   Y"])
+def test_continuation_without_space_keeps_every_port(continuation):
+    text = f".subckt INVx VSS VDD\n{continuation}\nM0 Y A VSS VSS nmos_rvt nfin=2\n.ends\n"
+    assert parse_subckts(text)["INVx"].ports == ["VSS", "VDD", "A", "Y"]
+
+
 # Broken gate sources
 
 INVERTER = """.subckt INVx_AGED VSS VDD A Y

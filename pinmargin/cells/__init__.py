@@ -100,7 +100,8 @@ def parse(text: str, source: str) -> CellDescription:
 def load(name: str) -> CellDescription:
     path = FOLDER / f"{name}.toml"
     if not path.is_file():
-        raise CellError(f"no cell description {path.name} in {FOLDER}")
+        known = ", ".join(sorted(item.stem for item in FOLDER.glob("*.toml")))
+        raise CellError(f"no cell description for {name}; described cells: {known}")
     description = parse(path.read_text(), str(path))
     if description.name != name:
         raise CellError(f"{path}: describes {description.name}, not {name}")

@@ -12,6 +12,7 @@ def plot_supply_study(supply_studies, folder: Path) -> list[Path]:
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -50,6 +51,13 @@ def plot_supply_study(supply_studies, folder: Path) -> list[Path]:
         planted = [point.planted_amplitude_mv for point in study.points if point.held is not None]
         axis.loglog(supplies, fitted, "o", label=f"{study.kind.upper()} fitted")
         axis.loglog(supplies, planted, "--", label=f"{study.kind.upper()} planted")
+    # Label each simulated supply on the log axis, where the default shows only powers of ten
+    supplies = sorted({point.vdd for study in supply_studies for point in study.points if point.held is not None})
+    axis.xaxis.set_major_locator(matplotlib.ticker.FixedLocator(supplies))
+    axis.xaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%.1f"))
+    axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axis.yaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+    axis.yaxis.set_minor_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
     axis.set_xlabel("supply (V)")
     axis.set_ylabel("A (mV/s^n)")
     axis.grid(True, which="both", alpha=0.3)

@@ -110,6 +110,9 @@ def fit_measured_series(args, setup, log=print) -> int:
             raise SeriesError(f"--link-pct-per-mv {args.link_pct_per_mv} must be positive")
         link_per_mv = args.link_pct_per_mv / 100
     else:
+        from ..kit import check_condition
+
+        check_condition(measured.vdd, measured.temp, f"{args.series}: vdd", f"{args.series}: temp")
         cell = setup.cell(setup.config["ring"][args.kind]["cell"])
         study = run_ring_study(args.kind, setup.config, cell, setup.models, Condition(measured.vdd, measured.temp),
                                setup.runner, log=log, series=False)
