@@ -13,23 +13,53 @@ built yet stands in `signoff/pending`.
 
 ## Set-up and the two commands
 
-You need Python 3.11, ngspice 45 with the BSIM-CMG OSDI model, the ASAP7 PDK under `$PDK_ROOT/asap7`,
-GNU make and the `signoff` command, which is the project's sign-off tool. Both commands create the
-virtual environment `.venv` from `requirements.txt` on their first run.
+You need Python 3.11, GNU make, ngspice 45, the ASAP7 PDK and the `signoff` command, which is the
+project's sign-off tool. Both commands create the virtual environment `.venv` from `requirements.txt`
+on their first run.
+
+| item | where it is expected |
+|---|---|
+| ngspice 45 | `ngspice` on `PATH`, run in batch mode |
+| BSIM-CMG model | `$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`, loaded by `osdi` in the `.spiceinit` of each run folder; it is not looked up in the ngspice installation |
+| ASAP7 PDK | `$PDK_ROOT/asap7`: `netlist/asap7sc7p5t_28_{R,L}.sp` and `.cdl`, `models/ngspice/7nm_TT.pm` |
+| shipped Liberty headers | `$FLOW_HOME/platforms/asap7/lib/NLDM` |
+| `signoff` | on `PATH` |
 
 | command | what it does |
 |---|---|
 | `make study` | The main job on the embedded default `config/asap7.toml`: the planted ring series at 0.7, 0.8, 0.9 and 1.0 V and 125 C, the calibration `calibration/asap7_tt_125c.toml`, the inverter check and the report `doc/reports/ring_study.md` (plots in `build/reports/`), then the stress classes of the six cells, their netlists in `build/netlists/` and the report `doc/reports/stress_classification.md`. |
-| `make test` | `signoff run signoff/pinmargin.toml`, then pytest, then prints `signoff/pending`. It fails when either fails. |
+| `make test` | `signoff run signoff/pinmargin.toml`, then pytest even when signoff failed, then prints `signoff/pending`. It fails when either failed. |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`.
 
-Results are cached in `build/cache.sqlite` by the deck text and every file it reads, so a repeated
-or interrupted run simulates only what is missing. Use `--jobs N` to set the number of ngspice
-processes (one per core by default), for example `.venv/bin/pinmargin --jobs 2 ring study`. With
-`--scheduler ADDRESS` the decks run on the workers of a Dask `distributed` scheduler instead, which
-is how a characterisation outgrows one machine.
+Measured run times:
+
+| run | machine | time |
+|---|---|---|
+| `make study JOBS=6` at commit a444db99afff, empty cache | 8 cores, 6 ngspice workers | ring study 620 s (499 decks), then `age` about 8 min |
+| `.ci/run` at commit eaae639 (Release 1), clean clone | 8 cores | 499 s: venv 71 s, signoff 234 s, pytest 194 s |
+| `taskset -c 0,1 bash .ci/run` at Release 1 | 2 cores | 25 min: venv 92 s, signoff 1001 s, pytest 389 s |
+
+Results are cached in `BUILD/cache.sqlite` by the deck text and every file it reads, so a repeated
+or interrupted run simulates only what is missing. Ctrl-C ends a run with the number of results the
+cache keeps, and the same command resumes it. Every output of a command goes under the build folder
+(`--build`, default `build`), and a report goes into `doc/` only when `--report` names it there, as
+`make study` does. The common options `--build`, `--jobs`, `--config` and `--scheduler` may stand
+before or after the command:
+
+    .venv/bin/pinmargin --jobs 2 ring study
+    .venv/bin/pinmargin ring study --jobs 2
+    make study JOBS=2
+
+`--jobs N` sets the number of ngspice processes. By default there is one for each CPU the process
+may use, so `taskset -c 0,1` gives two. With `--scheduler ADDRESS` the decks run on the workers of a
+Dask `distributed` scheduler instead, which is how a characterisation outgrows one machine.
+
+Supplies must lie between 0.5 and 1.1 V and temperatures between -40 and 125 C. That span holds the
+kit's corner supplies (0.63 to 0.77 V), the ring stress supplies up to 1.0 V and the corner table's
+temperatures. Outside it the BSIM-CMG cards are used far from the 0.7 V they were fitted at, so
+a command refuses such a value before it simulates anything.
 
 | command | use |
 |---|---|
@@ -37,10 +67,15 @@ is how a characterisation outgrows one machine.
 | `pinmargin ring study [--report FILE] [--calibration FILE]` | the ring part of the main job: supply study, calibration, inverter check and report |
 | `pinmargin ring fit --series FILE.csv --kind pbti [--link-pct-per-mv S] [--output FILE.toml]` | extraction and fit of measured ring frequencies |
 | `pinmargin inverter [--vdd V] [--temp C]` | the inverter check alone |
-| `pinmargin age [--cells ...]` | stress classes, aged netlists and their report |
+| `pinmargin age [--cells ...] [--report FILE]` | stress classes, aged netlists and their report |
 | `pinmargin check-stress [--cells ...]` | the structural cross-check of the stress classes |
 | `pinmargin bench NAME` | a signoff command bench, which reads the `SIGNOFF_*` variables |
+| `pinmargin --version` | the version and the commit |
 | `scripts/benchmark_ring_study.py` | the ring study from an empty cache, with runs, CPU-seconds and wall time appended to `doc/reports/benchmark.md` |
+
+A report and every netlist header name the command and the commit. `make study` records the commit
+and whether tracked sources differ from it once at its start, because its first step rewrites the
+calibration that the second step reads.
 
 ## The threshold shift
 
