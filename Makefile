@@ -7,11 +7,14 @@ STAMP := $(VENV)/.installed
 JOBS ?=
 SIGNOFF_RUN ?= signoff run signoff/pinmargin.toml
 PYTEST_RUN ?= $(BIN)/python -m pytest -q -p no:cacheprovider tests
+SAMPLE_RUN ?= $(MAKE) --no-print-directory ci-sample
+REPORT ?=
+REPORT_OPTION := $(if $(REPORT),--report $(REPORT))
 JOBS_OPTION := $(if $(JOBS),--jobs $(JOBS))
 # The source state is recorded once, because the first step of a job rewrites tracked files
 JOB_STATE = PINMARGIN_JOB_STATE="$$($(BIN)/python -c 'from pinmargin.report import source_state; print(source_state())')"
 
-.PHONY: venv study test signoff pytest pending
+.PHONY: venv study grids ci-sample test signoff pytest pending
 
 venv: $(STAMP)
 
@@ -28,13 +31,25 @@ study: venv
 	$(BIN)/python -m pinmargin $(JOBS_OPTION) ring study --report doc/reports/ring_study.md && \
 	$(BIN)/python -m pinmargin $(JOBS_OPTION) age --report doc/reports/stress_classification.md
 
-# Tests: signoff whole, then pytest even when signoff failed, then the open items
+# Delay grid of the CI sample, grown at the fresh corner and committed; never run in CI
+grids: venv
+	$(BIN)/python -m pinmargin $(JOBS_OPTION) grids
+
+# CI sample: netlists from the committed calibration, then both CI corners' Liberty
+ci-sample: venv
+	@start=$$(date +%s); \
+	$(BIN)/python -m pinmargin $(JOBS_OPTION) age --cells DFFHQNx1_ASAP7_75t_R && \
+	$(BIN)/python -m pinmargin $(JOBS_OPTION) characterize --sample ci --lib-dir build/lib/ci $(REPORT_OPTION); \
+	status=$$?; echo "step ci-sample: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Tests: the CI sample, signoff whole, then pytest even when signoff failed, then the open items
 test: venv
 	@status=0; \
+	$(SAMPLE_RUN) || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory pending; \
-	if [ $$status -ne 0 ]; then echo "make test: signoff or pytest failed"; fi; \
+	if [ $$status -ne 0 ]; then echo "make test: the CI sample, signoff or pytest failed"; fi; \
 	exit $$status
 
 signoff: venv

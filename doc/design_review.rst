@@ -2,7 +2,8 @@ Design review
 =============
 
 Each row is a case in which the design failed or could fail, with its severity, the fix and the test
-or run that covers it. R1 to R11 come from the first review of the plan, S1 to S3 from the second.
+or run that covers it. R1 to R11 come from the first review of the plan, S1 to S7 from the work on Release 1, and T1 to T5
+from the review of the Release 2 plan.
 "Not built yet" means the part comes in a later release and the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -56,8 +57,8 @@ or run that covers it. R1 to R11 come from the first review of the plan, S1 to S
      - medium
      - ``netlist`` only in the ``[[cell]]`` tables of the six cells, and the transformer is idempotent on
        existing gate sources.
-     - ``tests/test_netlist.py`` (idempotence). The benches under the Release 2 configuration are not
-       built yet.
+     - ``tests/test_netlist.py`` (idempotence), and ``signoff run signoff/pinmargin.toml``, whose ring
+       and inverter rows pass under the configuration that gives DFFHQNx1 its corner netlists.
    * - R7
      - Two decks of one Dask worker rewrote one run folder under each other.
      - medium
@@ -147,3 +148,20 @@ or run that covers it. R1 to R11 come from the first review of the plan, S1 to S
      - A gate net is constant when it makes no logic transition, taken as a swing under VDD/2 over
        the cycle.
      - ``tests/test_structure.py`` (a swing just under and just over VDD/2).
+   * - T3
+     - Grid growth checked edge midpoints only. On the kit's setup-fall table the cell [20, 80] x
+       [40, 160] passes at all four edge midpoints, yet its centre misses by 2.93 ps.
+     - medium
+     - Grid growth simulates the centre of every cell as well as every edge midpoint, and adds a
+       point where either misses by more than 5% or 2 ps, whichever is larger.
+     - ``tests/test_characterize_grid.py`` (a surface curved along both axes whose edge midpoints
+       pass and whose centre misses, and misses just under and just over both limits).
+   * - T5
+     - The cell file gives ``next_state = "D"`` and QN = IQN, so QN is the complement of D. A mapping
+       test that checks cell names only passes with an inverted QN.
+     - low
+     - The writer takes the ff variables, next state and functions from the cell description, and
+       the mapped design is proved equivalent to its RTL.
+     - ``tests/test_yosys_mapping.py``: a copy of the written library with QN = IQ must fail the
+       proof against the kit's functional model of the cell. signoff's logic check simulates QN of
+       the netlist against the written function.

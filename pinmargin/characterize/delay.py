@@ -1,0 +1,150 @@
+# Clock-to-QN delay and transition
+
+from dataclasses import dataclass
+
+from ..jobs import Runner
+from ..liberty.model import Table
+from ..spice import Deck, render
+from .testbench import (CELL, CharacterizationError, Testbench, check_level, open_testbench, pwl, ramp_ps,
+                        time_text)
+
+TEMPLATE = "clock_to_qn_edge.sp.j2"
+MEASURES = ("qn_start", "delay", "transition")
+QN_EDGES = ("rise", "fall")
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# Deck timing in ps. An .ic start alone leaves the floating stack nodes at their DC level, which read
+# up to 0.4 ps faster than after a write cycle, so a fast clock pulse writes the old value again
+# first. D settles 120 ps before the measured ramp starts, and settling it 30 ps earlier moved no
+# delay by more than 0.01 ps.
+REWRITE_START_PS = 20.0
+REWRITE_RAMP_PS = 10.0
+REWRITE_END_PS = 120.0
+DATA_CHANGE_PS = 170.0
+DATA_RAMP_PS = 10.0
+EDGE_PS = 300.0
+POWER_UP_PS = 50.0
+WRITE_LEAD_PS = 100.0
+
+# In the write start QN toggles at the pulse, so the data change and the measured edge wait 35 ps per
+# fF of load, about seven time constants of the QN driver on the aged netlist at 125 C.
+WRITE_SETTLE_PS_PER_FF = 35.0
+
+# Stop limit after the CLK ramp ends. The deck stops at its last measure (autostop), and QN passed
+# its 90% point 557 ps after the ramp at 46.08 fF on the aged netlist at 125 C.
+WINDOW_PS = 3000.0
+
+STEP_PS = 1.0
+
+
+@dataclass(frozen=True)
+class ClockToQ:
+    """Clock-to-QN tables in ps over CLK transition (ps) and QN load (fF)."""
+
+    cell_rise: Table
+    cell_fall: Table
+    rise_transition: Table
+    fall_transition: Table
+
+
+def clock_to_q_deck(bench: Testbench, transition_ps: float, load_ff: float, qn_edge: str,
+                    step_ps: float = STEP_PS, start: str = "ic") -> Deck:
+    """One rising CLK edge that moves QN in the given direction.
+
+    The "ic" start holds the old value on the slave latch for the operating point before the rewrite
+    pulse. The "write" start ramps the supply up and lets that pulse write the old value, which is
+    the reference for the "ic" start.
+    """
+    if qn_edge not in QN_EDGES:
+        raise ValueError(f"unknown QN edge {qn_edge!r}")
+    if start not in ("ic", "write"):
+        raise ValueError(f"unknown start {start!r}")
+    if transition_ps <= 0:
+        raise ValueError(f"the CLK transition must be positive, not {transition_ps:g} ps")
+    if load_ff < 0:
+        raise ValueError(f"the load must not be negative, not {load_ff:g} fF")
+
+    # Set the old and new stored values
+    old = 1 if qn_edge == "rise" else 0
+    new = 1 - old
+    vdd = bench.vdd
+    lead = WRITE_LEAD_PS if start == "write" else 0.0
+    settle = WRITE_SETTLE_PS_PER_FF * load_ff if start == "write" else 0.0
+
+    # Build the sources
+    edge = lead + settle + EDGE_PS
+    edge_end = edge + ramp_ps(transition_ps)
+    change = lead + settle + DATA_CHANGE_PS
+    clock = [(0.0, 0.0), (lead + REWRITE_START_PS, 0.0), (lead + REWRITE_START_PS + REWRITE_RAMP_PS, vdd),
+             (lead + REWRITE_END_PS, vdd), (lead + REWRITE_END_PS + REWRITE_RAMP_PS, 0.0), (edge, 0.0),
+             (edge_end, vdd)]
+    data = [(change, bench.level(old)), (change + DATA_RAMP_PS, bench.level(new))]
+    if start == "write":
+        supply = f"pwl(0 0 {time_text(POWER_UP_PS)} {vdd:.9g})"
+        data = [(0.0, 0.0), (POWER_UP_PS, bench.level(old))] + data
+        initial = None
+    else:
+        supply = f"{vdd:.9g}"
+        data = [(0.0, bench.level(old))] + data
+        initial = bench.hold_stored(old)
+
+    # Pick the QN thresholds in the order the output crosses them
+    first, second = (0.1 * vdd, 0.9 * vdd) if qn_edge == "rise" else (0.9 * vdd, 0.1 * vdd)
+    label = f"QN {qn_edge}, CLK {transition_ps:g} ps, load {load_ff:g} fF"
+    return render(
+        TEMPLATE, f"{bench.cell} clock to {label}, {start} start", MEASURES,
+        title=bench.title(f"clock to {label}"), models=bench.models, netlist=str(bench.netlist),
+        temp=f"{bench.temp:g}", supply=supply, data=pwl(data), clock=pwl(clock), load=f"{load_ff:.9g}f",
+        instance=bench.instance, initial=initial, max_step=time_text(step_ps),
+        stop=time_text(edge_end + WINDOW_PS), edge=time_text(edge), half=f"{bench.half:.9g}",
+        first=f"{first:.9g}", second=f"{second:.9g}", output_edge=qn_edge,
+    )
+
+
+def clock_to_q_decks(netlist_path, models, vdd: float, temp: float, points, step_ps: float = STEP_PS,
+                     cell: str = CELL) -> list[Deck]:
+    """Two decks per (CLK transition ps, load fF) point, QN rise then QN fall."""
+    bench = open_testbench(netlist_path, models, vdd, temp, cell)
+    return [clock_to_q_deck(bench, transition, load, edge, step_ps)
+            for transition, load in points for edge in QN_EDGES]
+
+
+def read_edge(values: dict[str, float], qn_edge: str, vdd: float, where: str) -> tuple[float, float]:
+    """Return delay and transition in ps after checking that QN started at its old level."""
+    check_level(values["qn_start"], 0.0 if qn_edge == "rise" else vdd, vdd, "QN at the CLK edge", where)
+    delay, transition = values["delay"] * 1e12, values["transition"] * 1e12
+    if delay <= 0 or transition <= 0:
+        raise CharacterizationError(f"{where}: delay {delay:.4g} ps, transition {transition:.4g} ps")
+    return delay, transition
+
+
+def simulate_clock_to_q(runner: Runner, netlist_path, models, vdd: float, temp: float, points,
+                        step_ps: float = STEP_PS, cell: str = CELL) -> dict[str, list[float]]:
+    """Values in ps of the four tables at every point, in the order of the points."""
+    points = [(float(transition), float(load)) for transition, load in points]
+    decks = clock_to_q_decks(netlist_path, models, vdd, temp, points, step_ps, cell)
+    results = runner.run(decks, label=f"{cell} clock to QN")
+
+    tables: dict[str, list[float]] = {name: [] for name in TABLES}
+    for index in range(len(points)):
+        for offset, edge in enumerate(QN_EDGES):
+            deck = decks[2 * index + offset]
+            delay, transition = read_edge(results[2 * index + offset], edge, vdd, deck.name)
+            tables[f"cell_{edge}"].append(delay)
+            tables[f"{edge}_transition"].append(transition)
+    return tables
+
+
+def measure_clock_to_q(runner: Runner, netlist_path, models, vdd: float, temp: float, index_1, index_2,
+                       step_ps: float = STEP_PS, cell: str = CELL) -> ClockToQ:
+    """Simulate the full grid of CLK transition (index_1, ps) by QN load (index_2, fF)."""
+    index_1, index_2 = tuple(float(value) for value in index_1), tuple(float(value) for value in index_2)
+    points = [(transition, load) for transition in index_1 for load in index_2]
+    values = simulate_clock_to_q(runner, netlist_path, models, vdd, temp, points, step_ps, cell)
+
+    def table(name: str) -> Table:
+        flat = values[name]
+        rows = tuple(tuple(flat[row * len(index_2):(row + 1) * len(index_2)]) for row in range(len(index_1)))
+        return Table(index_1, index_2, rows)
+
+    return ClockToQ(*(table(name) for name in TABLES))

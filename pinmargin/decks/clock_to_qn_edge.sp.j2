@@ -1,0 +1,26 @@
+{{ title }}
+.include "{{ models }}"
+.include "{{ netlist }}"
+.temp {{ temp }}
+
+vdd vdd 0 {{ supply }}
+vss vss 0 0
+vd d 0 pwl({{ data }})
+vclk clk 0 pwl({{ clock }})
+cload qn 0 {{ load }}
+
+{{ instance }}
+{% if initial %}
+{{ initial }}
+{% endif %}
+
+* The maximum step is 1 ps. At CLK 20 ps and 2.88 fF on the fresh netlist at 25 C it kept every QN
+* delay and transition within 0.024 ps of a 0.2 ps step at 0.53 s per run against 1.76 s. A 2 ps step
+* (0.33 s) moved the QN fall transition by 0.108 ps (python -m pinmargin.characterize.step_study).
+* The run ends at its last measure (autostop), so the stop time is only a limit.
+.options autostop
+.tran {{ max_step }} {{ stop }} 0 {{ max_step }}
+.measure tran qn_start find v(qn) at={{ edge }}
+.measure tran delay trig v(clk) val={{ half }} td={{ edge }} rise=1 targ v(qn) val={{ half }} td={{ edge }} {{ output_edge }}=1
+.measure tran transition trig v(qn) val={{ first }} td={{ edge }} {{ output_edge }}=1 targ v(qn) val={{ second }} td={{ edge }} {{ output_edge }}=1
+.end

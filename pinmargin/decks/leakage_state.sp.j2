@@ -1,0 +1,19 @@
+{{ title }}
+.include "{{ models }}"
+.include "{{ netlist }}"
+.temp {{ temp }}
+
+vdd vdd 0 {{ vdd }}
+vss vss 0 0
+vd d 0 {{ data }}
+vclk clk 0 {{ clock }}
+
+{{ instance }}
+{{ initial }}
+
+* The .ic clamp feeds the leakage of the held node during the operating point, so the supply
+* current is read only after the clamp is released and the node has settled.
+.tran {{ max_step }} {{ stop }} 0 {{ max_step }}
+.measure tran supply_current avg i(vdd) from={{ settled }} to={{ stop }}
+.measure tran qn_end find v(qn) at={{ stop }}
+.end

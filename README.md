@@ -8,8 +8,9 @@ read.
 
 Built so far: the ring method on NAND2xp33_ASAP7_75t_R (PBTI) and NOR2xp33_ASAP7_75t_R (NBTI), the
 supply study that writes the calibration, the inverter check of the gate source on INVx1_ASAP7_75t_R,
-and the stress classification and aged netlists of the six sequential cells. Every part that is not
-built yet stands in `signoff/pending`.
+the stress classification and aged netlists of the six sequential cells, and Liberty of
+DFFHQNx1_ASAP7_75t_R (clock-to-QN delay and transition, pin capacitance and leakage) at the two CI
+corners. Every part that is not built yet stands in `signoff/pending`.
 
 ## Set-up and the two commands
 
@@ -28,7 +29,7 @@ on their first run.
 | command | what it does |
 |---|---|
 | `make study` | The main job on the embedded default `config/asap7.toml`: the planted ring series at 0.7, 0.8, 0.9 and 1.0 V and 125 C, the calibration `calibration/asap7_tt_125c.toml`, the inverter check and the report `doc/reports/ring_study.md` (plots in `build/reports/`), then the stress classes of the six cells, their netlists in `build/netlists/` and the report `doc/reports/stress_classification.md`. |
-| `make test` | `signoff run signoff/pinmargin.toml`, then pytest even when signoff failed, then prints `signoff/pending`. It fails when either failed. |
+| `make test` | Builds the CI sample (`make ci-sample`), runs `signoff run signoff/pinmargin.toml` and then pytest even when an earlier step failed, and prints `signoff/pending`. It fails when any step failed. |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`.
@@ -70,6 +71,8 @@ a command refuses such a value before it simulates anything.
 | `pinmargin age [--cells ...] [--report FILE]` | stress classes, aged netlists and their report |
 | `pinmargin check-stress [--cells ...]` | the structural cross-check of the stress classes |
 | `pinmargin bench NAME` | a signoff command bench, which reads the `SIGNOFF_*` variables |
+| `pinmargin characterize [--sample ci] [--cells ...] [--corners ...] [--lib-dir DIR] [--report FILE]` | delay, transition, pin capacitance and leakage of each cell at each corner, one Liberty file a corner, and the sample report |
+| `pinmargin grids [--cells ...] [--corner NAME]` | grows the delay grid of each cell and writes `pinmargin/grids/CELL.toml` |
 | `pinmargin --version` | the version and the commit |
 | `scripts/benchmark_ring_study.py` | the ring study from an empty cache, with runs, CPU-seconds and wall time appended to `doc/reports/benchmark.md` |
 
@@ -181,6 +184,53 @@ The kit's extraction links two ports of a parasitic subcircuit with 10 uOhm in e
 cell. ngspice cannot converge the current through such a link in SDFHx1, so the transformer treats a
 link below 1 mOhm as a short and merges its two nets.
 
+## Liberty of the CI sample
+
+`make ci-sample` writes the aged netlists of DFFHQNx1_ASAP7_75t_R from the committed calibration
+(`pinmargin age --cells DFFHQNx1_ASAP7_75t_R`), then characterises the cell at the two CI corners
+into `build/lib/ci/pinmargin_asap7_{corner}.lib`. `make ci-sample REPORT=doc/reports/ci_sample.md`
+also rewrites the committed report. Copies of both libraries are committed under `lib/ci/`, and
+signoff's `[[rebuilt]]` check compares them with the ones just built.
+
+| corner | netlist | VDD | temperature |
+|---|---|---|---|
+| tt_0p70v_25c | fresh, every gate source at 0 V | 0.70 V | 25 C |
+| tt_0p70v_125c_10y_held1 | aged, stored value 1 for 10 years | 0.70 V | 125 C |
+
+Clock-to-QN is simulated for QN rising and falling after one rising CLK edge. The flop starts from
+`.ic` on the slave latch node, and a short clock pulse writes the same value again so that the
+floating stack nodes carry the charge of a real write. D changes 120 ps before the measured edge.
+Delay is taken from CLK at 50% to QN at 50% of VDD and transition from 10% to 90%, the thresholds of
+the kit's header. Input edges are straight ramps whose full length is the transition over 0.8. The
+maximum time step is 1 ps: at 20 ps and 2.88 fF a 2 ps step moved a value by up to 0.108 ps from the
+0.2 ps result and a 1 ps step by 0.024 ps, at 0.33, 0.53 and 1.76 s a run
+(`python -m pinmargin.characterize.step_study`).
+
+Pin capacitance of D and CLK is the charge of the driving source over the swing, with a 20 ps
+ramp, CLK low while D moves and D at the stored value while CLK moves. Leakage is the supply current
+averaged from 100 to 200 ps after an `.ic` clamp on the latch nodes is released, in each of the eight
+states of CLK, D and the stored value, and `cell_leakage_power` is their mean.
+
+The delay grid starts from the kit's 7x7 index (5 to 320 ps by 0.72 to 46.08 fF). `make grids`
+simulates the midpoint of every interval along both axes and the centre of every cell at
+tt_0p70v_25c, and adds an index value where bilinear interpolation misses by more than 5% or 2 ps,
+whichever is larger. It writes `pinmargin/grids/DFFHQNx1_ASAP7_75t_R.toml`, which is committed, and
+CI characterises on that grid without growing it.
+
+The Liberty writer takes units, thresholds, slew derate, `default_max_transition` and the form of the
+operating conditions from the header of `asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib` and reads nothing
+else of that file. Operating conditions, `nom_voltage`, `nom_temperature` and `voltage_map` carry the
+corner's own values, and `area` is the size of the cell's macro in the kit's LEF. The `ff` group and
+the QN function come from the cell description. The tests read every written value back with
+liberty-parser.
+
+A Yosys script, `scripts/map_flops.tcl`, maps the design of `tests/cases/flop_pipeline.v` with
+`dfflibmap` on each written library and the kit's logic libraries for `abc`.
+`tests/test_yosys_mapping.py` requires every register to become DFFHQNx1_ASAP7_75t_R and proves the
+mapped design equivalent to its RTL, once with the cell modelled from the written library and once
+from the kit's functional model. A QN function written as `IQ` matches its own model, so only the
+second proof catches it.
+
 ## Inverter check
 
 INVx1 is swept in DC at 0.5 mV steps, fresh and with a 50 mV PMOS shift. The maximum-gain point is
@@ -190,11 +240,15 @@ at the fresh switching point with the output held at VDD/2.
 
 ## Sign-off
 
-`signoff/pinmargin.toml` includes the locked specification `signoff/pinmargin.limits.toml` and
-defines the command benches `ring_pbti`, `ring_nbti` and `inverter`, which run
-`python -m pinmargin bench NAME` on the netlist that signoff hands over. Its own rows bound the
-fitted shift at the last stress time to within 10% of the planted one, because the n rows cannot
-see the size of the shift. The fault `tests/faults/swapped_subtraction.patch` must fail the n rows,
+`signoff/pinmargin.toml` includes the locked specification `signoff/pinmargin.limits.toml`, gives
+each CI corner its Liberty file and DFFHQNx1 its corner netlist (`[[cell]] netlist`), and defines the
+command benches `ring_pbti`, `ring_nbti` and `inverter`, which run
+`python -m pinmargin bench NAME` on the netlist that signoff hands over. The locked rows include two
+that bound the fitted shift at the last stress time to within 10% of the planted one, because the n
+rows cannot see the size of the shift. On the Liberty, signoff checks that OpenSTA and Yosys read it,
+replays every delay and slew table in ngspice at a grid point and between points (5% or 2 ps), checks
+pin capacitance and leakage within a factor of 1.35, simulates the logic of QN against the written
+function, and bounds the median error against the kit's tables at tt_0p70v_25c at 25%. The fault `tests/faults/swapped_subtraction.patch` must fail the n rows,
 and `tests/faults/flipped_shift_sign.patch`, which makes every aged device stronger, must fail the
 inverter row and the PBTI link row. `tests/faults/clock_path_dc.patch`, which gives the clock path the
 DC shift, must make `pinmargin check-stress` fail.
@@ -204,4 +258,6 @@ DC shift, must make `pinmargin check-stress` fail.
 | `doc/reports/ring_study.md` | figures of the last `make study` run |
 | `calibration/asap7_tt_125c.toml` | the calibration that run wrote |
 | `doc/reports/stress_classification.md` | the stress class and shift of every transistor of the six cells in both held states |
+| `doc/reports/ci_sample.md` | the CI sample's tables beside the kit's, the grid, pin capacitance, leakage and the ageing ratios |
+| `lib/ci/*.lib` | the CI sample's Liberty |
 | `doc/design_review.rst` | failing cases of the design and the tests that cover them |
