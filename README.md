@@ -39,6 +39,7 @@ Measured run times:
 | run | machine | time |
 |---|---|---|
 | `make study JOBS=6` at commit a444db99afff, empty cache | 8 cores, 6 ngspice workers | ring study 620 s (499 decks), then `age` about 8 min |
+| `taskset -c 0,1 bash .ci/run` at commit b7f52d9, clean clone, other work on the remaining cores | 2 cores | 979 s: venv 60 s, CI sample 85 s, signoff 501 s, pytest 333 s |
 | `.ci/run` at commit eaae639 (Release 1), clean clone | 8 cores | 499 s: venv 71 s, signoff 234 s, pytest 194 s |
 | `taskset -c 0,1 bash .ci/run` at Release 1 | 2 cores | 25 min: venv 92 s, signoff 1001 s, pytest 389 s |
 
