@@ -10,6 +10,7 @@ PYTEST_RUN ?= $(BIN)/python -m pytest -q -p no:cacheprovider tests
 SAMPLE_RUN ?= $(MAKE) --no-print-directory ci-sample
 REPORT ?=
 REPORT_OPTION := $(if $(REPORT),--report $(REPORT))
+UNSEEN ?= 0
 JOBS_OPTION := $(if $(JOBS),--jobs $(JOBS))
 # The source state is recorded once, because the first step of a job rewrites tracked files
 JOB_STATE = PINMARGIN_JOB_STATE="$$($(BIN)/python -c 'from pinmargin.report import source_state; print(source_state())')"
@@ -39,7 +40,7 @@ grids: venv
 ci-sample: venv
 	@start=$$(date +%s); \
 	$(BIN)/python -m pinmargin $(JOBS_OPTION) age --cells DFFHQNx1_ASAP7_75t_R && \
-	$(BIN)/python -m pinmargin $(JOBS_OPTION) characterize --sample ci --lib-dir build/lib/ci $(REPORT_OPTION); \
+	$(BIN)/python -m pinmargin $(JOBS_OPTION) characterize --sample ci --lib-dir build/lib/ci --unseen $(UNSEEN) $(REPORT_OPTION); \
 	status=$$?; echo "step ci-sample: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # Tests: the CI sample, signoff whole, then pytest even when signoff failed, then the open items

@@ -35,15 +35,21 @@ from the review of the Release 2 plan.
      - Latch setup, latch hold and a blocking ICG enable have no clock-to-output edge, so half the
        latch and ICG tables had no criterion.
      - high
-     - A criterion per arc kind, and measures that always return a value.
-     - Not built yet (``plan:constraint_search``).
+     - A criterion per arc kind, and measures that always return a value (``find ... at=``, ``min``
+       and ``max`` over a window). The flop rows are built: QN within 10% of its new rail over a
+       window from three nominal delays, and QN at 1.1 nominal delays against VDD/2 for the pushout.
+     - Flop rows: ``tests/test_constraint_deck.py`` (rail limit just inside and just past, a QN that
+       comes back fails), ``tests/test_constraint_spice.py``. Latch and ICG rows are not built yet
+       (``plan:constraint_search``).
    * - R4
      - The own replay of a pushout value failed 1 ps short, and signoff's disturbance test may not
        match a pushout definition.
      - medium
-     - The replay tests the criterion that produced the value, and ``[models] differs`` names the
-       definition.
-     - Not built yet (``plan:constraint_search``).
+     - The replay tests the criterion that produced the value, and a pushout value also needs the
+       pass-fail criterion to hold. Every setup rise value of the CI sample is replayed at each
+       corner, and the CI sample fails when one does not hold or is not broken 1 ps short.
+     - ``make ci-sample`` (replay of the setup rise table at both CI corners),
+       ``tests/test_constraint_spice.py``, signoff's setup and hold items of the ``arcs`` check.
    * - R5
      - The result cache was keyed on the deck text only, so a changed aged netlist under the same
        include path reused stale results.
@@ -69,8 +75,10 @@ from the review of the Release 2 plan.
    * - R8
      - 3x3 constraint grids miss by up to 6.9 ps, and 7x7 at the old rates took 87 minutes of CI.
      - high
-     - Plan for 7x7 with seeded brackets and shared runs, about 43 minutes on 2 cores.
-     - ``.ci/run`` prints the time of each step. The characterisation is not built yet.
+     - Grids grow from 3x3 where interpolation misses, brackets come from finished neighbours, and
+       one run serves both criteria. The CI sample report gives the runs a point.
+     - ``.ci/run`` prints the time of each step; ``doc/reports/ci_sample.md`` (runs a point,
+       CPU-seconds a deck); ``tests/test_constraint_search.py`` (neighbour seeding and widening).
    * - R9
      - The surrogate's all-arc proof is 6144 bisections, too long for CI.
      - high
@@ -165,3 +173,19 @@ from the review of the Release 2 plan.
      - ``tests/test_yosys_mapping.py``: a copy of the written library with QN = IQ must fail the
        proof against the kit's functional model of the cell. signoff's logic check simulates QN of
        the netlist against the written function.
+   * - T1
+     - A constraint deck with a write cycle took 1.2 to 1.6 s, and growing the grid bisects every
+       edge midpoint as well, so the CI budget broke.
+     - high
+     - Decks start from ``.ic`` with a short rewrite pulse, constraint decks run at a 2 ps step
+       (0.045 ps median and 0.205 ps largest change against 1 ps over 196 points, bracket included),
+       grids grow in ``make grids`` at tt_0p70v_25c only, and CI characterises on the committed grids.
+     - ``tests/test_characterize_spice.py`` (``.ic`` start against a write cycle within 0.1 ps), the
+       unseen-point rows at both CI corners, the step times of ``.ci/run``.
+   * - T4
+     - Fresh setup and hold were never compared with the kit's tables, and many kit values lie within
+       5 ps of zero.
+     - medium
+     - A ``[[goal]]`` bounds ``kit_median_error_tt_0p70v_25c_constraints_pct`` at 25%, and the CI sample
+       report lists every constraint error in ps and in percent.
+     - The goal in ``signoff run signoff/pinmargin.toml``; ``doc/reports/ci_sample.md``.

@@ -316,7 +316,8 @@ def _sample(config: dict, args) -> tuple[list[str], list[dict]]:
 
 def command_characterize(args) -> int:
     from .cells import load as load_description
-    from .characterize.sample import characterize_corner
+    from .characterize.sample import (characterize_corner, constraint_settings, failed_replays, judge_unseen,
+                                      replay_table, sweep_values)
     from .report.ci_sample import write_sample_report
 
     started = time.monotonic()
@@ -333,20 +334,47 @@ def command_characterize(args) -> int:
                  f"edit the generator, not this file.",
                  "Every value comes from ngspice runs of pinmargin on the netlist of the corner."]
 
+    settings = constraint_settings(config)
     results = []
     for corner in corners:
         results += characterize_corner(setup.kit, setup.runner, Path(args.build), corner, names, folder, generator,
-                                       log=log)
+                                       settings, log=log)
+
+    # Replay one table a corner, sweep one setup and one hold value, and judge unseen points on request
+    replays, sweeps, unseen = {}, {}, {}
+    for result in results:
+        models = str(setup.kit.models(result.corner["process"]))
+        vdd, temp = float(result.corner["vdd"]), float(result.corner["temp"])
+        key = result.corner["name"], result.cell
+        log(f"{key[0]}: replaying {result.cell} setup rise_constraint")
+        arc = result.constraints["setup", "rise"]
+        criteria = {item.point: "pass_fail" if item.failed_first else "pushout" for item in arc.points}
+        replays[key] = replay_table(setup.runner, result.netlist, models, vdd, temp, result.cell, "setup", "rise",
+                                    arc.pushout, settings, criteria)
+        sweeps[key] = sweep_values(setup.runner, result, models, vdd, temp, settings)
+        if args.unseen:
+            seed = int(config_module.require(config["constraint"], "unseen_seed", "constraint"))
+            unseen[key] = judge_unseen(setup.runner, result.library, load_description(result.cell), result.netlist,
+                                       models, vdd, temp, settings, args.unseen, seed, log=log)
     report.parent.mkdir(parents=True, exist_ok=True)
-    write_sample_report(report, identity, config, setup, Path(args.build), results, started, cpu_before, log=log)
+    write_sample_report(report, identity, config, setup, Path(args.build), results, started, cpu_before, replays,
+                        sweeps, unseen, args.unseen, log=log)
     log(f"report written to {report}")
-    return 0
+
+    # Fail on a replayed value that does not hold or is not broken 1 ps short
+    failed = failed_replays(replays)
+    for (corner, cell), item in failed:
+        log(f"replay failed: {cell} setup rise_constraint at {corner}, D {item.point[0]:g} ps, CLK {item.point[1]:g} ps, "
+            f"{item.value_ps:.2f} ps: {'holds' if item.holds else 'does not hold'} at the value, "
+            f"{'broken' if item.broken_short else 'not broken'} 1 ps short")
+    return 1 if failed else 0
 
 
 def command_grids(args) -> int:
     from .cells import load as load_description
     from .characterize.grid import grid_path, write_grid
-    from .characterize.sample import find_corner, grow_cell_grid
+    from .characterize.sample import (constraint_groups, constraint_settings, find_corner, grow_cell_grid,
+                                      grow_constraint_grid)
 
     identity = run_identity(sys.argv[1:])
     config = config_module.load(args.config)
@@ -359,14 +387,30 @@ def command_grids(args) -> int:
         load_description(name)
     index_1 = config_module.require(settings, "index_1", "characterize")
     index_2 = config_module.require(settings, "index_2", "characterize")
+    constraint = config_module.require(config, "constraint", "configuration")
+    constraint_index = [config_module.require(constraint, key, "constraint") for key in ("index_1", "index_2")]
+    groups = args.groups or ["delay", "setup", "hold"]
     setup = Setup(args)
+    command = f"{identity['command']}` at commit `{identity['commit']}"
     for name in names:
-        log(f"{name}: growing the delay grid at {corner['name']}")
-        grid = grow_cell_grid(setup.runner, setup.kit, Path(args.build), corner, name, index_1, index_2, log=log)
-        path = grid_path(name)
-        write_grid(path, grid, name, f"{identity['command']}` at commit `{identity['commit']}")
-        log(f"{name}: {len(grid.index_1)} x {len(grid.index_2)} grid, {len(grid.additions)} index values added, "
-            f"written to {path}")
+        description = load_description(name)
+        if "delay" in groups:
+            log(f"{name}: growing the delay grid at {corner['name']}")
+            grid = grow_cell_grid(setup.runner, setup.kit, Path(args.build), corner, name, index_1, index_2, log=log)
+            path = grid_path(name)
+            write_grid(path, grid, name, command)
+            log(f"{name}: {len(grid.index_1)} x {len(grid.index_2)} delay grid, {len(grid.additions)} index values "
+                f"added, written to {path}")
+        for kind, timing_type in constraint_groups(description):
+            if kind not in groups:
+                continue
+            log(f"{name}: growing the {timing_type} grid at {corner['name']}")
+            grid = grow_constraint_grid(setup.runner, setup.kit, Path(args.build), corner, name, kind,
+                                        *constraint_index, constraint_settings(config), log=log)
+            path = grid_path(name, timing_type)
+            write_grid(path, grid, name, command, axes="constraint")
+            log(f"{name}: {len(grid.index_1)} x {len(grid.index_2)} {timing_type} grid, {len(grid.additions)} "
+                f"index values added, written to {path}")
     return 0
 
 
@@ -382,12 +426,44 @@ def command_inverter(args) -> int:
     return 0
 
 
+def _unseen_figures(setup: Setup, condition: Condition, count: int) -> dict[str, float]:
+    """Worst unseen-point ratio of each constraint table of the sample cell at the signoff corner."""
+    from .cells import load as load_description
+    from .characterize.sample import constraint_settings, judge_unseen, library_path
+
+    config = setup.config
+    sample = config_module.require(config.get("sample", {}), "ci", "sample")
+    corner = _environment("SIGNOFF_CORNER")
+    library = library_path(Path(config_module.require(sample, "lib_dir", "sample.ci")), corner)
+    if not library.is_file():
+        raise KitError(f"the Liberty of corner {corner} does not exist: {library}")
+    seed = int(config_module.require(config_module.require(config, "constraint", "configuration"), "unseen_seed",
+                                     "constraint"))
+    names = config_module.require(sample, "cells", "sample.ci")
+    if len(names) != 1:
+        raise config_module.ConfigError(f"the unseen bench judges one cell, not {names}")
+    judged = judge_unseen(setup.runner, library, load_description(names[0]), setup.netlist_path, setup.models,
+                          condition.vdd, condition.temp, constraint_settings(config), count, seed, log=log)
+    figures = {}
+    for table in judged:
+        figures[f"{table.kind}_{table.edge}_worst_ratio"] = table.worst_ratio
+        for point, table_ps, bisection_ps in table.rows:
+            log(f"{table.timing_type} {table.edge}_constraint at D {point[0]:g} ps, CLK {point[1]:g} ps: "
+                f"table {table_ps:.3f} ps, bisection {bisection_ps:.3f} ps")
+    for kind in ("setup", "hold"):
+        figures[f"{kind}_worst_ratio"] = max(table.worst_ratio for table in judged if table.kind == kind)
+    figures["runs_per_point"] = sum(table.runs for table in judged) / sum(len(table.rows) for table in judged)
+    return figures
+
+
 def command_bench(args) -> int:
     from .ring.study import run_ring_study
 
     condition = _signoff_condition()
     setup = Setup(args, signoff=True)
-    if args.bench in ("ring_pbti", "ring_nbti"):
+    if args.bench == "constraints_unseen":
+        figures = _unseen_figures(setup, condition, args.points)
+    elif args.bench in ("ring_pbti", "ring_nbti"):
         kind = args.bench.split("_")[1]
         cell = setup.cell(setup.config["ring"][kind]["cell"])
         study = run_ring_study(kind, setup.config, cell, setup.models, condition, setup.runner, log=log)
@@ -488,6 +564,9 @@ def parser() -> argparse.ArgumentParser:
     characterize.add_argument("--corners", nargs="+", default=None, help="corners (default: those of the sample)")
     characterize.add_argument("--lib-dir", default=None,
                               help="folder of the written libraries (default: BUILD/lib/SAMPLE, or BUILD/lib/cells)")
+    characterize.add_argument("--unseen", type=int, default=0,
+                              help="judge each constraint table at this many unseen points for the report "
+                                   "(default: 0; signoff's bench judges them in CI)")
     characterize.add_argument("--report", default=None,
                               help="Markdown report to write (default: BUILD/reports/SAMPLE_sample.md; "
                                    "make ci-sample REPORT=doc/reports/ci_sample.md writes the committed one)")
@@ -497,6 +576,8 @@ def parser() -> argparse.ArgumentParser:
                                 parents=[common])
     grids.add_argument("--cells", nargs="+", default=None, help="cells (default: those of [sample.ci])")
     grids.add_argument("--corner", default=None, help="corner to grow at (default: [characterize] grid_corner)")
+    grids.add_argument("--groups", nargs="+", choices=("delay", "setup", "hold"), default=None,
+                       help="grids to grow (default: delay setup hold)")
     grids.set_defaults(handler=command_grids)
 
     inverter = commands.add_parser("inverter", help="maximum-gain shift of INVx1 against the formula", parents=[common])
@@ -505,7 +586,10 @@ def parser() -> argparse.ArgumentParser:
     inverter.set_defaults(handler=command_inverter)
 
     bench = commands.add_parser("bench", help="a signoff command bench; reads the SIGNOFF_* variables", parents=[common])
-    bench.add_argument("bench", choices=("ring_pbti", "ring_nbti", "inverter"), help="bench to run")
+    bench.add_argument("bench", choices=("ring_pbti", "ring_nbti", "inverter", "constraints_unseen"),
+                       help="bench to run")
+    bench.add_argument("--points", type=int, default=8,
+                       help="unseen points a constraint table (default: 8, as in CI; the library run takes 16)")
     bench.set_defaults(handler=command_bench)
     return main
 

@@ -79,7 +79,7 @@ def test_kit_tables_of_the_shipped_cell(kit):
 
 
 def test_kit_tables_missing_cell_fails(kit):
-    with pytest.raises(CharacterizationError, match="has no cell nokit_DFF_R"):
+    with pytest.raises(CharacterizationError, match="asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib: no cell nokit_DFF_R"):
         kit_tables(kit.shipped_liberty("R", "tt"), "nokit_DFF_R", "QN", "CLK", "rising_edge")
 
 

@@ -1,5 +1,6 @@
 # Liberty writer, read back by liberty-parser, OpenSTA and Yosys
 
+import math
 import re
 import shutil
 import subprocess
@@ -11,7 +12,10 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
 from pinmargin.liberty.header import THRESHOLDS, read_kit_header
-from pinmargin.liberty.model import CellModel, InputPin, LeakageState, OutputPin, Table, TimingArc
+from pinmargin.liberty.model import (
+    CellModel, ConstraintArc, ConstraintTable, InputPin, LeakageState, OutputPin, Table, TimingArc,
+)
+from pinmargin.liberty.reader import read_constraint_tables, read_delay_tables
 from pinmargin.liberty.table import interpolate
 from pinmargin.liberty.writer import WriterError, condition_name, write_library
 
@@ -19,7 +23,9 @@ TRANSITIONS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
 LOADS = (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)
 CORNER = {"name": "tt_0p70v_125c", "process": "tt", "vdd": 0.7, "temp": 125, "netlist": "fresh"}
 GENERATOR = ["python -m pinmargin liberty --corner tt_0p70v_125c", "commit 0123456789ab"]
+CLOCK_TRANSITIONS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
 TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_NAMES = ("rise_constraint", "fall_constraint")
 RELATIVE = 1e-6
 
 
@@ -350,3 +356,255 @@ def test_zero_leakage_is_written(header, tmp_path):
     group = parse_liberty(path.read_text()).get_group("cell")
     assert [attributes(item)["value"] for item in group.get_groups("leakage_power")] == [0, 12.5]
     assert attributes(group)["cell_leakage_power"] == 6.25
+
+
+# Setup and hold groups on the data pin
+
+def made_up_constraint(base: float, slope: float, transitions=TRANSITIONS, clocks=CLOCK_TRANSITIONS) -> ConstraintTable:
+    """Values that cross zero, curve along the data transition and carry more digits than the writer prints."""
+    return ConstraintTable(transitions, clocks, tuple(
+        tuple(base + slope * x - 0.0613 * y + x * x / 9100 for y in clocks) for x in transitions))
+
+
+def setup_and_hold(edge: str, offset: float = 0.0) -> tuple:
+    return (
+        ConstraintArc("CLK", f"setup_{edge}", made_up_constraint(9.3 + offset, 0.09),
+                      made_up_constraint(3.1 + offset, 0.11)),
+        ConstraintArc("CLK", f"hold_{edge}", made_up_constraint(4.7 + offset, -0.04),
+                      made_up_constraint(-2.1 + offset, -0.05)),
+    )
+
+
+def constrained_flop(falling: bool = False) -> CellModel:
+    edge = "falling" if falling else "rising"
+    cell = made_up_flop(name="DFFLQNx1_ASAP7_75t_R" if falling else "DFFHQNx1_ASAP7_75t_R")
+    clock, data = cell.inputs
+    arc = replace(cell.outputs[0].arcs[0], timing_type=f"{edge}_edge")
+    return replace(
+        cell, ff={**cell.ff, "clocked_on": "!CLK" if falling else "CLK"},
+        inputs=(clock, replace(data, constraints=setup_and_hold(edge, 1.5 if falling else 0.0))),
+        outputs=(replace(cell.outputs[0], arcs=(arc,)),))
+
+
+def with_constraints(*constraints) -> CellModel:
+    cell = made_up_flop()
+    return replace(cell, inputs=(cell.inputs[0], replace(cell.inputs[1], constraints=constraints)))
+
+
+def setup_with(**changes) -> ConstraintArc:
+    return replace(setup_and_hold("rising")[0], **changes)
+
+
+def as_table(table: ConstraintTable) -> Table:
+    return Table(table.index_1, table.index_2, table.values)
+
+
+@pytest.fixture(scope="module")
+def constrained(header, tmp_path_factory):
+    cells = [constrained_flop(), constrained_flop(falling=True)]
+    path = write_library(tmp_path_factory.mktemp("constrained") / "constrained.lib", "asap7", header, CORNER,
+                         cells, GENERATOR)
+    print(f"wrote {path} with setup and hold groups")
+    return path, cells, parse_liberty(path.read_text())
+
+
+def test_constraint_template_reads_back(constrained):
+    _, _, library = constrained
+    kinds = [group.group_name for group in library.groups]
+    assert kinds == ["operating_conditions", "lu_table_template", "lu_table_template", "cell", "cell"]
+    names = [template.args[0] for template in library.get_groups("lu_table_template")]
+    print(f"templates {names}")
+    assert names == ["delay_template_7x7", "constraint_template_7x7"]
+
+    template = library.get_group("lu_table_template", "constraint_template_7x7")
+    assert sorted(attributes(template)) == ["index_1", "index_2", "variable_1", "variable_2"]
+    assert attributes(template)["variable_1"] == "constrained_pin_transition"
+    assert attributes(template)["variable_2"] == "related_pin_transition"
+    assert axis(template, "index_1") == pytest.approx(TRANSITIONS, rel=RELATIVE)
+    assert axis(template, "index_2") == pytest.approx(CLOCK_TRANSITIONS, rel=RELATIVE)
+
+
+def test_constraint_groups_read_back(constrained):
+    _, cells, library = constrained
+    for cell in cells:
+        group = library.get_group("cell", cell.name)
+        assert attributes(group.get_group("ff"))["clocked_on"] == cell.ff["clocked_on"]
+        for pin in cell.inputs:
+            timings = group.get_group("pin", pin.name).get_groups("timing")
+            print(f"{cell.name} pin {pin.name}: {len(timings)} timing groups")
+            assert len(timings) == len(pin.constraints)
+            for arc, timing in zip(pin.constraints, timings):
+                where = f"{cell.name} pin {pin.name} {arc.timing_type}"
+                assert_same(attributes(timing), {"related_pin": arc.related_pin, "timing_type": arc.timing_type},
+                            where)
+                assert [table.group_name for table in timing.groups] == list(CONSTRAINT_NAMES)
+
+                # Compare every value, negative ones included
+                for name in CONSTRAINT_NAMES:
+                    table = getattr(arc, name)
+                    written_table = timing.get_group(name)
+                    assert written_table.args == ["constraint_template_7x7"]
+                    assert sorted(attributes(written_table)) == ["values"]
+                    values = np.asarray(written_table.get_array("values"), dtype=float)
+                    print(f"{where} {name}: {values.shape} values, {np.sum(values < 0)} negative")
+                    assert values.shape == (len(table.index_1), len(table.index_2))
+                    assert values == pytest.approx(np.asarray(table.values), rel=RELATIVE)
+    assert np.min(np.asarray(cells[0].inputs[1].constraints[1].fall_constraint.values)) < 0
+
+
+def test_reader_returns_the_written_tables(constrained):
+    path, cells, _ = constrained
+    for cell in cells:
+        for arc in cell.inputs[1].constraints:
+            tables = read_constraint_tables(path, cell.name, "D", "CLK", arc.timing_type)
+            assert sorted(tables) == sorted(CONSTRAINT_NAMES)
+            for name in CONSTRAINT_NAMES:
+                expected, found = getattr(arc, name), tables[name]
+                print(f"{cell.name} {arc.timing_type} {name}: {len(found.index_1)}x{len(found.index_2)} read back")
+                assert isinstance(found, ConstraintTable)
+                assert found.index_1 == pytest.approx(expected.index_1, rel=RELATIVE)
+                assert found.index_2 == pytest.approx(expected.index_2, rel=RELATIVE)
+                assert np.asarray(found.values) == pytest.approx(np.asarray(expected.values), rel=RELATIVE)
+
+        # Read the delay tables of the same cell
+        arc = cell.outputs[0].arcs[0]
+        tables = read_delay_tables(path, cell.name, "QN", "CLK", arc.timing_type)
+        assert sorted(tables) == sorted(TABLE_NAMES)
+        for name in TABLE_NAMES:
+            assert np.asarray(tables[name].values) == pytest.approx(np.asarray(getattr(arc, name).values),
+                                                                      rel=RELATIVE)
+
+
+def test_opensta_checks_setup_and_hold_with_the_written_tables(constrained, tmp_path):
+    path, cells, _ = constrained
+    cell = cells[0]
+    (tmp_path / "pipeline.v").write_text(
+        "module pipeline (clk, d, q);\n  input clk, d;\n  output q;\n  wire middle;\n"
+        f"  {cell.name} first (.CLK(clk), .D(d), .QN(middle));\n"
+        f"  {cell.name} second (.CLK(clk), .D(middle), .QN(q));\nendmodule\n")
+    (tmp_path / "checks.tcl").write_text(
+        f"read_liberty {path}\n"
+        "read_verilog pipeline.v\n"
+        "link_design pipeline\n"
+        "create_clock -name clk -period 1000 [get_ports clk]\n"
+        "set_clock_transition 30 [get_clocks clk]\n"
+        "set_load 3.5 [get_ports q]\n"
+        + "".join(f"report_checks -{edge}_to second/D -path_delay {delay} -fields {{slew}} -digits 6\n"
+                  for delay in ("max", "min") for edge in ("rise", "fall")))
+    output = run_tool(["sta", "-no_init", "-no_splash", "-exit", "checks.tcl"], tmp_path)
+    assert not re.search(r"warning|error", output, re.IGNORECASE)
+
+    # Read the data edge and slew at second/D and the library check of each path
+    arrivals = re.findall(r"(\S+)\s+\S+\s+\S+ ([\^v]) second/D", output)
+    checks = re.findall(r"(\S+)\s+\S+\s+library (setup|hold) time", output)
+    print(f"arrivals {arrivals}, checks {checks}")
+    assert [edge for _, edge in arrivals] == ["^", "v", "^", "v"]
+    assert [kind for _, kind in checks] == ["setup", "setup", "hold", "hold"]
+
+    # Look each check up at the reported data slew and the 30 ps clock slew
+    setup, hold = cell.inputs[1].constraints
+    tables = (setup.rise_constraint, setup.fall_constraint, hold.rise_constraint, hold.fall_constraint)
+    looked_up = []
+    for (slew, edge), (value, kind), table in zip(arrivals, checks, tables):
+        ours = interpolate(as_table(table), float(slew), 30)
+
+        # Undo the sign OpenSTA gives the setup time, which it subtracts from the required time
+        looked_up.append(-float(value) if kind == "setup" else float(value))
+        print(f"{kind} with data {edge} at {slew} ps: OpenSTA {looked_up[-1]}, interpolate {ours}")
+        assert looked_up[-1] == pytest.approx(ours, rel=RELATIVE, abs=1e-5)
+
+    # Confirm that a negative hold time came through
+    assert min(looked_up) == looked_up[3] < 0
+
+
+def test_yosys_reads_constraint_groups_without_warning(constrained, tmp_path):
+    path, _, _ = constrained
+    output = run_tool(["yosys", "-q", "-p", f"read_liberty -lib {path}"], tmp_path)
+    assert output.strip() == ""
+
+
+def test_zero_and_negative_constraints_and_when_are_written(header, tmp_path):
+    zero_row = (0.0, -0.0, -1e-3, 0.0)
+    table = ConstraintTable((0.01, 7.5, 30.0), (2.5, 10.0, 40.0, 160.0),
+                            (zero_row, (-3.25, -7.0, -15.5, -41.0), (-0.5, 0.0, -9.75, -120.125)))
+    other = made_up_constraint(-4.2, -0.03, transitions=TRANSITIONS[:5])
+    cell = made_up_flop()
+    clock, data = cell.inputs
+    enable = InputPin("SE", 0.48, 0.47, constraints=(
+        ConstraintArc("CLK", "hold_rising", table, other, when="D"),
+        ConstraintArc("CLK", "setup_rising", other, table, when="!D"),
+    ))
+    cell = replace(cell, inputs=(clock, data, enable))
+    path = write_library(tmp_path / "signs.lib", "asap7", header, CORNER, [cell], GENERATOR)
+
+    # Read back the text and the tables
+    text = path.read_text()
+    print("\n".join(line for line in text.splitlines() if "constraint" in line))
+    assert '"0, 0, -0.001, 0", \\' in text
+    library = parse_liberty(text)
+    names = [template.args[0] for template in library.get_groups("lu_table_template")]
+    assert names == ["delay_template_7x7", "constraint_template_3x4", "constraint_template_5x7"]
+    timings = library.get_group("cell").get_group("pin", "SE").get_groups("timing")
+    assert [attributes(timing)["when"] for timing in timings] == ["D", "!D"]
+    for arc in enable.constraints:
+        tables = read_constraint_tables(path, cell.name, "SE", "CLK", arc.timing_type, when=arc.when)
+        for name in CONSTRAINT_NAMES:
+            assert tables[name].index_1 == pytest.approx(getattr(arc, name).index_1, rel=RELATIVE)
+            assert np.asarray(tables[name].values) == pytest.approx(np.asarray(getattr(arc, name).values),
+                                                                      rel=RELATIVE)
+    assert run_tool(["yosys", "-q", "-p", f"read_liberty -lib {path}"], tmp_path).strip() == ""
+    (tmp_path / "read.tcl").write_text(f"read_liberty {path}\n")
+    output = run_tool(["sta", "-no_init", "-no_splash", "-exit", "read.tcl"], tmp_path)
+    assert not re.search(r"warning|error", output, re.IGNORECASE)
+
+
+PLAIN = made_up_constraint(1.0, 0.1)
+
+
+def constraint_with(row: int, column: int, value: float) -> ConstraintTable:
+    rows = [list(values) for values in PLAIN.values]
+    rows[row][column] = value
+    return replace(PLAIN, values=tuple(tuple(values) for values in rows))
+
+
+@pytest.mark.parametrize("cell, message", [
+    (with_constraints(setup_with(timing_type="rising_edge")), "timing_type 'rising_edge' is not a constraint type"),
+    (with_constraints(setup_with(timing_type="setup")), "timing_type 'setup' is not a constraint type"),
+    (with_constraints(setup_with(timing_type="recovery_rising")), "timing_type 'recovery_rising'"),
+    (with_constraints(setup_with(related_pin="D")), "related_pin 'D' is not the clock pin of the cell \\(CLK\\)"),
+    (with_constraints(setup_with(related_pin="SE")), "related_pin 'SE' is not the clock pin"),
+    (with_constraints(setup_with(when="SE")), "when 'SE' names SE"),
+    (with_constraints(*setup_and_hold("rising"), setup_with()), "pin D: setup_rising from CLK is given twice"),
+    (with_constraints(setup_with(when="D"), setup_with(when="D")), "setup_rising from CLK when D is given twice"),
+    (replace(made_up_flop(), inputs=(replace(made_up_flop().inputs[0], constraints=setup_and_hold("rising")),
+                                     made_up_flop().inputs[1])),
+     "pin CLK: is the clock pin and cannot carry"),
+    (with_constraints(setup_with(rise_constraint=as_table(PLAIN))),
+     "rise_constraint: expected a ConstraintTable, got Table"),
+    (with_constraints(made_up_flop().outputs[0].arcs[0]), "expected a ConstraintArc, got TimingArc"),
+    (replace(made_up_flop(), inputs=(made_up_flop().inputs[0],
+                                     replace(made_up_flop().inputs[1], constraints=setup_with()))),
+     "constraints must be a tuple of ConstraintArc"),
+    (with_constraints(setup_with(fall_constraint=replace(PLAIN, index_1=TRANSITIONS[::-1]))),
+     "fall_constraint: table: index_1 is not strictly increasing"),
+    (with_constraints(setup_with(fall_constraint=replace(PLAIN, index_2=(10.0, 10.0) + CLOCK_TRANSITIONS[2:]))),
+     "index_2 is not strictly increasing at 10.0, 10.0"),
+    (with_constraints(setup_with(rise_constraint=constraint_with(2, 3, math.nan))),
+     "values row 2 holds nan"),
+    (with_constraints(setup_with(rise_constraint=constraint_with(6, 0, -math.inf))),
+     "values row 6 holds -inf"),
+    (with_constraints(setup_with(rise_constraint=replace(
+        PLAIN, values=PLAIN.values[:1] + (PLAIN.values[1][:-1],) + PLAIN.values[2:]))),
+     "values row 1 has 6 entries for 7 index_2 points"),
+    (with_constraints(setup_with(rise_constraint=replace(PLAIN, values=PLAIN.values[:-1]))),
+     "values has 6 rows for 7 index_1 points"),
+    (with_constraints(setup_with(rise_constraint=replace(PLAIN, index_1=(0.0,) + TRANSITIONS[1:]))),
+     "index_1 starts at 0.0 ps, but a pin transition must be positive"),
+    (with_constraints(setup_with(rise_constraint=replace(PLAIN, index_2=(-5.0,) + CLOCK_TRANSITIONS[1:]))),
+     "index_2 starts at -5.0 ps"),
+])
+def test_bad_constraint_fails_and_writes_nothing(header, tmp_path, cell, message):
+    print(f"expecting: {message}")
+    with pytest.raises(WriterError, match=message):
+        write_library(tmp_path / "bad.lib", "asap7", header, CORNER, [cell], GENERATOR)
+    assert not (tmp_path / "bad.lib").exists()

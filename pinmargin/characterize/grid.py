@@ -238,17 +238,24 @@ def grow_grid(index_1, index_2, simulate: Callable[[list[Point]], Mapping[str, S
         index_2 = tuple(sorted(set(index_2) | {value for axis, value in wanted if axis == "index_2"}))
 
 
-def grid_path(cell: str) -> Path:
-    return GRID_DIR / f"{cell}.toml"
+# Axis labels of the grid files: delay tables, and constraint tables named by timing type
+AXIS_NAMES = {"delay": ("CLK transition in ps", "QN load in fF"),
+              "constraint": ("D transition in ps", "CLK transition in ps")}
 
 
-def write_grid(path, grid: Grid, cell: str, command: str) -> None:
+def grid_path(cell: str, group: str | None = None) -> Path:
+    """The delay grid of a cell, or the grid of one of its constraint groups (setup_rising, hold_rising)."""
+    return GRID_DIR / (f"{cell}.toml" if group is None else f"{cell}.{group}.toml")
+
+
+def write_grid(path, grid: Grid, cell: str, command: str, axes: str = "delay") -> None:
     """Write the grid file; the first line names the command that generated it."""
+    first, second = AXIS_NAMES[axes]
     lines = [f"{HEADER} `{command}`; run it again instead of editing this file",
              f'cell = "{cell}"',
-             "# CLK transition in ps",
+             f"# {first}",
              "index_1 = [" + ", ".join(repr(value) for value in grid.index_1) + "]",
-             "# QN load in fF",
+             f"# {second}",
              "index_2 = [" + ", ".join(repr(value) for value in grid.index_2) + "]"]
     for addition in grid.additions:
         miss = addition.worst

@@ -1,18 +1,19 @@
 # Cell characterisation into Liberty
 
-import re
 import statistics
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .. import cells as cell_module
 from ..kit import Kit, cell_vt
 from ..liberty.header import read_kit_header
 from ..liberty.lef import kit_lef, macro_area_um2
-from ..liberty.model import CellModel, LeakageState, OutputPin, Table, TimingArc
+from ..liberty.model import CellModel, ConstraintArc, LeakageState, OutputPin, Table, TimingArc
 from ..liberty.table import interpolate
 from ..liberty.writer import write_library
 from .capacitance import measure_capacitance
+from .constraint import ArcTables, search_tables
+from .constraint_search import Settings
 from .delay import QN_EDGES, TABLES, ClockToQ, clock_to_q_deck, measure_clock_to_q, read_edge, simulate_clock_to_q
 from .grid import Grid, grid_path, read_grid
 from .leakage import measure_leakage
@@ -32,6 +33,21 @@ class CornerResult:
     model: CellModel
     clock_to_q: ClockToQ
     library: Path
+    constraints: dict = field(default_factory=dict)
+
+
+def constraint_settings(config: dict) -> Settings:
+    section = config.get("constraint", {})
+    return Settings(pushout_fraction=float(section.get("pushout_fraction", Settings.pushout_fraction)),
+                    step_ps=float(section.get("step_ps", Settings.step_ps)))
+
+
+def constraint_groups(description) -> list[tuple[str, str]]:
+    """(kind, timing_type) of the data constraints of a cell, named after its active clock edge."""
+    if description.group != "ff":
+        raise CharacterizationError(f"{description.name}: only flip-flops are characterised so far, "
+                                    f"not a {description.group}")
+    return [(kind, f"{kind}_{description.active}") for kind in ("setup", "hold")]
 
 
 def netlist_path(build: Path, corner: str, cell: str) -> Path:
@@ -59,9 +75,22 @@ def _timing_type(description) -> str:
     return f"{description.active}_edge"
 
 
-def cell_model(kit: Kit, description, grid: Grid, clock_to_q: ClockToQ, pins: dict, leakage) -> CellModel:
-    """Assemble the cell from its description and the measured tables, capacitances and leakage."""
+def cell_model(kit: Kit, description, grid: Grid, clock_to_q: ClockToQ, pins: dict, leakage,
+               constraints: dict | None = None) -> CellModel:
+    """Assemble the cell from its description and the measured tables, capacitances and leakage.
+
+    constraints maps (kind, edge) to the searched tables; the pushout tables go into the data pin.
+    """
     liberty = description.liberty
+    if constraints:
+        arcs = tuple(ConstraintArc(description.clock, timing_type, constraints[kind, "rise"].pushout,
+                                   constraints[kind, "fall"].pushout)
+                     for kind, timing_type in constraint_groups(description))
+        data_pins = [pin for pin in description.inputs if pin != description.clock]
+        if len(data_pins) != 1:
+            raise CharacterizationError(f"{description.name}: constraints need one data pin, not {data_pins}")
+        pins = dict(pins)
+        pins[data_pins[0]] = replace(pins[data_pins[0]], constraints=arcs)
     arc = TimingArc(description.clock, _timing_type(description), "non_unate", clock_to_q.cell_rise,
                     clock_to_q.cell_fall, clock_to_q.rise_transition, clock_to_q.fall_transition)
     outputs = tuple(OutputPin(pin, liberty["functions"][pin], max(grid.index_2), (arc,))
@@ -72,8 +101,20 @@ def cell_model(kit: Kit, description, grid: Grid, clock_to_q: ClockToQ, pins: di
                      tuple(LeakageState(when, power) for when, power in leakage))
 
 
+def search_constraints(runner, description, netlist: Path, models: str, vdd: float, temp: float,
+                       settings: Settings, log=print) -> dict[tuple[str, str], ArcTables]:
+    """Setup and hold tables of the data pin on the committed grid of each timing group."""
+    found = {}
+    for kind, timing_type in constraint_groups(description):
+        grid = read_grid(grid_path(description.name, timing_type), description.name)
+        log(f"{description.name} {timing_type} on a {len(grid.index_1)} x {len(grid.index_2)} grid")
+        found.update(search_tables(runner, netlist, models, vdd, temp, grid.index_1, grid.index_2, settings,
+                                   kinds=(kind,), cell=description.name, log=log))
+    return found
+
+
 def characterize_corner(kit: Kit, runner, build: Path, corner: dict, names, folder: Path, generator: list[str],
-                        log=print) -> list[CornerResult]:
+                        settings: Settings, log=print) -> list[CornerResult]:
     """Simulate every cell at one corner and write the corner's library."""
     models = str(kit.models(corner["process"]))
     vdd, temp = float(corner["vdd"]), float(corner["temp"])
@@ -86,8 +127,10 @@ def characterize_corner(kit: Kit, runner, build: Path, corner: dict, names, fold
         clock_to_q = measure_clock_to_q(runner, netlist, models, vdd, temp, grid.index_1, grid.index_2, cell=name)
         pins = measure_capacitance(runner, netlist, models, vdd, temp, cell=name)
         leakage = measure_leakage(runner, netlist, models, vdd, temp, cell=name)
-        model = cell_model(kit, description, grid, clock_to_q, pins, leakage)
-        results.append(CornerResult(corner, name, netlist, model, clock_to_q, library_path(folder, corner["name"])))
+        constraints = search_constraints(runner, description, netlist, models, vdd, temp, settings, log=log)
+        model = cell_model(kit, description, grid, clock_to_q, pins, leakage, constraints)
+        results.append(CornerResult(corner, name, netlist, model, clock_to_q, library_path(folder, corner["name"]),
+                                    constraints))
 
     # Write one library for the corner
     vts = {cell_vt(name) for name in names}
@@ -150,40 +193,14 @@ def fresh_subset(runner, models: str, vdd: float, temp: float, netlist: Path, ce
 
 # Kit tables for the report
 
-def _cell_text(text: str, cell: str, source: Path) -> str:
-    start = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*\{{", text, re.MULTILINE)
-    if not start:
-        raise CharacterizationError(f"{source} has no cell {cell}")
-    depth = 0
-    for position in range(start.end() - 1, len(text)):
-        if text[position] == "{":
-            depth += 1
-        elif text[position] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[start.start():position + 1]
-    raise CharacterizationError(f"{source}: cell {cell} is not closed")
-
-
 def kit_tables(path: Path, cell: str, output: str, related_pin: str, timing_type: str) -> dict[str, Table]:
     """The shipped delay and transition tables of one arc, read for comparison in the report only."""
-    from liberty.parser import parse_liberty
+    from ..liberty.reader import ReaderError, read_delay_tables
 
-    text = Path(path).read_text()
-    group = parse_liberty("library (kit) {\n" + _cell_text(text, cell, path) + "\n}\n")
-    cell_group = group.get_group("cell", cell)
-    pin = cell_group.get_group("pin", output)
-    for timing in pin.get_groups("timing"):
-        if str(timing["related_pin"]).strip('"') == related_pin and str(timing["timing_type"]) == timing_type:
-            tables = {}
-            for name in TABLES:
-                table = timing.get_group(name)
-                index_1 = tuple(float(value) for value in table.get_array("index_1")[0])
-                index_2 = tuple(float(value) for value in table.get_array("index_2")[0])
-                values = tuple(tuple(float(value) for value in row) for row in table.get_array("values"))
-                tables[name] = Table(index_1, index_2, values)
-            return tables
-    raise CharacterizationError(f"{path}: {cell} pin {output} has no {timing_type} arc from {related_pin}")
+    try:
+        return read_delay_tables(path, cell, output, related_pin, timing_type)
+    except ReaderError as error:
+        raise CharacterizationError(str(error)) from None
 
 
 @dataclass(frozen=True)
@@ -233,3 +250,117 @@ def grow_cell_grid(runner, kit: Kit, build: Path, corner: dict, cell: str, index
                                    cell=cell)
 
     return grow_grid(index_1, index_2, simulate, log=log)
+
+
+def grow_constraint_grid(runner, kit: Kit, build: Path, corner: dict, cell: str, kind: str, index_1, index_2,
+                         settings: Settings, log=print) -> Grid:
+    """Grow the grid of one constraint group on the pushout values of its rise and fall tables."""
+    from .constraint import search_points
+    from .grid import grow_grid
+
+    netlist = netlist_path(build, corner["name"], cell)
+    models = str(kit.models(corner["process"]))
+
+    def simulate(points):
+        return {f"{edge}_constraint": [result.pushout for result in search_points(
+                    runner, netlist, models, float(corner["vdd"]), float(corner["temp"]), kind, edge, points,
+                    settings, cell=cell, log=log)]
+                for edge in ("rise", "fall")}
+
+    return grow_grid(index_1, index_2, simulate, log=log)
+
+
+# Unseen constraint points
+
+@dataclass(frozen=True)
+class UnseenTable:
+    kind: str
+    timing_type: str
+    edge: str
+    rows: tuple
+    worst_ratio: float
+    worst_at: tuple[float, float]
+    runs: int
+
+
+def judge_unseen(runner, library: Path, description, netlist: Path, models: str, vdd: float, temp: float,
+                 settings: Settings, count: int, seed: int, log=print) -> list[UnseenTable]:
+    """Bisect points that no grid held and compare them with the written tables, one Sobol draw a table."""
+    from ..liberty.reader import ReaderError, read_constraint_tables
+    from .constraint import search_points
+    from .unseen import table_at, unseen_points, worst_unseen
+
+    judged = []
+    for number, (kind, timing_type) in enumerate(constraint_groups(description)):
+        data_pin = next(pin for pin in description.inputs if pin != description.clock)
+        try:
+            tables = read_constraint_tables(library, description.name, data_pin, description.clock, timing_type)
+        except ReaderError as error:
+            raise CharacterizationError(str(error)) from None
+        for offset, edge in enumerate(("rise", "fall")):
+            table = tables[f"{edge}_constraint"]
+            points = unseen_points(count, table.index_1, table.index_2, seed + 2 * number + offset)
+            results = search_points(runner, netlist, models, vdd, temp, kind, edge, points, settings,
+                                    seed=table, cell=description.name, log=log)
+            rows = tuple((result.point, table_at(table, result.point, f"{timing_type} {edge}_constraint"),
+                          result.pushout) for result in results)
+            ratio, point = worst_unseen(list(rows))
+            judged.append(UnseenTable(kind, timing_type, edge, rows, ratio, point,
+                                      sum(result.runs for result in results)))
+    return judged
+
+
+# Replay of written values
+
+@dataclass(frozen=True)
+class Replay:
+    point: tuple[float, float]
+    value_ps: float
+    holds: bool
+    broken_short: bool
+
+
+def replay_table(runner, netlist: Path, models: str, vdd: float, temp: float, cell: str, kind: str, edge: str,
+                 table, settings: Settings, criteria=None) -> list[Replay]:
+    """Replay every value of one table: the criterion holds at the value and is broken 1 ps short.
+
+    criteria maps a point to the criterion that produced its value (pushout, or pass_fail where the
+    cell failed before the pushout was reached).
+    """
+    from .constraint import replay_values
+
+    bench = open_testbench(netlist, models, vdd, temp, cell)
+    items = [((data, clock), table.values[row][column], (criteria or {}).get((data, clock), "pushout"))
+             for row, data in enumerate(table.index_1) for column, clock in enumerate(table.index_2)]
+    found = replay_values(runner, bench, kind, edge, items, settings)
+    return [Replay(point, value, holds, broken) for (point, value, _), (holds, broken) in zip(items, found)]
+
+
+def failed_replays(replays: dict) -> list:
+    """(corner and cell, replay) of every value that does not hold or is not broken 1 ps short."""
+    return [(key, item) for key, items in replays.items() for item in items if not (item.holds and item.broken_short)]
+
+
+# Sweep of one setup and one hold value
+
+SWEEP_POINT = (40.0, 40.0)
+SWEEP_HALF_WIDTH_PS = 2.0
+SWEEP_STEP_PS = 0.5
+
+
+def sweep_values(runner, result: CornerResult, models: str, vdd: float, temp: float, settings: Settings) -> list:
+    """Sweep the skew around the rise_constraint value of setup and of hold at one point."""
+    from .constraint import state_changes, sweep
+
+    bench = open_testbench(result.netlist, models, vdd, temp, result.cell)
+    found = []
+    for kind in ("setup", "hold"):
+        arc = result.constraints[kind, "rise"]
+        item = next((entry for entry in arc.points if entry.point == SWEEP_POINT), None)
+        if item is None:
+            raise CharacterizationError(f"the {kind} grid of {result.cell} holds no point {SWEEP_POINT}")
+        criterion = "pass_fail" if item.failed_first else "pushout"
+        swept = sweep(runner, bench, kind, "rise", SWEEP_POINT, item.pushout, SWEEP_HALF_WIDTH_PS, SWEEP_STEP_PS,
+                      criterion, settings)
+        found.append(((kind, "rise", SWEEP_POINT, item.pushout), state_changes(swept)))
+    return found

@@ -27,11 +27,32 @@ class TimingArc:
 
 
 @dataclass(frozen=True)
+class ConstraintTable:
+    """A constraint table in ps: index_1 constrained (data) pin transition, index_2 related (clock) pin transition."""
+
+    index_1: tuple[float, ...]
+    index_2: tuple[float, ...]
+    values: tuple[tuple[float, ...], ...]
+
+
+@dataclass(frozen=True)
+class ConstraintArc:
+    """A setup or hold timing group of an input pin; rise_constraint is for the data pin rising."""
+
+    related_pin: str
+    timing_type: str
+    rise_constraint: ConstraintTable
+    fall_constraint: ConstraintTable
+    when: str | None = None
+
+
+@dataclass(frozen=True)
 class InputPin:
     name: str
     rise_capacitance_ff: float
     fall_capacitance_ff: float
     clock: bool = False
+    constraints: tuple[ConstraintArc, ...] = ()
 
     @property
     def capacitance_ff(self) -> float:

@@ -6,11 +6,11 @@ from pathlib import Path
 
 from ..kit import KNOWN_KITS
 from .header import THRESHOLDS, Header
-from .model import CellModel, InputPin, LeakageState, OutputPin, Table, TimingArc
+from .model import CellModel, ConstraintArc, ConstraintTable, InputPin, LeakageState, OutputPin, Table, TimingArc
 from .table import TableError, check_table, is_number
 
-# The Liberty text is written here directly. liberty-parser is used only by the tests, which read
-# a written library back and compare every value with the cell models.
+# The Liberty text is written here directly. liberty-parser is used only to read libraries back, in
+# the reader and in the tests, which compare every written value with the cell models.
 
 
 class WriterError(ValueError):
@@ -24,7 +24,9 @@ DELAY_TIMING_TYPES = (
     "combinational", "combinational_rise", "combinational_fall", "rising_edge", "falling_edge",
     "preset", "clear", "three_state_enable", "three_state_disable",
 )
+CONSTRAINT_TIMING_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
 TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_NAMES = ("rise_constraint", "fall_constraint")
 FF_KEYS = ("variables", "clocked_on", "next_state")
 CORNER_KEYS = ("name", "process", "vdd", "temp")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -126,6 +128,35 @@ def _check_table(table: Table, where: str) -> None:
         raise WriterError(f"{where}: {error}") from None
 
 
+def _check_constraint_table(table: ConstraintTable, where: str) -> None:
+    if not isinstance(table, ConstraintTable):
+        _fail(where, f"expected a ConstraintTable, got {type(table).__name__}")
+
+    # Check shape, order and finite values
+    _check_table(Table(table.index_1, table.index_2, table.values), where)
+
+    # Keep negative and zero values, which hold and setup times often are, and refuse a transition of 0 ps or less
+    for name in ("index_1", "index_2"):
+        first = getattr(table, name)[0]
+        if not first > 0:
+            _fail(where, f"{name} starts at {first!r} ps, but a pin transition must be positive")
+
+
+def _check_constraint(arc: ConstraintArc, inputs: dict, clocks: list, where: str) -> None:
+    if not isinstance(arc, ConstraintArc):
+        _fail(where, f"expected a ConstraintArc, got {type(arc).__name__}")
+    if arc.related_pin not in clocks:
+        _fail(where, f"related_pin {arc.related_pin!r} is not the clock pin of the cell ({', '.join(clocks)})")
+    if arc.timing_type not in CONSTRAINT_TIMING_TYPES:
+        _fail(where, f"timing_type {arc.timing_type!r} is not a constraint type "
+                     f"({', '.join(CONSTRAINT_TIMING_TYPES)})")
+    if arc.when is not None:
+        _expression(arc.when, where, "when")
+        _references(arc.when, inputs, where, "when")
+    for table_name in CONSTRAINT_NAMES:
+        _check_constraint_table(getattr(arc, table_name), f"{where} {table_name}")
+
+
 def _check_arc(arc: TimingArc, inputs: dict, where: str) -> None:
     if not isinstance(arc, TimingArc):
         _fail(where, f"expected a TimingArc, got {type(arc).__name__}")
@@ -187,10 +218,29 @@ def _check_cell(cell: CellModel) -> None:
         _positive(pin.rise_capacitance_ff, f"{where} pin {pin.name}", "rise_capacitance_ff")
         _positive(pin.fall_capacitance_ff, f"{where} pin {pin.name}", "fall_capacitance_ff")
         inputs[pin.name] = pin
-    if not any(pin.clock for pin in cell.inputs):
+    clocks = [pin.name for pin in cell.inputs if pin.clock]
+    if not clocks:
         _fail(where, "no input pin is marked as the clock")
     _references(cell.ff["clocked_on"], inputs, where, "ff clocked_on")
     _references(cell.ff["next_state"], list(inputs) + list(cell.ff["variables"]), where, "ff next_state")
+
+    # Check setup and hold groups
+    for pin in cell.inputs:
+        pin_where = f"{where} pin {pin.name}"
+        if not isinstance(pin.constraints, (list, tuple)):
+            _fail(pin_where, f"constraints must be a tuple of ConstraintArc, got {type(pin.constraints).__name__}")
+        if pin.constraints and pin.clock:
+            _fail(pin_where, "is the clock pin and cannot carry a setup or hold constraint")
+        seen = set()
+        for arc in pin.constraints:
+            label = f"{getattr(arc, 'timing_type', '?')} from {getattr(arc, 'related_pin', '?')}"
+            _check_constraint(arc, inputs, clocks, f"{pin_where} {label}")
+            key = (arc.related_pin, arc.timing_type, arc.when)
+            if key in seen:
+                condition = "" if arc.when is None else f" when {arc.when}"
+                _fail(pin_where, f"{label}{condition} is given twice")
+            seen.add(key)
+
     for pin in cell.outputs:
         if not isinstance(pin, OutputPin):
             _fail(where, f"pin {pin.name} is listed as an output but is a {type(pin).__name__}")
@@ -239,23 +289,29 @@ def _axis(values) -> str:
     return ", ".join(number(value) for value in values)
 
 
-def _templates(cells) -> dict:
-    """One delay template for each distinct pair of indices, named after the table shape."""
+def _name_templates(tables, prefix: str) -> dict:
+    """One template for each distinct pair of indices, named after the table shape."""
     templates = {}
     shapes = {}
-    for cell in cells:
-        for pin in cell.outputs:
-            for arc in pin.arcs:
-                for table_name in TABLE_NAMES:
-                    table = getattr(arc, table_name)
-                    key = (_axis(table.index_1), _axis(table.index_2))
-                    if key in templates:
-                        continue
-                    shape = f"{len(table.index_1)}x{len(table.index_2)}"
-                    shapes[shape] = shapes.get(shape, 0) + 1
-                    suffix = "" if shapes[shape] == 1 else f"_{shapes[shape]}"
-                    templates[key] = f"delay_template_{shape}{suffix}"
+    for table in tables:
+        key = (_axis(table.index_1), _axis(table.index_2))
+        if key in templates:
+            continue
+        shape = f"{len(table.index_1)}x{len(table.index_2)}"
+        shapes[shape] = shapes.get(shape, 0) + 1
+        suffix = "" if shapes[shape] == 1 else f"_{shapes[shape]}"
+        templates[key] = f"{prefix}_{shape}{suffix}"
     return templates
+
+
+def _templates(cells) -> dict:
+    return _name_templates((getattr(arc, table_name) for cell in cells for pin in cell.outputs
+                            for arc in pin.arcs for table_name in TABLE_NAMES), "delay_template")
+
+
+def _constraint_templates(cells) -> dict:
+    return _name_templates((getattr(arc, table_name) for cell in cells for pin in cell.inputs
+                            for arc in pin.constraints for table_name in CONSTRAINT_NAMES), "constraint_template")
 
 
 # Write the groups in Liberty order
@@ -291,16 +347,16 @@ def _operating_conditions(out: _Text, header: Header, corner: dict) -> None:
     out.attribute("default_operating_conditions", name)
 
 
-def _table_templates(out: _Text, templates: dict) -> None:
+def _table_templates(out: _Text, templates: dict, variables: tuple[str, str]) -> None:
     for (index_1, index_2), name in templates.items():
         with out.group("lu_table_template", name):
-            out.attribute("variable_1", "input_net_transition")
-            out.attribute("variable_2", "total_output_net_capacitance")
+            out.attribute("variable_1", variables[0])
+            out.attribute("variable_2", variables[1])
             out.line(f'index_1 ("{index_1}");')
             out.line(f'index_2 ("{index_2}");')
 
 
-def _cell(out: _Text, cell: CellModel, templates: dict) -> None:
+def _cell(out: _Text, cell: CellModel, templates: dict, constraint_templates: dict) -> None:
     with out.group("cell", cell.name):
         out.attribute("area", number(cell.area_um2))
         out.attribute("cell_leakage_power", number(cell.cell_leakage_power_pw))
@@ -310,7 +366,7 @@ def _cell(out: _Text, cell: CellModel, templates: dict) -> None:
             _leakage(out, state)
         _ff(out, cell.ff)
         for pin in cell.inputs:
-            _input_pin(out, pin)
+            _input_pin(out, pin, constraint_templates)
         for pin in cell.outputs:
             _output_pin(out, pin, templates)
 
@@ -334,7 +390,7 @@ def _ff(out: _Text, ff: dict) -> None:
         out.quoted("next_state", ff["next_state"])
 
 
-def _input_pin(out: _Text, pin: InputPin) -> None:
+def _input_pin(out: _Text, pin: InputPin, templates: dict) -> None:
     with out.group("pin", pin.name):
         out.attribute("direction", "input")
         if pin.clock:
@@ -344,6 +400,8 @@ def _input_pin(out: _Text, pin: InputPin) -> None:
         out.attribute("fall_capacitance", number(pin.fall_capacitance_ff))
         out.attribute("related_power_pin", "VDD")
         out.attribute("related_ground_pin", "VSS")
+        for arc in pin.constraints:
+            _constraint(out, arc, templates)
 
 
 def _output_pin(out: _Text, pin: OutputPin, templates: dict) -> None:
@@ -368,7 +426,17 @@ def _timing(out: _Text, arc: TimingArc, templates: dict) -> None:
             _table(out, table_name, getattr(arc, table_name), templates)
 
 
-def _table(out: _Text, kind: str, table: Table, templates: dict) -> None:
+def _constraint(out: _Text, arc: ConstraintArc, templates: dict) -> None:
+    with out.group("timing"):
+        out.quoted("related_pin", arc.related_pin)
+        out.attribute("timing_type", arc.timing_type)
+        if arc.when is not None:
+            out.quoted("when", arc.when)
+        for table_name in CONSTRAINT_NAMES:
+            _table(out, table_name, getattr(arc, table_name), templates)
+
+
+def _table(out: _Text, kind: str, table: Table | ConstraintTable, templates: dict) -> None:
     template = templates[(_axis(table.index_1), _axis(table.index_2))]
     with out.group(kind, template):
         out.line("values ( \\")
@@ -383,6 +451,7 @@ def write_library(path: Path, name: str, header: Header, corner: dict, cells, ge
     """Write one corner of the cells as the library pinmargin_{kit name}_{corner name}; name is the kit name."""
     _check_inputs(name, header, corner, cells, generator_lines)
     templates = _templates(cells)
+    constraint_templates = _constraint_templates(cells)
 
     # Write the generated-file comment
     out = _Text()
@@ -396,9 +465,10 @@ def write_library(path: Path, name: str, header: Header, corner: dict, cells, ge
 
     with out.group("library", f"pinmargin_{name}_{corner['name']}"):
         _header(out, header, corner)
-        _table_templates(out, templates)
+        _table_templates(out, templates, ("input_net_transition", "total_output_net_capacitance"))
+        _table_templates(out, constraint_templates, ("constrained_pin_transition", "related_pin_transition"))
         for cell in cells:
-            _cell(out, cell, templates)
+            _cell(out, cell, templates, constraint_templates)
 
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,6 +1,7 @@
 # Characterisation sample report
 
 import resource
+import statistics
 import time
 from pathlib import Path
 
@@ -8,6 +9,7 @@ from ..characterize.grid import grid_path, read_grid
 from ..characterize.sample import (SECOND_POINT, compare_with_kit, find_corner, fresh_subset, kit_tables,
                                    netlist_path, ratio_ranges, second_simulation)
 from ..kit import cell_vt
+from ..liberty.model import Table
 from ..liberty.table import interpolate
 
 TABLE_TITLES = {"cell_rise": "QN rise delay", "cell_fall": "QN fall delay",
@@ -16,6 +18,10 @@ TABLE_TITLES = {"cell_rise": "QN rise delay", "cell_fall": "QN fall delay",
 
 def _point(point) -> str:
     return f"({point[0]:g} ps, {point[1]:g} fF)"
+
+
+def _slews(point) -> str:
+    return f"D {point[0]:g} ps, CLK {point[1]:g} ps"
 
 
 def _grid_section(names) -> list[str]:
@@ -114,8 +120,115 @@ def _ageing_section(config, setup, build: Path, result, fresh_corner: dict, log)
     return lines
 
 
+def _constraint_tables_section(result) -> list[str]:
+    lines = [f"## Setup and hold of {result.cell} at {result.corner['name']}", "",
+             "Each entry is the pushout value written to Liberty and, in brackets, its gap to the pass-fail "
+             "value (pushout minus pass-fail) in ps. A star marks a point where the cell failed before the "
+             "pushout was reached, so the entry is the pass-fail value.", ""]
+    for (kind, edge), arc in sorted(result.constraints.items()):
+        clocks = arc.pushout.index_2
+        by_point = {item.point: item for item in arc.points}
+        runs = arc.runs / len(arc.points)
+        lines += [f"### {kind}, D {edge}s (`{edge}_constraint`), {runs:.1f} runs a point", "",
+                  "| D transition (ps) | " + " | ".join(f"CLK {clock:g} ps" for clock in clocks) + " |",
+                  "|---|" + "---|" * len(clocks)]
+        for data in arc.pushout.index_1:
+            cells = []
+            for clock in clocks:
+                item = by_point[data, clock]
+                star = "*" if item.failed_first else ""
+                cells.append(f"{item.pushout:.2f}{star} ({item.pushout - item.pass_fail:+.2f})")
+            lines.append(f"| {data:g} | " + " | ".join(cells) + " |")
+        lines.append("")
+    return lines
+
+
+def _constraint_kit_section(kit, result) -> list[str]:
+    from ..liberty.reader import read_constraint_tables
+
+    path = kit.shipped_liberty(cell_vt(result.cell), result.corner["process"])
+    lines = [f"## Setup and hold against the kit at {result.corner['name']}", "",
+             "Errors are pinmargin's pushout table at the kit's index points minus the kit's value, in ps and "
+             "in percent of the kit's value. Many kit values lie within a few ps of zero, where a percentage "
+             "says little.", ""]
+    percents, differences = [], []
+    for kind in ("setup", "hold"):
+        kit_tables_found = read_constraint_tables(path, result.cell, "D", "CLK", f"{kind}_rising")
+        for edge in ("rise", "fall"):
+            ours = result.constraints[kind, edge].pushout
+            reference = kit_tables_found[f"{edge}_constraint"]
+            lines += [f"### {kind} {edge}_constraint (ps), pinmargin / kit (error %)", "",
+                      "| D transition (ps) | " + " | ".join(f"CLK {clock:g} ps" for clock in reference.index_2) + " |",
+                      "|---|" + "---|" * len(reference.index_2)]
+            for row, data in enumerate(reference.index_1):
+                cells = []
+                for column, clock in enumerate(reference.index_2):
+                    value = interpolate(Table(ours.index_1, ours.index_2, ours.values), data, clock)
+                    kit_value = reference.values[row][column]
+                    if kit_value:
+                        percent = 100 * (value - kit_value) / abs(kit_value)
+                        percents.append(abs(percent))
+                        cells.append(f"{value:.2f} / {kit_value:.2f} ({percent:+.0f}%)")
+                    else:
+                        cells.append(f"{value:.2f} / 0")
+                    differences.append(abs(value - kit_value))
+                lines.append(f"| {data:g} | " + " | ".join(cells) + " |")
+            lines.append("")
+    lines += [f"Over all {len(differences)} values the median error is {statistics.median(differences):.2f} ps and "
+              f"the worst {max(differences):.2f} ps. Over the {len(percents)} values where the kit's is not zero the "
+              f"median error is {statistics.median(percents):.1f}% and the worst {max(percents):.0f}%.", ""]
+    return lines
+
+
+def _replay_section(result, replays) -> list[str]:
+    failed = [item for item in replays if not (item.holds and item.broken_short)]
+    lines = [f"The replay of every setup rise_constraint value at {result.corner['name']} in a second deck found "
+             f"{len(replays) - len(failed)} of {len(replays)} values holding and broken 1 ps short."]
+    lines += [f"- D {item.point[0]:g} ps, CLK {item.point[1]:g} ps, {item.value_ps:.2f} ps: "
+              f"{'holds' if item.holds else 'does not hold'}, {'broken' if item.broken_short else 'not broken'} "
+              f"1 ps short" for item in failed]
+    return lines + [""]
+
+
+def _sweep_section(result, sweeps) -> list[str]:
+    lines = [f"A second simulation sweeps the skew in 0.5 ps steps around one value of each kind at "
+             f"{result.corner['name']}:", "",
+             "| arc | point | value (ps) | change of state between (ps) | within one step |", "|---|---|---|---|---|"]
+    for (kind, edge, point, value), changes in sweeps:
+        within = len(changes) == 1 and changes[0][0] - 0.5 <= value <= changes[0][1] + 0.5
+        between = ", ".join(f"{low:.2f} and {high:.2f}" for low, high in changes) or "none"
+        lines.append(f"| {kind} {edge}_constraint | {_slews(point)} | {value:.2f} | {between} | "
+                     f"{'yes' if within else 'no'} |")
+    return lines + [""]
+
+
+def plot_gaps(results, folder: Path) -> Path:
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    for axis, kind in zip(axes, ("setup", "hold")):
+        for result in results:
+            gaps = [item.pushout - item.pass_fail for (found_kind, _), arc in result.constraints.items()
+                    if found_kind == kind for item in arc.points]
+            axis.hist(gaps, bins=20, alpha=0.6, label=result.corner["name"])
+        axis.set_title(f"{kind}: pushout minus pass-fail")
+        axis.set_xlabel("gap (ps)")
+        axis.set_ylabel("points")
+        axis.legend(fontsize=7)
+    figure.tight_layout()
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "constraint_gaps.png"
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    return path
+
+
 def write_sample_report(path: Path, identity: dict, config: dict, setup, build: Path, results, started: float,
-                        cpu_before, log=print) -> None:
+                        cpu_before, replays: dict, sweeps: dict, unseen: dict, unseen_count: int,
+                        log=print) -> None:
     names = sorted({result.cell for result in results})
     corner_names = list(dict.fromkeys(result.corner["name"] for result in results))
     sample = config.get("sample", {}).get("ci", {})
@@ -139,6 +252,27 @@ def write_sample_report(path: Path, identity: dict, config: dict, setup, build: 
             lines += _kit_section(setup.kit, result)
     lines += _pins_section(results)
 
+    # List setup and hold with their checks
+    for result in results:
+        lines += _constraint_tables_section(result)
+        lines += _replay_section(result, replays[result.corner["name"], result.cell])
+        lines += _sweep_section(result, sweeps[result.corner["name"], result.cell])
+        if result.corner.get("netlist") == "fresh" and float(result.corner["temp"]) == 25.0:
+            lines += _constraint_kit_section(setup.kit, result)
+    if unseen:
+        lines += ["## Unseen constraint points", "",
+                  f"Each table is judged at {unseen_count} Sobol points that no grid held, bisected under the "
+                  f"pushout criterion. The ratio is |table - bisection| over the larger of 5% of the bisection "
+                  f"value and 2 ps, and a row of the specification bounds the worst at 1.", "",
+                  "| corner | table | worst ratio | at | runs a point |", "|---|---|---|---|---|"]
+        for (corner, cell), tables in unseen.items():
+            for table in tables:
+                lines.append(f"| {corner} | {table.timing_type} {table.edge}_constraint | {table.worst_ratio:.3f} | "
+                             f"{_slews(table.worst_at)} | {table.runs / len(table.rows):.1f} |")
+        lines.append("")
+    gaps = plot_gaps(results, build / "reports")
+    lines += [f"The histogram of the pushout to pass-fail gaps is drawn in `{gaps}`, which is not committed.", ""]
+
     # Compare aged corners with a fresh run at their temperature
     reference = sample.get("fresh_reference")
     for result in results:
@@ -151,8 +285,14 @@ def write_sample_report(path: Path, identity: dict, config: dict, setup, build: 
     cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_s = cpu_after.ru_utime + cpu_after.ru_stime - cpu_before.ru_utime - cpu_before.ru_stime
     runner = setup.runner
+    constraint_runs = sum(arc.runs for result in results for arc in result.constraints.values())
+    constraint_points = sum(len(arc.points) for result in results for arc in result.constraints.values())
     lines += ["## Runs", "",
               f"The command simulated {runner.simulated} decks and read {runner.cached} from the cache, in "
               f"{time.monotonic() - started:.0f} s wall time and {cpu_s:.0f} CPU-seconds of ngspice on "
-              f"{runner.jobs} workers.", ""]
+              f"{runner.jobs} workers, {cpu_s / max(runner.simulated, 1):.2f} CPU-seconds a deck."]
+    if constraint_points:
+        lines.append(f"The setup and hold search took {constraint_runs / constraint_points:.1f} runs a point for "
+                     f"both criteria together, over {constraint_points} points.")
+    lines.append("")
     Path(path).write_text("\n".join(lines).rstrip() + "\n")

@@ -1,0 +1,362 @@
+# Setup and hold of DFFHQNx1
+
+import math
+from dataclasses import dataclass
+
+from ..jobs import Runner
+from ..liberty.model import ConstraintTable, Table
+from ..liberty.table import interpolate
+from ..spice import Deck, SpiceError, render
+from .constraint_search import (ConstraintError, Guess, Point, PointResult, Probe, Sample, Search, Settings,
+                                point_search, run_naming_failure, run_searches, table_search)
+from .delay import (DATA_CHANGE_PS, DATA_RAMP_PS, EDGE_PS, REWRITE_END_PS, REWRITE_RAMP_PS, REWRITE_START_PS,
+                    clock_to_q_deck, read_edge)
+from .grid import check_index
+from .testbench import CELL, CharacterizationError, Testbench, check_level, open_testbench, pwl, ramp_ps, time_text
+
+TEMPLATE = "constraint.sp.j2"
+MEASURES = ("qn_start", "qn_pushout", "qn_check", "qn_low", "qn_high")
+KINDS = ("setup", "hold")
+EDGES = ("rise", "fall")
+
+# A hold deck moves D to the captured value at the delay deck's data change and keeps the delay
+# deck's edge, so its setup is as relaxed as in the nominal clock-to-QN. The measured D ramp starts no
+# earlier than that data change (40 ps after its end in a hold deck), and the CLK edge moves later
+# when a skew asks for it.
+EARLIEST_RAMP_PS = DATA_CHANGE_PS
+HOLD_SETTLE_PS = 40.0
+
+# The pass-fail window runs from the check instant to half a nominal clock-to-QN past it, and in a
+# hold deck to at least one nominal clock-to-QN past the end of the D ramp, so that a QN that flips
+# back after the check fails.
+WINDOW_DELAYS = 0.5
+
+
+def captured_bit(kind: str, edge: str) -> int:
+    """The D value the CLK edge must capture. A rise_constraint is for D rising."""
+    if kind not in KINDS:
+        raise ValueError(f"unknown constraint kind {kind!r}")
+    if edge not in EDGES:
+        raise ValueError(f"unknown data edge {edge!r}")
+    rising = edge == "rise"
+    if kind == "setup":
+        return 1 if rising else 0
+    return 0 if rising else 1
+
+
+def qn_edge(kind: str, edge: str) -> str:
+    """The flop starts at the complement of the captured value, so QN always switches at the edge."""
+    return "fall" if captured_bit(kind, edge) else "rise"
+
+
+def arc_name(kind: str, edge: str) -> str:
+    return f"{kind} {edge}_constraint"
+
+
+@dataclass(frozen=True)
+class Timing:
+    """Times in ps of one search deck."""
+
+    edge: float
+    clock_half: float
+    data: tuple[tuple[float, float], ...]
+    pushout: float
+    check: float
+    window_end: float
+
+
+def deck_timing(bench: Testbench, kind: str, edge: str, data_ps: float, clock_ps: float, skew_ps: float,
+                nominal_ps: float, pushout_fraction: float, check_delays: float) -> Timing:
+    captured = captured_bit(kind, edge)
+    data_ramp, clock_ramp = ramp_ps(data_ps), ramp_ps(clock_ps)
+    old = bench.level(1 - captured)
+    new = bench.level(captured)
+
+    # Place the CLK edge late enough for the D ramp
+    if kind == "setup":
+        start = max(EARLIEST_RAMP_PS, EARLIEST_RAMP_PS + data_ramp / 2 + skew_ps - clock_ramp / 2)
+    else:
+        settled = DATA_CHANGE_PS + DATA_RAMP_PS + HOLD_SETTLE_PS
+        start = max(EDGE_PS, settled + data_ramp / 2 - skew_ps - clock_ramp / 2)
+    clock_half = start + clock_ramp / 2
+
+    # Build D
+    if kind == "setup":
+        middle = clock_half - skew_ps
+        data = ((0.0, old), (middle - data_ramp / 2, old), (middle + data_ramp / 2, new))
+        data_end = middle + data_ramp / 2
+    else:
+        middle = clock_half + skew_ps
+        data = ((0.0, old), (DATA_CHANGE_PS, old), (DATA_CHANGE_PS + DATA_RAMP_PS, new),
+                (middle - data_ramp / 2, new), (middle + data_ramp / 2, old))
+        data_end = middle + data_ramp / 2
+
+    # Place the measures
+    pushout = clock_half + (1 + pushout_fraction) * nominal_ps
+    check = clock_half + check_delays * nominal_ps
+    window_end = max(check + WINDOW_DELAYS * nominal_ps, data_end + nominal_ps)
+    return Timing(start, clock_half, data, pushout, check, window_end)
+
+
+def constraint_deck(bench: Testbench, kind: str, edge: str, point: Point, skew_ps: float, nominal_ps: float,
+                    settings: Settings) -> Deck:
+    """One rising CLK edge with D changing at the given skew from it, the flop holding the opposite value."""
+    data_ps, clock_ps = point
+    if data_ps <= 0 or clock_ps <= 0:
+        raise ValueError(f"the D and CLK transitions must be positive, not {data_ps:g} and {clock_ps:g} ps")
+    if nominal_ps <= 0:
+        raise ValueError(f"the nominal clock-to-QN must be positive, not {nominal_ps:g} ps")
+    timing = deck_timing(bench, kind, edge, data_ps, clock_ps, skew_ps, nominal_ps, settings.pushout_fraction,
+                         settings.check_delays)
+
+    # Write the old value again, then ramp CLK
+    vdd = bench.vdd
+    clock = [(0.0, 0.0), (REWRITE_START_PS, 0.0), (REWRITE_START_PS + REWRITE_RAMP_PS, vdd), (REWRITE_END_PS, vdd),
+             (REWRITE_END_PS + REWRITE_RAMP_PS, 0.0), (timing.edge, 0.0), (timing.edge + ramp_ps(clock_ps), vdd)]
+    stored = 1 - captured_bit(kind, edge)
+
+    label = f"{arc_name(kind, edge)}, D {data_ps:g} ps, CLK {clock_ps:g} ps, skew {skew_ps:.6g} ps"
+    return render(
+        TEMPLATE, f"{bench.cell} {label}", MEASURES, title=bench.title(label), models=bench.models,
+        netlist=str(bench.netlist), temp=f"{bench.temp:g}", supply=f"{vdd:.9g}", data=pwl(list(timing.data)),
+        clock=pwl(clock), load=f"{settings.load_ff:.9g}f", instance=bench.instance,
+        initial=bench.hold_stored(stored), max_step=time_text(settings.step_ps), stop=time_text(timing.window_end),
+        edge=time_text(timing.edge), pushout=time_text(timing.pushout), check=time_text(timing.check),
+        window_end=time_text(timing.window_end),
+    )
+
+
+def read_sample(values: dict[str, float], bench: Testbench, kind: str, edge: str, skew_ps: float,
+                settings: Settings, where: str) -> Sample:
+    """Both criteria of one run, after checking that QN started at its old level."""
+    missing = [name for name in MEASURES if name not in values]
+    if missing:
+        raise ConstraintError(f"{where}: no value for {', '.join(missing)}")
+    for name in MEASURES:
+        if not math.isfinite(values[name]):
+            raise ConstraintError(f"{where}: {name} is {values[name]}")
+    vdd = bench.vdd
+    rising = qn_edge(kind, edge) == "rise"
+    check_level(values["qn_start"], 0.0 if rising else vdd, vdd, "QN at the CLK edge", where)
+
+    # Compare QN with VDD/2 at the pushout instant and with its new rail over the window
+    limit = settings.rail_fraction * vdd
+    if rising:
+        margin = values["qn_pushout"] - bench.half
+        passes = min(values["qn_check"], values["qn_low"]) >= vdd - limit
+    else:
+        margin = bench.half - values["qn_pushout"]
+        passes = max(values["qn_check"], values["qn_high"]) <= limit
+    return Sample(skew_ps, margin, passes)
+
+
+@dataclass(frozen=True)
+class ArcTables:
+    """Both constraint tables of one arc with the search of every point, row by row."""
+
+    kind: str
+    edge: str
+    pushout: ConstraintTable
+    pass_fail: ConstraintTable
+    points: tuple[PointResult, ...]
+    nominal_ps: tuple[tuple[float, float], ...]
+
+    @property
+    def runs(self) -> int:
+        return sum(result.runs for result in self.points)
+
+
+def nominal_clock_to_q(runner: Runner, bench: Testbench, arcs, clocks, settings: Settings) -> dict:
+    """Relaxed clock-to-QN in ps by (kind, edge, CLK transition), from the delay deck at the settings' load."""
+    keys = [(kind, edge, float(clock)) for kind, edge in arcs for clock in clocks]
+    decks = [clock_to_q_deck(bench, clock, settings.load_ff, qn_edge(kind, edge), settings.step_ps)
+             for kind, edge, clock in keys]
+    try:
+        results = runner.run(decks, label=f"{bench.cell} relaxed clock to QN")
+    except SpiceError:
+        # Run the decks one at a time to name the failing one, the others come from the cache
+        for (kind, edge, clock), deck in zip(keys, decks):
+            try:
+                runner.run([deck], label=f"{bench.cell} relaxed clock to QN")
+            except SpiceError as error:
+                raise ConstraintError(f"{arc_name(kind, edge)} at CLK {clock:g} ps, relaxed skew: the clock-to-QN "
+                                      f"run failed ({error})") from error
+        raise
+
+    nominal = {}
+    for (kind, edge, clock), deck, values in zip(keys, decks, results):
+        try:
+            nominal[kind, edge, clock], _ = read_edge(values, qn_edge(kind, edge), bench.vdd, deck.name)
+        except CharacterizationError as error:
+            raise ConstraintError(f"{arc_name(kind, edge)} at CLK {clock:g} ps, relaxed skew: {error}") from None
+    return nominal
+
+
+def arc_search(name: str, steps, bench: Testbench, kind: str, edge: str, nominal: dict,
+               settings: Settings) -> Search:
+    def deck(probe: Probe) -> Deck:
+        return constraint_deck(bench, kind, edge, probe.point, probe.skew, nominal[kind, edge, probe.point[1]],
+                               settings)
+
+    def read(probe: Probe, values: dict, deck: Deck) -> Sample:
+        return read_sample(values, bench, kind, edge, probe.skew, settings, deck.name)
+
+    return Search(name, steps, deck, read)
+
+
+def point_label(bench: Testbench, kind: str, edge: str, point: Point) -> str:
+    return f"{bench.cell} {arc_name(kind, edge)} at D {point[0]:g} ps, CLK {point[1]:g} ps"
+
+
+def search_tables(runner: Runner, netlist_path, models, vdd: float, temp: float, index_1, index_2,
+                  settings: Settings = Settings(), kinds=KINDS, edges=EDGES, cell: str = CELL,
+                  log=print) -> dict[tuple[str, str], ArcTables]:
+    """Search every arc over D transition (index_1, ps) by CLK transition (index_2, ps).
+
+    The four arcs run side by side. Within an arc the rows advance together, each point starting
+    from a guess made of the finished points before it in its row and column.
+    """
+    bench = open_testbench(netlist_path, models, vdd, temp, cell)
+    index_1, index_2 = check_index(index_1, "index_1"), check_index(index_2, "index_2")
+    arcs = [(kind, edge) for kind in kinds for edge in edges]
+    for kind, edge in arcs:
+        captured_bit(kind, edge)
+    nominal = nominal_clock_to_q(runner, bench, arcs, index_2, settings)
+
+    # Start one search per arc
+    searches = []
+    for kind, edge in arcs:
+        labels = [[point_label(bench, kind, edge, (data, clock)) for clock in index_2] for data in index_1]
+        searches.append(arc_search(arc_name(kind, edge), table_search(index_1, index_2, labels, settings), bench,
+                                   kind, edge, nominal, settings))
+    found = run_searches(runner, searches, log, label=f"{bench.cell} constraint search")
+
+    # Gather the tables
+    tables = {}
+    for (kind, edge), rows in zip(arcs, found):
+        results = tuple(result for row in rows for result in row)
+        pushout = ConstraintTable(index_1, index_2, tuple(tuple(result.pushout for result in row) for row in rows))
+        pass_fail = ConstraintTable(index_1, index_2, tuple(tuple(result.pass_fail for result in row) for row in rows))
+        arc_nominal = tuple((clock, nominal[kind, edge, clock]) for clock in index_2)
+        tables[kind, edge] = ArcTables(kind, edge, pushout, pass_fail, results, arc_nominal)
+        runs = sum(result.runs for result in results)
+        log(f"{arc_name(kind, edge)}: {len(results)} points, {runs} runs, {runs / len(results):.2f} per point, "
+            f"{sum(result.failed_first for result in results)} fail before the pushout, "
+            f"{sum(result.stopped for result in results)} stopped at the step limit")
+    return tables
+
+
+def seed_guess(seed: ArcTables | ConstraintTable, point: Point) -> Guess:
+    """Interpolate a searched arc or a table of written values at a point, held at the table's edges.
+
+    A table of written values guesses both boundaries at its value.
+    """
+    table = seed.pushout if isinstance(seed, ArcTables) else seed
+    index_1, index_2 = table.index_1, table.index_2
+    x = min(max(point[0], index_1[0]), index_1[-1])
+    y = min(max(point[1], index_2[0]), index_2[-1])
+    if not isinstance(seed, ArcTables):
+        value = interpolate(Table(index_1, index_2, table.values), x, y, "constraint seed")
+        return Guess(value, value)
+    roots = tuple(tuple(result.guess().pushout for result in seed.points[row * len(index_2):(row + 1) * len(index_2)])
+                  for row in range(len(index_1)))
+    where = f"{arc_name(seed.kind, seed.edge)} seed"
+    return Guess(interpolate(Table(index_1, index_2, seed.pass_fail.values), x, y, where),
+                 interpolate(Table(index_1, index_2, roots), x, y, where))
+
+
+def search_points(runner: Runner, netlist_path, models, vdd: float, temp: float, kind: str, edge: str, points,
+                  settings: Settings = Settings(), seed: ArcTables | ConstraintTable | None = None,
+                  cell: str = CELL, log=print) -> list[PointResult]:
+    """Search arbitrary (D transition, CLK transition) points of one arc side by side.
+
+    With a seed (a searched arc, or a table of its written values) every point starts from the seed
+    interpolated there, or else from the settings' bracket.
+    """
+    captured_bit(kind, edge)
+    if isinstance(seed, ArcTables) and (seed.kind, seed.edge) != (kind, edge):
+        raise ValueError(f"a {arc_name(seed.kind, seed.edge)} table cannot seed {arc_name(kind, edge)}")
+    bench = open_testbench(netlist_path, models, vdd, temp, cell)
+    points = [(float(data), float(clock)) for data, clock in points]
+    if not points:
+        return []
+    nominal = nominal_clock_to_q(runner, bench, [(kind, edge)], sorted({clock for _, clock in points}), settings)
+    searches = []
+    for point in points:
+        label = point_label(bench, kind, edge, point)
+        guess = None if seed is None else seed_guess(seed, point)
+        searches.append(arc_search(label, point_search(point, label, settings, guess), bench, kind, edge, nominal,
+                                   settings))
+    results = run_searches(runner, searches, log, label=f"{bench.cell} {arc_name(kind, edge)} points")
+    runs = sum(result.runs for result in results)
+    log(f"{arc_name(kind, edge)}: {len(results)} points, {runs} runs, {runs / len(results):.2f} per point")
+    return results
+
+
+# Replay and sweep of a value
+
+CRITERIA = ("pushout", "pass_fail")
+
+
+def check_criterion(criterion: str) -> None:
+    if criterion not in CRITERIA:
+        raise ValueError(f"unknown criterion {criterion!r}; criteria: {', '.join(CRITERIA)}")
+
+
+def holds(sample: Sample, criterion: str) -> bool:
+    """A pushout value must also pass the pass-fail criterion, which produced it when the cell fails first."""
+    check_criterion(criterion)
+    if criterion == "pushout":
+        return sample.passes and sample.pushout_passes
+    return sample.passes
+
+
+def run_probes(runner: Runner, bench: Testbench, kind: str, edge: str, probes, settings: Settings) -> list[Sample]:
+    """Run (point, skew) pairs of one arc as one batch."""
+    probes = [((float(point[0]), float(point[1])), float(skew)) for point, skew in probes]
+    nominal = nominal_clock_to_q(runner, bench, [(kind, edge)], sorted({point[1] for point, _ in probes}), settings)
+    decks = [constraint_deck(bench, kind, edge, point, skew, nominal[kind, edge, point[1]], settings)
+             for point, skew in probes]
+    results = run_naming_failure(runner, decks, f"{bench.cell} {arc_name(kind, edge)}, {len(decks)} replays")
+    return [read_sample(values, bench, kind, edge, skew, settings, deck.name)
+            for (_, skew), deck, values in zip(probes, decks, results)]
+
+
+def replay_values(runner: Runner, bench: Testbench, kind: str, edge: str, items, settings: Settings = Settings(),
+                  short_ps: float = 1.0) -> list[tuple[bool, bool]]:
+    """Replay (point, value in ps, criterion) items in one batch.
+
+    Each item gives whether its criterion holds at the value and whether it is broken short_ps below it.
+    """
+    items = list(items)
+    for _, _, criterion in items:
+        check_criterion(criterion)
+    probes = [(point, skew) for point, value, _ in items for skew in (value, value - short_ps)]
+    samples = run_probes(runner, bench, kind, edge, probes, settings)
+    return [(holds(samples[2 * number], criterion), not holds(samples[2 * number + 1], criterion))
+            for number, (_, _, criterion) in enumerate(items)]
+
+
+def replay(runner: Runner, bench: Testbench, kind: str, edge: str, point: Point, value_ps: float,
+           criterion: str = "pushout", settings: Settings = Settings(), short_ps: float = 1.0) -> tuple[bool, bool]:
+    """Whether the criterion holds at the value, and whether it is broken short_ps below it."""
+    return replay_values(runner, bench, kind, edge, [(point, value_ps, criterion)], settings, short_ps)[0]
+
+
+def sweep(runner: Runner, bench: Testbench, kind: str, edge: str, point: Point, centre_ps: float,
+          half_width_ps: float, step_ps: float = 0.5, criterion: str = "pushout",
+          settings: Settings = Settings()) -> list[tuple[float, bool]]:
+    """The criterion at evenly spaced skews about the centre, lowest first."""
+    check_criterion(criterion)
+    if step_ps <= 0 or half_width_ps < 0:
+        raise ValueError(f"the sweep needs a positive step and a half width of at least 0, not {step_ps:g} "
+                         f"and {half_width_ps:g} ps")
+    count = int(round(half_width_ps / step_ps))
+    skews = [centre_ps + step * step_ps for step in range(-count, count + 1)]
+    samples = run_probes(runner, bench, kind, edge, [(point, skew) for skew in skews], settings)
+    return [(sample.skew, holds(sample, criterion)) for sample in samples]
+
+
+def state_changes(swept: list[tuple[float, bool]]) -> list[tuple[float, float]]:
+    """Every pair of neighbouring skews of a sweep whose states differ."""
+    return [(low, high) for (low, low_state), (high, high_state) in zip(swept, swept[1:]) if low_state != high_state]

@@ -1,0 +1,26 @@
+{{ title }}
+.include "{{ models }}"
+.include "{{ netlist }}"
+.temp {{ temp }}
+
+vdd vdd 0 {{ supply }}
+vss vss 0 0
+vd d 0 pwl({{ data }})
+vclk clk 0 pwl({{ clock }})
+cload qn 0 {{ load }}
+
+{{ instance }}
+{{ initial }}
+
+* Every measure is a sample or an extreme of QN, so each returns a value whether or not QN switches.
+* ngspice turns autostop off for min and max measures, so the run stops at the end of the window.
+* The operating point goes straight to source stepping. Gmin stepping took about 400 Newton
+* iterations, a fifth of a run, and both reach the same state.
+.options noopiter gminsteps=0
+.tran {{ max_step }} {{ stop }} 0 {{ max_step }}
+.measure tran qn_start find v(qn) at={{ edge }}
+.measure tran qn_pushout find v(qn) at={{ pushout }}
+.measure tran qn_check find v(qn) at={{ check }}
+.measure tran qn_low min v(qn) from={{ check }} to={{ window_end }}
+.measure tran qn_high max v(qn) from={{ check }} to={{ window_end }}
+.end

@@ -10,7 +10,7 @@ Built so far: the ring method on NAND2xp33_ASAP7_75t_R (PBTI) and NOR2xp33_ASAP7
 supply study that writes the calibration, the inverter check of the gate source on INVx1_ASAP7_75t_R,
 the stress classification and aged netlists of the six sequential cells, and Liberty of
 DFFHQNx1_ASAP7_75t_R (clock-to-QN delay and transition, pin capacitance and leakage) at the two CI
-corners. Every part that is not built yet stands in `signoff/pending`.
+corners, with setup and hold of D. Every part that is not built yet stands in `signoff/pending`.
 
 ## Set-up and the two commands
 
@@ -189,8 +189,8 @@ link below 1 mOhm as a short and merges its two nets.
 
 `make ci-sample` writes the aged netlists of DFFHQNx1_ASAP7_75t_R from the committed calibration
 (`pinmargin age --cells DFFHQNx1_ASAP7_75t_R`), then characterises the cell at the two CI corners
-into `build/lib/ci/pinmargin_asap7_{corner}.lib`. `make ci-sample REPORT=doc/reports/ci_sample.md`
-also rewrites the committed report. Copies of both libraries are committed under `lib/ci/`, and
+into `build/lib/ci/pinmargin_asap7_{corner}.lib`. `make ci-sample REPORT=doc/reports/ci_sample.md UNSEEN=8`
+also rewrites the committed report, with the unseen-point errors of every constraint table. Copies of both libraries are committed under `lib/ci/`, and
 signoff's `[[rebuilt]]` check compares them with the ones just built.
 
 | corner | netlist | VDD | temperature |
@@ -217,6 +217,38 @@ simulates the midpoint of every interval along both axes and the centre of every
 tt_0p70v_25c, and adds an index value where bilinear interpolation misses by more than 5% or 2 ps,
 whichever is larger. It writes `pinmargin/grids/DFFHQNx1_ASAP7_75t_R.toml`, which is committed, and
 CI characterises on that grid without growing it.
+
+### Setup and hold
+
+Setup and hold of D are found by a search on the skew between the 50% points of the D and CLK
+ramps, one run serving two criteria. The flop starts in the state opposite to the one the edge must
+capture. For setup, D moves to the new value at the skew before the edge. For hold, D has held the
+value to capture since long before the edge and leaves it at the skew after the edge.
+`rise_constraint` is for D rising.
+
+| criterion | measure | holds when |
+|---|---|---|
+| pass-fail | QN from three nominal clock-to-QN delays after the CLK 50% point to half a delay later | QN stays within 10% of its new rail |
+| pushout | QN at 1.1 nominal delays after the CLK 50% point (`[constraint] pushout_fraction`) | QN has crossed VDD/2, and pass-fail holds |
+
+The nominal delay is the clock-to-QN at a relaxed skew, at the same CLK transition and 2.88 fF. The
+pushout margin is smooth in the skew, so Brent's method finds its root, and the pass-fail boundary,
+which lies on its early side, is bisected over the same runs. Each stops at a bracket of 0.1 ps or
+at 14 steps, and a value is the passing end of its bracket. Where the cell fails before the pushout
+is reached, the table takes the pass-fail value. A bracket whose ends give the same state is an
+error. A point starts from a guess taken from its finished neighbours and widens its bracket a
+limited number of times. Liberty carries the pushout tables as `setup_rising` and `hold_rising` of
+D, with `related_pin : "CLK"`. Constraint decks run at a 2 ps step (`[constraint] step_ps`).
+
+The grid of each timing group starts at 5, 40 and 320 ps of D and CLK transition, and `make grids`
+adds index values at tt_0p70v_25c as for the delay grid. The grids are committed as
+`pinmargin/grids/DFFHQNx1_ASAP7_75t_R.{setup_rising,hold_rising}.toml`. The command bench
+`constraints_unseen` reads each corner's Liberty, bisects 8 points a table drawn from a scrambled Sobol
+stream with a fixed seed (`[constraint] unseen_seed`) over the slew box in log scale, and prints the
+worst ratio of |table - bisection| to the larger of 5% and 2 ps. The rows `dffhqnx1_setup_unseen`
+and `dffhqnx1_hold_unseen` bound it at 1 at both CI corners. `make ci-sample` also replays every
+setup rise value at each corner (the value holds and 1 ps short it is broken) and fails when one
+does not, and sweeps the skew in 0.5 ps steps around one setup and one hold value.
 
 The Liberty writer takes units, thresholds, slew derate, `default_max_transition` and the form of the
 operating conditions from the header of `asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib` and reads nothing
