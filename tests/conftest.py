@@ -1,11 +1,14 @@
 # Shared test fixtures
 
+import shutil
 from pathlib import Path
 
 import pytest
 
+from pinmargin.jobs import Runner
 from pinmargin.kit import open_kit
 from pinmargin.netlist import read_library
+from pinmargin.spice import Simulator
 
 CASES = Path(__file__).parent / "cases"
 
@@ -18,6 +21,16 @@ def kit():
 @pytest.fixture(scope="session")
 def kit_library(kit):
     return read_library(kit.netlist("R"))
+
+
+@pytest.fixture(scope="module")
+def runner(kit, tmp_path_factory):
+    """An ngspice runner with a cache of its own for one test module."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    runner = Runner(Simulator(str(kit.osdi())), build=tmp_path_factory.mktemp("build"), jobs=4, quiet=True)
+    yield runner
+    runner.cache.close()
 
 
 @pytest.fixture

@@ -1,6 +1,5 @@
 # Sample characterisation: ageing ratios, kit comparison and the second simulations
 
-import shutil
 
 import pytest
 
@@ -11,10 +10,9 @@ from pinmargin.characterize.delay import ClockToQ, clock_to_q_deck, read_edge
 from pinmargin.characterize.sample import (SECOND_POINT, compare_with_kit, kit_tables, netlist_path, ratio_ranges,
                                            second_simulation)
 from pinmargin.characterize.testbench import CELL, CharacterizationError, open_testbench
-from pinmargin.jobs import Runner
 from pinmargin.liberty.model import Table
 from pinmargin.netlist import CellNetlist
-from pinmargin.spice import Simulator, render
+from pinmargin.spice import render
 
 # The second simulation must agree far inside the gap between the two edges' ratios
 RATIO_TOLERANCE = 0.005
@@ -119,15 +117,6 @@ def netlists(kit, tmp_path_factory):
     shifts = {name: 50.0 for name, device in cell.devices.items() if device.polarity == "pmos"}
     write_netlist(aged, cell, shifts, ["PMOS-aged netlist of the sample tests"])
     return fresh, aged
-
-
-@pytest.fixture(scope="module")
-def runner(kit, tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    runner = Runner(Simulator(str(kit.osdi())), build=tmp_path_factory.mktemp("build"), jobs=3, quiet=True)
-    yield runner
-    runner.cache.close()
 
 
 @pytest.mark.spice

@@ -1,7 +1,6 @@
 # Clock-to-QN, pin capacitance and leakage decks of DFFHQNx1
 
 import re
-import shutil
 
 import pytest
 
@@ -47,15 +46,6 @@ def aged_netlist(kit, tmp_path_factory):
     path = tmp_path_factory.mktemp("aged") / f"{CELL}.sp"
     write_netlist(path, cell, shifts, ["aged netlist of the characterisation tests, planted shifts"])
     return path
-
-
-@pytest.fixture(scope="module")
-def runner(kit, tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    runner = Runner(Simulator(str(kit.osdi())), build=tmp_path_factory.mktemp("build"), jobs=3, quiet=True)
-    yield runner
-    runner.cache.close()
 
 
 @pytest.fixture

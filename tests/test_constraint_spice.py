@@ -1,7 +1,6 @@
 # Setup and hold of DFFHQNx1 in ngspice
 
 import re
-import shutil
 
 import pytest
 
@@ -33,15 +32,6 @@ def bench(kit, models, tmp_path_factory):
     path = tmp_path_factory.mktemp("tt_0p70v_25c") / f"{CELL}.sp"
     write_netlist(path, CellNetlist.from_file(kit.netlist("R"), CELL), {}, ["fresh netlist of the constraint tests"])
     return open_testbench(path, models, VDD, TEMP)
-
-
-@pytest.fixture(scope="module")
-def runner(kit, tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    runner = Runner(Simulator(str(kit.osdi())), build=tmp_path_factory.mktemp("build"), jobs=5, quiet=True)
-    yield runner
-    runner.cache.close()
 
 
 # One point of each kind
