@@ -116,11 +116,23 @@ def _parse_file(path: str, mtime: float) -> dict[str, Subckt]:
     return parse_subckts(Path(path).read_text(), path)
 
 
-def read_library(path: Path) -> dict[str, Subckt]:
+_INCLUDE_LINE = re.compile(r"^\s*\.(?:include|inc)\s+(\"[^\"]+\"|'[^']+'|\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def read_library(path: Path, depth: int = 0) -> dict[str, Subckt]:
+    """Subcircuits of a netlist and of the files it includes, as a wrapper from signoff does."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"netlist file missing: {path}")
-    return _parse_file(str(path), path.stat().st_mtime)
+    if depth > 8:
+        raise NetlistError(f"{path}: includes nest more than 8 deep")
+    library = dict(_parse_file(str(path), path.stat().st_mtime))
+    for match in _INCLUDE_LINE.finditer(path.read_text()):
+        name = Path(match.group(1).strip("\"'"))
+        included = name if name.is_absolute() else path.parent / name
+        for subckt_name, subckt in read_library(included, depth + 1).items():
+            library.setdefault(subckt_name, subckt)
+    return library
 
 
 def _instance_subckt(line: Line) -> str:

@@ -402,3 +402,28 @@ def test_header_keeps_model_includes():
 def test_header_without_model_refused():
     with pytest.raises(NetlistError, match="includes no model file"):
         header_includes(".temp 25\n.param vdd=0.7\n")
+
+
+# Netlists that include others
+
+def test_cell_found_through_include(kit, tmp_path):
+    inner = tmp_path / "cells" / "inverter.sp"
+    inner.parent.mkdir()
+    inner.write_text(".subckt INVx VSS VDD A Y\nM0 Y A VSS VSS nmos_rvt nfin=2\nM1 Y A VDD VDD pmos_rvt nfin=2\n.ends\n")
+    wrapper = tmp_path / "cells.spice"
+    wrapper.write_text('* the cells of a bench\n.include "cells/inverter.sp"\n')
+    assert CellNetlist.from_file(wrapper, "INVx").ports == ["VSS", "VDD", "A", "Y"]
+
+
+def test_missing_include_fails(tmp_path):
+    wrapper = tmp_path / "cells.spice"
+    wrapper.write_text('.include "absent.sp"\n')
+    with pytest.raises(NetlistError, match="netlist file missing: .*absent.sp"):
+        CellNetlist.from_file(wrapper, "INVx")
+
+
+def test_include_loop_fails(tmp_path):
+    wrapper = tmp_path / "cells.spice"
+    wrapper.write_text('.include "cells.spice"\n')
+    with pytest.raises(NetlistError, match="nest more than 8 deep"):
+        CellNetlist.from_file(wrapper, "INVx")
