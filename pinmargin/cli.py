@@ -594,14 +594,16 @@ def parser() -> argparse.ArgumentParser:
     return main
 
 
-def _cache_count(build: Path) -> int:
+def _cache_count(build: Path) -> str:
+    import sqlite3
+
     from .jobs import ResultCache
 
     cache = ResultCache(build / "cache.sqlite")
     try:
-        return cache.count()
-    except Exception:
-        return 0
+        return f"{cache.count()} results"
+    except sqlite3.Error as error:
+        return f"an unknown number of results ({error})"
     finally:
         cache.close()
 
@@ -618,7 +620,7 @@ def main(argv=None) -> int:
         return 1
     except KeyboardInterrupt:
         cache = Path(args.build) / "cache.sqlite"
-        log(f"interrupted: {cache} keeps {_cache_count(Path(args.build))} results; run the command again to resume")
+        log(f"interrupted: {cache} keeps {_cache_count(Path(args.build))}; run the command again to resume")
         return 130
 
 

@@ -275,3 +275,9 @@ def test_summary_picks_largest_shift_in_either_order(order):
 def test_summary_cell_without_one_polarity():
     rows = summary_table([("CELL_R", 0, [_stress("M0", "nmos", "DC", 5.0)])])
     assert rows[2] == "| CELL_R | 0 | 1 | 0 | 0 | 5.00 | none |"
+
+
+def test_interrupt_line_with_a_garbled_cache(tmp_path):
+    (tmp_path / "cache.sqlite").write_text("not a database\n" * 100)
+    assert cli._cache_count(tmp_path).startswith("an unknown number of results")
+    assert cli._cache_count(tmp_path / "absent") == "0 results"
