@@ -39,7 +39,9 @@ Measured run times:
 | run | machine | time |
 |---|---|---|
 | `make study JOBS=6` at commit a444db99afff, empty cache | 8 cores, 6 ngspice workers | ring study 620 s (499 decks), then `age` about 8 min |
-| `taskset -c 0,1 bash .ci/run` at commit b7f52d9, clean clone, other work on the remaining cores | 2 cores | 979 s: venv 60 s, CI sample 85 s, signoff 501 s, pytest 333 s |
+| `taskset -c 0,1 bash .ci/run` at commit 664fec4, clean clone, another CI run on the remaining cores | 2 cores | 2365 s: venv 71 s, CI sample 952 s, signoff 921 s, pytest 420 s |
+| `taskset -c 2-7 bash .ci/run` at commit 664fec4, clean clone, beside the 2-core run | 6 cores | 1274 s: venv 71 s, CI sample 448 s, signoff 448 s, pytest 307 s |
+| `taskset -c 0,1 bash .ci/run` at commit b7f52d9, before setup and hold, clean clone | 2 cores | 979 s: venv 60 s, CI sample 85 s, signoff 501 s, pytest 333 s |
 | `.ci/run` at commit eaae639 (Release 1), clean clone | 8 cores | 499 s: venv 71 s, signoff 234 s, pytest 194 s |
 | `taskset -c 0,1 bash .ci/run` at Release 1 | 2 cores | 25 min: venv 92 s, signoff 1001 s, pytest 389 s |
 
