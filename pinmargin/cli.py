@@ -71,6 +71,11 @@ def _environment(name: str) -> str:
     return value
 
 
+def _check_corner(corner: dict) -> None:
+    check_condition(float(corner["vdd"]), float(corner["temp"]), f"corner {corner['name']} vdd",
+                    f"corner {corner['name']} temp")
+
+
 def _number(text: str, name: str) -> float:
     try:
         return float(text)
@@ -186,8 +191,7 @@ def _aged_condition(config: dict) -> Condition:
     """Stress supply of the aged corners and the stress temperature."""
     corners = config.get("corner", [])
     for corner in corners:
-        check_condition(float(corner["vdd"]), float(corner["temp"]), f"corner {corner['name']} vdd",
-                        f"corner {corner['name']} temp")
+        _check_corner(corner)
     supplies = sorted({float(corner["vdd"]) for corner in corners if corner["netlist"] == "aged"})
     if len(supplies) != 1:
         raise config_module.ConfigError(f"the aged corners must share one supply, not {supplies}")
@@ -309,8 +313,7 @@ def _sample(config: dict, args) -> tuple[list[str], list[dict]]:
         raise config_module.ConfigError("name the cells and corners with --sample or with --cells and --corners")
     corners = [find_corner(config, name) for name in corner_names]
     for corner in corners:
-        check_condition(float(corner["vdd"]), float(corner["temp"]), f"corner {corner['name']} vdd",
-                        f"corner {corner['name']} temp")
+        _check_corner(corner)
     return list(names), corners
 
 
@@ -380,8 +383,7 @@ def command_grids(args) -> int:
     config = config_module.load(args.config)
     settings = config_module.require(config, "characterize", "configuration")
     corner = find_corner(config, args.corner or config_module.require(settings, "grid_corner", "characterize"))
-    check_condition(float(corner["vdd"]), float(corner["temp"]), f"corner {corner['name']} vdd",
-                    f"corner {corner['name']} temp")
+    _check_corner(corner)
     names = args.cells or config.get("sample", {}).get("ci", {}).get("cells", [])
     for name in names:
         load_description(name)

@@ -94,3 +94,17 @@ def test_bad_table_fails(table, message):
         check_table(table, "QN cell_rise")
     with pytest.raises(TableError, match="QN cell_rise"):
         check_table(table, "QN cell_rise")
+
+
+def test_constraint_table_interpolates_like_a_delay_table():
+    from pinmargin.liberty.model import ConstraintTable
+
+    constraint = ConstraintTable((5.0, 40.0), (5.0, 320.0), ((-4.0, 2.0), (6.0, -10.0)))
+    delay = Table(constraint.index_1, constraint.index_2, constraint.values)
+    print(f"at (22.5, 162.5): {interpolate(constraint, 22.5, 162.5):.4f}")
+    assert interpolate(constraint, 22.5, 162.5) == interpolate(delay, 22.5, 162.5) == pytest.approx(-1.5)
+
+
+def test_other_object_is_refused():
+    with pytest.raises(TableError, match="expected a Table or ConstraintTable, got tuple"):
+        interpolate(((1.0, 2.0), (3.0, 4.0)), 1.0, 1.0)

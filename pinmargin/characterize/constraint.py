@@ -256,12 +256,12 @@ def seed_guess(seed: ArcTables | ConstraintTable, point: Point) -> Guess:
     x = min(max(point[0], index_1[0]), index_1[-1])
     y = min(max(point[1], index_2[0]), index_2[-1])
     if not isinstance(seed, ArcTables):
-        value = interpolate(Table(index_1, index_2, table.values), x, y, "constraint seed")
+        value = interpolate(table, x, y, "constraint seed")
         return Guess(value, value)
     roots = tuple(tuple(result.guess().pushout for result in seed.points[row * len(index_2):(row + 1) * len(index_2)])
                   for row in range(len(index_1)))
     where = f"{arc_name(seed.kind, seed.edge)} seed"
-    return Guess(interpolate(Table(index_1, index_2, seed.pass_fail.values), x, y, where),
+    return Guess(interpolate(seed.pass_fail, x, y, where),
                  interpolate(Table(index_1, index_2, roots), x, y, where))
 
 

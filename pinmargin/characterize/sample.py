@@ -42,11 +42,15 @@ def constraint_settings(config: dict) -> Settings:
                     step_ps=float(section.get("step_ps", Settings.step_ps)))
 
 
-def constraint_groups(description) -> list[tuple[str, str]]:
-    """(kind, timing_type) of the data constraints of a cell, named after its active clock edge."""
+def _flip_flop(description) -> None:
     if description.group != "ff":
         raise CharacterizationError(f"{description.name}: only flip-flops are characterised so far, "
                                     f"not a {description.group}")
+
+
+def constraint_groups(description) -> list[tuple[str, str]]:
+    """(kind, timing_type) of the data constraints of a cell, named after its active clock edge."""
+    _flip_flop(description)
     return [(kind, f"{kind}_{description.active}") for kind in ("setup", "hold")]
 
 
@@ -69,9 +73,7 @@ def library_path(folder: Path, corner: str) -> Path:
 
 
 def _timing_type(description) -> str:
-    if description.group != "ff":
-        raise CharacterizationError(f"{description.name}: only flip-flops are characterised so far, "
-                                    f"not a {description.group}")
+    _flip_flop(description)
     return f"{description.active}_edge"
 
 

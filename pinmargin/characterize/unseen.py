@@ -119,4 +119,4 @@ def table_at(table: ConstraintTable | Table, point: tuple[float, float], where: 
     if not isinstance(table, (ConstraintTable, Table)):
         raise UnseenError(f"{where}: expected a ConstraintTable or Table, got {type(table).__name__}")
     x, y = point
-    return interpolate(Table(table.index_1, table.index_2, table.values), x, y, where)
+    return interpolate(table, x, y, where)

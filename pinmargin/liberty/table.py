@@ -4,7 +4,7 @@ import math
 from bisect import bisect_right
 from numbers import Real
 
-from .model import Table
+from .model import ConstraintTable, Table
 
 
 class TableError(ValueError):
@@ -26,10 +26,10 @@ def _check_axis(axis, name: str, where: str) -> None:
             raise TableError(f"{where}: {name} is not strictly increasing at {low!r}, {high!r}")
 
 
-def check_table(table: Table, where: str = "table") -> None:
+def check_table(table: Table | ConstraintTable, where: str = "table") -> None:
     """Raise TableError unless both indices increase strictly and the values fill the grid with finite numbers."""
-    if not isinstance(table, Table):
-        raise TableError(f"{where}: expected a Table, got {type(table).__name__}")
+    if not isinstance(table, (Table, ConstraintTable)):
+        raise TableError(f"{where}: expected a Table or ConstraintTable, got {type(table).__name__}")
     _check_axis(table.index_1, "index_1", where)
     _check_axis(table.index_2, "index_2", where)
 
@@ -53,7 +53,7 @@ def _interval(axis: tuple[float, ...], value: float, name: str, where: str) -> i
     return min(bisect_right(axis, value) - 1, len(axis) - 2)
 
 
-def interpolate(table: Table, x: float, y: float, where: str = "table") -> float:
+def interpolate(table: Table | ConstraintTable, x: float, y: float, where: str = "table") -> float:
     """Bilinear value at input transition x and load y, the NLDM lookup of OpenSTA without its extrapolation."""
     check_table(table, where)
     i = _interval(table.index_1, x, "index_1", where)

@@ -133,7 +133,7 @@ def _check_constraint_table(table: ConstraintTable, where: str) -> None:
         _fail(where, f"expected a ConstraintTable, got {type(table).__name__}")
 
     # Check shape, order and finite values
-    _check_table(Table(table.index_1, table.index_2, table.values), where)
+    _check_table(table, where)
 
     # Keep negative and zero values, which hold and setup times often are, and refuse a transition of 0 ps or less
     for name in ("index_1", "index_2"):

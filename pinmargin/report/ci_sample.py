@@ -9,7 +9,6 @@ from ..characterize.grid import grid_path, read_grid
 from ..characterize.sample import (SECOND_POINT, compare_with_kit, find_corner, fresh_subset, kit_tables,
                                    netlist_path, ratio_ranges, second_simulation)
 from ..kit import cell_vt
-from ..liberty.model import Table
 from ..liberty.table import interpolate
 
 TABLE_TITLES = {"cell_rise": "QN rise delay", "cell_fall": "QN fall delay",
@@ -163,7 +162,7 @@ def _constraint_kit_section(kit, result) -> list[str]:
             for row, data in enumerate(reference.index_1):
                 cells = []
                 for column, clock in enumerate(reference.index_2):
-                    value = interpolate(Table(ours.index_1, ours.index_2, ours.values), data, clock)
+                    value = interpolate(ours, data, clock)
                     kit_value = reference.values[row][column]
                     if kit_value:
                         percent = 100 * (value - kit_value) / abs(kit_value)
