@@ -15,7 +15,7 @@ JOBS_OPTION := $(if $(JOBS),--jobs $(JOBS))
 # The source state is recorded once, because the first step of a job rewrites tracked files
 JOB_STATE = PINMARGIN_JOB_STATE="$$($(BIN)/python -c 'from pinmargin.report import source_state; print(source_state())')"
 
-.PHONY: venv study grids ci-sample test signoff pytest pending
+.PHONY: venv study library grids ci-sample test signoff pytest pending
 
 venv: $(STAMP)
 
@@ -31,6 +31,13 @@ study: venv
 	export $(JOB_STATE); \
 	$(BIN)/python -m pinmargin $(JOBS_OPTION) ring study --report doc/reports/ring_study.md && \
 	$(BIN)/python -m pinmargin $(JOBS_OPTION) age --report doc/reports/stress_classification.md
+
+# Main job: every cell of [sample.library] at the four TT corners, its report and the library sign-off
+library: venv
+	export $(JOB_STATE); \
+	$(BIN)/python -m pinmargin $(JOBS_OPTION) age --sample library && \
+	$(BIN)/python -m pinmargin $(JOBS_OPTION) library --report doc/reports/library.md \
+		--signoff signoff/pinmargin_library.toml
 
 # Delay grid of the CI sample, grown at the fresh corner and committed; never run in CI
 grids: venv

@@ -243,9 +243,12 @@ AXIS_NAMES = {"delay": ("CLK transition in ps", "QN load in fF"),
               "constraint": ("D transition in ps", "CLK transition in ps")}
 
 
-def grid_path(cell: str, group: str | None = None) -> Path:
-    """The delay grid of a cell, or the grid of one of its constraint groups (setup_rising, hold_rising)."""
-    return GRID_DIR / (f"{cell}.toml" if group is None else f"{cell}.{group}.toml")
+def grid_path(cell: str, group: str | None = None, folder: Path | None = None) -> Path:
+    """The delay grid of a cell, or the grid of one of its constraint groups (setup_rising, hold_rising).
+
+    The committed grids lie in the package; a configuration may name another folder.
+    """
+    return Path(folder or GRID_DIR) / (f"{cell}.toml" if group is None else f"{cell}.{group}.toml")
 
 
 def write_grid(path, grid: Grid, cell: str, command: str, axes: str = "delay") -> None:

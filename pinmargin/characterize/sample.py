@@ -104,11 +104,11 @@ def cell_model(kit: Kit, description, grid: Grid, clock_to_q: ClockToQ, pins: di
 
 
 def search_constraints(runner, description, netlist: Path, models: str, vdd: float, temp: float,
-                       settings: Settings, log=print) -> dict[tuple[str, str], ArcTables]:
+                       settings: Settings, log=print, grid_dir: Path | None = None) -> dict[tuple[str, str], ArcTables]:
     """Setup and hold tables of the data pin on the committed grid of each timing group."""
     found = {}
     for kind, timing_type in constraint_groups(description):
-        grid = read_grid(grid_path(description.name, timing_type), description.name)
+        grid = read_grid(grid_path(description.name, timing_type, grid_dir), description.name)
         log(f"{description.name} {timing_type} on a {len(grid.index_1)} x {len(grid.index_2)} grid")
         found.update(search_tables(runner, netlist, models, vdd, temp, grid.index_1, grid.index_2, settings,
                                    kinds=(kind,), cell=description.name, log=log))
@@ -116,20 +116,21 @@ def search_constraints(runner, description, netlist: Path, models: str, vdd: flo
 
 
 def characterize_corner(kit: Kit, runner, build: Path, corner: dict, names, folder: Path, generator: list[str],
-                        settings: Settings, log=print) -> list[CornerResult]:
+                        settings: Settings, log=print, grid_dir: Path | None = None) -> list[CornerResult]:
     """Simulate every cell at one corner and write the corner's library."""
     models = str(kit.models(corner["process"]))
     vdd, temp = float(corner["vdd"]), float(corner["temp"])
     results = []
     for name in names:
         description = cell_module.load(name)
-        grid = read_grid(grid_path(name), name)
+        grid = read_grid(grid_path(name, folder=grid_dir), name)
         netlist = netlist_path(build, corner["name"], name)
         log(f"{corner['name']}: {name} on a {len(grid.index_1)} x {len(grid.index_2)} grid from {netlist}")
         clock_to_q = measure_clock_to_q(runner, netlist, models, vdd, temp, grid.index_1, grid.index_2, cell=name)
         pins = measure_capacitance(runner, netlist, models, vdd, temp, cell=name)
         leakage = measure_leakage(runner, netlist, models, vdd, temp, cell=name)
-        constraints = search_constraints(runner, description, netlist, models, vdd, temp, settings, log=log)
+        constraints = search_constraints(runner, description, netlist, models, vdd, temp, settings, log=log,
+                                         grid_dir=grid_dir)
         model = cell_model(kit, description, grid, clock_to_q, pins, leakage, constraints)
         results.append(CornerResult(corner, name, netlist, model, clock_to_q, library_path(folder, corner["name"]),
                                     constraints))
@@ -309,6 +310,35 @@ def judge_unseen(runner, library: Path, description, netlist: Path, models: str,
             ratio, point = worst_unseen(list(rows))
             judged.append(UnseenTable(kind, timing_type, edge, rows, ratio, point,
                                       sum(result.runs for result in results)))
+    return judged
+
+
+def judge_delay_unseen(runner, library: Path, description, netlist: Path, models: str, vdd: float, temp: float,
+                       count: int, seed: int) -> list[UnseenTable]:
+    """Simulate clock-to-QN at points that the delay grid never held and compare them with the written tables.
+
+    One Sobol draw in the box of CLK transition and QN load serves all four tables.
+    """
+    from ..liberty.reader import ReaderError, read_delay_tables
+    from .unseen import table_at, unseen_points, worst_unseen
+
+    timing_type = _timing_type(description)
+    outputs = [pin for pin, direction in description.pins.items() if direction == "output"]
+    judged = []
+    for output in outputs:
+        try:
+            tables = read_delay_tables(library, description.name, output, description.clock, timing_type)
+        except ReaderError as error:
+            raise CharacterizationError(str(error)) from None
+        first = tables["cell_rise"]
+        points = unseen_points(count, first.index_1, first.index_2, seed)
+        simulated = simulate_clock_to_q(runner, netlist, models, vdd, temp, points, cell=description.name)
+        for name in TABLES:
+            rows = tuple((point, table_at(tables[name], point, f"{output} {name}"), value)
+                         for point, value in zip(points, simulated[name]))
+            ratio, where = worst_unseen(list(rows))
+            judged.append(UnseenTable("delay", f"{description.clock} to {output}", name, rows, ratio, where,
+                                      len(points)))
     return judged
 
 
