@@ -156,6 +156,18 @@ from the review of the Release 2 plan.
      - A gate net is constant when it makes no logic transition, taken as a swing under VDD/2 over
        the cycle.
      - ``tests/test_structure.py`` (a swing just under and just over VDD/2).
+   * - T2
+     - A whole-path check on one 50% duty clock found the least period where the high phase hits the
+       minimum pulse width before setup does, so the row passed for any setup over a wide span.
+     - high
+     - Launch and capture flops have clocks of their own, each with one rising edge and a long high
+       phase. The rows compare the arrival at the capture D, the least launch-to-capture interval
+       that meets setup and the largest capture-clock delay that meets hold, each for D rising and
+       falling, with ngspice judged by the pushout criterion of the tables.
+     - Rows ``flop_path_arrival``, ``flop_path_setup_interval`` and ``flop_path_hold_delay`` at both
+       CI corners; ``tests/test_paths_sta.py`` (OpenSTA against a lookup of the written tables),
+       ``tests/test_paths_spice.py`` (arrival against the clock-to-QN simulated alone),
+       ``tests/test_paths_judge.py``.
    * - T3
      - Grid growth checked edge midpoints only. On the kit's setup-fall table the cell [20, 80] x
        [40, 160] passes at all four edge midpoints, yet its centre misses by 2.93 ps.

@@ -20,9 +20,10 @@ from .ring.oscillator import Condition
 from .spice import Simulator, SpiceError
 from .stress import StressError
 from .characterize.testbench import CharacterizationError
+from .paths import PathError
 
 EXPECTED = (KitError, NetlistError, SpiceError, FitError, SeriesError, CalibrationError, CellError, StressError,
-            CharacterizationError, config_module.ConfigError, ValueError)
+            CharacterizationError, PathError, config_module.ConfigError, ValueError)
 
 
 def log(message: str) -> None:
@@ -571,6 +572,33 @@ def _unseen_figures(setup: Setup, condition: Condition, count: int, sample_name:
     return figures
 
 
+def _path_figures(setup: Setup, condition: Condition, sample_name: str) -> dict[str, float]:
+    """OpenSTA on the corner's Liberty against ngspice on its netlist, over the flop-to-flop path."""
+    from .characterize.sample import constraint_settings, library_path
+    from .paths.judge import missed, path_errors
+    from .paths.spice import spice_figures
+    from .paths.sta import sta_figures
+
+    config = setup.config
+    sample = config_module.require(config.get("sample", {}), sample_name, "sample")
+    corner = _environment("SIGNOFF_CORNER")
+    library = library_path(Path(config_module.require(sample, "lib_dir", f"sample.{sample_name}")), corner)
+    if not library.is_file():
+        raise KitError(f"the Liberty of corner {corner} does not exist: {library}")
+    clock_slew_ps = float(config_module.require(config_module.require(config, "paths", "configuration"),
+                                                "clock_slew_ps", "paths"))
+    folder = Path(os.environ.get("SIGNOFF_DIR") or Path(setup.runner.build) / "paths" / corner)
+    log(f"{corner}: OpenSTA on {library}")
+    sta = sta_figures(library, clock_slew_ps, folder / "sta")
+    log(f"{corner}: ngspice on {setup.netlist_path}")
+    spice = spice_figures(setup.runner, setup.netlist_path, setup.models, condition.vdd, condition.temp,
+                          clock_slew_ps, constraint_settings(config), log=log)
+    printed = path_errors(sta, spice)
+    for name in missed(printed):
+        log(f"{corner}: {name} = {printed[name]:.2f} is over the limit")
+    return printed
+
+
 def command_bench(args) -> int:
     from .ring.study import run_ring_study
 
@@ -578,6 +606,8 @@ def command_bench(args) -> int:
     setup = Setup(args, signoff=True)
     if args.bench == "constraints_unseen":
         figures = _unseen_figures(setup, condition, args.points, args.sample)
+    elif args.bench == "paths":
+        figures = _path_figures(setup, condition, args.sample)
     elif args.bench in ("ring_pbti", "ring_nbti"):
         kind = args.bench.split("_")[1]
         cell = setup.cell(setup.config["ring"][kind]["cell"])
@@ -716,7 +746,7 @@ def parser() -> argparse.ArgumentParser:
     inverter.set_defaults(handler=command_inverter)
 
     bench = commands.add_parser("bench", help="a signoff command bench; reads the SIGNOFF_* variables", parents=[common])
-    bench.add_argument("bench", choices=("ring_pbti", "ring_nbti", "inverter", "constraints_unseen"),
+    bench.add_argument("bench", choices=("ring_pbti", "ring_nbti", "inverter", "constraints_unseen", "paths"),
                        help="bench to run")
     bench.add_argument("--points", type=int, default=8,
                        help="unseen points a constraint table (default: 8, as in CI; the library run takes 16)")
