@@ -1,8 +1,11 @@
 # OpenSTA against ngspice: errors, worst edge and the 10% limit
 
 import math
+from pathlib import Path
 
 import pytest
+
+from pinmargin import cli
 
 from pinmargin.paths import PathError, PathFigures
 from pinmargin.paths.judge import error_pct, missed, path_errors, worst
@@ -78,3 +81,47 @@ def test_swapped_edge_label_fails():
 def test_missing_worst_value_fails():
     with pytest.raises(PathError, match="no value for hold_delay_error_pct"):
         missed({"arrival_error_pct": 1.0, "setup_interval_error_pct": 1.0})
+
+
+# The command bench refuses missing inputs before it simulates
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def signoff_environment(monkeypatch, tmp_path, corner: str, models: str, netlist: Path) -> None:
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    header = tmp_path / "header.sp"
+    header.write_text(f'.include "{models}"\n')
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+
+
+def test_paths_bench_without_liberty_fails(monkeypatch, tmp_path, capsys):
+    signoff_environment(monkeypatch, tmp_path, "nokit_corner", "/nowhere/7nm_TT.pm", tmp_path / "cell.sp")
+    assert cli.main(["--build", str(tmp_path / "build"), "bench", "paths"]) == 1
+    assert "the Liberty of corner nokit_corner does not exist" in capsys.readouterr().err
+
+
+def test_paths_bench_with_a_liberty_that_does_not_link_fails(monkeypatch, tmp_path, capsys):
+    config = tmp_path / "config.toml"
+    text = (ROOT / "config" / "asap7.toml").read_text()
+    config.write_text(text.replace('lib_dir = "build/lib/ci"', f'lib_dir = "{tmp_path}"'))
+    liberty = (ROOT / "lib" / "ci" / "pinmargin_asap7_tt_0p70v_25c.lib").read_text()
+    (tmp_path / "pinmargin_asap7_tt_0p70v_25c.lib").write_text(
+        liberty.replace("cell (DFFHQNx1_ASAP7_75t_R)", "cell (DFFHQNx9_nokit)"))
+    signoff_environment(monkeypatch, tmp_path, "tt_0p70v_25c", "/nowhere/7nm_TT.pm", tmp_path / "cell.sp")
+    assert cli.main(["--config", str(config), "--build", str(tmp_path / "build"), "bench", "paths"]) == 1
+    error = capsys.readouterr().err
+    assert "DFFHQNx1_ASAP7_75t_R not found" in error
+
+
+def test_paths_bench_without_corner_netlist_fails(monkeypatch, tmp_path, capsys, kit):
+    config = tmp_path / "config.toml"
+    text = (ROOT / "config" / "asap7.toml").read_text()
+    config.write_text(text.replace('lib_dir = "build/lib/ci"', f'lib_dir = "{ROOT / "lib" / "ci"}"'))
+    signoff_environment(monkeypatch, tmp_path, "tt_0p70v_25c", str(kit.models("tt")), tmp_path / "absent.sp")
+    assert cli.main(["--config", str(config), "--build", str(tmp_path / "build"), "bench", "paths"]) == 1
+    assert "absent.sp does not exist" in capsys.readouterr().err

@@ -9,8 +9,9 @@ read.
 Built so far: the ring method on NAND2xp33_ASAP7_75t_R (PBTI) and NOR2xp33_ASAP7_75t_R (NBTI), the
 supply study that writes the calibration, the inverter check of the gate source on INVx1_ASAP7_75t_R,
 the stress classification and aged netlists of the six sequential cells, and Liberty of
-DFFHQNx1_ASAP7_75t_R (clock-to-QN delay and transition, pin capacitance and leakage) at the two CI
-corners, with setup and hold of D. Every part that is not built yet stands in `signoff/pending`.
+DFFHQNx1_ASAP7_75t_R (clock-to-QN delay and transition, pin capacitance, leakage, and setup and hold
+of D) at the four TT corners. OpenSTA times a path from one DFFHQNx1 to another on that Liberty, and
+ngspice times the same path. Every part that is not built yet stands in `signoff/pending`.
 
 ## Set-up and the two commands
 
@@ -29,6 +30,7 @@ on their first run.
 | command | what it does |
 |---|---|
 | `make study` | The main job on the embedded default `config/asap7.toml`: the planted ring series at 0.7, 0.8, 0.9 and 1.0 V and 125 C, the calibration `calibration/asap7_tt_125c.toml`, the inverter check and the report `doc/reports/ring_study.md` (plots in `build/reports/`), then the stress classes of the six cells, their netlists in `build/netlists/` and the report `doc/reports/stress_classification.md`. |
+| `make library` | The main job for the timing models: ages the cells of `[sample.library]` from the committed calibration, characterises them at tt_0p70v_25c, tt_0p70v_125c, tt_0p70v_125c_10y_held0 and tt_0p70v_125c_10y_held1 into `build/lib/pinmargin_asap7_{corner}.lib`, judges every table at 16 unseen points, writes `doc/reports/library.md` and ends with `signoff run signoff/pinmargin_library.toml`, whose verdict goes into the report. CI does not run it. |
 | `make test` | Builds the CI sample (`make ci-sample`), runs `signoff run signoff/pinmargin.toml` and then pytest even when an earlier step failed, and prints `signoff/pending`. It fails when any step failed. |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. `SIGNOFF OPEN` means that every
@@ -71,10 +73,11 @@ a command refuses such a value before it simulates anything.
 | `pinmargin ring study [--report FILE] [--calibration FILE]` | the ring part of the main job: supply study, calibration, inverter check and report |
 | `pinmargin ring fit --series FILE.csv --kind pbti [--link-pct-per-mv S] [--output FILE.toml]` | extraction and fit of measured ring frequencies |
 | `pinmargin inverter [--vdd V] [--temp C]` | the inverter check alone |
-| `pinmargin age [--cells ...] [--report FILE]` | stress classes, aged netlists and their report |
+| `pinmargin age [--cells ... \| --sample NAME] [--report FILE]` | stress classes, aged netlists and their report |
 | `pinmargin check-stress [--cells ...]` | the structural cross-check of the stress classes |
 | `pinmargin bench NAME` | a signoff command bench, which reads the `SIGNOFF_*` variables |
 | `pinmargin characterize [--sample ci] [--cells ...] [--corners ...] [--lib-dir DIR] [--report FILE]` | delay, transition, pin capacitance and leakage of each cell at each corner, one Liberty file a corner, and the sample report |
+| `pinmargin library [--cells ...] [--corners ...] [--unseen N] [--report FILE] [--signoff CONFIG]` | every cell and corner of `[sample.library]`, the unseen points of every table, the library report, and the sign-off run at the end |
 | `pinmargin grids [--cells ...] [--corner NAME]` | grows the delay grid of each cell and writes `pinmargin/grids/CELL.toml` |
 | `pinmargin --version` | the version and the commit |
 | `scripts/benchmark_ring_study.py` | the ring study from an empty cache, with runs, CPU-seconds and wall time appended to `doc/reports/benchmark.md` |
@@ -266,6 +269,66 @@ mapped design equivalent to its RTL, once with the cell modelled from the writte
 from the kit's functional model. A QN function written as `IQ` matches its own model, so only the
 second proof catches it.
 
+## Library run
+
+`make library` is the main job for the timing models. It ages the cells of `[sample.library]` in
+`config/asap7.toml` (DFFHQNx1_ASAP7_75t_R so far) from the committed calibration, characterises them
+on the committed grids at the four TT corners and writes `build/lib/pinmargin_asap7_{corner}.lib`.
+Every delay and transition table is simulated again at 16 points that no grid held, and every setup
+and hold table is bisected at 16 such points, drawn from the same Sobol stream as the CI bench.
+Progress goes to the terminal, and an interrupted run resumes from the cache.
+
+`doc/reports/library.md` lists every cell, corner and arc with its grid, its worst unseen-point ratio
+and the gap between the pushout and the pass-fail value, and the decks, CPU time and wall time of
+each corner. The run ends with `signoff run signoff/pinmargin_library.toml`, which includes the
+locked `signoff/pinmargin_library.limits.toml`, replays the four libraries on their netlists and
+bounds the unseen-point ratios at 1 with the bench `constraints_unseen --points 16 --sample library`.
+Its last line is written into the report. Run it before a release and after any change to the
+characterisation. The grids are not grown again by this run; `make grids` does that.
+
+## Flop-to-flop path
+
+A path is timed from the QN of one DFFHQNx1 to the D of another, with no other load on that net. Each
+flop has a clock of its own with a long high phase, so the clock's minimum pulse width never sets a
+result. The design is `sta/flop_path.v`:
+
+| port or instance | role |
+|---|---|
+| `clk_launch` | CLK of the launch flop |
+| `clk_capture` | CLK of the capture flop |
+| `d` | D of the launch flop |
+| `launch`, `capture` | DFFHQNx1_ASAP7_75t_R; `launch/QN` drives `capture/D` |
+
+Three figures are taken for D rising and for D falling at the capture flop, with both clocks at the
+20 ps transition of `[paths] clock_slew_ps`:
+
+| figure | OpenSTA | ngspice |
+|---|---|---|
+| arrival | data arrival time at `capture/D` | launch CLK 50% to capture D 50% |
+| setup interval | capture edge minus launch edge, less the setup slack | least interval at which the capture flop takes the new D within the pushout |
+| hold delay | capture edge minus launch edge, plus the hold slack | largest capture-clock delay at which the capture flop still takes the old D within the pushout |
+
+`sta/flop_path.tcl` reads the corner's Liberty and the Verilog, creates one clock per port,
+propagates them so that the CLK pins see the port transition, and runs `report_checks` for setup and
+hold to each edge at `capture/D`. An ideal clock would reach the pins at 0 ps and look up the
+clock-to-QN there instead. The ngspice decks (`pinmargin/decks/flop_path.sp.j2`) hold both flops of the
+corner's netlist, start them from `.ic`, and bisect the interval to 0.1 ps under the pushout criterion
+of the constraint tables. The command bench `paths` prints each error in percent of ngspice, and the
+rows `flop_path_arrival`, `flop_path_setup_interval` and `flop_path_hold_delay` bound the worst edge at
+10% at both CI corners.
+
+`signoff sim signoff/pinmargin.toml paths` at commit 4fad639 on the committed CI Liberty gave:
+
+| corner | arrival error | setup interval error | hold delay error |
+|---|---|---|---|
+| tt_0p70v_25c | 2.40% | 2.41% | 1.34% |
+| tt_0p70v_125c_10y_held1 | 2.58% | 2.53% | 1.35% |
+
+OpenSTA is later than ngspice on every figure. The arrival in the path deck lies about 2% below the
+launch flop's clock-to-QN simulated alone at the D pin's capacitance (`tests/test_paths_spice.py`),
+so the D pin, whose Liberty capacitance is the charge over the full swing, loads the launch QN less
+at its 50% point.
+
 ## Inverter check
 
 INVx1 is swept in DC at 0.5 mV steps, fresh and with a 50 mV PMOS shift. The maximum-gain point is
@@ -277,7 +340,7 @@ at the fresh switching point with the output held at VDD/2.
 
 `signoff/pinmargin.toml` includes the locked specification `signoff/pinmargin.limits.toml`, gives
 each CI corner its Liberty file and DFFHQNx1 its corner netlist (`[[cell]] netlist`), and defines the
-command benches `ring_pbti`, `ring_nbti` and `inverter`, which run
+command benches `ring_pbti`, `ring_nbti`, `inverter`, `constraints_unseen` and `paths`, which run
 `python -m pinmargin bench NAME` on the netlist that signoff hands over. The locked rows include two
 that bound the fitted shift at the last stress time to within 10% of the planted one, because the n
 rows cannot see the size of the shift. On the Liberty, signoff checks that OpenSTA and Yosys read it,
@@ -293,6 +356,7 @@ DC shift, must make `pinmargin check-stress` fail.
 | `doc/reports/ring_study.md` | figures of the last `make study` run |
 | `calibration/asap7_tt_125c.toml` | the calibration that run wrote |
 | `doc/reports/stress_classification.md` | the stress class and shift of every transistor of the six cells in both held states |
+| `doc/reports/library.md` | the last `make library` run: every arc at every TT corner, its runs and times, and the library sign-off verdict |
 | `doc/reports/ci_sample.md` | the CI sample's tables beside the kit's, the grid, pin capacitance, leakage and the ageing ratios |
 | `lib/ci/*.lib` | the CI sample's Liberty |
 | `doc/design_review.rst` | failing cases of the design and the tests that cover them |
