@@ -542,17 +542,25 @@ def command_inverter(args) -> int:
     return 0
 
 
-def _unseen_figures(setup: Setup, condition: Condition, count: int, sample_name: str) -> dict[str, float]:
-    """Worst unseen-point ratio of each constraint table of the sample cell at the signoff corner."""
-    from .cells import load as load_description
-    from .characterize.sample import constraint_settings, judge_unseen, library_path
+def _signoff_library(config: dict, sample_name: str) -> tuple[dict, str, Path]:
+    """The sample, the signoff corner and that corner's Liberty, which must exist."""
+    from .characterize.sample import library_path
 
-    config = setup.config
     sample = config_module.require(config.get("sample", {}), sample_name, "sample")
     corner = _environment("SIGNOFF_CORNER")
     library = library_path(Path(config_module.require(sample, "lib_dir", f"sample.{sample_name}")), corner)
     if not library.is_file():
         raise KitError(f"the Liberty of corner {corner} does not exist: {library}")
+    return sample, corner, library
+
+
+def _unseen_figures(setup: Setup, condition: Condition, count: int, sample_name: str) -> dict[str, float]:
+    """Worst unseen-point ratio of each constraint table of the sample cell at the signoff corner."""
+    from .cells import load as load_description
+    from .characterize.sample import constraint_settings, judge_unseen
+
+    config = setup.config
+    sample, corner, library = _signoff_library(config, sample_name)
     seed = int(config_module.require(config_module.require(config, "constraint", "configuration"), "unseen_seed",
                                      "constraint"))
     names = config_module.require(sample, "cells", f"sample.{sample_name}")
@@ -574,17 +582,13 @@ def _unseen_figures(setup: Setup, condition: Condition, count: int, sample_name:
 
 def _path_figures(setup: Setup, condition: Condition, sample_name: str) -> dict[str, float]:
     """OpenSTA on the corner's Liberty against ngspice on its netlist, over the flop-to-flop path."""
-    from .characterize.sample import constraint_settings, library_path
+    from .characterize.sample import constraint_settings
     from .paths.judge import missed, path_errors
     from .paths.spice import spice_figures
     from .paths.sta import sta_figures
 
     config = setup.config
-    sample = config_module.require(config.get("sample", {}), sample_name, "sample")
-    corner = _environment("SIGNOFF_CORNER")
-    library = library_path(Path(config_module.require(sample, "lib_dir", f"sample.{sample_name}")), corner)
-    if not library.is_file():
-        raise KitError(f"the Liberty of corner {corner} does not exist: {library}")
+    _, corner, library = _signoff_library(config, sample_name)
     clock_slew_ps = float(config_module.require(config_module.require(config, "paths", "configuration"),
                                                 "clock_slew_ps", "paths"))
     folder = Path(os.environ.get("SIGNOFF_DIR") or Path(setup.runner.build) / "paths" / corner)

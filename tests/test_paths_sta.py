@@ -116,7 +116,7 @@ def test_figures_match_the_liberty_tables(tmp_path):
     for line in clock_lines:
         assert float(line.split()[0]) == CLOCK_SLEW_PS, line
 
-    # Look up the launch delay and the capture constraints by hand
+    # Look up the launch delay and the capture constraints in the written tables
     delays = read_delay_tables(LIBERTY, CELL, "QN", "CLK", "rising_edge")
     setup = read_constraint_tables(LIBERTY, CELL, "D", "CLK", "setup_rising")
     hold = read_constraint_tables(LIBERTY, CELL, "D", "CLK", "hold_rising")
