@@ -27,6 +27,12 @@ def pinmargin(*args, timeout=600):
                           timeout=timeout)
 
 
+def default_interrupt() -> None:
+    # A shell that starts CI in the background ignores SIGINT for its children, and Python then never
+    # raises KeyboardInterrupt, so the child gets the default action back as a terminal would give it
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 def snapshot(folder: Path) -> set[str]:
     return {str(path.relative_to(folder)) for path in folder.rglob("*")} if folder.is_dir() else set()
 
@@ -105,7 +111,7 @@ def test_make_study_passes_jobs():
 def test_interrupt_keeps_cache_and_leaves_no_run_folder(tmp_path):
     process = subprocess.Popen([PYTHON, "-m", "pinmargin", "--build", str(tmp_path), "--jobs", "2", "ring", "run",
                                 "--kinds", "pbti"], cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                               text=True, start_new_session=True)
+                               text=True, start_new_session=True, preexec_fn=default_interrupt)
     cache = tmp_path / "cache.sqlite"
     deadline = time.monotonic() + 300
     while time.monotonic() < deadline and process.poll() is None:

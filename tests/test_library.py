@@ -23,6 +23,12 @@ CELL = "DFFHQNx1_ASAP7_75t_R"
 CORNER = "tt_0p70v_25c"
 
 
+def default_interrupt() -> None:
+    # A shell that starts CI in the background ignores SIGINT for its children, and Python then never
+    # raises KeyboardInterrupt, so the child gets the default action back as a terminal would give it
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 @pytest.fixture(scope="module")
 def small_library(tmp_path_factory, kit):
     """A build folder with the kit netlist at one corner, and a configuration on 2 x 2 grids."""
@@ -57,7 +63,8 @@ def test_library_resumes_from_the_cache(small_library):
     # Stop the first run part way
     print("running the library on 2 x 2 grids and interrupting it")
     process = subprocess.Popen(library_command(config, build, "--report", report), cwd=ROOT, stdout=subprocess.PIPE,
-                               stderr=subprocess.PIPE, text=True, start_new_session=True)
+                               stderr=subprocess.PIPE, text=True, start_new_session=True,
+                               preexec_fn=default_interrupt)
     cache = build / "cache.sqlite"
     deadline = time.monotonic() + 300
     while time.monotonic() < deadline and process.poll() is None:
