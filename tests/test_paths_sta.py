@@ -16,7 +16,7 @@ CELL = "DFFHQNx1_ASAP7_75t_R"
 LIBERTY = Path(__file__).parents[1] / "lib" / "ci" / "pinmargin_asap7_tt_0p70v_25c.lib"
 CLOCK_SLEW_PS = 30.0
 
-# Hold the hand lookup to 0.01 ps, because taking the fall capacitance of D for a rising
+# Hold the lookup to 0.01 ps, because taking the fall capacitance of D for a rising
 # net moves the arrival by only 0.12 ps
 AGREEMENT_PS = 0.01
 
