@@ -42,6 +42,8 @@ Measured run times:
 |---|---|---|
 | `make library JOBS=6` at commit 096c83fcb102, empty cache, a CI run on the two other cores | 8 cores, 6 ngspice workers | 1034 s: characterisation and unseen points 829 s (8731 decks, 3358 CPU-s), library sign-off about 270 s (the sum of its check times) |
 | `make study JOBS=6` at commit a444db99afff, empty cache | 8 cores, 6 ngspice workers | ring study 620 s (499 decks), then `age` about 8 min |
+| `taskset -c 0,1 bash .ci/run` at commit 519708d, clean clone, another CI run on the remaining cores | 2 cores | 1537 s: venv 46 s, CI sample 563 s, signoff 542 s, pytest 386 s |
+| `taskset -c 2-7 bash .ci/run` at commit 519708d, clean clone, beside the 2-core run | 6 cores | 867 s: venv 46 s, CI sample 279 s, signoff 257 s, pytest 285 s |
 | `taskset -c 0,1 bash .ci/run` at commit 664fec4, clean clone, another CI run on the remaining cores | 2 cores | 2365 s: venv 71 s, CI sample 952 s, signoff 921 s, pytest 420 s |
 | `taskset -c 2-7 bash .ci/run` at commit 664fec4, clean clone, beside the 2-core run | 6 cores | 1274 s: venv 71 s, CI sample 448 s, signoff 448 s, pytest 307 s |
 | `taskset -c 0,1 bash .ci/run` at commit b7f52d9, before setup and hold, clean clone | 2 cores | 979 s: venv 60 s, CI sample 85 s, signoff 501 s, pytest 333 s |
