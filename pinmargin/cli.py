@@ -232,12 +232,16 @@ def classify_and_check(setup: Setup, names, condition: Condition):
     return results, violations
 
 
-def _sample_cells(config: dict, name: str) -> list[str]:
+def _sample_table(config: dict, name: str) -> dict:
     samples = config.get("sample", {})
     if name not in samples:
         raise config_module.ConfigError(f"no [sample.{name}] in the configuration; samples: "
                                         f"{', '.join(samples) or 'none'}")
-    return list(config_module.require(samples[name], "cells", f"sample.{name}"))
+    return samples[name]
+
+
+def _sample_cells(config: dict, name: str) -> list[str]:
+    return list(config_module.require(_sample_table(config, name), "cells", f"sample.{name}"))
 
 
 def command_age(args) -> int:
@@ -311,11 +315,7 @@ def _sample(config: dict, args) -> tuple[list[str], list[dict]]:
     """Cells and corners from --sample, or from --cells and --corners."""
     from .characterize.sample import find_corner
 
-    samples = config.get("sample", {})
-    if args.sample is not None and args.sample not in samples:
-        raise config_module.ConfigError(f"no [sample.{args.sample}] in the configuration; samples: "
-                                        f"{', '.join(samples) or 'none'}")
-    sample = samples.get(args.sample, {})
+    sample = _sample_table(config, args.sample) if args.sample is not None else {}
     names = args.cells or sample.get("cells")
     corner_names = args.corners or sample.get("corners")
     if not names or not corner_names:
@@ -425,7 +425,7 @@ def command_library(args) -> int:
     names, corners = _sample(config, args)
     for name in names:
         load_description(name)
-    sample = config["sample"]["library"]
+    sample = _sample_table(config, "library")
     count = args.unseen if args.unseen is not None else int(config_module.require(sample, "unseen_points",
                                                                                   "sample.library"))
     if count < 0:
@@ -546,7 +546,7 @@ def _signoff_library(config: dict, sample_name: str) -> tuple[dict, str, Path]:
     """The sample, the signoff corner and that corner's Liberty, which must exist."""
     from .characterize.sample import library_path
 
-    sample = config_module.require(config.get("sample", {}), sample_name, "sample")
+    sample = _sample_table(config, sample_name)
     corner = _environment("SIGNOFF_CORNER")
     library = library_path(Path(config_module.require(sample, "lib_dir", f"sample.{sample_name}")), corner)
     if not library.is_file():

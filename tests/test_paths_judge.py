@@ -125,3 +125,9 @@ def test_paths_bench_without_corner_netlist_fails(monkeypatch, tmp_path, capsys,
     signoff_environment(monkeypatch, tmp_path, "tt_0p70v_25c", str(kit.models("tt")), tmp_path / "absent.sp")
     assert cli.main(["--config", str(config), "--build", str(tmp_path / "build"), "bench", "paths"]) == 1
     assert "absent.sp does not exist" in capsys.readouterr().err
+
+
+def test_paths_bench_with_an_unknown_sample_fails(monkeypatch, tmp_path, capsys):
+    signoff_environment(monkeypatch, tmp_path, "tt_0p70v_25c", "/nowhere/7nm_TT.pm", tmp_path / "cell.sp")
+    assert cli.main(["--build", str(tmp_path / "build"), "bench", "paths", "--sample", "nokit"]) == 1
+    assert "no [sample.nokit] in the configuration; samples: library, ci" in capsys.readouterr().err
