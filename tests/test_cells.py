@@ -138,15 +138,58 @@ def test_missing_description_named():
 
 # Pins against netlist ports
 
-@pytest.mark.parametrize("old, new, pins", [
-    ('QN = "output"\n', 'QN = "output"\nQ = "output"\n', "['CLK', 'D', 'Q', 'QN']"),
-    ('QN = "output"\n', 'Q = "output"\n', "['CLK', 'D', 'Q']"),
+@pytest.mark.parametrize("output, functions, pins", [
+    ('QN = "output"\nQ = "output"\n', '{ QN = "IQN", Q = "IQ" }', "['CLK', 'D', 'Q', 'QN']"),
+    ('Q = "output"\n', '{ Q = "IQN" }', "['CLK', 'D', 'Q']"),
 ])
-def test_extra_or_renamed_pin_refused(kit, tmp_path, old, new, pins):
-    description = parse_file(edited(tmp_path, FLOP, old, new))
+def test_extra_or_renamed_pin_refused(kit, tmp_path, output, functions, pins):
+    path = edited(tmp_path, FLOP, 'QN = "output"\n', output)
+    path.write_text(path.read_text().replace('{ QN = "IQN" }', functions))
+    description = parse_file(path)
 
     with pytest.raises(CellError, match=re.escape(f"pins {pins} differ from the netlist ports ['CLK', 'D', 'QN']")):
         description.check_netlist(kit_cell(kit, FLOP))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('functions = { QN = "IQN" }', 'functions = { QN = "IQN", Q = "IQ" }', "function of Q, which is not an output pin"),
+    ('functions = { QN = "IQN" }', 'functions = { D = "IQN", QN = "IQN" }', "function of D, which is not an output pin"),
+    ('functions = { QN = "IQN" }', 'functions = {}', "output QN has no function"),
+    ('pin = "D"', 'pin = "CLK"', "constrained pin CLK is not a data or side input"),
+    ('pin = "D"', 'pin = "QN"', "constrained pin QN is not a data or side input"),
+    ('pin = "D"', 'pin = "SE"', "constrained pin SE is not a data or side input"),
+    ('pin = "D"', 'pins = "D"', "a \\[\\[constrained\\]\\] table needs a pin"),
+    ('pin = "D"', 'pin = "D"\nwhen = "!SE"', "constrained pin D has unknown keys when"),
+    ('pin = "D"', 'pin = "D"\n\n[[constrained]]\npin = "D"', "constrained pin D is listed twice"),
+])
+def test_bad_output_or_constrained_pin_names_file(tmp_path, old, new, message):
+    path = edited(tmp_path, FLOP, old, new)
+
+    with pytest.raises(CellError, match=f"{re.escape(str(path))}: {message}"):
+        parse_file(path)
+
+
+def test_constrained_pin_missing_from_netlist_names_file(kit, tmp_path):
+    path = edited(tmp_path, FLOP, 'D = "input"\n', 'D = "input"\nSI = "input"\n')
+    path.write_text(path.read_text().replace('pin = "D"', 'pin = "SI"').replace("D = 0\n", "D = 0\nSI = 0\n")
+                    .replace("D = 1\n", "D = 1\nSI = 0\n"))
+    description = parse_file(path)
+
+    with pytest.raises(CellError, match=re.escape(f"{path}: constrained pin SI is not a port of {FLOP}")):
+        description.check_netlist(kit_cell(kit, FLOP))
+
+
+@pytest.mark.parametrize("name, constrained, outputs, rising", [
+    (FLOP, ("D",), ["QN"], True),
+    ("DFFLQNx1_ASAP7_75t_R", ("D",), ["QN"], False),
+    ("DFFHQNx3_ASAP7_75t_L", ("D",), ["QN"], True),
+])
+def test_flop_constrained_pins_and_edge(name, constrained, outputs, rising):
+    description = load(name)
+
+    assert description.constrained == constrained
+    assert description.outputs == outputs
+    assert description.rising is rising
 
 
 @pytest.mark.parametrize("name, other", [(LATCH, FLOP), (FLOP, "SDFHx1_ASAP7_75t_R"), (CLOCK_GATE, FLOP)])

@@ -9,10 +9,12 @@ from pinmargin.characterize import leakage
 from pinmargin.characterize.delay import ClockToQ, clock_to_q_deck, read_edge
 from pinmargin.characterize.sample import (SECOND_POINT, compare_with_kit, kit_tables, netlist_path, ratio_ranges,
                                            second_simulation)
-from pinmargin.characterize.testbench import CELL, CharacterizationError, open_testbench
+from pinmargin.characterize.testbench import CharacterizationError, open_testbench
 from pinmargin.liberty.model import Table
 from pinmargin.netlist import CellNetlist
 from pinmargin.spice import render
+
+CELL = "DFFHQNx1_ASAP7_75t_R"
 
 # The second simulation must agree far inside the gap between the two edges' ratios
 RATIO_TOLERANCE = 0.005
@@ -126,7 +128,7 @@ def test_ageing_ratio_against_second_simulation(kit, netlists, runner):
     second = second_simulation(runner, models, 0.7, 125.0, aged, fresh, CELL)
 
     # Take the table ratio from the decks that fill the tables
-    decks = [clock_to_q_deck(open_testbench(path, models, 0.7, 125.0), *SECOND_POINT, edge)
+    decks = [clock_to_q_deck(open_testbench(path, models, 0.7, 125.0, CELL), *SECOND_POINT, edge)
              for path in (aged, fresh) for edge in ("rise", "fall")]
     results = runner.run(decks)
     delays = [read_edge(values, deck.name.split("QN ")[1].split(",")[0], 0.7, deck.name)[0]
@@ -144,16 +146,16 @@ def test_ageing_ratio_against_second_simulation(kit, netlists, runner):
 def test_leakage_against_longer_window(kit, netlists, runner):
     fresh, _ = netlists
     models = str(kit.models("tt"))
-    powers = dict(leakage.measure_leakage(runner, fresh, models, 0.7, 25.0))
+    powers = dict(leakage.measure_leakage(runner, fresh, models, 0.7, 25.0, CELL))
 
     # Settle ten times longer in a deck of the same template
-    bench = open_testbench(fresh, models, 0.7, 25.0)
-    condition = leakage.when(0, 1, 1)
+    bench = open_testbench(fresh, models, 0.7, 25.0, CELL)
+    condition = leakage.when(bench, 0, 1, 1)
     deck = render(
         leakage.TEMPLATE, f"{CELL} leakage, {condition}, long window", leakage.MEASURES,
         title=bench.title(f"leakage, {condition}, long window"), models=bench.models, netlist=str(bench.netlist),
         temp="25", vdd="0.7", data="0.7", clock="0", instance=bench.instance, initial=bench.hold_stored(1, 0),
-        max_step="5p", stop="2000p", settled="1000p",
+        clock_node=bench.clock, data_node=bench.data, output=bench.output, max_step="5p", stop="2000p", settled="1000p",
     )
     long_power = -runner.run([deck])[0]["supply_current"] * 0.7 * 1e12
     print(f"{condition}: {powers[condition]:.2f} pW against {long_power:.2f} pW over 1 to 2 ns")

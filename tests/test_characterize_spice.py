@@ -6,10 +6,12 @@ import pytest
 
 from pinmargin.ageing import write_netlist
 from pinmargin.characterize import capacitance, delay, leakage
-from pinmargin.characterize.testbench import CELL, LEVEL_LIMIT, CharacterizationError, check_level, open_testbench
+from pinmargin.characterize.testbench import LEVEL_LIMIT, CharacterizationError, check_level, open_testbench
 from pinmargin.jobs import Runner
 from pinmargin.netlist import CellNetlist
 from pinmargin.spice import Deck, Simulator, SpiceError, parse_output
+
+CELL = "DFFHQNx1_ASAP7_75t_R"
 
 VDD = 0.7
 TEMP = 25.0
@@ -102,9 +104,9 @@ def test_missing_aged_netlist_fails_before_simulation(models, kit, tmp_path):
     runner = Runner(Simulator(str(kit.osdi())), build=tmp_path / "build", jobs=3, quiet=True)
     missing = tmp_path / "netlists" / "tt_0p70v_125c_10y_held1" / f"{CELL}.sp"
     calls = [
-        lambda: delay.measure_clock_to_q(runner, missing, models, VDD, 125.0, [POINT[0]], [POINT[1]]),
-        lambda: capacitance.measure_capacitance(runner, missing, models, VDD, 125.0),
-        lambda: leakage.measure_leakage(runner, missing, models, VDD, 125.0),
+        lambda: delay.measure_clock_to_q(runner, missing, models, VDD, 125.0, [POINT[0]], [POINT[1]], CELL),
+        lambda: capacitance.measure_capacitance(runner, missing, models, VDD, 125.0, CELL),
+        lambda: leakage.measure_leakage(runner, missing, models, VDD, 125.0, CELL),
     ]
 
     for call in calls:
@@ -115,7 +117,7 @@ def test_missing_aged_netlist_fails_before_simulation(models, kit, tmp_path):
 
 
 def test_netlist_is_included_as_it_is(fresh_netlist, models):
-    [rise, fall] = delay.clock_to_q_decks(fresh_netlist, models, VDD, TEMP, [POINT])
+    [rise, fall] = delay.clock_to_q_decks(fresh_netlist, models, VDD, TEMP, [POINT], CELL)
 
     for deck in (rise, fall):
         assert f'.include "{fresh_netlist.resolve()}"' in deck.text
@@ -127,7 +129,7 @@ def test_netlist_of_another_cell_is_refused(kit, models, tmp_path):
     write_netlist(path, CellNetlist.from_file(kit.netlist("R"), "DFFLQNx1_ASAP7_75t_R"), {}, ["other cell"])
 
     with pytest.raises(CharacterizationError, match=f"{CELL} is not in the netlist"):
-        open_testbench(path, models, VDD, TEMP)
+        open_testbench(path, models, VDD, TEMP, CELL)
 
 
 # Clock-to-QN in ngspice
@@ -135,7 +137,7 @@ def test_netlist_of_another_cell_is_refused(kit, models, tmp_path):
 @pytest.mark.spice
 @pytest.mark.parametrize("point", [POINT, SLOWEST])
 def test_ic_start_matches_write_cycle(fresh_netlist, models, runner, point):
-    bench = open_testbench(fresh_netlist, models, VDD, TEMP)
+    bench = open_testbench(fresh_netlist, models, VDD, TEMP, CELL)
     decks = [delay.clock_to_q_deck(bench, *point, edge, start=start)
              for edge in delay.QN_EDGES for start in ("ic", "write")]
     results = runner.run(decks, label="start")
@@ -150,7 +152,7 @@ def test_ic_start_matches_write_cycle(fresh_netlist, models, runner, point):
 
 @pytest.mark.spice
 def test_clock_to_q_at_one_point(fresh_netlist, models, runner):
-    tables = delay.measure_clock_to_q(runner, fresh_netlist, models, VDD, TEMP, [POINT[0]], [POINT[1]])
+    tables = delay.measure_clock_to_q(runner, fresh_netlist, models, VDD, TEMP, [POINT[0]], [POINT[1]], CELL)
 
     for name in delay.TABLES:
         table = getattr(tables, name)
@@ -162,7 +164,7 @@ def test_clock_to_q_at_one_point(fresh_netlist, models, runner):
 
 @pytest.mark.spice
 def test_window_covers_slowest_point(fresh_netlist, models, runner):
-    values = delay.simulate_clock_to_q(runner, fresh_netlist, models, VDD, TEMP, [SLOWEST])
+    values = delay.simulate_clock_to_q(runner, fresh_netlist, models, VDD, TEMP, [SLOWEST], CELL)
 
     print(", ".join(f"{name} {column[0]:.1f} ps" for name, column in values.items()))
     assert all(column[0] > 0 for column in values.values())
@@ -170,8 +172,8 @@ def test_window_covers_slowest_point(fresh_netlist, models, runner):
 
 @pytest.mark.spice
 def test_aged_netlist_is_slower(fresh_netlist, aged_netlist, models, runner):
-    fresh = delay.simulate_clock_to_q(runner, fresh_netlist, models, VDD, TEMP, [POINT])
-    aged = delay.simulate_clock_to_q(runner, aged_netlist, models, VDD, TEMP, [POINT])
+    fresh = delay.simulate_clock_to_q(runner, fresh_netlist, models, VDD, TEMP, [POINT], CELL)
+    aged = delay.simulate_clock_to_q(runner, aged_netlist, models, VDD, TEMP, [POINT], CELL)
 
     for name in ("cell_rise", "cell_fall"):
         print(f"{name}: fresh {fresh[name][0]:.3f} ps, aged {aged[name][0]:.3f} ps")
@@ -180,7 +182,7 @@ def test_aged_netlist_is_slower(fresh_netlist, aged_netlist, models, runner):
 
 @pytest.mark.spice
 def test_deck_without_capture_fails(fresh_netlist, models, runner):
-    bench = open_testbench(fresh_netlist, models, VDD, TEMP)
+    bench = open_testbench(fresh_netlist, models, VDD, TEMP, CELL)
     deck = delay.clock_to_q_deck(bench, *POINT, "rise")
     held = re.sub(r"^vd d 0 pwl\(.*\)$", f"vd d 0 {VDD}", deck.text, flags=re.MULTILINE)
     assert held != deck.text
@@ -193,11 +195,12 @@ def test_deck_without_capture_fails(fresh_netlist, models, runner):
 
 @pytest.mark.spice
 def test_capacitance_against_series_capacitor(fresh_netlist, models, runner):
-    pins = capacitance.measure_capacitance(runner, fresh_netlist, models, VDD, TEMP)
+    pins = capacitance.measure_capacitance(runner, fresh_netlist, models, VDD, TEMP, CELL)
 
-    for name in capacitance.PINS:
+    assert sorted(pins) == ["CLK", "D"]
+    for name in pins:
         pin = pins[name]
-        series = capacitance.measure_series_capacitance(runner, fresh_netlist, models, VDD, TEMP, name)
+        series = capacitance.measure_series_capacitance(runner, fresh_netlist, models, VDD, TEMP, name, CELL)
         print(f"{name}: rise {pin.rise_capacitance_ff:.4f} fF, fall {pin.fall_capacitance_ff:.4f} fF, "
               f"through {capacitance.SERIES_FF:g} fF {series:.4f} fF")
         assert pin.clock == (name == "CLK")
@@ -209,7 +212,7 @@ def test_capacitance_against_series_capacitor(fresh_netlist, models, runner):
 
 @pytest.mark.spice
 def test_leakage_of_every_state(fresh_netlist, models, runner):
-    powers = leakage.measure_leakage(runner, fresh_netlist, models, VDD, TEMP)
+    powers = leakage.measure_leakage(runner, fresh_netlist, models, VDD, TEMP, CELL)
 
     for condition, power in powers:
         print(f"{condition:16s} {power:8.2f} pW")

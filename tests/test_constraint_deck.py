@@ -7,15 +7,18 @@ import pytest
 
 from pinmargin.characterize import constraint, testbench
 from pinmargin.characterize.constraint_search import ConstraintError, Guess, PointResult, Settings
-from pinmargin.characterize.testbench import CELL, CharacterizationError, ramp_ps
+from pinmargin.cells import load
+from pinmargin.characterize.testbench import CharacterizationError, ramp_ps
 from pinmargin.jobs import Runner
 from pinmargin.liberty.model import ConstraintTable
 from pinmargin.spice import Simulator, SpiceError, parse_output
 
+CELL = "DFFHQNx1_ASAP7_75t_R"
+
 VDD = 0.7
 NOMINAL_PS = 62.4
 SETTINGS = Settings()
-BENCH = testbench.Testbench(Path("/cells/DFFHQNx1_ASAP7_75t_R.sp"), "/models/7nm_TT.pm", VDD, 25.0, CELL,
+BENCH = testbench.Testbench(Path("/cells/DFFHQNx1_ASAP7_75t_R.sp"), "/models/7nm_TT.pm", VDD, 25.0, load(CELL),
                             ("VSS", "VDD", "CLK", "D", "QN"), "N_M11_g", "N_M7_s")
 
 
@@ -184,9 +187,9 @@ def test_missing_netlist_fails_before_simulation(kit, tmp_path):
     missing = tmp_path / "netlists" / "tt_0p70v_125c_10y_held1" / f"{CELL}.sp"
     models = str(kit.models("tt"))
     calls = [
-        lambda: constraint.search_tables(runner, missing, models, VDD, 125.0, [5.0, 40.0], [5.0, 40.0], log=print),
+        lambda: constraint.search_tables(runner, missing, models, VDD, 125.0, [5.0, 40.0], [5.0, 40.0], cell=CELL, log=print),
         lambda: constraint.search_points(runner, missing, models, VDD, 125.0, "hold", "fall", [(20.0, 20.0)],
-                                         log=print),
+                                         cell=CELL, log=print),
     ]
 
     for call in calls:
@@ -221,4 +224,4 @@ def test_seed_from_a_searched_arc():
     assert constraint.seed_guess(arc, (25.0, 5.0)) == Guess(6.0, 9.0)
     with pytest.raises(ValueError, match="a hold fall_constraint table cannot seed setup fall_constraint"):
         constraint.search_points(None, Path("/missing.sp"), "/missing.pm", VDD, 25.0, "setup", "fall", [(5.0, 5.0)],
-                                 seed=arc)
+                                 seed=arc, cell=CELL)

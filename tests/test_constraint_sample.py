@@ -5,11 +5,13 @@ import pytest
 from pinmargin import cli
 from pinmargin.characterize.sample import (CornerResult, Replay, cell_model, constraint_groups, failed_replays,
                                            judge_unseen, sweep_values)
-from pinmargin.characterize.testbench import CELL, CharacterizationError
+from pinmargin.characterize.testbench import CharacterizationError
 from pinmargin.cells import load as load_description
 from pinmargin.characterize.grid import Grid
 from pinmargin.characterize.delay import ClockToQ
 from pinmargin.liberty.model import ConstraintTable, InputPin, Table
+
+CELL = "DFFHQNx1_ASAP7_75t_R"
 
 INDEX = (5.0, 40.0, 320.0)
 

@@ -7,10 +7,12 @@ import pytest
 from pinmargin.ageing import write_netlist
 from pinmargin.characterize import constraint
 from pinmargin.characterize.constraint_search import ConstraintError, Settings
-from pinmargin.characterize.testbench import CELL, open_testbench
+from pinmargin.characterize.testbench import open_testbench
 from pinmargin.jobs import Runner
 from pinmargin.netlist import CellNetlist
 from pinmargin.spice import Deck, Simulator
+
+CELL = "DFFHQNx1_ASAP7_75t_R"
 
 VDD = 0.7
 TEMP = 25.0
@@ -31,7 +33,7 @@ def models(kit) -> str:
 def bench(kit, models, tmp_path_factory):
     path = tmp_path_factory.mktemp("tt_0p70v_25c") / f"{CELL}.sp"
     write_netlist(path, CellNetlist.from_file(kit.netlist("R"), CELL), {}, ["fresh netlist of the constraint tests"])
-    return open_testbench(path, models, VDD, TEMP)
+    return open_testbench(path, models, VDD, TEMP, CELL)
 
 
 # One point of each kind
@@ -40,7 +42,7 @@ def bench(kit, models, tmp_path_factory):
 @pytest.mark.parametrize("kind, edge", [("setup", "rise"), ("hold", "rise")])
 def test_value_replays_and_sweeps(bench, models, runner, kind, edge):
     [result] = constraint.search_points(runner, bench.netlist, models, VDD, TEMP, kind, edge, [POINT], SETTINGS,
-                                        log=print)
+                                        cell=CELL, log=print)
     print(f"{constraint.arc_name(kind, edge)} at {POINT}: pushout {result.pushout:.3f} ps, pass-fail "
           f"{result.pass_fail:.3f} ps, {result.runs} runs")
     assert not result.stopped
@@ -83,6 +85,6 @@ def test_relaxed_deck_without_capture_names_the_arc(kit, bench, models, tmp_path
     message = r"hold fall_constraint at CLK 40 ps, relaxed skew: the clock-to-QN run failed \(.*measure  delay"
     with pytest.raises(ConstraintError, match=message):
         constraint.search_points(runner, bench.netlist, models, VDD, TEMP, "hold", "fall", [(10.0, 40.0)], SETTINGS,
-                                 log=print)
+                                 cell=CELL, log=print)
     assert runner.simulated == 0
     runner.cache.close()

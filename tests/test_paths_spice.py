@@ -5,10 +5,12 @@ import pytest
 from pinmargin.ageing import write_netlist
 from pinmargin.characterize import capacitance, delay
 from pinmargin.characterize.constraint_search import Settings
-from pinmargin.characterize.testbench import CELL, CharacterizationError
+from pinmargin.characterize.testbench import CharacterizationError
 from pinmargin.netlist import CellNetlist
 from pinmargin.paths import EDGES, PathError
 from pinmargin.paths import spice as path_spice
+
+CELL = "DFFHQNx1_ASAP7_75t_R"
 
 VDD = 0.7
 TEMP = 25.0
@@ -122,7 +124,7 @@ def test_arrival_matches_clock_to_q(runner, path, figures):
 
     # Measure the D pin capacitance and simulate the launch flop alone into it
     [values] = runner.run([capacitance.capacitance_deck(bench, "D")], label="D capacitance")
-    loads = dict(zip(EDGES, capacitance.read_capacitance(values, VDD, capacitance.STORED, "D capacitance")))
+    loads = dict(zip(EDGES, capacitance.read_capacitance(values, VDD, bench.level(bench.output_bit(capacitance.STORED)), "D capacitance")))
     decks = [delay.clock_to_q_deck(bench, CLOCK_SLEW_PS, loads[edge], edge, SETTINGS.step_ps) for edge in EDGES]
     results = runner.run(decks, label="clock to QN at the D capacitance")
     reference = {edge: delay.read_edge(values, edge, VDD, deck.name)[0]

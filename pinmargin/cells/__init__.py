@@ -31,14 +31,28 @@ class CellDescription:
     liberty: dict
     held: dict
     source: str
+    constrained: tuple = ()
 
     @property
     def inputs(self) -> list[str]:
         return [pin for pin, direction in self.pins.items() if direction == "input"]
 
+    @property
+    def outputs(self) -> list[str]:
+        return [pin for pin, direction in self.pins.items() if direction == "output"]
+
+    @property
+    def rising(self) -> bool:
+        """Whether the clock's active edge or level is the high one."""
+        return self.active in ("rising", "high")
+
     def check_netlist(self, cell: CellNetlist) -> None:
         """The description's pins must be the netlist's ports less the supplies."""
         ports = [port for port in cell.ports if port not in SUPPLY_PINS]
+        for pin in self.constrained:
+            if pin not in ports:
+                raise CellError(f"{self.source}: constrained pin {pin} is not a port of {cell.cell} "
+                                f"({', '.join(ports)})")
         if sorted(ports) != sorted(self.pins):
             raise CellError(f"{self.source}: pins {sorted(self.pins)} differ from the netlist ports {sorted(ports)}")
 
@@ -94,7 +108,36 @@ def parse(text: str, source: str) -> CellDescription:
         if missing:
             raise CellError(f"{source}: held state {state} leaves input {', '.join(missing)} unset")
         states[int(state)] = dict(levels)
-    return CellDescription(name, vt, group, clock, active, dict(pins), dict(data.get("liberty", {})), states, source)
+
+    # Check the outputs and their functions
+    liberty = data.get("liberty", {})
+    outputs = [pin for pin, direction in pins.items() if direction == "output"]
+    if not outputs:
+        raise CellError(f"{source}: no output pin")
+    functions = liberty.get("functions", {})
+    for pin in functions:
+        if pins.get(pin) != "output":
+            raise CellError(f"{source}: function of {pin}, which is not an output pin of the cell")
+    for pin in outputs:
+        if pin not in functions:
+            raise CellError(f"{source}: output {pin} has no function")
+
+    # Check the constrained pins
+    constrained = []
+    for entry in data.get("constrained", []):
+        pin = entry.get("pin") if isinstance(entry, dict) else None
+        if pin is None:
+            raise CellError(f"{source}: a [[constrained]] table needs a pin")
+        if pins.get(pin) != "input" or pin == clock:
+            raise CellError(f"{source}: constrained pin {pin} is not a data or side input of the cell")
+        unknown = sorted(set(entry) - {"pin"})
+        if unknown:
+            raise CellError(f"{source}: constrained pin {pin} has unknown keys {', '.join(unknown)}")
+        if pin in constrained:
+            raise CellError(f"{source}: constrained pin {pin} is listed twice")
+        constrained.append(pin)
+    return CellDescription(name, vt, group, clock, active, dict(pins), dict(liberty), states, source,
+                           tuple(constrained))
 
 
 def load(name: str) -> CellDescription:

@@ -1,4 +1,4 @@
-# Setup and hold of DFFHQNx1
+# Setup and hold of flip-flops
 
 import math
 from dataclasses import dataclass
@@ -10,9 +10,9 @@ from ..spice import Deck, SpiceError, render
 from .constraint_search import (ConstraintError, Guess, Point, PointResult, Probe, Sample, Search, Settings,
                                 point_search, run_naming_failure, run_searches, table_search)
 from .delay import (DATA_CHANGE_PS, DATA_RAMP_PS, EDGE_PS, REWRITE_END_PS, REWRITE_RAMP_PS, REWRITE_START_PS,
-                    clock_to_q_deck, read_edge)
+                    clock_to_q_deck, clock_wave, read_edge)
 from .grid import check_index
-from .testbench import CELL, CharacterizationError, Testbench, check_level, open_testbench, pwl, ramp_ps, time_text
+from .testbench import CharacterizationError, Testbench, check_level, open_testbench, pwl, ramp_ps, time_text
 
 TEMPLATE = "constraint.sp.j2"
 MEASURES = ("qn_start", "qn_pushout", "qn_check", "qn_low", "qn_high")
@@ -47,6 +47,11 @@ def captured_bit(kind: str, edge: str) -> int:
 def qn_edge(kind: str, edge: str) -> str:
     """The flop starts at the complement of the captured value, so QN always switches at the edge."""
     return "fall" if captured_bit(kind, edge) else "rise"
+
+
+def output_edge(bench: Testbench, kind: str, edge: str) -> str:
+    """The edge of the cell's output when the flop captures the new value."""
+    return "rise" if bench.output_bit(captured_bit(kind, edge)) else "fall"
 
 
 def arc_name(kind: str, edge: str) -> str:
@@ -100,7 +105,7 @@ def deck_timing(bench: Testbench, kind: str, edge: str, data_ps: float, clock_ps
 
 def constraint_deck(bench: Testbench, kind: str, edge: str, point: Point, skew_ps: float, nominal_ps: float,
                     settings: Settings) -> Deck:
-    """One rising CLK edge with D changing at the given skew from it, the flop holding the opposite value."""
+    """One active CLK edge with D changing at the given skew from it, the flop holding the opposite value."""
     data_ps, clock_ps = point
     if data_ps <= 0 or clock_ps <= 0:
         raise ValueError(f"the D and CLK transitions must be positive, not {data_ps:g} and {clock_ps:g} ps")
@@ -111,8 +116,9 @@ def constraint_deck(bench: Testbench, kind: str, edge: str, point: Point, skew_p
 
     # Write the old value again, then ramp CLK
     vdd = bench.vdd
-    clock = [(0.0, 0.0), (REWRITE_START_PS, 0.0), (REWRITE_START_PS + REWRITE_RAMP_PS, vdd), (REWRITE_END_PS, vdd),
-             (REWRITE_END_PS + REWRITE_RAMP_PS, 0.0), (timing.edge, 0.0), (timing.edge + ramp_ps(clock_ps), vdd)]
+    clock = clock_wave(bench, [(0.0, 0), (REWRITE_START_PS, 0), (REWRITE_START_PS + REWRITE_RAMP_PS, 1),
+                               (REWRITE_END_PS, 1), (REWRITE_END_PS + REWRITE_RAMP_PS, 0), (timing.edge, 0),
+                               (timing.edge + ramp_ps(clock_ps), 1)])
     stored = 1 - captured_bit(kind, edge)
 
     label = f"{arc_name(kind, edge)}, D {data_ps:g} ps, CLK {clock_ps:g} ps, skew {skew_ps:.6g} ps"
@@ -122,7 +128,8 @@ def constraint_deck(bench: Testbench, kind: str, edge: str, point: Point, skew_p
         clock=pwl(clock), load=f"{settings.load_ff:.9g}f", instance=bench.instance,
         initial=bench.hold_stored(stored), max_step=time_text(settings.step_ps), stop=time_text(timing.window_end),
         edge=time_text(timing.edge), pushout=time_text(timing.pushout), check=time_text(timing.check),
-        window_end=time_text(timing.window_end),
+        window_end=time_text(timing.window_end), clock_node=bench.clock, data_node=bench.data,
+        output=bench.output,
     )
 
 
@@ -136,7 +143,7 @@ def read_sample(values: dict[str, float], bench: Testbench, kind: str, edge: str
         if not math.isfinite(values[name]):
             raise ConstraintError(f"{where}: {name} is {values[name]}")
     vdd = bench.vdd
-    rising = qn_edge(kind, edge) == "rise"
+    rising = output_edge(bench, kind, edge) == "rise"
     check_level(values["qn_start"], 0.0 if rising else vdd, vdd, "QN at the CLK edge", where)
 
     # Compare QN with VDD/2 at the pushout instant and with its new rail over the window
@@ -169,7 +176,7 @@ class ArcTables:
 def nominal_clock_to_q(runner: Runner, bench: Testbench, arcs, clocks, settings: Settings) -> dict:
     """Relaxed clock-to-QN in ps by (kind, edge, CLK transition), from the delay deck at the settings' load."""
     keys = [(kind, edge, float(clock)) for kind, edge in arcs for clock in clocks]
-    decks = [clock_to_q_deck(bench, clock, settings.load_ff, qn_edge(kind, edge), settings.step_ps)
+    decks = [clock_to_q_deck(bench, clock, settings.load_ff, output_edge(bench, kind, edge), settings.step_ps)
              for kind, edge, clock in keys]
     try:
         results = runner.run(decks, label=f"{bench.cell} relaxed clock to QN")
@@ -186,7 +193,7 @@ def nominal_clock_to_q(runner: Runner, bench: Testbench, arcs, clocks, settings:
     nominal = {}
     for (kind, edge, clock), deck, values in zip(keys, decks, results):
         try:
-            nominal[kind, edge, clock], _ = read_edge(values, qn_edge(kind, edge), bench.vdd, deck.name)
+            nominal[kind, edge, clock], _ = read_edge(values, output_edge(bench, kind, edge), bench.vdd, deck.name)
         except CharacterizationError as error:
             raise ConstraintError(f"{arc_name(kind, edge)} at CLK {clock:g} ps, relaxed skew: {error}") from None
     return nominal
@@ -209,8 +216,7 @@ def point_label(bench: Testbench, kind: str, edge: str, point: Point) -> str:
 
 
 def search_tables(runner: Runner, netlist_path, models, vdd: float, temp: float, index_1, index_2,
-                  settings: Settings = Settings(), kinds=KINDS, edges=EDGES, cell: str = CELL,
-                  log=print) -> dict[tuple[str, str], ArcTables]:
+                  settings: Settings = Settings(), kinds=KINDS, edges=EDGES, *, cell: str, log=print) -> dict[tuple[str, str], ArcTables]:
     """Search every arc over D transition (index_1, ps) by CLK transition (index_2, ps).
 
     The four arcs run side by side. Within an arc the rows advance together, each point starting
@@ -266,8 +272,8 @@ def seed_guess(seed: ArcTables | ConstraintTable, point: Point) -> Guess:
 
 
 def search_points(runner: Runner, netlist_path, models, vdd: float, temp: float, kind: str, edge: str, points,
-                  settings: Settings = Settings(), seed: ArcTables | ConstraintTable | None = None,
-                  cell: str = CELL, log=print) -> list[PointResult]:
+                  settings: Settings = Settings(), seed: ArcTables | ConstraintTable | None = None, *,
+                  cell: str, log=print) -> list[PointResult]:
     """Search arbitrary (D transition, CLK transition) points of one arc side by side.
 
     With a seed (a searched arc, or a table of its written values) every point starts from the seed

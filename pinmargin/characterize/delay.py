@@ -5,8 +5,7 @@ from dataclasses import dataclass
 from ..jobs import Runner
 from ..liberty.model import Table
 from ..spice import Deck, render
-from .testbench import (CELL, CharacterizationError, Testbench, check_level, open_testbench, pwl, ramp_ps,
-                        time_text)
+from .testbench import CharacterizationError, Testbench, check_level, open_testbench, pwl, ramp_ps, time_text
 
 TEMPLATE = "clock_to_qn_edge.sp.j2"
 MEASURES = ("qn_start", "delay", "transition")
@@ -49,7 +48,7 @@ class ClockToQ:
 
 def clock_to_q_deck(bench: Testbench, transition_ps: float, load_ff: float, qn_edge: str,
                     step_ps: float = STEP_PS, start: str = "ic") -> Deck:
-    """One rising CLK edge that moves QN in the given direction.
+    """One active CLK edge that moves QN in the given direction.
 
     The "ic" start holds the old value on the slave latch for the operating point before the rewrite
     pulse. The "write" start ramps the supply up and lets that pulse write the old value, which is
@@ -65,7 +64,7 @@ def clock_to_q_deck(bench: Testbench, transition_ps: float, load_ff: float, qn_e
         raise ValueError(f"the load must not be negative, not {load_ff:g} fF")
 
     # Set the old and new stored values
-    old = 1 if qn_edge == "rise" else 0
+    old = bench.stored_for_output(0 if qn_edge == "rise" else 1)
     new = 1 - old
     vdd = bench.vdd
     lead = WRITE_LEAD_PS if start == "write" else 0.0
@@ -75,9 +74,9 @@ def clock_to_q_deck(bench: Testbench, transition_ps: float, load_ff: float, qn_e
     edge = lead + settle + EDGE_PS
     edge_end = edge + ramp_ps(transition_ps)
     change = lead + settle + DATA_CHANGE_PS
-    clock = [(0.0, 0.0), (lead + REWRITE_START_PS, 0.0), (lead + REWRITE_START_PS + REWRITE_RAMP_PS, vdd),
-             (lead + REWRITE_END_PS, vdd), (lead + REWRITE_END_PS + REWRITE_RAMP_PS, 0.0), (edge, 0.0),
-             (edge_end, vdd)]
+    clock = clock_wave(bench, [(0.0, 0), (lead + REWRITE_START_PS, 0), (lead + REWRITE_START_PS + REWRITE_RAMP_PS, 1),
+                               (lead + REWRITE_END_PS, 1), (lead + REWRITE_END_PS + REWRITE_RAMP_PS, 0), (edge, 0),
+                               (edge_end, 1)])
     data = [(change, bench.level(old)), (change + DATA_RAMP_PS, bench.level(new))]
     if start == "write":
         supply = f"pwl(0 0 {time_text(POWER_UP_PS)} {vdd:.9g})"
@@ -97,12 +96,18 @@ def clock_to_q_deck(bench: Testbench, transition_ps: float, load_ff: float, qn_e
         temp=f"{bench.temp:g}", supply=supply, data=pwl(data), clock=pwl(clock), load=f"{load_ff:.9g}f",
         instance=bench.instance, initial=initial, max_step=time_text(step_ps),
         stop=time_text(edge_end + WINDOW_PS), edge=time_text(edge), half=f"{bench.half:.9g}",
-        first=f"{first:.9g}", second=f"{second:.9g}", output_edge=qn_edge,
+        first=f"{first:.9g}", second=f"{second:.9g}", output_edge=qn_edge, clock_edge=bench.clock_edge,
+        clock_node=bench.clock, data_node=bench.data, output=bench.output,
     )
 
 
-def clock_to_q_decks(netlist_path, models, vdd: float, temp: float, points, step_ps: float = STEP_PS,
-                     cell: str = CELL) -> list[Deck]:
+def clock_wave(bench: Testbench, phases) -> list[tuple[float, float]]:
+    """A CLK waveform from (time in ps, phase) pairs, phase 1 lying after the active edge."""
+    return [(time, bench.clock_level(phase)) for time, phase in phases]
+
+
+def clock_to_q_decks(netlist_path, models, vdd: float, temp: float, points, cell: str,
+                     step_ps: float = STEP_PS) -> list[Deck]:
     """Two decks per (CLK transition ps, load fF) point, QN rise then QN fall."""
     bench = open_testbench(netlist_path, models, vdd, temp, cell)
     return [clock_to_q_deck(bench, transition, load, edge, step_ps)
@@ -118,11 +123,11 @@ def read_edge(values: dict[str, float], qn_edge: str, vdd: float, where: str) ->
     return delay, transition
 
 
-def simulate_clock_to_q(runner: Runner, netlist_path, models, vdd: float, temp: float, points,
-                        step_ps: float = STEP_PS, cell: str = CELL) -> dict[str, list[float]]:
+def simulate_clock_to_q(runner: Runner, netlist_path, models, vdd: float, temp: float, points, cell: str,
+                        step_ps: float = STEP_PS) -> dict[str, list[float]]:
     """Values in ps of the four tables at every point, in the order of the points."""
     points = [(float(transition), float(load)) for transition, load in points]
-    decks = clock_to_q_decks(netlist_path, models, vdd, temp, points, step_ps, cell)
+    decks = clock_to_q_decks(netlist_path, models, vdd, temp, points, cell, step_ps)
     results = runner.run(decks, label=f"{cell} clock to QN")
 
     tables: dict[str, list[float]] = {name: [] for name in TABLES}
@@ -135,12 +140,12 @@ def simulate_clock_to_q(runner: Runner, netlist_path, models, vdd: float, temp: 
     return tables
 
 
-def measure_clock_to_q(runner: Runner, netlist_path, models, vdd: float, temp: float, index_1, index_2,
-                       step_ps: float = STEP_PS, cell: str = CELL) -> ClockToQ:
+def measure_clock_to_q(runner: Runner, netlist_path, models, vdd: float, temp: float, index_1, index_2, cell: str,
+                       step_ps: float = STEP_PS) -> ClockToQ:
     """Simulate the full grid of CLK transition (index_1, ps) by QN load (index_2, fF)."""
     index_1, index_2 = tuple(float(value) for value in index_1), tuple(float(value) for value in index_2)
     points = [(transition, load) for transition in index_1 for load in index_2]
-    values = simulate_clock_to_q(runner, netlist_path, models, vdd, temp, points, step_ps, cell)
+    values = simulate_clock_to_q(runner, netlist_path, models, vdd, temp, points, cell, step_ps)
 
     def table(name: str) -> Table:
         flat = values[name]

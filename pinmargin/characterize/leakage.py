@@ -2,7 +2,7 @@
 
 from ..jobs import Runner
 from ..spice import Deck, render
-from .testbench import CELL, CharacterizationError, Testbench, check_level, open_testbench, time_text
+from .testbench import CharacterizationError, Testbench, check_level, open_testbench, time_text
 
 TEMPLATE = "leakage_state.sp.j2"
 MEASURES = ("supply_current", "qn_end")
@@ -19,24 +19,27 @@ def states() -> list[tuple[int, int, int]]:
     return [(clock, data, stored) for clock in (0, 1) for data in (0, 1) for stored in (0, 1)]
 
 
-def when(clock: int, data: int, stored: int) -> str:
-    """The Liberty condition of a state; QN is the complement of the stored value."""
-    return " & ".join([("" if clock else "!") + "CLK", ("" if data else "!") + "D", ("!" if stored else "") + "QN"])
+def when(bench: Testbench, clock: int, data: int, stored: int) -> str:
+    """The Liberty condition of a state over the clock, the data pin and the output."""
+    output = bench.output_bit(stored)
+    return " & ".join([("" if level else "!") + pin for pin, level in
+                       ((bench.description.clock, clock), (bench.data_pin, data), (bench.output_pin, output))])
 
 
 def leakage_deck(bench: Testbench, clock: int, data: int, stored: int) -> Deck:
-    condition = when(clock, data, stored)
+    condition = when(bench, clock, data, stored)
     return render(
         TEMPLATE, f"{bench.cell} leakage, {condition}", MEASURES, title=bench.title(f"leakage, {condition}"),
         models=bench.models, netlist=str(bench.netlist), temp=f"{bench.temp:g}", vdd=f"{bench.vdd:.9g}",
         data=f"{bench.level(data):.9g}", clock=f"{bench.level(clock):.9g}", instance=bench.instance,
-        initial=bench.hold_stored(stored, clock), max_step=time_text(STEP_PS), stop=time_text(STOP_PS),
+        initial=bench.hold_stored(stored, bench.clock_phase(clock)), clock_node=bench.clock, data_node=bench.data,
+        output=bench.output, max_step=time_text(STEP_PS), stop=time_text(STOP_PS),
         settled=time_text(SETTLED_PS),
     )
 
 
 def measure_leakage(runner: Runner, netlist_path, models, vdd: float, temp: float,
-                    cell: str = CELL) -> list[tuple[str, float]]:
+                    cell: str) -> list[tuple[str, float]]:
     """Leakage power in pW of the eight states, as (when, power) pairs."""
     bench = open_testbench(netlist_path, models, vdd, temp, cell)
     combinations = states()
@@ -45,9 +48,10 @@ def measure_leakage(runner: Runner, netlist_path, models, vdd: float, temp: floa
 
     powers = []
     for (clock, data, stored), deck, values in zip(combinations, decks, results):
-        check_level(values["qn_end"], bench.level(1 - stored), bench.vdd, "QN at the end", deck.name)
+        check_level(values["qn_end"], bench.level(bench.output_bit(stored)), bench.vdd, "the output at the end",
+                    deck.name)
         power = -values["supply_current"] * bench.vdd * 1e12
         if power <= 0:
             raise CharacterizationError(f"{deck.name}: the supply delivered {power:.4g} pW")
-        powers.append((when(clock, data, stored), power))
+        powers.append((when(bench, clock, data, stored), power))
     return powers

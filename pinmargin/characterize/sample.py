@@ -88,9 +88,10 @@ def cell_model(kit: Kit, description, grid: Grid, clock_to_q: ClockToQ, pins: di
         arcs = tuple(ConstraintArc(description.clock, timing_type, constraints[kind, "rise"].pushout,
                                    constraints[kind, "fall"].pushout)
                      for kind, timing_type in constraint_groups(description))
-        data_pins = [pin for pin in description.inputs if pin != description.clock]
+        data_pins = list(description.constrained)
         if len(data_pins) != 1:
-            raise CharacterizationError(f"{description.name}: constraints need one data pin, not {data_pins}")
+            raise CharacterizationError(f"{description.source}: constraints need one constrained pin, "
+                                        f"not {data_pins}")
         pins = dict(pins)
         pins[data_pins[0]] = replace(pins[data_pins[0]], constraints=arcs)
     arc = TimingArc(description.clock, _timing_type(description), "non_unate", clock_to_q.cell_rise,
@@ -126,9 +127,9 @@ def characterize_corner(kit: Kit, runner, build: Path, corner: dict, names, fold
         grid = read_grid(grid_path(name, folder=grid_dir), name)
         netlist = netlist_path(build, corner["name"], name)
         log(f"{corner['name']}: {name} on a {len(grid.index_1)} x {len(grid.index_2)} grid from {netlist}")
-        clock_to_q = measure_clock_to_q(runner, netlist, models, vdd, temp, grid.index_1, grid.index_2, cell=name)
-        pins = measure_capacitance(runner, netlist, models, vdd, temp, cell=name)
-        leakage = measure_leakage(runner, netlist, models, vdd, temp, cell=name)
+        clock_to_q = measure_clock_to_q(runner, netlist, models, vdd, temp, grid.index_1, grid.index_2, name)
+        pins = measure_capacitance(runner, netlist, models, vdd, temp, name)
+        leakage = measure_leakage(runner, netlist, models, vdd, temp, name)
         constraints = search_constraints(runner, description, netlist, models, vdd, temp, settings, log=log,
                                          grid_dir=grid_dir)
         model = cell_model(kit, description, grid, clock_to_q, pins, leakage, constraints)
@@ -295,7 +296,7 @@ def judge_unseen(runner, library: Path, description, netlist: Path, models: str,
 
     judged = []
     for number, (kind, timing_type) in enumerate(constraint_groups(description)):
-        data_pin = next(pin for pin in description.inputs if pin != description.clock)
+        [data_pin] = description.constrained
         try:
             tables = read_constraint_tables(library, description.name, data_pin, description.clock, timing_type)
         except ReaderError as error:

@@ -8,11 +8,11 @@ from pathlib import Path
 
 from .. import config as config_module
 from ..ageing import write_netlist
-from ..kit import open_kit
+from ..kit import cell_vt, open_kit
 from ..netlist import CellNetlist
 from ..spice import Simulator, run_deck
 from .delay import QN_EDGES, clock_to_q_deck, read_edge
-from .testbench import CELL, open_testbench
+from .testbench import open_testbench
 
 CORNER = "tt_0p70v_25c"
 STEPS_PS = (2.0, 1.0, 0.2)
@@ -28,9 +28,9 @@ def corner_condition(name: str) -> tuple[float, float]:
 
 
 def study(netlist: Path, models: str, simulator: Simulator, vdd: float, temp: float, folder: Path,
-          repeats: int) -> list[dict]:
+          repeats: int, cell: str) -> list[dict]:
     """Run both QN edges at every step one at a time and keep the least wall time of the repeats."""
-    bench = open_testbench(netlist, models, vdd, temp)
+    bench = open_testbench(netlist, models, vdd, temp, cell)
     rows = []
     for step in STEPS_PS:
         row = {"step_ps": step, "seconds": 0.0}
@@ -64,6 +64,8 @@ def table_text(rows: list[dict]) -> str:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m pinmargin.characterize.step_study",
                                      description="Clock-to-QN of one point at three maximum time steps")
+    parser.add_argument("--cell", default=None,
+                        help="cell to study (default: the first cell of [sample.ci] in the configuration)")
     parser.add_argument("--netlist", type=Path, help="cell netlist; by default a fresh one is written")
     parser.add_argument("--repeats", type=int, default=3, help="runs per deck; the least time is kept")
     args = parser.parse_args(argv)
@@ -72,18 +74,19 @@ def main(argv=None) -> int:
 
     kit = open_kit()
     vdd, temp = corner_condition(CORNER)
+    cell = args.cell or config_module.load()["sample"]["ci"]["cells"][0]
     simulator = Simulator(str(kit.osdi()))
-    print(f"{CELL} at {CORNER}, CLK {TRANSITION_PS:g} ps, load {LOAD_FF:g} fF, ngspice {simulator.version}",
+    print(f"{cell} at {CORNER}, CLK {TRANSITION_PS:g} ps, load {LOAD_FF:g} fF, ngspice {simulator.version}",
           file=sys.stderr, flush=True)
 
     with tempfile.TemporaryDirectory(prefix="step_study_") as temporary:
         folder = Path(temporary)
         netlist = args.netlist
         if netlist is None:
-            netlist = folder / f"{CELL}.sp"
-            write_netlist(netlist, CellNetlist.from_file(kit.netlist("R"), CELL), {},
-                          [f"fresh {CELL} for the time step study"])
-        rows = study(netlist, str(kit.models("tt")), simulator, vdd, temp, folder, args.repeats)
+            netlist = folder / f"{cell}.sp"
+            write_netlist(netlist, CellNetlist.from_file(kit.netlist(cell_vt(cell)), cell), {},
+                          [f"fresh {cell} for the time step study"])
+        rows = study(netlist, str(kit.models("tt")), simulator, vdd, temp, folder, args.repeats, cell)
     print(table_text(rows))
     return 0
 

@@ -3,10 +3,10 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import cells as cell_module
+from ..cells import CellDescription, CellError
 from ..netlist import CellNetlist, NetlistError
 
-CELL = "DFFHQNx1_ASAP7_75t_R"
-PORT_NODES = {"VSS": "vss", "VDD": "vdd", "CLK": "clk", "D": "d", "QN": "qn"}
 INSTANCE = "x1"
 
 LEVEL_LIMIT = 0.05
@@ -38,22 +38,60 @@ def check_level(value: float, expected: float, vdd: float, what: str, where: str
         raise CharacterizationError(f"{where}: {what} was {value:.4g} V, expected {expected:g} V")
 
 
+def node(pin: str) -> str:
+    """Decks name every node after the pin it drives or loads."""
+    return pin.lower()
+
+
 @dataclass(frozen=True)
 class Testbench:
-    """One cell netlist at one supply and temperature, included as it is by every deck."""
+    """One cell netlist at one supply and temperature, included as it is by every deck.
+
+    Clock phase 0 is the level before the active edge, when the master is open and the slave holds;
+    phase 1 is the level after it.
+    """
 
     netlist: Path
     models: str
     vdd: float
     temp: float
-    cell: str
+    description: CellDescription
     ports: tuple[str, ...]
     slave_node: str
     master_node: str
 
     @property
+    def cell(self) -> str:
+        return self.description.name
+
+    @property
     def instance(self) -> str:
-        return f"{INSTANCE} " + " ".join(PORT_NODES[port] for port in self.ports) + f" {self.cell}"
+        return f"{INSTANCE} " + " ".join(node(port) for port in self.ports) + f" {self.cell}"
+
+    @property
+    def clock(self) -> str:
+        return node(self.description.clock)
+
+    @property
+    def data_pin(self) -> str:
+        return self.description.constrained[0]
+
+    @property
+    def data(self) -> str:
+        return node(self.data_pin)
+
+    @property
+    def output_pin(self) -> str:
+        return self.description.outputs[0]
+
+    @property
+    def output(self) -> str:
+        return node(self.output_pin)
+
+    @property
+    def clock_edge(self) -> str:
+        """The measure keyword of the active clock edge."""
+        return "rise" if self.description.rising else "fall"
 
     @property
     def half(self) -> float:
@@ -62,31 +100,59 @@ class Testbench:
     def level(self, bit: int) -> float:
         return self.vdd if bit else 0.0
 
-    def hold_stored(self, stored: int, clock: int = 0) -> str:
-        """An .ic line that starts the flop at a stored value; with CLK high the master holds it too."""
-        nodes = [self.slave_node] + ([self.master_node] if clock else [])
+    def clock_level(self, phase: int) -> float:
+        return self.level(phase if self.description.rising else 1 - phase)
+
+    def clock_phase(self, bit: int) -> int:
+        """The phase of a logic level on the clock pin."""
+        return bit if self.description.rising else 1 - bit
+
+    def output_bit(self, stored: int) -> int:
+        """The output level of a stored value, from the output's function."""
+        variables = list(self.description.liberty.get("ff", {}).get("variables", ("IQ", "IQN")))
+        function = self.description.liberty["functions"][self.output_pin]
+        if function == variables[0]:
+            return stored
+        if function == variables[1]:
+            return 1 - stored
+        raise CharacterizationError(f"{self.description.source}: output {self.output_pin} = {function!r} "
+                                    f"is neither state variable {' nor '.join(variables)}")
+
+    def stored_for_output(self, bit: int) -> int:
+        """The stored value that sets the output to a level."""
+        return bit if self.output_bit(bit) == bit else 1 - bit
+
+    def hold_stored(self, stored: int, phase: int = 0) -> str:
+        """An .ic line that starts the flop at a stored value; after the active edge the master holds it too."""
+        nodes = [self.slave_node] + ([self.master_node] if phase else [])
         return ".ic " + " ".join(f"v({INSTANCE}.{node})={self.level(stored):.9g}" for node in nodes)
 
     def title(self, what: str) -> str:
         return f"{self.cell} {what}, {self.vdd:g} V, {self.temp:g} C"
 
 
-def open_testbench(netlist_path, models, vdd: float, temp: float, cell: str = CELL) -> Testbench:
-    """Check the netlist before any deck is written and find its latch nodes."""
+def open_testbench(netlist_path, models, vdd: float, temp: float, cell: str) -> Testbench:
+    """Check the netlist against the cell's description before any deck is written and find its latch nodes."""
     path = Path(netlist_path)
     if not path.is_file():
         raise CharacterizationError(f"cell netlist {path} does not exist; write it with `pinmargin age` first")
     if not Path(models).is_file():
         raise CharacterizationError(f"model file {models} does not exist")
     try:
+        description = cell_module.load(cell)
         netlist = CellNetlist.from_file(path, cell)
-    except NetlistError as error:
+        description.check_netlist(netlist)
+    except (NetlistError, CellError) as error:
         raise CharacterizationError(f"{path}: {error}") from error
-    if sorted(netlist.ports) != sorted(PORT_NODES):
-        raise CharacterizationError(f"{path}: {cell} has ports {' '.join(netlist.ports)}, "
-                                    f"expected {' '.join(PORT_NODES)}")
-    slave, master = latch_nodes(netlist)
-    return Testbench(path.resolve(), str(models), float(vdd), float(temp), cell, tuple(netlist.ports), slave, master)
+    if description.group != "ff":
+        raise CharacterizationError(f"{description.source}: only flip-flops are characterised so far, "
+                                    f"not a {description.group}")
+    if not description.constrained or len(description.outputs) != 1:
+        raise CharacterizationError(f"{description.source}: a flip-flop testbench needs a constrained pin and one "
+                                    f"output, not {list(description.constrained)} and {description.outputs}")
+    slave, master = latch_nodes(netlist, description.outputs[0])
+    return Testbench(path.resolve(), str(models), float(vdd), float(temp), description, tuple(netlist.ports), slave,
+                     master)
 
 
 def _inverter_outputs(netlist: CellNetlist, nets) -> set[str]:
@@ -99,21 +165,22 @@ def _inverter_outputs(netlist: CellNetlist, nets) -> set[str]:
     return pulled["nmos"] & pulled["pmos"]
 
 
-def latch_nodes(netlist: CellNetlist) -> tuple[str, str]:
+def latch_nodes(netlist: CellNetlist, output: str) -> tuple[str, str]:
     """Return a node of the slave net and of the master output, both at the stored value.
 
-    The slave net is the gate of the QN inverter. The master output is the inverter output that
-    reaches the slave net through the clocked pass gate. Both are device terminals, so they are
-    nodes of the netlist as written.
+    The slave net is the gate of the output inverter, whose fingers (three of each polarity in an x3
+    cell) share one gate net. The master output is the inverter output that reaches the slave net
+    through the clocked pass gate. Both are device terminals, so they are nodes of the netlist as written.
     """
     nets = netlist.connectivity()
 
-    # Find the QN inverter and its input
+    # Find the output inverter and its input
     drivers = [device for device in netlist.devices.values()
-               if "QN" in (nets.net(device.drain), nets.net(device.source))]
+               if output in (nets.net(device.drain), nets.net(device.source))]
     gates = {nets.net(device.gate_pin) for device in drivers}
-    if len(drivers) != 2 or len(gates) != 1:
-        raise CharacterizationError(f"{netlist.cell}: QN is not driven by one inverter "
+    polarities = {device.polarity for device in drivers}
+    if len(gates) != 1 or polarities != {"nmos", "pmos"}:
+        raise CharacterizationError(f"{netlist.cell}: {output} is not driven by one inverter "
                                     f"({', '.join(sorted(device.name for device in drivers)) or 'no devices'})")
     slave = gates.pop()
 

@@ -5,9 +5,9 @@
 
 vdd vdd 0 {{ supply }}
 vss vss 0 0
-vd d 0 pwl({{ data }})
-vclk clk 0 pwl({{ clock }})
-cload qn 0 {{ load }}
+vd {{ data_node }} 0 pwl({{ data }})
+vclk {{ clock_node }} 0 pwl({{ clock }})
+cload {{ output }} 0 {{ load }}
 
 {{ instance }}
 {% if initial %}
@@ -20,7 +20,7 @@ cload qn 0 {{ load }}
 * The run ends at its last measure (autostop), so the stop time is only a limit.
 .options autostop
 .tran {{ max_step }} {{ stop }} 0 {{ max_step }}
-.measure tran qn_start find v(qn) at={{ edge }}
-.measure tran delay trig v(clk) val={{ half }} td={{ edge }} rise=1 targ v(qn) val={{ half }} td={{ edge }} {{ output_edge }}=1
-.measure tran transition trig v(qn) val={{ first }} td={{ edge }} {{ output_edge }}=1 targ v(qn) val={{ second }} td={{ edge }} {{ output_edge }}=1
+.measure tran qn_start find v({{ output }}) at={{ edge }}
+.measure tran delay trig v({{ clock_node }}) val={{ half }} td={{ edge }} {{ clock_edge }}=1 targ v({{ output }}) val={{ half }} td={{ edge }} {{ output_edge }}=1
+.measure tran transition trig v({{ output }}) val={{ first }} td={{ edge }} {{ output_edge }}=1 targ v({{ output }}) val={{ second }} td={{ edge }} {{ output_edge }}=1
 .end

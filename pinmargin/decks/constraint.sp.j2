@@ -5,9 +5,9 @@
 
 vdd vdd 0 {{ supply }}
 vss vss 0 0
-vd d 0 pwl({{ data }})
-vclk clk 0 pwl({{ clock }})
-cload qn 0 {{ load }}
+vd {{ data_node }} 0 pwl({{ data }})
+vclk {{ clock_node }} 0 pwl({{ clock }})
+cload {{ output }} 0 {{ load }}
 
 {{ instance }}
 {{ initial }}
@@ -18,9 +18,9 @@ cload qn 0 {{ load }}
 * iterations, a fifth of a run, and both reach the same state.
 .options noopiter gminsteps=0
 .tran {{ max_step }} {{ stop }} 0 {{ max_step }}
-.measure tran qn_start find v(qn) at={{ edge }}
-.measure tran qn_pushout find v(qn) at={{ pushout }}
-.measure tran qn_check find v(qn) at={{ check }}
-.measure tran qn_low min v(qn) from={{ check }} to={{ window_end }}
-.measure tran qn_high max v(qn) from={{ check }} to={{ window_end }}
+.measure tran qn_start find v({{ output }}) at={{ edge }}
+.measure tran qn_pushout find v({{ output }}) at={{ pushout }}
+.measure tran qn_check find v({{ output }}) at={{ check }}
+.measure tran qn_low min v({{ output }}) from={{ check }} to={{ window_end }}
+.measure tran qn_high max v({{ output }}) from={{ check }} to={{ window_end }}
 .end

@@ -5,8 +5,8 @@
 
 vdd vdd 0 {{ vdd }}
 vss vss 0 0
-vd d 0 {{ data }}
-vclk clk 0 {{ clock }}
+vd {{ data_node }} 0 {{ data }}
+vclk {{ clock_node }} 0 {{ clock }}
 
 {{ instance }}
 {{ initial }}
@@ -15,5 +15,5 @@ vclk clk 0 {{ clock }}
 * current is read only after the clamp is released and the node has settled.
 .tran {{ max_step }} {{ stop }} 0 {{ max_step }}
 .measure tran supply_current avg i(vdd) from={{ settled }} to={{ stop }}
-.measure tran qn_end find v(qn) at={{ stop }}
+.measure tran qn_end find v({{ output }}) at={{ stop }}
 .end

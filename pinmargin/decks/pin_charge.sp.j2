@@ -16,5 +16,5 @@ vss vss 0 0
 {% for line in measure_lines %}
 {{ line }}
 {% endfor %}
-.measure tran qn_end find v(qn) at={{ stop }}
+.measure tran qn_end find v({{ output }}) at={{ stop }}
 .end

@@ -9,12 +9,13 @@ from ..characterize.constraint import WINDOW_DELAYS, captured_bit, holds, nomina
 from ..characterize.constraint_search import Sample, Settings, run_naming_failure
 from ..characterize.delay import (DATA_CHANGE_PS, DATA_RAMP_PS, EDGE_PS, REWRITE_END_PS, REWRITE_RAMP_PS,
                                   REWRITE_START_PS)
-from ..characterize.testbench import (CELL, CharacterizationError, Testbench, check_level, open_testbench, pwl,
+from ..characterize.testbench import (CharacterizationError, Testbench, check_level, open_testbench, pwl,
                                       ramp_ps, time_text)
 from ..jobs import Runner
 from ..spice import Deck, SpiceError, render
 from . import EDGES, PathError, PathFigures
 
+CELL = "DFFHQNx1_ASAP7_75t_R"
 TEMPLATE = "flop_path.sp.j2"
 MEASURES = ("arrival", "d_capture_transition", "d_capture_at_launch", "d_capture_at_capture", "d_capture_end",
             "qn_capture_start", "qn_capture_pushout", "qn_capture_check", "qn_capture_low", "qn_capture_high")
