@@ -6,6 +6,9 @@ from pathlib import Path
 
 KNOWN_KITS = ("asap7",)
 
+# Vt letters with a shipped sequential library, and the flavour name in its file name
+SHIPPED_VTS = {"R": "RVT", "L": "LVT"}
+
 
 class KitError(RuntimeError):
     pass
@@ -34,10 +37,12 @@ class Kit:
         return self.require(self.root / "models" / "osdi" / "bsimcmg.osdi")
 
     def shipped_liberty(self, vt: str, process: str) -> Path:
+        if not isinstance(vt, str) or vt not in SHIPPED_VTS:
+            raise KitError(f"no shipped sequential library is known for Vt {vt!r}; "
+                           f"the known Vts are {', '.join(SHIPPED_VTS)}")
         if self.flow_home is None:
             raise KitError("FLOW_HOME is not set; the shipped Liberty headers live under $FLOW_HOME/platforms/asap7")
-        vt_name = {"R": "RVT", "L": "LVT"}[vt]
-        name = f"asap7sc7p5t_SEQ_{vt_name}_{process.upper()}_nldm_220123.lib"
+        name = f"asap7sc7p5t_SEQ_{SHIPPED_VTS[vt]}_{process.upper()}_nldm_220123.lib"
         return self.require(self.flow_home / "platforms" / "asap7" / "lib" / "NLDM" / name)
 
     @staticmethod

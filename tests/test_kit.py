@@ -1,5 +1,7 @@
 # Kit access tests
 
+import re
+
 import pytest
 
 from pinmargin.kit import Kit, KitError, cell_vt, open_kit
@@ -67,6 +69,30 @@ def test_liberty_needs_flow_home(tmp_path):
 
     with pytest.raises(KitError, match="FLOW_HOME is not set"):
         kit.shipped_liberty("R", "tt")
+
+
+@pytest.mark.parametrize("vt", ["SL", "r", "RVT", "", None])
+def test_liberty_of_unknown_vt_named(tmp_path, vt):
+    kit = Kit("asap7", tmp_path, tmp_path / "flow")
+    print(f"shipped library for Vt {vt!r} must be refused")
+
+    with pytest.raises(KitError, match=rf"no shipped sequential library is known for Vt {re.escape(repr(vt))}; "
+                                       r"the known Vts are R, L"):
+        kit.shipped_liberty(vt, "tt")
+
+
+def test_unknown_vt_named_before_flow_home(tmp_path):
+    kit = Kit("asap7", tmp_path, None)
+
+    with pytest.raises(KitError, match="Vt 'SL'"):
+        kit.shipped_liberty("SL", "tt")
+
+
+@pytest.mark.parametrize("vt, name", [("R", "RVT"), ("L", "LVT")])
+def test_installed_shipped_liberty(kit, vt, name):
+    path = kit.shipped_liberty(vt, "tt")
+    print(f"Vt {vt}: {path}")
+    assert path.name == f"asap7sc7p5t_SEQ_{name}_TT_nldm_220123.lib"
 
 
 def test_installed_kit_files(kit):
