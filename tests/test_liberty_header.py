@@ -1,8 +1,12 @@
 # Shipped library header
 
+import re
+from dataclasses import fields
+
 import pytest
 
-from pinmargin.liberty.header import HeaderError, read_header, read_kit_header
+from pinmargin.kit import Kit, KitError
+from pinmargin.liberty.header import Header, HeaderError, read_header, read_kit_header, read_library_header
 
 # Edited headers are cut from the kit file at test time to keep kit text out of the repository
 
@@ -148,3 +152,129 @@ def test_missing_file_fails(tmp_path):
     print(f"reading {path}, which does not exist")
     with pytest.raises(HeaderError, match=f"shipped Liberty file missing: {path}"):
         read_header(path)
+
+
+# Headers of a library with cells of several Vts
+
+COPIED = [field.name for field in fields(Header) if field.name not in ("source", "library")]
+
+
+def kit_with(kit, tmp_path, files: dict) -> Kit:
+    """A kit whose shipped TT libraries are the given files, linked under the names the kit looks for."""
+    folder = tmp_path / "flow" / "platforms" / "asap7" / "lib" / "NLDM"
+    folder.mkdir(parents=True)
+    for vt, source in files.items():
+        (folder / kit.shipped_liberty(vt, "tt").name).symlink_to(source.resolve())
+    return Kit(kit.name, kit.pdk_root, tmp_path / "flow")
+
+
+def case_with(cases, tmp_path, old: str, new: str):
+    """The slew_upper_80 case with one line replaced."""
+    text = (cases / "liberty_header_slew_upper_80.lib").read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "edited_case.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff"])
+def test_shipped_rvt_and_lvt_headers_agree(kit, process):
+    rvt = read_kit_header(kit, "R", process)
+    lvt = read_kit_header(kit, "L", process)
+    print(f"{process}: {rvt.source.name} and {lvt.source.name} compared on {len(COPIED)} items")
+    assert {name: getattr(rvt, name) for name in COPIED} == {name: getattr(lvt, name) for name in COPIED}
+    assert read_library_header(kit, ["R", "L"], process) == lvt
+    assert read_library_header(kit, {"R", "L"}, process) == lvt
+
+
+@pytest.mark.parametrize("vt", ["R", "L"])
+def test_one_vt_gives_its_own_header(kit, vt):
+    header = read_library_header(kit, [vt], "tt")
+    print(f"{vt}: {header.source.name}")
+    assert header == read_kit_header(kit, vt, "tt")
+    assert read_library_header(kit, (vt, vt), "tt") == header
+
+
+def test_case_differs_from_the_kit_in_one_item(kit, cases):
+    case = read_header(cases / "liberty_header_slew_upper_80.lib")
+    shipped = read_kit_header(kit, "R", "tt")
+    differing = [name for name in COPIED if getattr(case, name) != getattr(shipped, name)]
+    print(f"case differs in {differing}")
+    assert differing == ["slew_upper_threshold_pct_rise"]
+
+
+@pytest.mark.parametrize("case_vt, kit_vt", [("L", "R"), ("R", "L")])
+def test_differing_threshold_names_item_values_and_files(kit, cases, tmp_path, case_vt, kit_vt):
+    mixed = kit_with(kit, tmp_path, {case_vt: cases / "liberty_header_slew_upper_80.lib",
+                                     kit_vt: kit.shipped_liberty(kit_vt, "tt")})
+    values = {case_vt: "80.0", kit_vt: "90.0"}
+    files = {vt: re.escape(str(mixed.shipped_liberty(vt, "tt"))) for vt in ("L", "R")}
+    print(f"{case_vt} holds the case, {kit_vt} the shipped header")
+    for vts in (["R", "L"], ["L", "R"]):
+        with pytest.raises(HeaderError, match=rf"^slew_upper_threshold_pct_rise differs between the shipped "
+                                              rf"libraries of one corner: {values['L']} in {files['L']}, "
+                                              rf"{values['R']} in {files['R']}$"):
+            read_library_header(mixed, vts, "tt")
+
+
+@pytest.mark.parametrize("old, new, name", [
+    ("slew_upper_threshold_pct_rise : 80;", "slew_upper_threshold_pct_rise : 90.00000000000001;",
+     "slew_upper_threshold_pct_rise"),
+    ("slew_upper_threshold_pct_rise : 80;", "slew_upper_threshold_pct_rise : 89.99999999999999;",
+     "slew_upper_threshold_pct_rise"),
+    ('current_unit : "1mA";', 'current_unit : "1uA";', "current_unit"),
+    ('pulling_resistance_unit : "1kohm";', 'pulling_resistance_unit : "1ohm";', "pulling_resistance_unit"),
+    ("slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;", "slew_derate_from_library"),
+    ("default_max_transition : 320;", "default_max_transition : 640;", "default_max_transition"),
+    ("nom_process : 1;", "nom_process : 1.1;", "nom_process"),
+    ("    process : 1;\n    temperature : 25;", "    temperature : 25;\n    process : 1;", "operating_conditions"),
+])
+def test_any_copied_item_that_differs_fails(kit, cases, tmp_path, old, new, name):
+    # Put the threshold back to the shipped 90 so that only the edited item differs
+    path = case_with(cases, tmp_path, old, new)
+    if "slew_upper_threshold_pct_rise" not in old:
+        path.write_text(path.read_text().replace("pct_rise : 80;", "pct_rise : 90;"))
+    mixed = kit_with(kit, tmp_path, {"R": kit.shipped_liberty("R", "tt"), "L": path})
+    print(f"{new.strip()!r} against the shipped RVT header")
+    with pytest.raises(HeaderError, match=rf"^{name} differs"):
+        read_library_header(mixed, ["R", "L"], "tt")
+
+
+def test_case_at_the_shipped_threshold_agrees(kit, cases, tmp_path):
+    path = case_with(cases, tmp_path, "slew_upper_threshold_pct_rise : 80;", "slew_upper_threshold_pct_rise : 90;")
+    mixed = kit_with(kit, tmp_path, {"R": kit.shipped_liberty("R", "tt"), "L": path})
+    header = read_library_header(mixed, ["R", "L"], "tt")
+    print(f"case at 90 agrees, header from {header.source}")
+    assert header.source == mixed.shipped_liberty("L", "tt")
+    assert header.slew_upper_threshold_pct_rise == 90
+
+
+@pytest.mark.parametrize("present", ["R", "L"])
+def test_missing_second_file_fails(kit, tmp_path, present):
+    mixed = kit_with(kit, tmp_path, {present: kit.shipped_liberty(present, "tt")})
+    absent = "L" if present == "R" else "R"
+    print(f"only {present} is shipped")
+    with pytest.raises(KitError, match=rf"kit file missing: .*{kit.shipped_liberty(absent, 'tt').name}"):
+        read_library_header(mixed, ["R", "L"], "tt")
+
+
+@pytest.mark.parametrize("garbled", ["R", "L"])
+def test_garbled_second_file_fails(kit, cases, tmp_path, garbled):
+    other = "L" if garbled == "R" else "R"
+    mixed = kit_with(kit, tmp_path, {garbled: cases / "liberty_header_no_library.lib",
+                                     other: kit.shipped_liberty(other, "tt")})
+    print(f"{garbled} has no library group")
+    with pytest.raises(HeaderError, match="expected the library group"):
+        read_library_header(mixed, ["R", "L"], "tt")
+
+
+@pytest.mark.parametrize("vts", ["RL", "R", [], set()])
+def test_vts_that_are_no_collection_of_letters_fail(kit, vts):
+    print(f"vts {vts!r} must be refused")
+    with pytest.raises(HeaderError, match="vts must be a non-empty collection of Vt letters"):
+        read_library_header(kit, vts, "tt")
+
+
+def test_vt_without_shipped_library_fails(kit):
+    with pytest.raises(KitError, match="Vt 'SL'"):
+        read_library_header(kit, ["R", "SL"], "tt")

@@ -1,7 +1,7 @@
 # Shipped library header
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 from pathlib import Path
 
 from .table import is_number
@@ -272,3 +272,24 @@ def read_header(path: Path) -> Header:
 def read_kit_header(kit, vt: str, process: str) -> Header:
     """Header of the kit's shipped sequential library for a Vt letter and process."""
     return read_header(kit.shipped_liberty(vt, process))
+
+
+def read_library_header(kit, vts, process: str) -> Header:
+    """Header for a library that holds cells of every Vt in vts, which all the shipped libraries must share.
+
+    The header of the first Vt in sorted order is returned, so the written library does not depend on set order.
+    """
+    if isinstance(vts, str) or not vts:
+        raise HeaderError(f"vts must be a non-empty collection of Vt letters, not {vts!r}")
+    headers = [read_kit_header(kit, vt, process) for vt in sorted(set(vts))]
+
+    # Compare every item the writer copies
+    first = headers[0]
+    copied = [field.name for field in fields(Header) if field.name not in ("source", "library")]
+    for other in headers[1:]:
+        for name in copied:
+            if getattr(first, name) != getattr(other, name):
+                raise HeaderError(f"{name} differs between the shipped libraries of one corner: "
+                                  f"{getattr(first, name)!r} in {first.source}, "
+                                  f"{getattr(other, name)!r} in {other.source}")
+    return first
