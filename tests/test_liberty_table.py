@@ -1,11 +1,12 @@
 # NLDM table lookup and table checks
 
 import math
+import re
 
 import pytest
 
-from pinmargin.liberty.model import Table
-from pinmargin.liberty.table import TableError, check_table, interpolate
+from pinmargin.liberty.model import ConstraintTable, Table
+from pinmargin.liberty.table import TableError, check_shape, check_table, interpolate
 
 # Every interval has four different corner values to catch a lookup that swaps or drops a term
 GRID = Table(
@@ -97,8 +98,6 @@ def test_bad_table_fails(table, message):
 
 
 def test_constraint_table_interpolates_like_a_delay_table():
-    from pinmargin.liberty.model import ConstraintTable
-
     constraint = ConstraintTable((5.0, 40.0), (5.0, 320.0), ((-4.0, 2.0), (6.0, -10.0)))
     delay = Table(constraint.index_1, constraint.index_2, constraint.values)
     print(f"at (22.5, 162.5): {interpolate(constraint, 22.5, 162.5):.4f}")
@@ -108,3 +107,44 @@ def test_constraint_table_interpolates_like_a_delay_table():
 def test_other_object_is_refused():
     with pytest.raises(TableError, match="expected a Table or ConstraintTable, got tuple"):
         interpolate(((1.0, 2.0), (3.0, 4.0)), 1.0, 1.0)
+
+
+def grid_with(row: int, column: int, value: float, kind=Table):
+    rows = [list(values) for values in GRID.values]
+    rows[row][column] = value
+    return kind(GRID.index_1, GRID.index_2, tuple(tuple(values) for values in rows))
+
+
+@pytest.mark.parametrize("row, column, value", [
+    (1, 2, -1e-9), (0, 0, math.nextafter(0.0, -math.inf)), (2, 2, -35.0),
+])
+def test_negative_delay_fails_naming_where_and_entry(row, column, value):
+    table = grid_with(row, column, value)
+    print(f"row {row} column {column} holds {value!r}")
+    with pytest.raises(TableError, match=rf"^QN cell_rise: values row {row} column {column} holds "
+                                         rf"{re.escape(repr(value))}, but a delay or transition cannot be negative$"):
+        check_table(table, "QN cell_rise")
+
+
+@pytest.mark.parametrize("value", [0.0, -0.0, math.nextafter(0.0, math.inf), 1e-9])
+def test_zero_or_positive_delay_passes(value):
+    print(f"row 1 column 2 holds {value!r}")
+    check_table(grid_with(1, 2, value), "QN cell_rise")
+
+
+@pytest.mark.parametrize("value", [-1e-9, -35.0])
+def test_negative_constraint_passes(value):
+    table = grid_with(1, 2, value, kind=ConstraintTable)
+    print(f"constraint row 1 column 2 holds {value!r}")
+    check_table(table, "D hold_rising rise_constraint")
+    check_table(ConstraintTable(GRID.index_1, GRID.index_2,
+                                tuple(tuple(-value for value in row) for row in GRID.values)))
+
+
+def test_lookup_checks_only_the_shape_of_a_signed_table():
+    table = grid_with(0, 0, -1e-9)
+    print(f"lookup at the negative grid point: {interpolate(table, 5.0, 1.0)!r}")
+    check_shape(table, "signed roots")
+    assert interpolate(table, 5.0, 1.0) == -1e-9
+    with pytest.raises(TableError, match="cannot be negative"):
+        check_table(table)

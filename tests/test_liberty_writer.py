@@ -302,6 +302,13 @@ def output_with(arc: TimingArc) -> tuple:
     return (replace(made_up_flop().outputs[0], arcs=(arc,)),)
 
 
+def delay_with(base: float, row: int, column: int, value: float) -> Table:
+    table = made_up_table(base)
+    rows = [list(values) for values in table.values]
+    rows[row][column] = value
+    return replace(table, values=tuple(tuple(values) for values in rows))
+
+
 @pytest.mark.parametrize("arguments, message", [
     ({"cells": [flop_with(outputs=output_with(arc_with(related_pin="SE")))]},
      "related_pin 'SE' is not an input pin"),
@@ -322,6 +329,11 @@ def output_with(arc: TimingArc) -> tuple:
     ({"cells": [flop_with(outputs=output_with(arc_with(
         cell_fall=Table(TRANSITIONS[::-1], LOADS, made_up_table(1.0).values))))]},
      "pin QN arc from CLK cell_fall: table: index_1 is not strictly increasing"),
+    ({"cells": [flop_with(outputs=output_with(arc_with(cell_rise=delay_with(41.3, 3, 4, -1e-9))))]},
+     "pin QN arc from CLK cell_rise: table: values row 3 column 4 holds -1e-09, "
+     "but a delay or transition cannot be negative"),
+    ({"cells": [flop_with(outputs=output_with(arc_with(fall_transition=delay_with(13.9, 0, 0, -1e-9))))]},
+     "pin QN arc from CLK fall_transition: table: values row 0 column 0 holds -1e-09"),
     ({"cells": [flop_with(ff={"variables": ["IQ", "IQN"], "clocked_on": "CLK"})]}, "ff has no next_state"),
     ({"cells": [flop_with(ff={"variables": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D",
                               "clear": "!RESETN"})]}, "ff key clear"),
@@ -356,6 +368,17 @@ def test_zero_leakage_is_written(header, tmp_path):
     group = parse_liberty(path.read_text()).get_group("cell")
     assert [attributes(item)["value"] for item in group.get_groups("leakage_power")] == [0, 12.5]
     assert attributes(group)["cell_leakage_power"] == 6.25
+
+
+def test_zero_delay_is_written(header, tmp_path):
+    arc = arc_with(cell_rise=delay_with(41.3, 0, 0, 0.0), rise_transition=delay_with(16.1, 6, 6, -0.0))
+    path = write_library(tmp_path / "zero_delay.lib", "asap7", header, CORNER,
+                         [flop_with(outputs=output_with(arc))], GENERATOR)
+    tables = read_delay_tables(path, "DFFHQNx1_ASAP7_75t_R", "QN", "CLK", "rising_edge")
+    print(f"cell_rise[0][0] {tables['cell_rise'].values[0][0]!r}, "
+          f"rise_transition[6][6] {tables['rise_transition'].values[6][6]!r}")
+    assert tables["cell_rise"].values[0][0] == 0
+    assert tables["rise_transition"].values[6][6] == 0
 
 
 # Setup and hold groups on the data pin

@@ -26,7 +26,7 @@ def _check_axis(axis, name: str, where: str) -> None:
             raise TableError(f"{where}: {name} is not strictly increasing at {low!r}, {high!r}")
 
 
-def check_table(table: Table | ConstraintTable, where: str = "table") -> None:
+def check_shape(table: Table | ConstraintTable, where: str = "table") -> None:
     """Raise TableError unless both indices increase strictly and the values fill the grid with finite numbers."""
     if not isinstance(table, (Table, ConstraintTable)):
         raise TableError(f"{where}: expected a Table or ConstraintTable, got {type(table).__name__}")
@@ -47,6 +47,21 @@ def check_table(table: Table | ConstraintTable, where: str = "table") -> None:
                 raise TableError(f"{where}: values row {row_number} holds {value!r}, which is not a finite number")
 
 
+def check_table(table: Table | ConstraintTable, where: str = "table") -> None:
+    """Check the shape as check_shape does, and refuse a negative value in a delay or transition Table.
+
+    A ConstraintTable keeps its negative values, which setup and hold times often are.
+    """
+    check_shape(table, where)
+    if isinstance(table, ConstraintTable):
+        return
+    for row_number, row in enumerate(table.values):
+        for column, value in enumerate(row):
+            if value < 0:
+                raise TableError(f"{where}: values row {row_number} column {column} holds {value!r}, "
+                                 f"but a delay or transition cannot be negative")
+
+
 def _interval(axis: tuple[float, ...], value: float, name: str, where: str) -> int:
     if not is_number(value) or not axis[0] <= value <= axis[-1]:
         raise TableError(f"{where}: {name} query {value!r} lies outside {axis[0]!r} to {axis[-1]!r}")
@@ -54,8 +69,11 @@ def _interval(axis: tuple[float, ...], value: float, name: str, where: str) -> i
 
 
 def interpolate(table: Table | ConstraintTable, x: float, y: float, where: str = "table") -> float:
-    """Bilinear value at input transition x and load y, the NLDM lookup of OpenSTA without its extrapolation."""
-    check_table(table, where)
+    """Bilinear value at input transition x and load y, the NLDM lookup of OpenSTA without its extrapolation.
+
+    Only the shape is checked, because a lookup also serves tables of signed values held in a Table.
+    """
+    check_shape(table, where)
     i = _interval(table.index_1, x, "index_1", where)
     j = _interval(table.index_2, y, "index_2", where)
 
