@@ -6,6 +6,7 @@ from pathlib import Path
 
 from ..characterize.grid import grid_path, read_grid
 from ..characterize.unseen import ABSOLUTE_PS, RELATIVE
+from .ageing import RATIO, ageing_pairs, ageing_rows
 
 
 @dataclass(frozen=True)
@@ -54,6 +55,45 @@ def _constraint_rows(result, judged) -> list[str]:
     return rows
 
 
+def _at(row, point) -> str:
+    unit = "fF" if row.measure == RATIO else "ps"
+    return f"({point[0]:g} ps, {point[1]:g} {unit})"
+
+
+def _ageing(results) -> list[str]:
+    lines = ["## Ageing", ""]
+    pairs = ageing_pairs(results)
+    if not pairs:
+        return lines + ["No aged corner was characterised by this run, so the effect of ageing is not given.", ""]
+
+    # Name the corners compared
+    compared = {}
+    for fresh, aged in pairs:
+        compared.setdefault(fresh.corner["name"], []).append(aged.corner["name"])
+    against = "; ".join(f"{' and '.join(dict.fromkeys(names))} against {fresh}" for fresh, names in compared.items())
+    lines += [f"Every table of an aged corner is set against the same table of the fresh corner with the same "
+              f"process, supply and temperature ({against}). Delay and transition tables are given as the ratio of "
+              f"aged to fresh. Setup and hold tables are given as aged minus fresh in ps, because their values "
+              f"cross zero inside the slew box and a ratio of them is unbounded or changes sign there. The least "
+              f"and greatest are taken over the grid points, which are (related pin transition, load) for a delay or "
+              f"transition table and (constrained pin transition, related pin transition) for a setup or hold "
+              f"table.",
+              "",
+              "| cell | held state | arc | table | measure | least | at | greatest | at |",
+              "|---|---|---|---|---|---|---|---|---|"]
+
+    # List every table of each cell and held state
+    for cell in dict.fromkeys(aged.cell for _, aged in pairs):
+        for fresh, aged in (pair for pair in pairs if pair[1].cell == cell):
+            corners = f"{fresh.corner['name']} and {aged.corner['name']}"
+            for row in ageing_rows(fresh.model, aged.model, corners):
+                number = "{:.4f}" if row.measure == RATIO else "{:+.2f}"
+                lines.append(f"| {cell} | {aged.corner['held']} | {row.arc} | {row.table} | {row.measure} | "
+                             f"{number.format(row.least)} | {_at(row, row.least_at)} | "
+                             f"{number.format(row.greatest)} | {_at(row, row.greatest_at)} |")
+    return lines + [""]
+
+
 def _grids(names, grid_dir) -> list[str]:
     lines = ["## Grids", ""]
     for name in names:
@@ -70,7 +110,8 @@ def _grids(names, grid_dir) -> list[str]:
 def write_library_report(path: Path, identity: dict, names, results, unseen: dict, runs: list[CornerRun],
                          unseen_count: int, seed: int, jobs: int, verdict: str | None, signoff_config: str | None,
                          grid_dir=None) -> None:
-    """Write every cell, corner and arc with its grid, unseen-point error and search gap, and the run totals."""
+    """Write every cell, corner and arc with its grid, unseen-point error and search gap, the ageing of every
+    table, and the run totals."""
     corners = list(dict.fromkeys(result.corner["name"] for result in results))
     libraries = list(dict.fromkeys(str(result.library) for result in results))
     lines = [
@@ -107,6 +148,7 @@ def write_library_report(path: Path, identity: dict, names, results, unseen: dic
         lines += _delay_rows(result, judged)
         lines += _constraint_rows(result, judged)
     lines.append("")
+    lines += _ageing(results)
     lines += _grids(names, grid_dir)
 
     # Record runs and times
