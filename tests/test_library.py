@@ -102,6 +102,7 @@ def test_library_resumes_from_the_cache(small_library):
         assert float(cells[4]) >= 0
     assert f"| {CORNER} | {simulated} | {cached} |" in text
     assert "The library sign-off was not run by this command." in text
+    assert "No aged corner was characterised by this run" in text
 
 
 # Sign-off verdict
