@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .. import cells as cell_module
 from ..kit import Kit, cell_vt
-from ..liberty.header import read_kit_header
+from ..liberty.header import read_library_header
 from ..liberty.lef import kit_lef, macro_area_um2
 from ..liberty.model import CellModel, ConstraintArc, LeakageState, OutputPin, Table, TimingArc
 from ..liberty.table import interpolate
@@ -136,11 +136,8 @@ def characterize_corner(kit: Kit, runner, build: Path, corner: dict, names, fold
         results.append(CornerResult(corner, name, netlist, model, clock_to_q, library_path(folder, corner["name"]),
                                     constraints))
 
-    # Write one library for the corner
-    vts = {cell_vt(name) for name in names}
-    if len(vts) != 1:
-        raise CharacterizationError(f"one library holds cells of one Vt, not {sorted(vts)}")
-    header = read_kit_header(kit, vts.pop(), corner["process"])
+    # Write one library for the corner, its header equal in the shipped libraries of all its Vts
+    header = read_library_header(kit, {cell_vt(name) for name in names}, corner["process"])
     path = library_path(folder, corner["name"])
     write_library(path, kit.name, header, corner, [result.model for result in results], generator)
     log(f"{corner['name']}: library written to {path}")

@@ -111,7 +111,7 @@ def _index(table, templates: dict, name: str, path: Path, where: str) -> tuple[f
     return tuple(rows[0])
 
 
-def _table(library, timing, name: str, path: Path, where: str) -> Table:
+def _table(library, timing, name: str, path: Path, where: str, kind=Table) -> Table | ConstraintTable:
     table = _one(timing.get_groups(name), path, f"{name} table in {where}")
     where = f"{where} {name}"
     templates = {_text(group.args[0]): group for group in library.get_groups("lu_table_template") if group.args}
@@ -123,7 +123,7 @@ def _table(library, timing, name: str, path: Path, where: str) -> Table:
     if len(found) != 1:
         raise ReaderError(f"{path}: {where} has {len(found)} values attributes, not one")
     values = tuple(tuple(row) for row in _numbers(found[0], path, f"{where} values"))
-    result = Table(index_1, index_2, values)
+    result = kind(index_1, index_2, values)
     try:
         check_table(result, where)
     except TableError as error:
@@ -138,8 +138,7 @@ def read_constraint_tables(path: Path, cell: str, pin: str, related_pin: str, ti
     library, timing, where = _timing(path, cell, pin, related_pin, timing_type, when)
     tables = {}
     for name in CONSTRAINT_NAMES:
-        table = _table(library, timing, name, path, where)
-        tables[name] = ConstraintTable(table.index_1, table.index_2, table.values)
+        tables[name] = _table(library, timing, name, path, where, ConstraintTable)
     return tables
 
 
