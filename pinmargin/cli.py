@@ -554,8 +554,9 @@ def _signoff_library(config: dict, sample_name: str) -> tuple[dict, str, Path]:
     return sample, corner, library
 
 
-def _unseen_figures(setup: Setup, condition: Condition, count: int, sample_name: str) -> dict[str, float]:
-    """Worst unseen-point ratio of each constraint table of the sample cell at the signoff corner."""
+def _unseen_figures(setup: Setup, condition: Condition, count: int, sample_name: str,
+                    cell: str | None) -> dict[str, float]:
+    """Worst unseen-point ratio of each constraint table of one cell of the sample at the signoff corner."""
     from .cells import load as load_description
     from .characterize.sample import constraint_settings, judge_unseen
 
@@ -564,9 +565,11 @@ def _unseen_figures(setup: Setup, condition: Condition, count: int, sample_name:
     seed = int(config_module.require(config_module.require(config, "constraint", "configuration"), "unseen_seed",
                                      "constraint"))
     names = config_module.require(sample, "cells", f"sample.{sample_name}")
-    if len(names) != 1:
-        raise config_module.ConfigError(f"the unseen bench judges one cell, not {names}")
-    judged = judge_unseen(setup.runner, library, load_description(names[0]), setup.netlist_path, setup.models,
+    if cell is None and len(names) != 1:
+        raise config_module.ConfigError(f"[sample.{sample_name}] holds {len(names)} cells; name one with --cell")
+    if cell is not None and cell not in names:
+        raise config_module.ConfigError(f"{cell} is not a cell of [sample.{sample_name}]: {', '.join(names)}")
+    judged = judge_unseen(setup.runner, library, load_description(cell or names[0]), setup.netlist_path, setup.models,
                           condition.vdd, condition.temp, constraint_settings(config), count, seed, log=log)
     figures = {}
     for table in judged:
@@ -609,7 +612,7 @@ def command_bench(args) -> int:
     condition = _signoff_condition()
     setup = Setup(args, signoff=True)
     if args.bench == "constraints_unseen":
-        figures = _unseen_figures(setup, condition, args.points, args.sample)
+        figures = _unseen_figures(setup, condition, args.points, args.sample, args.cell)
     elif args.bench == "paths":
         figures = _path_figures(setup, condition, args.sample)
     elif args.bench in ("ring_pbti", "ring_nbti"):
@@ -756,6 +759,8 @@ def parser() -> argparse.ArgumentParser:
                        help="unseen points a constraint table (default: 8, as in CI; the library run takes 16)")
     bench.add_argument("--sample", default="ci",
                        help="the [sample.NAME] whose Liberty folder and cell the bench reads (default: ci)")
+    bench.add_argument("--cell", default=None,
+                       help="the cell of the sample that constraints_unseen judges (default: the sample's only cell)")
     bench.set_defaults(handler=command_bench)
     return main
 

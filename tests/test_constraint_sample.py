@@ -1,5 +1,7 @@
 # Setup and hold in the sample: Liberty groups, unseen bench inputs, replay and sweep checks
 
+import re
+from pathlib import Path
 import pytest
 
 from pinmargin import cli
@@ -90,3 +92,28 @@ def test_replay_failure(holds, broken, fails):
     replays = {("tt_0p70v_25c", CELL): [Replay((5.0, 5.0), 12.0, True, True), Replay((40.0, 5.0), 14.0, holds, broken)]}
     failed = failed_replays(replays)
     assert [item.point for _, item in failed] == ([(40.0, 5.0)] if fails else [])
+
+
+@pytest.mark.parametrize("cell, message", [
+    (None, r"\[sample.library\] holds 2 cells; name one with --cell"),
+    ("SDFHx1_ASAP7_75t_R", r"SDFHx1_ASAP7_75t_R is not a cell of \[sample.library\]: DFFHQNx1_ASAP7_75t_R, "
+                           r"DFFLQNx1_ASAP7_75t_R"),
+])
+def test_unseen_bench_on_a_sample_of_several_cells_needs_one_of_them(monkeypatch, tmp_path, capsys, cell, message):
+    config = tmp_path / "config.toml"
+    text = (Path(cli.__file__).parents[1] / "config" / "asap7.toml").read_text()
+    start = text.index("[sample.library]")
+    end = text.index("\n\n", start)
+    config.write_text(text[:start] + "[sample.library]\ncells = [\"DFFHQNx1_ASAP7_75t_R\", \"DFFLQNx1_ASAP7_75t_R\"]\n"
+                      f"lib_dir = \"{tmp_path}\"" + text[end:])
+    (tmp_path / "pinmargin_asap7_tt_0p70v_25c.lib").write_text("library (x) { }\n")
+    header = tmp_path / "header.sp"
+    header.write_text('.include "/nowhere/7nm_TT.pm"\n')
+    for name, value in (("SIGNOFF_VDD", "0.7"), ("SIGNOFF_TEMP", "25"), ("SIGNOFF_CORNER", "tt_0p70v_25c"),
+                        ("SIGNOFF_HEADER", str(header)), ("SIGNOFF_NETLIST", str(tmp_path / "cell.sp"))):
+        monkeypatch.setenv(name, value)
+    option = [] if cell is None else ["--cell", cell]
+
+    assert cli.main(["--config", str(config), "--build", str(tmp_path / "build"), "bench", "constraints_unseen",
+                     "--sample", "library", *option]) == 1
+    assert re.search(message, capsys.readouterr().err)
