@@ -2,8 +2,8 @@ Design review
 =============
 
 Each row is a case in which the design failed or could fail, with its severity, the fix and the test
-or run that covers it. R1 to R11 come from the first review of the plan, S1 to S7 from the work on Release 1, and T1 to T5
-from the review of the Release 2 plan.
+or run that covers it. R1 to R11 come from the first review of the plan, S1 to S7 from the work on Release 1, T1 to T5
+from the review of the Release 2 plan, and U1 to U5 from the review of the remaining cells and the surrogate.
 "Not built yet" means the part comes in a later release and the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -201,3 +201,46 @@ from the review of the Release 2 plan.
      - A ``[[goal]]`` bounds ``kit_median_error_tt_0p70v_25c_constraints_pct`` at 25%, and the CI sample
        report lists every constraint error in ps and in percent.
      - The goal in ``signoff run signoff/pinmargin.toml``; ``doc/reports/ci_sample.md``.
+   * - U1
+     - The CI budget scaled a deck time measured with 8 workers, so DFFHQNx1, DHLx1 and ICGx1 at both
+       CI corners with the surrogate came to 61 to 72 minutes on 2 cores.
+     - high
+     - In CI the pass-fail criterion runs at a 3x3 subset of each table and the pushout alone
+       elsewhere. DHLx1 and ICGx1 join CI at the aged corner only, in a configuration of their own,
+       after one search of each is timed. Not built yet (``plan:cell:DHLx1_ASAP7_75t_R``,
+       ``plan:cell:ICGx1_ASAP7_75t_R``, ``plan:constraint_budget``).
+     - ``taskset -c 0,1 bash .ci/run`` step times and the runs a point of ``doc/reports/ci_sample.md``,
+       once the latch and the clock gate join the CI sample.
+   * - U2
+     - The surrogate's ageing states spanned supplies of 0.63 to 0.77 V, but the surrogate has no
+       supply input, and the supply moves clock-to-QN more than ten years of ageing.
+     - high
+     - The cell is timed at the corner's supply and temperature, and an ageing state is a mission
+       time and a stress supply that only set the PBTI and NBTI amplitudes. Not built yet
+       (``plan:surrogate``).
+     - The surrogate report's state table, and a test that two states of equal amplitudes give
+       equal tables.
+   * - U3
+     - The unseen points judged the Gaussian process rather than the written tables, so a fit error
+       of 0.4 ps could pass both rows while the written table missed.
+     - medium
+     - The written table, interpolated as OpenSTA does, is judged at the unseen points, with the
+       fit's own error beside it. Not built yet (``plan:surrogate``).
+     - The surrogate unseen rows in CI and in the library run.
+   * - U4
+     - The table without ``when`` is the pointwise greatest of conditional tables that cross, and
+       bilinear interpolation of the greatest overstates it between points by up to 2.63 ps.
+     - medium
+     - That table is grown on its own surface over the union of both indexes and judged against the
+       greater of two bisections. Not built yet (``plan:cell:SDFHx1_ASAP7_75t_R``).
+     - The grid-growth test on two crossing surfaces and the SDFHx1 unseen rows.
+   * - U5
+     - An aged-to-fresh ratio of a setup or hold table is unbounded or changes sign, because those
+       tables cross zero.
+     - medium
+     - The library report gives the aged-to-fresh ratio for delay and transition tables and aged
+       minus fresh in ps for setup and hold, least and greatest with their points, for every cell,
+       held state and table at 125 C.
+     - ``tests/test_report_ageing.py`` (one ratio and one difference against a calculation from the
+       two tables, least and greatest in both orders, a hold table that crosses zero), and the
+       ageing table of ``doc/reports/library.md``.

@@ -474,7 +474,7 @@ def command_library(args) -> int:
 
     def write(verdict):
         write_library_report(report, identity, names, results, unseen, runs, count, seed, runner.jobs, verdict,
-                             args.signoff, grid_dir)
+                             args.signoff, grid_dir, setup.kit)
 
     write(None)
     log(f"report written to {report}")

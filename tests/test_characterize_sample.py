@@ -160,3 +160,60 @@ def test_leakage_against_longer_window(kit, netlists, runner):
     long_power = -runner.run([deck])[0]["supply_current"] * 0.7 * 1e12
     print(f"{condition}: {powers[condition]:.2f} pW against {long_power:.2f} pW over 1 to 2 ns")
     assert powers[condition] == pytest.approx(long_power, rel=LEAKAGE_TOLERANCE)
+
+
+# Each cell's kit medians
+
+class _Arc:
+    def __init__(self, pushout):
+        self.pushout = pushout
+
+
+def _shifted_result(kit, name: str, delay_factor: float, constraint_offset_ps: float, timing: str):
+    """A result whose tables are the kit's own, delays scaled and constraints offset."""
+    from pinmargin.characterize.sample import CornerResult
+    from pinmargin.liberty.model import ConstraintTable
+    from pinmargin.liberty.reader import read_constraint_tables
+
+    path = kit.shipped_liberty(name.rsplit("_", 1)[1], "tt")
+    reference = kit_tables(path, name, "QN", "CLK", f"{timing}_edge")
+    scaled = {table: Table(found.index_1, found.index_2,
+                           tuple(tuple(value * delay_factor for value in row) for row in found.values))
+              for table, found in reference.items()}
+    constraints = {}
+    for kind in ("setup", "hold"):
+        tables = read_constraint_tables(path, name, "D", "CLK", f"{kind}_{timing}")
+        for edge in ("rise", "fall"):
+            found = tables[f"{edge}_constraint"]
+            constraints[kind, edge] = _Arc(ConstraintTable(found.index_1, found.index_2, tuple(
+                tuple(value + constraint_offset_ps for value in row) for row in found.values)))
+    return CornerResult({"name": "tt_0p70v_25c", "process": "tt"}, name, None, None,
+                        ClockToQ(**scaled), None, constraints)
+
+
+@pytest.mark.parametrize("name, timing", [(CELL, "rising"), ("DFFLQNx1_ASAP7_75t_R", "falling"),
+                                          ("DFFHQNx3_ASAP7_75t_L", "rising")])
+def test_kit_medians_against_a_hand_calculation(kit, name, timing):
+    from pinmargin.characterize.sample import kit_medians
+
+    medians = kit_medians(kit, _shifted_result(kit, name, 1.02, 1.5, timing))
+
+    print(f"{name}: delay {medians.delay_pct:.4f}%, constraints {medians.constraint_ps:.4f} ps, "
+          f"{medians.constraint_pct:.2f}%")
+    assert medians.delay_pct == pytest.approx(2.0, abs=1e-9)
+    assert medians.delay_points == 4 * 49
+    assert medians.constraint_ps == pytest.approx(1.5, abs=1e-9)
+    assert medians.constraint_points == 4 * 49
+    assert medians.constraint_pct > 0
+
+
+def test_kit_medians_of_a_table_outside_the_kit_index_fail(kit):
+    from pinmargin.characterize.sample import kit_medians
+    from pinmargin.liberty.model import ConstraintTable
+
+    result = _shifted_result(kit, CELL, 1.0, 0.0, "rising")
+    small = ConstraintTable((500.0, 600.0), (500.0, 600.0), ((1.0, 2.0), (3.0, 4.0)))
+    constraints = {key: _Arc(small) for key in result.constraints}
+
+    with pytest.raises(CharacterizationError, match="no kit points to compare"):
+        kit_medians(kit, result.__class__(result.corner, CELL, None, None, result.clock_to_q, None, constraints))

@@ -52,7 +52,7 @@ def small_library(tmp_path_factory, kit):
 
 def library_command(config: Path, build: Path, *extra) -> list[str]:
     return [PYTHON, "-m", "pinmargin", "--config", str(config), "--build", str(build), "--jobs", "2", "library",
-            "--corners", CORNER, "--unseen", "1", "--lib-dir", str(build / "lib"), *extra]
+            "--cells", CELL, "--corners", CORNER, "--unseen", "1", "--lib-dir", str(build / "lib"), *extra]
 
 
 @pytest.mark.spice

@@ -237,6 +237,58 @@ def compare_with_kit(ours: ClockToQ, kit: dict[str, Table]) -> list[KitCompariso
     return comparisons
 
 
+@dataclass(frozen=True)
+class KitMedians:
+    """One cell's median errors against the kit's tables at one corner."""
+
+    cell: str
+    corner: str
+    delay_pct: float
+    delay_points: int
+    constraint_pct: float
+    constraint_ps: float
+    constraint_points: int
+
+
+def kit_medians(kit: Kit, result: CornerResult) -> KitMedians:
+    """Median absolute error of the delay and slew tables and of the setup and hold tables against the kit's.
+
+    The constraint percentage is taken over the kit values that are not zero, the ps figure over all, at the
+    kit's points inside the table's index.
+    """
+    from ..liberty.reader import ReaderError, read_constraint_tables
+
+    description = cell_module.load(result.cell)
+    path = kit.shipped_liberty(description.vt, result.corner["process"])
+    delays = []
+    for output in description.outputs:
+        reference = kit_tables(path, result.cell, output, description.clock, _timing_type(description))
+        delays += [abs(row[5]) for comparison in compare_with_kit(result.clock_to_q, reference)
+                   for row in comparison.rows]
+    percents, differences = [], []
+    for (kind, timing_type), pin in ((group, pin) for group in constraint_groups(description)
+                                     for pin in description.constrained):
+        try:
+            tables = read_constraint_tables(path, result.cell, pin, description.clock, timing_type)
+        except ReaderError as error:
+            raise CharacterizationError(str(error)) from None
+        for edge in ("rise", "fall"):
+            ours, reference = result.constraints[kind, edge].pushout, tables[f"{edge}_constraint"]
+            for row, x in enumerate(reference.index_1):
+                for column, y in enumerate(reference.index_2):
+                    if not (ours.index_1[0] <= x <= ours.index_1[-1] and ours.index_2[0] <= y <= ours.index_2[-1]):
+                        continue
+                    value = interpolate(ours, x, y, f"{timing_type} {edge}_constraint")
+                    kit_value = reference.values[row][column]
+                    differences.append(abs(value - kit_value))
+                    if kit_value:
+                        percents.append(100 * abs(value - kit_value) / abs(kit_value))
+    if not delays or not percents:
+        raise CharacterizationError(f"{result.cell}: no kit points to compare at {result.corner['name']}")
+    return KitMedians(result.cell, result.corner["name"], statistics.median(delays), len(delays),
+                      statistics.median(percents), statistics.median(differences), len(differences))
+
+
 # Grid growth
 
 def grow_cell_grid(runner, kit: Kit, build: Path, corner: dict, cell: str, index_1, index_2, log=print) -> Grid:

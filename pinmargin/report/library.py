@@ -4,9 +4,15 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..cells import load as load_description
 from ..characterize.grid import grid_path, read_grid
+from ..characterize.sample import constraint_groups, kit_medians
 from ..characterize.unseen import ABSOLUTE_PS, RELATIVE
 from .ageing import RATIO, ageing_pairs, ageing_rows
+
+
+# The fresh corner that the kit's typical tables describe
+KIT_CORNER = "tt_0p70v_25c"
 
 
 @dataclass(frozen=True)
@@ -36,8 +42,10 @@ def _delay_rows(result, judged) -> list[str]:
     rows = []
     table = result.clock_to_q.cell_rise
     runs = len(table.index_1) * len(table.index_2)
+    description = load_description(result.cell)
+    arc = f"{description.clock} to {description.outputs[0]}"
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        cells = [result.corner["name"], result.cell, f"CLK to QN {name}", _grid_text(getattr(result.clock_to_q, name))]
+        cells = [result.corner["name"], result.cell, f"{arc} {name}", _grid_text(getattr(result.clock_to_q, name))]
         cells += _unseen_cells(judged, "delay", name)
         cells += ["", str(runs)]
         rows.append("| " + " | ".join(cells) + " |")
@@ -94,10 +102,32 @@ def _ageing(results) -> list[str]:
     return lines + [""]
 
 
+def _kit_medians(kit, results) -> list[str]:
+    fresh = [result for result in results if result.corner["name"] == KIT_CORNER]
+    if not fresh:
+        return ["## Against the kit", "", f"The run held no {KIT_CORNER} corner, so nothing was compared with the kit.",
+                ""]
+    lines = ["## Against the kit", "",
+             f"Each cell's tables at {KIT_CORNER}, looked up at the kit's index points, against the shipped tables of "
+             f"its Vt. The delay and slew figure is the median absolute error in percent over the four tables. The "
+             f"setup and hold figures are the median absolute error in percent over the kit values that are not "
+             f"zero, and in ps over all values, of the pushout tables. These are the report's own figures; "
+             f"signoff's kit median of the whole library is in its report.", "",
+             "| cell | delay and slew median (%) | points | setup and hold median (%) | setup and hold median (ps) "
+             "| points |",
+             "|---|---|---|---|---|---|"]
+    for result in fresh:
+        medians = kit_medians(kit, result)
+        lines.append(f"| {medians.cell} | {medians.delay_pct:.2f} | {medians.delay_points} | "
+                     f"{medians.constraint_pct:.2f} | {medians.constraint_ps:.2f} | {medians.constraint_points} |")
+    return lines + [""]
+
+
 def _grids(names, grid_dir) -> list[str]:
     lines = ["## Grids", ""]
     for name in names:
-        for group in (None, "setup_rising", "hold_rising"):
+        groups = [timing_type for _, timing_type in constraint_groups(load_description(name))]
+        for group in [None, *groups]:
             path = grid_path(name, group, grid_dir)
             grid = read_grid(path, name)
             what = "delay" if group is None else group
@@ -109,7 +139,7 @@ def _grids(names, grid_dir) -> list[str]:
 
 def write_library_report(path: Path, identity: dict, names, results, unseen: dict, runs: list[CornerRun],
                          unseen_count: int, seed: int, jobs: int, verdict: str | None, signoff_config: str | None,
-                         grid_dir=None) -> None:
+                         grid_dir=None, kit=None) -> None:
     """Write every cell, corner and arc with its grid, unseen-point error and search gap, the ageing of every
     table, and the run totals."""
     corners = list(dict.fromkeys(result.corner["name"] for result in results))
@@ -148,6 +178,8 @@ def write_library_report(path: Path, identity: dict, names, results, unseen: dic
         lines += _delay_rows(result, judged)
         lines += _constraint_rows(result, judged)
     lines.append("")
+    if kit is not None:
+        lines += _kit_medians(kit, results)
     lines += _ageing(results)
     lines += _grids(names, grid_dir)
 
