@@ -11,16 +11,26 @@ from pathlib import Path
 
 import pytest
 
-from pinmargin.kit import KitError
+from pinmargin.kit import KitError, cell_vt
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
 SCRIPT = ROOT / "scripts" / "map_flops.tcl"
-DESIGN = Path(__file__).parent / "cases" / "flop_pipeline.v"
-TOP = "flop_pipeline"
+CLOCK = "clk"
+TIMEOUT_S = 120
+
+
+@dataclass(frozen=True)
+class Design:
+    path: Path
+    top: str
+
+
+# Rising-edge design on the CI samples
+PIPELINE = Design(CASES / "flop_pipeline.v", "flop_pipeline")
 CELL = "DFFHQNx1_ASAP7_75t_R"
 SAMPLES = ("pinmargin_asap7_tt_0p70v_25c.lib", "pinmargin_asap7_tt_0p70v_125c_10y_held1.lib")
 OVERRIDE = "PINMARGIN_MAPPING_LIBERTY"
-TIMEOUT_S = 120
 
 # Kit logic libraries, SIMPLE first
 COMB_LIBERTIES = (
@@ -36,6 +46,11 @@ GENERIC_FLOP = re.compile(
     re.IGNORECASE,
 )
 
+# Fine-grained flop types, clock polarity first
+EDGE_FLOP = re.compile(r"^\$_(DFF|DFFE|SDFF|SDFFE|SDFFCE|ADFF|ADFFE|ALDFF|ALDFFE|DFFSR|DFFSRE)_([NP])")
+
+CELL_HEADER = re.compile(r'\bcell\s*\(\s*"?(\w+)"?\s*\)\s*\{')
+
 # ABC notes on the kit logic libraries that every mapping prints. The first two come from reading
 # SIMPLE before INVBUF is merged in, the third from the kit's two-output full adders, which ABC
 # leaves out, and the last from the flop-free logic that Yosys hands to ABC.
@@ -46,10 +61,13 @@ ALLOWED_WARNINGS = (
 )
 
 
+def override_paths(name: str) -> list[Path]:
+    return [Path(item) for item in os.environ.get(name, "").split(os.pathsep) if item]
+
+
 def library_cases():
-    override = os.environ.get(OVERRIDE)
-    if override:
-        paths = [Path(item) for item in override.split(os.pathsep) if item]
+    paths = override_paths(OVERRIDE)
+    if paths:
         return [pytest.param(path, id=path.stem) for path in paths]
     return [pytest.param(ROOT / "lib" / "ci" / name, id=name.removeprefix("pinmargin_asap7_").removesuffix(".lib"))
             for name in SAMPLES]
@@ -57,11 +75,13 @@ def library_cases():
 
 @dataclass
 class Mapping:
+    design: Design
     liberty: Path
     netlist: Path
     returncode: int
     log: str
     cells: dict[str, int]
+    clock_off_port: list[str]
 
 
 @dataclass
@@ -111,6 +131,49 @@ def group_span(text: str, kind: str, name: str, start: int = 0, end: int | None 
     pytest.fail(f"{kind} group {name} is not closed")
 
 
+def library_cells(text: str) -> list[str]:
+    return CELL_HEADER.findall(text)
+
+
+def without_cells(text: str, cells) -> str:
+    for cell in cells:
+        if cell in library_cells(text):
+            start, end = group_span(text, "cell", cell)
+            text = text[:start] + text[end:]
+    return text
+
+
+def with_inverted_qn(text: str, cell: str) -> str:
+    cell_start, cell_end = group_span(text, "cell", cell)
+    pin_start, pin_end = group_span(text, "pin", "QN", cell_start, cell_end)
+    pin_text, count = re.subn(r'function\s*:\s*"?\s*IQN\s*"?\s*;', 'function : "IQ";', text[pin_start:pin_end])
+    assert count == 1, f"expected one IQN function on pin QN of {cell}, found {count}"
+    return text[:pin_start] + pin_text + text[pin_end:]
+
+
+def with_swapped_edge(text: str, cell: str) -> str:
+    cell_start, cell_end = group_span(text, "cell", cell)
+    swap = {"CLK": "!CLK", "!CLK": "CLK"}
+    cell_text, count = re.subn(r'clocked_on\s*:\s*"\s*(!?CLK)\s*"\s*;',
+                               lambda match: f'clocked_on : "{swap[match[1]]}";', text[cell_start:cell_end])
+    assert count == 1, f"expected one clocked_on of CLK or !CLK in {cell}, found {count}"
+    return text[:cell_start] + cell_text + text[cell_end:]
+
+
+def clock_pins_off_port(netlist: Path, top: str, folder: Path) -> list[str]:
+    """Cells of the mapped netlist whose CLK pin is not driven straight from the clock port."""
+    netlist_json = folder / "netlist.json"
+    code, log = run_yosys(["-p", f"read_verilog {netlist}; write_json {netlist_json}"], folder / "netlist.log")
+    if code != 0:
+        pytest.fail(f"cannot read back {netlist}: {error_lines(log)}")
+    module = json.loads(netlist_json.read_text())["modules"].get(top)
+    if module is None or CLOCK not in module["ports"]:
+        pytest.fail(f"{netlist} has no module {top} with a port {CLOCK}")
+    clock_bits = module["ports"][CLOCK]["bits"]
+    return sorted(f"{name} ({cell['type']})" for name, cell in module["cells"].items()
+                  if "CLK" in cell["connections"] and cell["connections"]["CLK"] != clock_bits)
+
+
 @pytest.fixture(scope="session")
 def yosys():
     path = shutil.which("yosys")
@@ -133,69 +196,99 @@ def comb_liberties(kit) -> list[Path]:
 
 
 @pytest.fixture(scope="session")
-def kit_flop_liberty(kit) -> Path:
-    try:
-        return kit.shipped_liberty("R", "tt")
-    except KitError as error:
-        pytest.fail(str(error))
+def kit_models(kit):
+    def models(mapping: Mapping) -> list[Path]:
+        written = set(library_cells(mapping.liberty.read_text()))
+        try:
+            vts = sorted({cell_vt(name) for name in mapping.cells if name in written}) or ["R"]
+            return [kit.shipped_liberty(vt, "tt") for vt in vts]
+        except KitError as error:
+            pytest.fail(str(error))
+
+    return models
 
 
 @pytest.fixture(scope="session")
-def register_bits(yosys, tmp_path_factory) -> int:
-    folder = tmp_path_factory.mktemp("rtl")
-    stats = folder / "stats.json"
-    commands = f"read_verilog {DESIGN}; hierarchy -top {TOP}; proc; flatten; simplemap; tee -q -o {stats} stat -json"
-    code, log = run_yosys(["-p", commands], folder / "rtl.log")
-    assert code == 0, error_lines(log)
-    cells = json.loads(stats.read_text())["design"]["num_cells_by_type"]
-    bits = sum(count for name, count in cells.items() if GENERIC_FLOP.match(name))
-    print(f"{DESIGN.name}: {bits} register bits in the RTL", flush=True)
-    return bits
+def register_edges(yosys, tmp_path_factory):
+    done: dict[Design, dict[str, int]] = {}
+
+    def count(design: Design) -> dict[str, int]:
+        if design not in done:
+            folder = tmp_path_factory.mktemp("rtl")
+            stats = folder / "stats.json"
+            commands = (f"read_verilog {design.path}; hierarchy -top {design.top}; proc; flatten; simplemap; "
+                        f"tee -q -o {stats} stat -json")
+            code, log = run_yosys(["-p", commands], folder / "rtl.log")
+            assert code == 0, error_lines(log)
+            edges = {"rising": 0, "falling": 0}
+            for name, number in json.loads(stats.read_text())["design"]["num_cells_by_type"].items():
+                if not GENERIC_FLOP.match(name):
+                    continue
+                match = EDGE_FLOP.match(name)
+                if match is None:
+                    pytest.fail(f"{design.path.name}: {name} is not a flop on one clock edge")
+                edges["rising" if match[2] == "P" else "falling"] += number
+            print(f"{design.path.name}: {edges['rising']} rising-edge and {edges['falling']} falling-edge "
+                  f"register bits in the RTL", flush=True)
+            done[design] = edges
+        return done[design]
+
+    return count
+
+
+@pytest.fixture(scope="session")
+def register_bits(register_edges) -> int:
+    return sum(register_edges(PIPELINE).values())
 
 
 @pytest.fixture(scope="session")
 def mapper(yosys, comb_liberties, tmp_path_factory):
-    done: dict[Path, Mapping] = {}
+    done: dict[tuple[Design, Path], Mapping] = {}
 
-    def map_design(liberty: Path) -> Mapping:
-        if liberty not in done:
+    def map_design(design: Design, liberty: Path) -> Mapping:
+        if (design, liberty) not in done:
             folder = tmp_path_factory.mktemp("map")
-            netlist = folder / f"{TOP}_mapped.v"
+            netlist = folder / f"{design.top}_mapped.v"
             stats = folder / "stats.json"
-            print(f"mapping {TOP} with {liberty}", flush=True)
+            print(f"mapping {design.top} with {liberty}", flush=True)
             started = time.monotonic()
-            args = ["-c", str(SCRIPT), "--", str(DESIGN), TOP, str(liberty), str(netlist), str(stats),
+            args = ["-c", str(SCRIPT), "--", str(design.path), design.top, str(liberty), str(netlist), str(stats),
                     *(str(path) for path in comb_liberties)]
             code, log = run_yosys(args, folder / "map.log")
             seconds = time.monotonic() - started
             cells = json.loads(stats.read_text())["design"]["num_cells_by_type"] if code == 0 else {}
+            off_port = clock_pins_off_port(netlist, design.top, folder) if code == 0 else []
             print(f"  yosys exit {code} in {seconds:.1f} s, log {folder / 'map.log'}", flush=True)
-            done[liberty] = Mapping(liberty, netlist, code, log, cells)
-        return done[liberty]
+            done[design, liberty] = Mapping(design, liberty, netlist, code, log, cells, off_port)
+        return done[design, liberty]
 
     return map_design
 
 
 @pytest.fixture(scope="session")
 def prover(yosys, comb_liberties, tmp_path_factory):
-    def prove(netlist: Path, flop_liberty: Path, label: str) -> Proof:
+    def prove(design: Design, netlist: Path, flop_liberties: list[Path], label: str) -> Proof:
         folder = tmp_path_factory.mktemp("equiv")
         # Read the flop Liberty without -lib so that Yosys builds the cell from its ff group and
         # functions. -ignore_miss_func is needed for the kit's ICGx1, whose IQ has no function.
+        # Turn every flop into logic on a global clock with clk2fflogic, because the SAT model of a
+        # flop ignores its clock edge and would prove a flop on the wrong edge equivalent.
         script = "\n".join([
-            f"read_verilog {DESIGN}",
-            f"hierarchy -top {TOP}",
+            f"read_verilog {design.path}",
+            f"hierarchy -top {design.top}",
             "proc",
             "opt_clean",
-            f"rename {TOP} gold",
+            "clk2fflogic",
+            f"rename {design.top} gold",
             "design -stash gold",
-            f"read_liberty -ignore_miss_func {flop_liberty}",
+            *(f"read_liberty -ignore_miss_func {path}" for path in flop_liberties),
             *(f"read_liberty {path}" for path in comb_liberties),
             f"read_verilog {netlist}",
-            f"hierarchy -top {TOP}",
+            f"hierarchy -top {design.top}",
             "flatten",
             "opt_clean",
-            f"rename {TOP} gate",
+            "clk2fflogic",
+            f"rename {design.top} gate",
             "design -copy-from gold -as gold gold",
             "equiv_make gold gate equiv",
             "hierarchy -top equiv",
@@ -223,91 +316,127 @@ def refused_warnings(log: str) -> list[str]:
     return [line for line in warning_lines(log) if not any(pattern.match(line) for pattern in ALLOWED_WARNINGS)]
 
 
-def mapping_problems(mapping: Mapping, register_bits: int) -> list[str]:
+def pipeline_cells(register_bits: int) -> list[tuple[tuple[str, ...], int, str]]:
+    return [((CELL,), register_bits, "register")]
+
+
+def mapping_problems(mapping: Mapping, expected: list[tuple[tuple[str, ...], int, str]]) -> list[str]:
     if mapping.returncode != 0:
         return [f"yosys exited with {mapping.returncode}: {error_lines(mapping.log)}"]
 
     problems = []
-    flops = mapping.cells.get(CELL, 0)
-    if flops != register_bits:
-        problems.append(f"{flops} {CELL} cells for {register_bits} register bits")
+    for cells, bits, kind in expected:
+        flops = sum(mapping.cells.get(cell, 0) for cell in cells)
+        if flops != bits:
+            problems.append(f"{flops} {' or '.join(cells)} cells for {bits} {kind} bits")
     generic = sorted(name for name in mapping.cells if GENERIC_FLOP.match(name))
     if generic:
         problems.append("generic flops left: " + ", ".join(f"{name} x{mapping.cells[name]}" for name in generic))
+    if mapping.clock_off_port:
+        problems.append(f"CLK not driven from port {CLOCK}: " + ", ".join(mapping.clock_off_port))
     refused = refused_warnings(mapping.log)
     if refused:
         problems.append("warnings: " + " | ".join(refused))
     return problems
 
 
-def both_proofs(mapping: Mapping, prover, kit_flop_liberty: Path) -> tuple[Proof, Proof]:
-    # Prove against the kit's own model of the cell as well, because a netlist mapped with a wrong
-    # function still matches a model built from that same function.
-    written = prover(mapping.netlist, mapping.liberty, "written model")
-    shipped = prover(mapping.netlist, kit_flop_liberty, "kit model")
+def both_proofs(mapping: Mapping, prover, kit_models) -> tuple[Proof, Proof]:
+    # Prove against the kit's own models of the cells as well, because a netlist mapped with a wrong
+    # function or edge still matches a model built from that same function or edge.
+    written = prover(mapping.design, mapping.netlist, [mapping.liberty], "written model")
+    shipped = prover(mapping.design, mapping.netlist, kit_models(mapping), "kit model")
     return written, shipped
 
 
-def test_design_has_register_bits(register_bits):
-    assert register_bits == 8
-
-
-@pytest.mark.parametrize("library", library_cases())
-def test_flops_map_to_cell(library, mapper, register_bits):
-    mapping = mapper(written_library(library))
-    print(f"  cells {mapping.cells}", flush=True)
-    for line in warning_lines(mapping.log):
-        print(f"  warning seen: {line}", flush=True)
-
-    problems = mapping_problems(mapping, register_bits)
-    assert not problems, "; ".join(problems)
-
-
-@pytest.mark.parametrize("library", library_cases())
-def test_mapped_design_equivalent(library, mapper, prover, kit_flop_liberty):
-    mapping = mapper(written_library(library))
-    assert mapping.returncode == 0, error_lines(mapping.log)
-
-    for proof in both_proofs(mapping, prover, kit_flop_liberty):
+def assert_proven(proofs: tuple[Proof, Proof]):
+    for proof in proofs:
         assert proof.passed, f"{proof.label}: {error_lines(proof.log)}"
         refused = refused_warnings(proof.log)
         assert not refused, f"{proof.label} warnings: " + " | ".join(refused)
 
 
-@pytest.mark.parametrize("library", library_cases())
-def test_inverted_qn_fails_equivalence(library, mapper, prover, kit_flop_liberty, register_bits, tmp_path):
-    text = written_library(library).read_text()
-    cell_start, cell_end = group_span(text, "cell", CELL)
-    pin_start, pin_end = group_span(text, "pin", "QN", cell_start, cell_end)
-    pin_text, count = re.subn(r'function\s*:\s*"?\s*IQN\s*"?\s*;', 'function : "IQ";', text[pin_start:pin_end])
-    assert count == 1, f"expected one IQN function on pin QN of {CELL}, found {count}"
-    inverted = tmp_path / f"inverted_qn_{library.name}"
-    inverted.write_text(text[:pin_start] + pin_text + text[pin_end:])
-
-    mapping = mapper(inverted)
-    problems = mapping_problems(mapping, register_bits)
-    assert not problems, "; ".join(problems)
-    written, shipped = both_proofs(mapping, prover, kit_flop_liberty)
-
-    assert not shipped.passed, "the kit model proof passed on a library with an inverted QN"
+def assert_kit_proof_fails(written: Proof, shipped: Proof, change: str):
+    assert not shipped.passed, f"the kit model proof passed on a library with {change}"
     assert re.search(r"Found \d+ unproven \$equiv cells", shipped.log), error_lines(shipped.log)
-    print(f"  inverted QN: written model {'proven' if written.passed else 'failed'}, kit model failed as required",
+    print(f"  {change}: written model {'proven' if written.passed else 'failed'}, kit model failed as required",
           flush=True)
+
+
+def test_clock_check_finds_inverted_clock(yosys, tmp_path):
+    netlist = CASES / "netlist_clock_inverted.v"
+    assert clock_pins_off_port(netlist, "edge_pipeline", tmp_path) == ["inverted (DFFHQNx1_ASAP7_75t_R)"]
+
+
+def test_clock_check_fails_without_clock_port(yosys, tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="no module flop_pipeline"):
+        clock_pins_off_port(CASES / "netlist_clock_inverted.v", "flop_pipeline", tmp_path)
+
+
+def test_clock_check_fails_on_garbled_netlist(yosys, tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="cannot read back"):
+        clock_pins_off_port(CASES / "netlist_garbled.v", "edge_pipeline", tmp_path)
+
+
+def test_design_has_register_bits(register_edges):
+    assert register_edges(PIPELINE) == {"rising": 8, "falling": 0}
+
+
+@pytest.mark.parametrize("library", library_cases())
+def test_flops_map_to_cell(library, mapper, register_bits):
+    mapping = mapper(PIPELINE, written_library(library))
+    print(f"  cells {mapping.cells}", flush=True)
+    for line in warning_lines(mapping.log):
+        print(f"  warning seen: {line}", flush=True)
+
+    problems = mapping_problems(mapping, pipeline_cells(register_bits))
+    assert not problems, "; ".join(problems)
+
+
+@pytest.mark.parametrize("library", library_cases())
+def test_mapped_design_equivalent(library, mapper, prover, kit_models):
+    mapping = mapper(PIPELINE, written_library(library))
+    assert mapping.returncode == 0, error_lines(mapping.log)
+
+    assert_proven(both_proofs(mapping, prover, kit_models))
+
+
+@pytest.mark.parametrize("library", library_cases())
+def test_inverted_qn_fails_equivalence(library, mapper, prover, kit_models, register_bits, tmp_path):
+    inverted = tmp_path / f"inverted_qn_{library.name}"
+    inverted.write_text(with_inverted_qn(written_library(library).read_text(), CELL))
+
+    mapping = mapper(PIPELINE, inverted)
+    problems = mapping_problems(mapping, pipeline_cells(register_bits))
+    assert not problems, "; ".join(problems)
+    assert_kit_proof_fails(*both_proofs(mapping, prover, kit_models), "an inverted QN")
+
+
+@pytest.mark.parametrize("library", library_cases())
+def test_swapped_edge_fails(library, mapper, prover, kit_models, register_bits, tmp_path):
+    swapped = tmp_path / f"swapped_edge_{library.name}"
+    swapped.write_text(with_swapped_edge(written_library(library).read_text(), CELL))
+
+    mapping = mapper(PIPELINE, swapped)
+    problems = mapping_problems(mapping, pipeline_cells(register_bits))
+    print(f"  swapped edge: {'; '.join(problems) or 'no problem found'}", flush=True)
+    assert mapping.clock_off_port, f"no clock inverter in front of {CELL} clocked on !CLK"
+    assert problems
+    assert_kit_proof_fails(*both_proofs(mapping, prover, kit_models), "a swapped edge")
 
 
 @pytest.mark.parametrize("change", ["removed", "renamed"])
 @pytest.mark.parametrize("library", library_cases())
 def test_library_without_cell_fails_mapping(library, change, mapper, register_bits, tmp_path):
     text = written_library(library).read_text()
-    start, end = group_span(text, "cell", CELL)
     if change == "removed":
-        text = text[:start] + text[end:]
+        text = without_cells(text, [CELL])
     else:
+        start, end = group_span(text, "cell", CELL)
         text = text[:start] + text[start:end].replace(CELL, "DFFHQNx1_renamed", 1) + text[end:]
-    assert not re.search(rf'\bcell\s*\(\s*"?{CELL}"?\s*\)', text)
+    assert CELL not in library_cells(text)
     without = tmp_path / f"{change}_cell_{library.name}"
     without.write_text(text)
 
-    problems = mapping_problems(mapper(without), register_bits)
+    problems = mapping_problems(mapper(PIPELINE, without), pipeline_cells(register_bits))
     print(f"  cell {change}: {'; '.join(problems) or 'no problem found'}", flush=True)
     assert problems, f"mapping passed with {CELL} {change}"
