@@ -32,6 +32,13 @@ CELL = "DFFHQNx1_ASAP7_75t_R"
 SAMPLES = ("pinmargin_asap7_tt_0p70v_25c.lib", "pinmargin_asap7_tt_0p70v_125c_10y_held1.lib")
 OVERRIDE = "PINMARGIN_MAPPING_LIBERTY"
 
+# Two-edge design on the library of one corner
+EDGES = Design(CASES / "edge_pipeline.v", "edge_pipeline")
+RISING_CELLS = ("DFFHQNx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_L")
+FALLING_CELL = "DFFLQNx1_ASAP7_75t_R"
+CORNER_LIBRARY = ROOT / "lib" / "library" / "pinmargin_asap7_tt_0p70v_25c.lib"
+CORNER_OVERRIDE = "PINMARGIN_CORNER_LIBERTY"
+
 # Kit logic libraries, SIMPLE first
 COMB_LIBERTIES = (
     "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz",
@@ -73,6 +80,11 @@ def library_cases():
             for name in SAMPLES]
 
 
+def corner_cases():
+    paths = override_paths(CORNER_OVERRIDE) or [CORNER_LIBRARY]
+    return [pytest.param(path, id=path.stem.removeprefix("pinmargin_asap7_")) for path in paths]
+
+
 @dataclass
 class Mapping:
     design: Design
@@ -97,6 +109,15 @@ def written_library(path: Path) -> Path:
             pytest.fail(f"library {path} from {OVERRIDE} is missing")
         pytest.fail(f"committed sample {path.relative_to(ROOT)} is missing; the CI writes it to "
                     f"build/lib/ci/{path.name}, and a copy must be committed under lib/ci/")
+    return path
+
+
+def corner_library(path: Path) -> Path:
+    if not path.is_file():
+        if os.environ.get(CORNER_OVERRIDE):
+            pytest.fail(f"library {path} from {CORNER_OVERRIDE} is missing")
+        pytest.fail(f"committed library {path.relative_to(ROOT)} is missing; the library run writes it to "
+                    f"build/lib/{path.name}, and a copy must be committed under lib/library/")
     return path
 
 
@@ -266,6 +287,25 @@ def mapper(yosys, comb_liberties, tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
+def rising_choice(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rising")
+    done: dict[tuple[Path, str], Path] = {}
+
+    def choose(library: Path, rising: str) -> Path:
+        if rising == "all":
+            return library
+        if (library, rising) not in done:
+            text = library.read_text()
+            group_span(text, "cell", rising)
+            path = folder / f"{rising}_{library.name}"
+            path.write_text(without_cells(text, [cell for cell in RISING_CELLS if cell != rising]))
+            done[library, rising] = path
+        return done[library, rising]
+
+    return choose
+
+
+@pytest.fixture(scope="session")
 def prover(yosys, comb_liberties, tmp_path_factory):
     def prove(design: Design, netlist: Path, flop_liberties: list[Path], label: str) -> Proof:
         folder = tmp_path_factory.mktemp("equiv")
@@ -318,6 +358,11 @@ def refused_warnings(log: str) -> list[str]:
 
 def pipeline_cells(register_bits: int) -> list[tuple[tuple[str, ...], int, str]]:
     return [((CELL,), register_bits, "register")]
+
+
+def edge_cells(edges: dict[str, int]) -> list[tuple[tuple[str, ...], int, str]]:
+    return [(RISING_CELLS, edges["rising"], "rising-edge register"),
+            ((FALLING_CELL,), edges["falling"], "falling-edge register")]
 
 
 def mapping_problems(mapping: Mapping, expected: list[tuple[tuple[str, ...], int, str]]) -> list[str]:
@@ -440,3 +485,88 @@ def test_library_without_cell_fails_mapping(library, change, mapper, register_bi
     problems = mapping_problems(mapper(PIPELINE, without), pipeline_cells(register_bits))
     print(f"  cell {change}: {'; '.join(problems) or 'no problem found'}", flush=True)
     assert problems, f"mapping passed with {CELL} {change}"
+
+
+def test_edge_design_has_register_bits(register_edges):
+    assert register_edges(EDGES) == {"rising": 6, "falling": 3}
+
+
+@pytest.mark.parametrize("rising", ["all", *RISING_CELLS])
+@pytest.mark.parametrize("library", corner_cases())
+def test_edge_flops_map_to_cells(library, rising, rising_choice, mapper, register_edges):
+    mapping = mapper(EDGES, rising_choice(corner_library(library), rising))
+    print(f"  cells {mapping.cells}", flush=True)
+
+    problems = mapping_problems(mapping, edge_cells(register_edges(EDGES)))
+    assert not problems, "; ".join(problems)
+    if rising != "all":
+        assert mapping.cells.get(rising, 0) == register_edges(EDGES)["rising"], f"rising-edge registers not on {rising}"
+
+
+@pytest.mark.parametrize("rising", ["all", *RISING_CELLS])
+@pytest.mark.parametrize("library", corner_cases())
+def test_edge_mapping_equivalent(library, rising, rising_choice, mapper, prover, kit_models):
+    mapping = mapper(EDGES, rising_choice(corner_library(library), rising))
+    assert mapping.returncode == 0, error_lines(mapping.log)
+
+    assert_proven(both_proofs(mapping, prover, kit_models))
+
+
+@pytest.mark.parametrize("library", corner_cases())
+def test_inverted_falling_qn_fails_equivalence(library, mapper, prover, kit_models, register_edges, tmp_path):
+    inverted = tmp_path / f"inverted_qn_{library.name}"
+    inverted.write_text(with_inverted_qn(corner_library(library).read_text(), FALLING_CELL))
+
+    mapping = mapper(EDGES, inverted)
+    problems = mapping_problems(mapping, edge_cells(register_edges(EDGES)))
+    assert not problems, "; ".join(problems)
+    assert_kit_proof_fails(*both_proofs(mapping, prover, kit_models), f"an inverted QN on {FALLING_CELL}")
+
+
+@pytest.mark.parametrize("neighbours", ["beside rising cells", "alone"])
+@pytest.mark.parametrize("library", corner_cases())
+def test_swapped_falling_edge_fails(library, neighbours, mapper, prover, kit_models, register_edges, tmp_path):
+    text = with_swapped_edge(corner_library(library).read_text(), FALLING_CELL)
+    if neighbours == "alone":
+        text = without_cells(text, RISING_CELLS)
+    swapped = tmp_path / f"swapped_edge_{library.name}"
+    swapped.write_text(text)
+
+    mapping = mapper(EDGES, swapped)
+    problems = mapping_problems(mapping, edge_cells(register_edges(EDGES)))
+    print(f"  swapped edge {neighbours}: {'; '.join(problems) or 'no problem found'}", flush=True)
+    assert problems, f"mapping passed with {FALLING_CELL} clocked on CLK"
+
+    # Prove the netlist that uses the swapped cell, which only the kit model can refuse
+    if neighbours == "alone":
+        assert mapping.cells.get(FALLING_CELL, 0) > 0, f"no {FALLING_CELL} in the mapping"
+        assert_kit_proof_fails(*both_proofs(mapping, prover, kit_models), f"{FALLING_CELL} on a swapped edge")
+
+
+@pytest.mark.parametrize("change", ["removed", "renamed"])
+@pytest.mark.parametrize("library", corner_cases())
+def test_library_without_falling_cell_fails_mapping(library, change, mapper, register_edges, tmp_path):
+    text = corner_library(library).read_text()
+    if change == "removed":
+        text = without_cells(text, [FALLING_CELL])
+    else:
+        start, end = group_span(text, "cell", FALLING_CELL)
+        text = text[:start] + text[start:end].replace(FALLING_CELL, "DFFLQNx1_renamed", 1) + text[end:]
+    assert FALLING_CELL not in library_cells(text)
+    without = tmp_path / f"{change}_cell_{library.name}"
+    without.write_text(text)
+
+    mapping = mapper(EDGES, without)
+    problems = mapping_problems(mapping, edge_cells(register_edges(EDGES)))
+    print(f"  {FALLING_CELL} {change}: {'; '.join(problems) or 'no problem found'}", flush=True)
+    assert mapping.returncode == 0, error_lines(mapping.log)
+    assert problems, f"mapping passed with {FALLING_CELL} {change}"
+
+    # Find every falling-edge register on the renamed cell, or generic, or behind a clock inverter
+    # A rising-edge flop behind an inverter is equivalent in logic, so only the mapping check refuses it.
+    falling = register_edges(EDGES)["falling"]
+    if change == "renamed":
+        assert mapping.cells.get("DFFLQNx1_renamed", 0) == falling, "; ".join(problems)
+    else:
+        generic = sum(count for name, count in mapping.cells.items() if GENERIC_FLOP.match(name))
+        assert generic + len(mapping.clock_off_port) == falling, "; ".join(problems)
