@@ -39,9 +39,9 @@ library: venv
 	$(BIN)/python -m pinmargin $(JOBS_OPTION) library --report doc/reports/library.md \
 		--signoff signoff/pinmargin_library.toml
 
-# Delay grid of the CI sample, grown at the fresh corner and committed; never run in CI
+# Delay and constraint grids of the CI sample, or of CELLS, grown at the fresh corner and committed; never run in CI
 grids: venv
-	$(BIN)/python -m pinmargin $(JOBS_OPTION) grids
+	$(BIN)/python -m pinmargin $(JOBS_OPTION) grids $(if $(CELLS),--cells $(CELLS))
 
 # CI sample: netlists from the committed calibration, then both CI corners' Liberty
 ci-sample: venv

@@ -8,6 +8,7 @@ from pathlib import Path
 from ..characterize.grid import grid_path, read_grid
 from ..characterize.sample import (SECOND_POINT, compare_with_kit, find_corner, fresh_subset, kit_tables,
                                    netlist_path, ratio_ranges, second_simulation)
+from ..cells import load as load_description
 from ..kit import cell_vt
 from ..liberty.table import interpolate
 
@@ -42,7 +43,8 @@ def _grid_section(names) -> list[str]:
 
 def _kit_section(kit, result) -> list[str]:
     path = kit.shipped_liberty(cell_vt(result.cell), result.corner["process"])
-    reference = kit_tables(path, result.cell, "QN", "CLK", "rising_edge")
+    description = load_description(result.cell)
+    reference = kit_tables(path, result.cell, description.outputs[0], description.clock, f"{description.active}_edge")
     comparisons = compare_with_kit(result.clock_to_q, reference)
     lines = [f"## {result.cell} against the kit at {result.corner['name']}", "",
              f"Each value is pinmargin's table at the kit's index points, beside the kit's shipped table "
@@ -150,9 +152,11 @@ def _constraint_kit_section(kit, result) -> list[str]:
              "Errors are pinmargin's pushout table at the kit's index points minus the kit's value, in ps and "
              "in percent of the kit's value. Many kit values lie within a few ps of zero, where a percentage "
              "says little.", ""]
+    description = load_description(result.cell)
     percents, differences = [], []
     for kind in ("setup", "hold"):
-        kit_tables_found = read_constraint_tables(path, result.cell, "D", "CLK", f"{kind}_rising")
+        kit_tables_found = read_constraint_tables(path, result.cell, description.constrained[0], description.clock,
+                                                  f"{kind}_{description.active}")
         for edge in ("rise", "fall"):
             ours = result.constraints[kind, edge].pushout
             reference = kit_tables_found[f"{edge}_constraint"]

@@ -8,9 +8,9 @@ read.
 
 Built so far: the ring method on NAND2xp33_ASAP7_75t_R (PBTI) and NOR2xp33_ASAP7_75t_R (NBTI), the
 supply study that writes the calibration, the inverter check of the gate source on INVx1_ASAP7_75t_R,
-the stress classification and aged netlists of the six sequential cells, and Liberty of
-DFFHQNx1_ASAP7_75t_R (clock-to-QN delay and transition, pin capacitance, leakage, and setup and hold
-of D) at the four TT corners. OpenSTA times a path from one DFFHQNx1 to another on that Liberty, and
+the stress classification and aged netlists of the six sequential cells, and Liberty of the
+flip-flops DFFHQNx1_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R and DFFHQNx3_ASAP7_75t_L (clock-to-QN delay and
+transition, pin capacitance, leakage, and setup and hold of D) at the four TT corners. OpenSTA times a path from one DFFHQNx1 to another on that Liberty, and
 ngspice times the same path. Every part that is not built yet stands in `signoff/pending`.
 
 ## Set-up and the two commands
@@ -156,7 +156,12 @@ temperature of the file. A garbled file fails with its line number and changes n
 ## Stress classification and aged netlists
 
 Each cell is described in `pinmargin/cells/CELL.toml`: its pins, clock pin and active edge or level,
-Liberty group and functions, and the data and side inputs of each held state. The held state is the
+Liberty group and functions, its constrained pins (`[[constrained]]`), and the data and side inputs of
+each held state. The characterisation, its decks and the Liberty writer take the nodes, the clock
+edge, the output and its function from the description and name no cell, so another flip-flop is a
+new description and its grids. A description fails, with its file named, when its active edge is
+unknown for its group, when a function names a pin that is not one of its outputs, or when a
+constrained pin is not a data input or not a port of the netlist. The held state is the
 value the cell stores for the whole mission (for ICGx1 the enable, for SDFHx1 functional mode with
 SE and SI low).
 
@@ -206,7 +211,8 @@ signoff's `[[rebuilt]]` check compares them with the ones just built.
 | tt_0p70v_25c | fresh, every gate source at 0 V | 0.70 V | 25 C |
 | tt_0p70v_125c_10y_held1 | aged, stored value 1 for 10 years | 0.70 V | 125 C |
 
-Clock-to-QN is simulated for QN rising and falling after one rising CLK edge. The flop starts from
+Clock-to-QN is simulated for QN rising and falling after one active CLK edge (the falling one for
+DFFLQNx1, whose clock idles high and whose rewrite pulse is a low pulse). The flop starts from
 `.ic` on the slave latch node, and a short clock pulse writes the same value again so that the
 floating stack nodes carry the charge of a real write. D changes 120 ps before the measured edge.
 Delay is taken from CLK at 50% to QN at 50% of VDD and transition from 10% to 90%, the thresholds of
@@ -216,15 +222,18 @@ maximum time step is 1 ps: at 20 ps and 2.88 fF a 2 ps step moved a value by up 
 (`python -m pinmargin.characterize.step_study`).
 
 Pin capacitance of D and CLK is the charge of the driving source over the swing, with a 20 ps
-ramp, CLK low while D moves and D at the stored value while CLK moves. Leakage is the supply current
+ramp, CLK before its active edge while D moves (the master open) and D at the stored value while
+CLK moves. Leakage is the supply current
 averaged from 100 to 200 ps after an `.ic` clamp on the latch nodes is released, in each of the eight
 states of CLK, D and the stored value, and `cell_leakage_power` is their mean.
 
-The delay grid starts from the kit's 7x7 index (5 to 320 ps by 0.72 to 46.08 fF). `make grids`
+The delay grid starts from the kit's 7x7 index (5 to 320 ps by 0.72 to 46.08 fF) with one more load
+of 0.36 fF, because the D pin of a flop loads a driving QN with 0.54 to 0.59 fF, and below the
+first load OpenSTA would extrapolate on a flop-to-flop path. `make grids`
 simulates the midpoint of every interval along both axes and the centre of every cell at
 tt_0p70v_25c, and adds an index value where bilinear interpolation misses by more than 5% or 2 ps,
-whichever is larger. It writes `pinmargin/grids/DFFHQNx1_ASAP7_75t_R.toml`, which is committed, and
-CI characterises on that grid without growing it.
+whichever is larger. It writes `pinmargin/grids/CELL.toml`, which is committed, and CI characterises
+on that grid without growing it.
 
 ### Setup and hold
 
@@ -250,7 +259,7 @@ D, with `related_pin : "CLK"`. Constraint decks run at a 2 ps step (`[constraint
 
 The grid of each timing group starts at 5, 40 and 320 ps of D and CLK transition, and `make grids`
 adds index values at tt_0p70v_25c as for the delay grid. The grids are committed as
-`pinmargin/grids/DFFHQNx1_ASAP7_75t_R.{setup_rising,hold_rising}.toml`. The command bench
+`pinmargin/grids/CELL.{setup,hold}_{rising,falling}.toml`, named after the active edge. The command bench
 `constraints_unseen` reads each corner's Liberty, bisects 8 points a table drawn from a scrambled Sobol
 stream with a fixed seed (`[constraint] unseen_seed`) over the slew box in log scale, and prints the
 worst ratio of |table - bisection| to the larger of 5% and 2 ps. The rows `dffhqnx1_setup_unseen`
@@ -259,8 +268,10 @@ setup rise value at each corner (the value holds and 1 ps short it is broken) an
 does not, and sweeps the skew in 0.5 ps steps around one setup and one hold value.
 
 The Liberty writer takes units, thresholds, slew derate, `default_max_transition` and the form of the
-operating conditions from the header of `asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib` and reads nothing
-else of that file. Operating conditions, `nom_voltage`, `nom_temperature` and `voltage_map` carry the
+operating conditions from the header of the shipped SEQ library of the process
+(`asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib`) and reads nothing else of that file. A library that holds
+R and L cells reads the header of both the RVT and the LVT file and fails, naming the item and both
+files, when a copied item differs between them. Operating conditions, `nom_voltage`, `nom_temperature` and `voltage_map` carry the
 corner's own values, and `area` is the size of the cell's macro in the kit's LEF. The `ff` group and
 the QN function come from the cell description. The tests read every written value back with
 liberty-parser.
@@ -270,24 +281,35 @@ A Yosys script, `scripts/map_flops.tcl`, maps the design of `tests/cases/flop_pi
 `tests/test_yosys_mapping.py` requires every register to become DFFHQNx1_ASAP7_75t_R and proves the
 mapped design equivalent to its RTL, once with the cell modelled from the written library and once
 from the kit's functional model. A QN function written as `IQ` matches its own model, so only the
-second proof catches it.
+second proof catches it. The proofs run `clk2fflogic` on both sides first, because Yosys otherwise
+treats every flop as a plain delay whatever its clock edge, and every CLK pin of a mapped design must
+be driven straight from the clock port. The design of `tests/cases/edge_pipeline.v` has rising-edge
+and falling-edge registers. On the committed library of the library run at tt_0p70v_25c
+(`lib/library/`), the falling-edge ones must map to DFFLQNx1_ASAP7_75t_R and the others to a
+rising-edge flop of the library, with the same two proofs. A library whose DFFLQNx1 is clocked on
+the wrong edge, or that lacks it, must fail.
 
 ## Library run
 
 `make library` is the main job for the timing models. It ages the cells of `[sample.library]` in
-`config/asap7.toml` (DFFHQNx1_ASAP7_75t_R so far) from the committed calibration, characterises them
+`config/asap7.toml` (the three flip-flops) from the committed calibration, characterises them
 on the committed grids at the four TT corners and writes `build/lib/pinmargin_asap7_{corner}.lib`.
 Every delay and transition table is simulated again at 16 points that no grid held, and every setup
 and hold table is bisected at 16 such points, drawn from the same Sobol stream as the CI bench.
 Progress goes to the terminal, and an interrupted run resumes from the cache.
 
 `doc/reports/library.md` lists every cell, corner and arc with its grid, its worst unseen-point ratio
-and the gap between the pushout and the pass-fail value, and the decks, CPU time and wall time of
-each corner. The run ends with `signoff run signoff/pinmargin_library.toml`, which includes the
-locked `signoff/pinmargin_library.limits.toml`, replays the four libraries on their netlists and
-bounds the unseen-point ratios at 1 with the bench `constraints_unseen --points 16 --sample library`.
+and the gap between the pushout and the pass-fail value, each cell's median errors against the kit's
+tables at tt_0p70v_25c, what ageing does to every table at 125 C, and the decks, CPU time and wall
+time of each corner. The ageing table gives, for every cell, held state and table, the least and
+greatest aged-to-fresh ratio of the delay and transition tables and the least and greatest aged
+minus fresh value in ps of the setup and hold tables, whose values cross zero, each with its point.
+The run ends with `signoff run signoff/pinmargin_library.toml`, which includes the locked
+`signoff/pinmargin_library.limits.toml`, replays the four libraries on their netlists and bounds the
+unseen-point ratios of every cell at 1 with one bench a cell
+(`constraints_unseen --points 16 --sample library --cell CELL`).
 Its last line is written into the report. Run it before a release and after any change to the
-characterisation. The grids are not grown again by this run; `make grids` does that.
+characterisation. The grids are not grown again by this run; `make grids CELLS="CELL ..."` does that (by default for the cells of `[sample.ci]`).
 
 ## Flop-to-flop path
 
