@@ -7,7 +7,8 @@ import signal
 import sqlite3
 import sys
 import time
-from concurrent.futures import FIRST_COMPLETED, Executor, ProcessPoolExecutor, wait
+import weakref
+from concurrent.futures import FIRST_COMPLETED, BrokenExecutor, Executor, ProcessPoolExecutor, wait
 from pathlib import Path
 
 from .spice import Deck, Simulator, SpiceError, deck_key, run_deck
@@ -123,8 +124,39 @@ class Runner:
         self.cache = ResultCache(self.build / "cache.sqlite")
         self.simulated = 0
         self.cached = 0
+        self.pool: ProcessPoolExecutor | None = None
+        self.closed = False
+        self._pool_finalizer: weakref.finalize | None = None
+
+    def __enter__(self) -> "Runner":
+        return self
+
+    def __exit__(self, *exception) -> None:
+        self.close()
+
+    def close(self) -> None:
+        """Shut the process pool down and close the cache; a later run() raises."""
+        self._shutdown_pool()
+        self.cache.close()
+        self.closed = True
+
+    def _own_pool(self) -> ProcessPoolExecutor:
+        # Start the pool once and keep it for every later batch; a finalizer shuts it down at interpreter
+        # exit for a caller that never closes the runner
+        if self.pool is None:
+            self.pool = ProcessPoolExecutor(max_workers=self.jobs, initializer=_ignore_interrupt)
+            self._pool_finalizer = weakref.finalize(self, _shutdown, self.pool)
+        return self.pool
+
+    def _shutdown_pool(self) -> None:
+        if self._pool_finalizer is not None:
+            self._pool_finalizer()
+        self.pool = None
+        self._pool_finalizer = None
 
     def run(self, decks: list[Deck], label: str = "ngspice") -> list[dict[str, float]]:
+        if self.closed:
+            raise RuntimeError("the runner is closed; open a new Runner to run more decks")
         if not decks:
             return []
         keys = [deck_key(deck, self.simulator) for deck in decks]
@@ -143,11 +175,10 @@ class Runner:
 
     def _simulate(self, decks, keys, missing, results, progress) -> None:
         own = self.executor is None
-        executor = self.executor or ProcessPoolExecutor(max_workers=min(self.jobs, len(missing)),
-                                                        initializer=_ignore_interrupt)
+        executor = self._own_pool() if own else self.executor
         folders = []
+        futures = {}
         try:
-            futures = {}
             for key, indices in missing.items():
                 folder = str((self.build / "runs" / key[:20]).resolve())
                 folders.append(folder)
@@ -175,11 +206,25 @@ class Runner:
         except KeyboardInterrupt:
             # Let the running decks end, then drop every run folder of this batch
             if own:
-                executor.shutdown(wait=True, cancel_futures=True)
+                self._shutdown_pool()
             for folder in folders:
                 shutil.rmtree(folder, ignore_errors=True)
             _remove_if_empty(self.build / "runs")
             raise
-        finally:
+        except BaseException as error:
             if own:
-                executor.shutdown(wait=True, cancel_futures=True)
+                self._end_batch(futures, error)
+            raise
+
+    def _end_batch(self, futures, error: BaseException) -> None:
+        # Cancel the queued decks and wait for the running ones, because a caller that runs the batch again
+        # would otherwise share their run folders; a pool that lost a worker is dropped for a new one
+        for future in futures:
+            future.cancel()
+        wait(futures)
+        if isinstance(error, BrokenExecutor):
+            self._shutdown_pool()
+
+
+def _shutdown(pool: ProcessPoolExecutor) -> None:
+    pool.shutdown(wait=True, cancel_futures=True)

@@ -28,14 +28,17 @@ def test_local_cluster_matches_process_pool(kit, tmp_path):
     # Run the decks on two workers of two threads each
     with LocalCluster(n_workers=2, threads_per_worker=2, processes=True, host="127.0.0.1",
                       dashboard_address=None) as cluster, Client(cluster) as client:
-        remote = Runner(simulator, build=tmp_path / "dask", executor=client.get_executor(), quiet=True)
-        remote_results = remote.run(decks, label="dask")
-        remote.cache.close()
+        executor = client.get_executor()
+        with Runner(simulator, build=tmp_path / "dask", executor=executor, quiet=True) as remote:
+            remote_results = remote.run(decks, label="dask")
+
+        # Check that closing the runner left the client's executor running
+        assert remote.pool is None
+        assert executor.submit(sum, (1, 2)).result() == 3
 
     # Run the same decks on the local process pool
-    local = Runner(simulator, build=tmp_path / "local", jobs=4, quiet=True)
-    local_results = local.run(decks, label="local")
-    local.cache.close()
+    with Runner(simulator, build=tmp_path / "local", jobs=4, quiet=True) as local:
+        local_results = local.run(decks, label="local")
 
     # Compare every result and the emptied run folders
     assert (remote.simulated, local.simulated) == (4, 4)
