@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from pinmargin.jobs import Runner
+from pinmargin.jobs import Runner, default_jobs
 from pinmargin.kit import open_kit
 from pinmargin.netlist import read_library
 from pinmargin.spice import Simulator
@@ -25,12 +25,13 @@ def kit_library(kit):
 
 @pytest.fixture(scope="module")
 def runner(kit, tmp_path_factory):
-    """An ngspice runner with a cache of its own for one test module."""
+    """An ngspice runner with a cache and a worker for each usable CPU, for one test module."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    runner = Runner(Simulator(str(kit.osdi())), build=tmp_path_factory.mktemp("build"), jobs=4, quiet=True)
+    runner = Runner(Simulator(str(kit.osdi())), build=tmp_path_factory.mktemp("build"), jobs=default_jobs(),
+                    quiet=True)
     yield runner
-    runner.cache.close()
+    runner.close()
 
 
 @pytest.fixture
