@@ -2,6 +2,7 @@
 
 import json
 import os
+import resource
 import shutil
 import signal
 import sqlite3
@@ -91,6 +92,15 @@ def _task(deck: Deck, folder: str, simulator: Simulator) -> dict[str, float]:
     return values
 
 
+def _measured_task(deck: Deck, folder: str, simulator: Simulator) -> tuple[dict[str, float], float]:
+    # Measure the ngspice CPU time in the worker, because the client counts a worker's children only once
+    # the pool is shut down
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    values = _task(deck, folder, simulator)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return values, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
 def _ignore_interrupt() -> None:
     # Workers and their ngspice ignore Ctrl-C; the client stops them and cleans up
     signal.signal(signal.SIGINT, signal.SIG_IGN)
@@ -124,6 +134,8 @@ class Runner:
         self.cache = ResultCache(self.build / "cache.sqlite")
         self.simulated = 0
         self.cached = 0
+        # Leave the CPU time unknown on a given executor, because its worker threads share one count
+        self.cpu_seconds: float | None = 0.0 if executor is None else None
         self.pool: ProcessPoolExecutor | None = None
         self.closed = False
         self._pool_finalizer: weakref.finalize | None = None
@@ -182,7 +194,8 @@ class Runner:
             for key, indices in missing.items():
                 folder = str((self.build / "runs" / key[:20]).resolve())
                 folders.append(folder)
-                future = executor.submit(_task, decks[indices[0]], folder, self.simulator)
+                future = executor.submit(_measured_task if own else _task, decks[indices[0]], folder,
+                                         self.simulator)
                 futures[future] = key
             pending = set(futures)
             while pending:
@@ -197,6 +210,9 @@ class Runner:
                             raise SpiceError(str(error)) from error
                         raise error
                     values = future.result()
+                    if own:
+                        values, seconds = values
+                        self.cpu_seconds += seconds
                     indices = missing[key]
                     self.cache.put(key, decks[indices[0]].name, values)
                     self.simulated += 1

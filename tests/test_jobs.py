@@ -1,6 +1,7 @@
 # Runner process pool: reuse, close, interrupt and exit
 
 import os
+import resource
 import signal
 import subprocess
 import sys
@@ -60,6 +61,22 @@ def test_two_runs_share_one_pool(runner):
     assert runner.simulated == 4
     assert runner.pool is pool
     assert worker_pids(runner) == pids and len(pids) == 2
+
+
+@pytest.mark.spice
+def test_cpu_time_counts_the_simulated_decks(simulator, tmp_path):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with Runner(simulator, build=tmp_path, jobs=2, quiet=True) as runner:
+        runner.run([divider_deck(ohms) for ohms in (1000, 2000, 3000)])
+        simulated_cpu = runner.cpu_seconds
+        runner.run([divider_deck(1000)])
+        assert runner.cpu_seconds == simulated_cpu
+
+    # The client counts the workers, their ngspice included, once the pool is shut down
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    client_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"ngspice {simulated_cpu:.3f} CPU-seconds, workers {client_cpu:.3f} CPU-seconds")
+    assert 0 < simulated_cpu <= client_cpu
 
 
 @pytest.mark.spice
@@ -166,6 +183,7 @@ def test_given_executor_is_left_running(simulator, tmp_path):
         with Runner(simulator, build=tmp_path, executor=executor, quiet=True) as runner:
             runner.run([divider_deck(1000), divider_deck(3000)])
             assert runner.pool is None
+            assert runner.cpu_seconds is None
         assert executor.submit(sum, (1, 2)).result() == 3
 
 
