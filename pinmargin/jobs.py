@@ -2,12 +2,14 @@
 
 import json
 import os
+import resource
 import shutil
 import signal
 import sqlite3
 import sys
 import time
-from concurrent.futures import FIRST_COMPLETED, Executor, ProcessPoolExecutor, wait
+import weakref
+from concurrent.futures import FIRST_COMPLETED, BrokenExecutor, Executor, ProcessPoolExecutor, wait
 from pathlib import Path
 
 from .spice import Deck, Simulator, SpiceError, deck_key, run_deck
@@ -90,6 +92,15 @@ def _task(deck: Deck, folder: str, simulator: Simulator) -> dict[str, float]:
     return values
 
 
+def _measured_task(deck: Deck, folder: str, simulator: Simulator) -> tuple[dict[str, float], float]:
+    # Measure the ngspice CPU time in the worker, because the client counts a worker's children only once
+    # the pool is shut down
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    values = _task(deck, folder, simulator)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return values, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
 def _ignore_interrupt() -> None:
     # Workers and their ngspice ignore Ctrl-C; the client stops them and cleans up
     signal.signal(signal.SIGINT, signal.SIG_IGN)
@@ -123,8 +134,41 @@ class Runner:
         self.cache = ResultCache(self.build / "cache.sqlite")
         self.simulated = 0
         self.cached = 0
+        # Leave the CPU time unknown on a given executor, because its worker threads share one count
+        self.cpu_seconds: float | None = 0.0 if executor is None else None
+        self.pool: ProcessPoolExecutor | None = None
+        self.closed = False
+        self._pool_finalizer: weakref.finalize | None = None
+
+    def __enter__(self) -> "Runner":
+        return self
+
+    def __exit__(self, *exception) -> None:
+        self.close()
+
+    def close(self) -> None:
+        """Shut the process pool down and close the cache; a later run() raises."""
+        self._shutdown_pool()
+        self.cache.close()
+        self.closed = True
+
+    def _own_pool(self) -> ProcessPoolExecutor:
+        # Start the pool once and keep it for every later batch; a finalizer shuts it down at interpreter
+        # exit for a caller that never closes the runner
+        if self.pool is None:
+            self.pool = ProcessPoolExecutor(max_workers=self.jobs, initializer=_ignore_interrupt)
+            self._pool_finalizer = weakref.finalize(self, _shutdown, self.pool)
+        return self.pool
+
+    def _shutdown_pool(self) -> None:
+        if self._pool_finalizer is not None:
+            self._pool_finalizer()
+        self.pool = None
+        self._pool_finalizer = None
 
     def run(self, decks: list[Deck], label: str = "ngspice") -> list[dict[str, float]]:
+        if self.closed:
+            raise RuntimeError("the runner is closed; open a new Runner to run more decks")
         if not decks:
             return []
         keys = [deck_key(deck, self.simulator) for deck in decks]
@@ -143,15 +187,15 @@ class Runner:
 
     def _simulate(self, decks, keys, missing, results, progress) -> None:
         own = self.executor is None
-        executor = self.executor or ProcessPoolExecutor(max_workers=min(self.jobs, len(missing)),
-                                                        initializer=_ignore_interrupt)
+        executor = self._own_pool() if own else self.executor
         folders = []
+        futures = {}
         try:
-            futures = {}
             for key, indices in missing.items():
                 folder = str((self.build / "runs" / key[:20]).resolve())
                 folders.append(folder)
-                future = executor.submit(_task, decks[indices[0]], folder, self.simulator)
+                future = executor.submit(_measured_task if own else _task, decks[indices[0]], folder,
+                                         self.simulator)
                 futures[future] = key
             pending = set(futures)
             while pending:
@@ -166,6 +210,9 @@ class Runner:
                             raise SpiceError(str(error)) from error
                         raise error
                     values = future.result()
+                    if own:
+                        values, seconds = values
+                        self.cpu_seconds += seconds
                     indices = missing[key]
                     self.cache.put(key, decks[indices[0]].name, values)
                     self.simulated += 1
@@ -175,11 +222,25 @@ class Runner:
         except KeyboardInterrupt:
             # Let the running decks end, then drop every run folder of this batch
             if own:
-                executor.shutdown(wait=True, cancel_futures=True)
+                self._shutdown_pool()
             for folder in folders:
                 shutil.rmtree(folder, ignore_errors=True)
             _remove_if_empty(self.build / "runs")
             raise
-        finally:
+        except BaseException as error:
             if own:
-                executor.shutdown(wait=True, cancel_futures=True)
+                self._end_batch(futures, error)
+            raise
+
+    def _end_batch(self, futures, error: BaseException) -> None:
+        # Cancel the queued decks and wait for the running ones, because a caller that runs the batch again
+        # would otherwise share their run folders; a pool that lost a worker is dropped for a new one
+        for future in futures:
+            future.cancel()
+        wait(futures)
+        if isinstance(error, BrokenExecutor):
+            self._shutdown_pool()
+
+
+def _shutdown(pool: ProcessPoolExecutor) -> None:
+    pool.shutdown(wait=True, cancel_futures=True)
