@@ -1,6 +1,5 @@
 # Stress classification in ngspice
 
-import os
 import shutil
 import time
 
@@ -8,7 +7,7 @@ import pytest
 
 from pinmargin import cells
 from pinmargin.ageing import Clock, classify_cells
-from pinmargin.jobs import Runner
+from pinmargin.jobs import Runner, default_jobs
 from pinmargin.netlist import CellNetlist
 from pinmargin.ring.oscillator import Condition
 from pinmargin.spice import Simulator
@@ -41,7 +40,7 @@ def classify(kit, simulator, build, names, clock: Clock, label: str) -> dict:
 
     # Run the batch
     print(f"{label}: {len(jobs)} stress decks", flush=True)
-    runner = Runner(simulator, build=build, jobs=os.cpu_count())
+    runner = Runner(simulator, build=build, jobs=default_jobs())
     started = time.monotonic()
     try:
         results = classify_cells(jobs, CONDITION, clock, str(kit.models()), runner)

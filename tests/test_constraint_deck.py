@@ -9,7 +9,7 @@ from pinmargin.characterize import constraint, testbench
 from pinmargin.characterize.constraint_search import ConstraintError, Guess, PointResult, Settings
 from pinmargin.cells import load
 from pinmargin.characterize.testbench import CharacterizationError, ramp_ps
-from pinmargin.jobs import Runner
+from pinmargin.jobs import Runner, default_jobs
 from pinmargin.liberty.model import ConstraintTable
 from pinmargin.spice import Simulator, SpiceError, parse_output
 
@@ -183,7 +183,7 @@ def test_garbled_log_fails(log_text, name, edit, message):
 # Netlist input
 
 def test_missing_netlist_fails_before_simulation(kit, tmp_path):
-    runner = Runner(Simulator(str(kit.osdi())), build=tmp_path / "build", jobs=5, quiet=True)
+    runner = Runner(Simulator(str(kit.osdi())), build=tmp_path / "build", jobs=default_jobs(), quiet=True)
     missing = tmp_path / "netlists" / "tt_0p70v_125c_10y_held1" / f"{CELL}.sp"
     models = str(kit.models("tt"))
     calls = [

@@ -8,7 +8,7 @@ from pinmargin.ageing import write_netlist
 from pinmargin.characterize import constraint
 from pinmargin.characterize.constraint_search import ConstraintError, Settings
 from pinmargin.characterize.testbench import open_testbench
-from pinmargin.jobs import Runner
+from pinmargin.jobs import Runner, default_jobs
 from pinmargin.netlist import CellNetlist
 from pinmargin.spice import Deck, Simulator
 
@@ -80,7 +80,7 @@ class HeldDataRunner(Runner):
 
 @pytest.mark.spice
 def test_relaxed_deck_without_capture_names_the_arc(kit, bench, models, tmp_path):
-    runner = HeldDataRunner(Simulator(str(kit.osdi())), build=tmp_path / "build", jobs=5, quiet=True)
+    runner = HeldDataRunner(Simulator(str(kit.osdi())), build=tmp_path / "build", jobs=default_jobs(), quiet=True)
 
     message = r"hold fall_constraint at CLK 40 ps, relaxed skew: the clock-to-QN run failed \(.*measure  delay"
     with pytest.raises(ConstraintError, match=message):

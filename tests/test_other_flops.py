@@ -6,7 +6,6 @@ import re
 import pytest
 
 from pinmargin.ageing import write_netlist
-from pinmargin.cells import load
 from pinmargin.characterize import capacitance, constraint, delay, leakage
 from pinmargin.characterize.testbench import CharacterizationError, latch_nodes, open_testbench
 from pinmargin.netlist import CellNetlist

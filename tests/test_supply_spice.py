@@ -1,13 +1,12 @@
 # Short supply study in ngspice
 
 import copy
-import os
 
 import numpy as np
 import pytest
 
 from pinmargin import config as config_module
-from pinmargin.jobs import Runner
+from pinmargin.jobs import Runner, default_jobs
 from pinmargin.netlist import CellNetlist
 from pinmargin.ring.extract import degradation_rate
 from pinmargin.ring.supply import run_supply_study
@@ -26,7 +25,7 @@ def short_study(kit, tmp_path_factory):
     settings["bti"]["voltage_exponent"] = PLANTED_M
     name = settings["ring"]["pbti"]["cell"]
     cells = {"pbti": CellNetlist.from_file(kit.netlist("R"), name)}
-    runner = Runner(Simulator(str(kit.osdi())), build=tmp_path_factory.mktemp("supply"), jobs=os.cpu_count())
+    runner = Runner(Simulator(str(kit.osdi())), build=tmp_path_factory.mktemp("supply"), jobs=default_jobs())
     print(f"short PBTI supply study at {SUPPLIES} V with m = {PLANTED_M}", flush=True)
     (study,) = run_supply_study(settings, cells, str(kit.models()), runner, log=print, kinds=("pbti",))
     runner.cache.close()
