@@ -3,6 +3,8 @@
 import tomllib
 from pathlib import Path
 
+from .kit import check_condition
+
 DEFAULT = Path(__file__).resolve().parent.parent / "config" / "asap7.toml"
 
 
@@ -28,3 +30,19 @@ def require(table: dict, key: str, where: str):
     if key not in table:
         raise ConfigError(f"[{where}] has no {key}")
     return table[key]
+
+
+def sample_table(config: dict, name: str) -> dict:
+    samples = config.get("sample", {})
+    if name not in samples:
+        raise ConfigError(f"no [sample.{name}] in the configuration; samples: {', '.join(samples) or 'none'}")
+    return samples[name]
+
+
+def sample_cells(config: dict, name: str) -> list[str]:
+    return list(require(sample_table(config, name), "cells", f"sample.{name}"))
+
+
+def check_corner(corner: dict) -> None:
+    check_condition(float(corner["vdd"]), float(corner["temp"]), f"corner {corner['name']} vdd",
+                    f"corner {corner['name']} temp")

@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from pinmargin import cli
+from pinmargin.library import run_signoff, signoff_verdict
 from pinmargin.ageing import write_netlist
 from pinmargin.characterize.grid import Grid, grid_path, write_grid
 from pinmargin.jobs import ResultCache
@@ -109,27 +110,27 @@ def test_library_resumes_from_the_cache(small_library):
 
 def test_verdict_is_the_last_line():
     text = "checks\n  spec: 2 of 2 passed\nSIGNOFF OPEN: 3 items pending\n\n"
-    assert cli.signoff_verdict(text) == "SIGNOFF OPEN: 3 items pending"
+    assert signoff_verdict(text) == "SIGNOFF OPEN: 3 items pending"
 
 
 @pytest.mark.parametrize("text", ["", "\n\n", "SIGNOFF PASS\nTraceback (most recent call last):\n"])
 def test_missing_verdict_fails(text):
     with pytest.raises(KitError, match="no verdict line"):
-        cli.signoff_verdict(text)
+        signoff_verdict(text)
 
 
 def test_verdict_and_exit_code_of_a_command(tmp_path):
     script = tmp_path / "fake_signoff"
     script.write_text("#!/bin/sh\necho \"run $1 $2\"\necho 'SIGNOFF FAIL'\nexit 1\n")
     script.chmod(0o755)
-    verdict, code = cli.run_signoff("signoff/x.toml", tmp_path / "log", command=str(script))
+    verdict, code = run_signoff("signoff/x.toml", tmp_path / "log", command=str(script))
     assert (verdict, code) == ("SIGNOFF FAIL", 1)
     assert (tmp_path / "log").read_text() == "run run signoff/x.toml\nSIGNOFF FAIL\n"
 
 
 def test_missing_signoff_command_fails(tmp_path):
     with pytest.raises(KitError, match="not on PATH"):
-        cli.run_signoff("signoff/x.toml", tmp_path / "log", command="no_such_signoff")
+        run_signoff("signoff/x.toml", tmp_path / "log", command="no_such_signoff")
 
 
 def test_negative_unseen_count_fails(small_library, capsys):

@@ -251,6 +251,11 @@ def grid_path(cell: str, group: str | None = None, folder: Path | None = None) -
     return Path(folder or GRID_DIR) / (f"{cell}.toml" if group is None else f"{cell}.{group}.toml")
 
 
+def configured_grid_dir(config: dict) -> Path | None:
+    folder = config.get("characterize", {}).get("grid_dir")
+    return Path(folder) if folder else None
+
+
 def write_grid(path, grid: Grid, cell: str, command: str, axes: str = "delay") -> None:
     """Write the grid file; the first line names the command that generated it."""
     first, second = AXIS_NAMES[axes]

@@ -5,6 +5,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .. import cells as cell_module
+from ..config import ConfigError, check_corner, sample_table
 from ..kit import Kit, cell_vt
 from ..liberty.header import read_library_header
 from ..liberty.lef import kit_lef, macro_area_um2
@@ -66,6 +67,19 @@ def find_corner(config: dict, name: str) -> dict:
     if name not in corners:
         raise CharacterizationError(f"no corner {name} in the configuration; corners: {', '.join(corners)}")
     return corners[name]
+
+
+def sample_selection(config: dict, sample: str | None, cells, corners) -> tuple[list[str], list[dict]]:
+    """Cells and corners of a [sample.NAME], or those named instead."""
+    table = sample_table(config, sample) if sample is not None else {}
+    names = cells or table.get("cells")
+    corner_names = corners or table.get("corners")
+    if not names or not corner_names:
+        raise ConfigError("name the cells and corners with --sample or with --cells and --corners")
+    found = [find_corner(config, name) for name in corner_names]
+    for corner in found:
+        check_corner(corner)
+    return list(names), found
 
 
 def library_path(folder: Path, corner: str) -> Path:
