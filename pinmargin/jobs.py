@@ -146,6 +146,10 @@ class Runner:
     def __exit__(self, *exception) -> None:
         self.close()
 
+    def ngspice_cpu_s(self) -> float:
+        """CPU seconds of the ngspice runs so far, or NaN with an outside executor, whose threads share one count."""
+        return float("nan") if self.cpu_seconds is None else self.cpu_seconds
+
     def close(self) -> None:
         """Shut the process pool down and close the cache; a later run() raises."""
         self._shutdown_pool()

@@ -1,5 +1,6 @@
 # Runner process pool: reuse, close, interrupt and exit
 
+import math
 import os
 import resource
 import signal
@@ -207,3 +208,12 @@ def test_exit_without_close_ends_the_workers(tmp_path):
     pids = [int(pid) for pid in result.stdout.split()]
     assert len(pids) == 2
     assert not any(alive(pid) for pid in pids)
+
+
+def test_ngspice_cpu_time_of_an_outside_executor_is_not_a_number(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+
+    with ThreadPoolExecutor(max_workers=1) as executor:
+        runner = Runner(Simulator("/nowhere/bsimcmg.osdi"), build=tmp_path, executor=executor, quiet=True)
+        assert math.isnan(runner.ngspice_cpu_s())
+        runner.close()

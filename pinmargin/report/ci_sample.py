@@ -1,6 +1,5 @@
 # Characterisation sample report
 
-import resource
 import statistics
 import time
 from pathlib import Path
@@ -230,7 +229,7 @@ def plot_gaps(results, folder: Path) -> Path:
 
 
 def write_sample_report(path: Path, identity: dict, config: dict, setup, build: Path, results, started: float,
-                        cpu_before, replays: dict, sweeps: dict, unseen: dict, unseen_count: int,
+                        replays: dict, sweeps: dict, unseen: dict, unseen_count: int,
                         log=print) -> None:
     names = sorted({result.cell for result in results})
     corner_names = list(dict.fromkeys(result.corner["name"] for result in results))
@@ -285,9 +284,8 @@ def write_sample_report(path: Path, identity: dict, config: dict, setup, build: 
             lines += _ageing_section(config, setup, build, result, find_corner(config, reference), log)
 
     # Record runs and times
-    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_s = cpu_after.ru_utime + cpu_after.ru_stime - cpu_before.ru_utime - cpu_before.ru_stime
     runner = setup.runner
+    cpu_s = runner.ngspice_cpu_s()
     constraint_runs = sum(arc.runs for result in results for arc in result.constraints.values())
     constraint_points = sum(len(arc.points) for result in results for arc in result.constraints.values())
     lines += ["## Runs", "",
