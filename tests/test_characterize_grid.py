@@ -259,3 +259,26 @@ def test_grid_case_file_reads(cases):
 
     assert grid.index_1 == (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 240.0, 320.0)
     assert grid.additions[0].value == 240.0
+
+
+# Starting load index of a cell
+
+def test_load_index_of_a_cell_with_its_own_entry():
+    from pinmargin.characterize.grid_growth import load_index
+
+    settings = {"index_2": [0.36, 46.08], "index_2_cells": {"DFFHQNx3_ASAP7_75t_L": [0.36, 92.16]}}
+
+    assert load_index(settings, "DFFHQNx3_ASAP7_75t_L") == [0.36, 92.16]
+    assert load_index(settings, "DFFHQNx1_ASAP7_75t_R") == [0.36, 46.08]
+
+
+@pytest.mark.parametrize("settings, message", [
+    ({"index_2_cells": {}}, "index_2"),
+    ({"index_2": [0.36, 46.08], "index_2_cells": [0.36]}, "index_2_cells must be a table of cell names"),
+])
+def test_load_index_without_a_default_or_of_a_garbled_table_fails(settings, message):
+    from pinmargin.characterize.grid_growth import load_index
+    from pinmargin.config import ConfigError
+
+    with pytest.raises(ConfigError, match=message):
+        load_index(settings, "DFFHQNx1_ASAP7_75t_R")

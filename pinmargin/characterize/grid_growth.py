@@ -12,6 +12,16 @@ from .grid import grid_path, write_grid
 from .sample import constraint_groups, constraint_settings, find_corner, grow_cell_grid, grow_constraint_grid
 
 
+def load_index(settings: dict, cell: str) -> list:
+    """The starting load index of a cell: its own entry of [characterize.index_2_cells], or index_2."""
+    own = settings.get("index_2_cells", {})
+    if not isinstance(own, dict):
+        raise config_module.ConfigError("[characterize] index_2_cells must be a table of cell names")
+    if cell in own:
+        return own[cell]
+    return config_module.require(settings, "index_2", "characterize")
+
+
 def grow_grids(config: dict, cells: list[str] | None, corner_name: str | None, groups: list[str] | None,
                build: Path, open_setup: Callable[[], Setup]) -> int:
     """Grow the delay, setup and hold grids of each cell at one corner and write them into the package.
@@ -26,7 +36,6 @@ def grow_grids(config: dict, cells: list[str] | None, corner_name: str | None, g
     for name in names:
         load_description(name)
     index_1 = config_module.require(settings, "index_1", "characterize")
-    index_2 = config_module.require(settings, "index_2", "characterize")
     constraint = config_module.require(config, "constraint", "configuration")
     constraint_index = [config_module.require(constraint, key, "constraint") for key in ("index_1", "index_2")]
     groups = groups or ["delay", "setup", "hold"]
@@ -36,7 +45,8 @@ def grow_grids(config: dict, cells: list[str] | None, corner_name: str | None, g
         description = load_description(name)
         if "delay" in groups:
             log(f"{name}: growing the delay grid at {corner['name']}")
-            grid = grow_cell_grid(setup.runner, setup.kit, build, corner, name, index_1, index_2, log=log)
+            grid = grow_cell_grid(setup.runner, setup.kit, build, corner, name, index_1, load_index(settings, name),
+                                  log=log)
             path = grid_path(name)
             write_grid(path, grid, name, command)
             log(f"{name}: {len(grid.index_1)} x {len(grid.index_2)} delay grid, {len(grid.additions)} index values "
