@@ -3,7 +3,8 @@ Design review
 
 Each row is a case in which the design failed or could fail, with its severity, the fix and the test
 or run that covers it. R1 to R11 come from the first review of the plan, S1 to S7 from the work on Release 1, T1 to T5
-from the review of the Release 2 plan, and U1 to U5 from the review of the remaining cells and the surrogate.
+from the review of the Release 2 plan, U1 to U5 from the review of the remaining cells and the surrogate, and
+V1 and V2 from the work on the falling-edge and x3 flops.
 "Not built yet" means the part comes in a later release and the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -244,3 +245,22 @@ from the review of the Release 2 plan, and U1 to U5 from the review of the remai
      - ``tests/test_report_ageing.py`` (one ratio and one difference against a calculation from the
        two tables, least and greatest in both orders, a hold table that crosses zero), and the
        ageing table of ``doc/reports/library.md``.
+   * - V1
+     - Yosys's equivalence proof treats every flop as a plain one-cycle delay whatever its clock edge.
+       A netlist with DFFHQNx1 and DFFLQNx1 swapped was proved equivalent, and a library with
+       DFFHQNx1 clocked on ``!CLK`` mapped every register behind a clock inverter and passed both
+       mapping tests.
+     - high
+     - The proofs run ``clk2fflogic`` on the RTL and the mapped netlist first, and every CLK pin of a
+       mapped design must be driven straight from the clock port.
+     - ``tests/test_yosys_mapping.py``: DFFHQNx1 on the wrong edge fails the mapping check and the
+       proof against the kit's model; on the two-edge design, DFFLQNx1 on the wrong edge or missing
+       fails the mapping check.
+   * - V2
+     - The kit's index for DFFHQNx3_L reaches 92.16 fF, twice the 46.08 fF of the x1 flops, so a grid
+       taken from the x1 index leaves OpenSTA extrapolating the x3 delays above 46.08 fF.
+     - medium
+     - The x3 flop starts its delay grid from a load index of its own up to 92.16 fF
+       (``[characterize.index_2_cells]``), and its ``max_capacitance`` follows the last load.
+     - ``make library``: the delay unseen points of DFFHQNx3_L over its whole box, and the kit
+       comparison at every kit point of the cell.

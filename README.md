@@ -229,7 +229,8 @@ states of CLK, D and the stored value, and `cell_leakage_power` is their mean.
 
 The delay grid starts from the kit's 7x7 index (5 to 320 ps by 0.72 to 46.08 fF) with one more load
 of 0.36 fF, because the D pin of a flop loads a driving QN with 0.54 to 0.59 fF, and below the
-first load OpenSTA would extrapolate on a flop-to-flop path. `make grids`
+first load OpenSTA would extrapolate on a flop-to-flop path. The x3 flop starts from its own kit index, which
+reaches 92.16 fF (`[characterize.index_2_cells]`). `make grids`
 simulates the midpoint of every interval along both axes and the centre of every cell at
 tt_0p70v_25c, and adds an index value where bilinear interpolation misses by more than 5% or 2 ps,
 whichever is larger. It writes `pinmargin/grids/CELL.toml`, which is committed, and CI characterises
