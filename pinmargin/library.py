@@ -99,16 +99,17 @@ def run_library(config: dict, cells: list[str] | None, corners: list[str] | None
     # Write the report, then run the library sign-off and write it again with the verdict
     report.parent.mkdir(parents=True, exist_ok=True)
 
-    def write(verdict):
+    def write(verdict, signoff_s=None):
         write_library_report(report, identity, names, results, unseen, runs, count, seed, runner.jobs, verdict,
-                             signoff, grid_dir, setup.kit)
+                             signoff, grid_dir, setup.kit, signoff_s)
 
     write(None)
     log(f"report written to {report}")
     if not signoff:
         return 0
     log(f"running signoff run {signoff}")
+    started = time.monotonic()
     verdict, code = run_signoff(signoff, build / "reports" / "library_signoff.log")
-    write(verdict)
+    write(verdict, time.monotonic() - started)
     log(f"report written to {report} with the verdict: {verdict}")
     return 0 if code == 0 else 1

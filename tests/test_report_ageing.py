@@ -276,3 +276,13 @@ def test_report_without_fresh_partner_fails(tmp_path, grids):
     with pytest.raises(AgeingError, match="has no fresh corner"):
         write(report, results("tt_0p70v_25c", "tt_0p70v_125c_10y_held0"), grids)
     assert not report.exists()
+
+
+def test_report_gives_the_verdict_and_the_sign_off_time(tmp_path, grids):
+    report = tmp_path / "library.md"
+    write_library_report(report, IDENTITY, [CELL], results("tt_0p70v_25c"), {}, [], 0, 1, 2,
+                         "SIGNOFF PASS pinmargin_library: 7 passed", "signoff/pinmargin_library.toml", grids,
+                         signoff_s=377.6)
+    text = report.read_text()
+    assert "    SIGNOFF PASS pinmargin_library: 7 passed" in text
+    assert "The sign-off took 378 s of wall time." in text

@@ -139,7 +139,7 @@ def _grids(names, grid_dir) -> list[str]:
 
 def write_library_report(path: Path, identity: dict, names, results, unseen: dict, runs: list[CornerRun],
                          unseen_count: int, seed: int, jobs: int, verdict: str | None, signoff_config: str | None,
-                         grid_dir=None, kit=None) -> None:
+                         grid_dir=None, kit=None, signoff_s: float | None = None) -> None:
     """Write every cell, corner and arc with its grid, unseen-point error and search gap, the ageing of every
     table, and the run totals."""
     corners = list(dict.fromkeys(result.corner["name"] for result in results))
@@ -162,6 +162,8 @@ def write_library_report(path: Path, identity: dict, names, results, unseen: dic
         lines += ["The library sign-off was not run by this command.", ""]
     else:
         lines += [f"`signoff run {signoff_config}` ended with this line:", "", f"    {verdict}", ""]
+        if signoff_s is not None:
+            lines += [f"The sign-off took {signoff_s:.0f} s of wall time.", ""]
 
     # List every arc
     lines += ["## Arcs", "",
@@ -191,5 +193,5 @@ def write_library_report(path: Path, identity: dict, names, results, unseen: dic
         lines.append(f"| {run.corner} | {run.simulated} | {run.cached} | {run.wall_s:.0f} | {run.cpu_s:.0f} |")
     lines.append(f"| all | {sum(run.simulated for run in runs)} | {sum(run.cached for run in runs)} | "
                  f"{sum(run.wall_s for run in runs):.0f} | {sum(run.cpu_s for run in runs):.0f} |")
-    lines += ["", f"The runs used {jobs} workers. The wall time of the sign-off is not included.", ""]
+    lines += ["", f"The runs used {jobs} workers. The wall time of the sign-off is given with its verdict.", ""]
     Path(path).write_text("\n".join(lines).rstrip() + "\n")
