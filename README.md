@@ -40,6 +40,8 @@ Measured run times:
 
 | run | machine | time |
 |---|---|---|
+| `make library JOBS=8` at commit 5b4301d10d3e, the three flip-flops, empty cache for the new netlists | 8 cores, 8 ngspice workers | 1337 s: characterisation and unseen points 1056 s (25044 decks, 5010 CPU-s of ngspice), library sign-off 266 s, SIGNOFF PASS |
+| `characterize --sample ci --jobs 2` under `taskset -c 6,7`, fresh build, one process pool a job (at a7a8d89 a pool a batch) | 2 cores | 322 s (317 s with a pool a batch), 2663 decks |
 | `make library JOBS=6` at commit 096c83fcb102, empty cache, a CI run on the two other cores | 8 cores, 6 ngspice workers | 1034 s: characterisation and unseen points 829 s (8731 decks, 3358 CPU-s), library sign-off about 270 s (the sum of its check times) |
 | `make study JOBS=6` at commit a444db99afff, empty cache | 8 cores, 6 ngspice workers | ring study 620 s (499 decks), then `age` about 8 min |
 | `taskset -c 0,1 bash .ci/run` at commit 519708d, clean clone, another CI run on the remaining cores | 2 cores | 1537 s: venv 46 s, CI sample 563 s, signoff 542 s, pytest 386 s |
