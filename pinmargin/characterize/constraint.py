@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 from ..jobs import Runner
-from ..liberty.model import ConstraintTable, Table
+from ..liberty.model import ConstraintTable
 from ..liberty.table import interpolate
 from ..spice import Deck, SpiceError, render
 from .constraint_search import (ConstraintError, Guess, Point, PointResult, Probe, Sample, Search, Settings,
@@ -268,7 +268,7 @@ def seed_guess(seed: ArcTables | ConstraintTable, point: Point) -> Guess:
                   for row in range(len(index_1)))
     where = f"{arc_name(seed.kind, seed.edge)} seed"
     return Guess(interpolate(seed.pass_fail, x, y, where),
-                 interpolate(Table(index_1, index_2, roots), x, y, where))
+                 interpolate(ConstraintTable(index_1, index_2, roots), x, y, where))
 
 
 def search_points(runner: Runner, netlist_path, models, vdd: float, temp: float, kind: str, edge: str, points,
