@@ -44,6 +44,8 @@ Measured run times:
 | `characterize --sample ci --jobs 2` under `taskset -c 6,7`, fresh build, one process pool a job (at a7a8d89 a pool a batch) | 2 cores | 322 s (317 s with a pool a batch), 2663 decks |
 | `make library JOBS=6` at commit 096c83fcb102, empty cache, a CI run on the two other cores | 8 cores, 6 ngspice workers | 1034 s: characterisation and unseen points 829 s (8731 decks, 3358 CPU-s), library sign-off about 270 s (the sum of its check times) |
 | `make study JOBS=6` at commit a444db99afff, empty cache | 8 cores, 6 ngspice workers | ring study 620 s (499 decks), then `age` about 8 min |
+| `taskset -c 0,1 bash .ci/run` at commit c3b5f2b, clean clone, another CI run on the remaining cores | 2 cores | 913 s: venv 38 s, CI sample 270 s, signoff 346 s, pytest 259 s |
+| `taskset -c 2-7 bash .ci/run` at commit c3b5f2b, clean clone, beside the 2-core run | 6 cores | 500 s: venv 39 s, CI sample 121 s, signoff 136 s, pytest 204 s |
 | `taskset -c 0,1 bash .ci/run` at commit 519708d, clean clone, another CI run on the remaining cores | 2 cores | 1537 s: venv 46 s, CI sample 563 s, signoff 542 s, pytest 386 s |
 | `taskset -c 2-7 bash .ci/run` at commit 519708d, clean clone, beside the 2-core run | 6 cores | 867 s: venv 46 s, CI sample 279 s, signoff 257 s, pytest 285 s |
 | `taskset -c 0,1 bash .ci/run` at commit 664fec4, clean clone, another CI run on the remaining cores | 2 cores | 2365 s: venv 71 s, CI sample 952 s, signoff 921 s, pytest 420 s |
