@@ -4,7 +4,7 @@ from .. import config as config_module
 from ..cells import load as load_description
 from ..ring.oscillator import Condition
 from ..session import Setup, log, signoff_library
-from .sample import constraint_settings, judge_unseen
+from .sample import constraint_settings, judge_unseen, unseen_seed
 
 
 def unseen_figures(setup: Setup, condition: Condition, count: int, sample_name: str,
@@ -12,8 +12,7 @@ def unseen_figures(setup: Setup, condition: Condition, count: int, sample_name: 
     """Worst unseen-point ratio of each constraint table of one cell of the sample at the signoff corner."""
     config = setup.config
     sample, corner, library = signoff_library(config, sample_name)
-    seed = int(config_module.require(config_module.require(config, "constraint", "configuration"), "unseen_seed",
-                                     "constraint"))
+    seed = unseen_seed(config)
     names = config_module.require(sample, "cells", f"sample.{sample_name}")
     if cell is None and len(names) != 1:
         raise config_module.ConfigError(f"[sample.{sample_name}] holds {len(names)} cells; name one with --cell")
