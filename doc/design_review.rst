@@ -4,7 +4,7 @@ Design review
 Each row is a case in which the design failed or could fail, with its severity, the fix and the test
 or run that covers it. R1 to R11 come from the first review of the plan, S1 to S7 from the work on Release 1, T1 to T5
 from the review of the Release 2 plan, U1 to U5 from the review of the remaining cells and the surrogate, and
-V1 and V2 from the work on the falling-edge and x3 flops.
+V1 and V2 from the work on the falling-edge and x3 flops, and X1 and X2 from the work on the scan flop.
 "Not built yet" means the part comes in a later release and the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -232,9 +232,14 @@ V1 and V2 from the work on the falling-edge and x3 flops.
      - The table without ``when`` is the pointwise greatest of conditional tables that cross, and
        bilinear interpolation of the greatest overstates it between points by up to 2.63 ps.
      - medium
-     - That table is grown on its own surface over the union of both indexes and judged against the
-       greater of two bisections. Not built yet (``plan:cell:SDFHx1_ASAP7_75t_R``).
-     - The grid-growth test on two crossing surfaces and the SDFHx1 unseen rows.
+     - The conditional tables of a pin and their greatest are grown together on one grid, so the
+       table without ``when`` lies on the union of the points that each conditional table needs and
+       gains a point where the greatest itself misses. Its unseen points are judged against the
+       greater of the side states' bisections at the same points.
+     - ``tests/test_scan_flop.py::test_crossing_surfaces_grow_the_grid_of_their_greatest`` (two planes
+       add no point, their greatest adds the ridge), the grids of ``make grids CELLS=SDFHx1_ASAP7_75t_R``,
+       and the rows ``sdfhx1_se_setup_unseen`` and ``sdfhx1_se_hold_unseen`` of the library sign-off
+       recorded in ``doc/reports/library.md``.
    * - U5
      - An aged-to-fresh ratio of a setup or hold table is unbounded or changes sign, because those
        tables cross zero.
@@ -264,3 +269,22 @@ V1 and V2 from the work on the falling-edge and x3 flops.
        (``[characterize.index_2_cells]``), and its ``max_capacitance`` follows the last load.
      - ``make library``: the delay unseen points of DFFHQNx3_L over its whole box, and the kit
        comparison at every kit point of the cell.
+   * - X1
+     - SDFHx1 with SE rising just after the CLK edge stopped ngspice with a time step too small on QN
+       under trapezoidal integration at the constraint decks' 2 ps step (D 5 ps, CLK 5 ps, skew
+       -6.6 ps), which would end a whole characterisation.
+     - medium
+     - A constraint run that fails is run once more with Gear integration, named in the log, and a
+       second failure is an error. Gear at 2 ps and trapezoidal at 1 and 1.5 ps ran that deck through
+       to the same QN within 0.001 mV. Runs that do not fail are unchanged.
+     - ``tests/test_constraint_search.py`` (a failing run retried with Gear, a second failure an error,
+       a deck without the options line refused).
+   * - X2
+     - SE changes the stored value of SDFHx1 only where D and SI differ. A search in a side state with
+       D equal to SI sees no output event, and every run would fail or pass alike.
+     - medium
+     - The cell description refuses such a side state, and a search asked for it stops with the reason
+       before anything is simulated.
+     - ``tests/test_scan_flop.py`` (the description with D = SI = 1, and a search of SE at D = SI = 1
+       with a runner that fails if called).
+

@@ -159,7 +159,9 @@ def test_extra_or_renamed_pin_refused(kit, tmp_path, output, functions, pins):
     ('pin = "D"', 'pin = "QN"', "constrained pin QN is not a data or side input"),
     ('pin = "D"', 'pin = "SE"', "constrained pin SE is not a data or side input"),
     ('pin = "D"', 'pins = "D"', "a \\[\\[constrained\\]\\] table needs a pin"),
-    ('pin = "D"', 'pin = "D"\nwhen = "!SE"', "constrained pin D has unknown keys when"),
+    ('pin = "D"', 'pin = "D"\nedge = "rise"', "constrained pin D has unknown keys edge"),
+    ('pin = "D"', 'pin = "D"\nwhen = "!SE"\nsdf_cond = "SE == 0"',
+     "constrained pin D when !SE: when names SE, which is not another data or side input"),
     ('pin = "D"', 'pin = "D"\n\n[[constrained]]\npin = "D"', "constrained pin D is listed twice"),
 ])
 def test_bad_output_or_constrained_pin_names_file(tmp_path, old, new, message):
@@ -171,7 +173,8 @@ def test_bad_output_or_constrained_pin_names_file(tmp_path, old, new, message):
 
 def test_constrained_pin_missing_from_netlist_names_file(kit, tmp_path):
     path = edited(tmp_path, FLOP, 'D = "input"\n', 'D = "input"\nSI = "input"\n')
-    path.write_text(path.read_text().replace('pin = "D"', 'pin = "SI"').replace("D = 0\n", "D = 0\nSI = 0\n")
+    path.write_text(path.read_text().replace('pin = "D"', 'pin = "SI"\nwhen = "!D"\nsdf_cond = "D == 0"\nside = { D = 0 }')
+                    .replace('next_state = "D"', 'next_state = "SI"').replace("D = 0\n", "D = 0\nSI = 0\n")
                     .replace("D = 1\n", "D = 1\nSI = 0\n"))
     description = parse_file(path)
 

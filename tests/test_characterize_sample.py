@@ -185,7 +185,7 @@ def _shifted_result(kit, name: str, delay_factor: float, constraint_offset_ps: f
         tables = read_constraint_tables(path, name, "D", "CLK", f"{kind}_{timing}")
         for edge in ("rise", "fall"):
             found = tables[f"{edge}_constraint"]
-            constraints[kind, edge] = _Arc(ConstraintTable(found.index_1, found.index_2, tuple(
+            constraints["D", None, kind, edge] = _Arc(ConstraintTable(found.index_1, found.index_2, tuple(
                 tuple(value + constraint_offset_ps for value in row) for row in found.values)))
     return CornerResult({"name": "tt_0p70v_25c", "process": "tt"}, name, None, None,
                         ClockToQ(**scaled), None, constraints)

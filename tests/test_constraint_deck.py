@@ -19,7 +19,7 @@ VDD = 0.7
 NOMINAL_PS = 62.4
 SETTINGS = Settings()
 BENCH = testbench.Testbench(Path("/cells/DFFHQNx1_ASAP7_75t_R.sp"), "/models/7nm_TT.pm", VDD, 25.0, load(CELL),
-                            ("VSS", "VDD", "CLK", "D", "QN"), "N_M11_g", "N_M7_s")
+                            ("VSS", "VDD", "CLK", "D", "QN"), "N_M11_g", "N_M7_s").for_state("D", ())
 
 
 def source(text: str, name: str) -> list[tuple[float, float]]:

@@ -47,8 +47,8 @@ def test_latch_groups_not_built_yet():
 def test_pushout_tables_go_to_the_data_pin(kit):
     description = load_description(CELL)
     pins = {"CLK": InputPin("CLK", 0.4, 0.4, clock=True), "D": InputPin("D", 0.5, 0.5)}
-    constraints = {("setup", "rise"): Arc(10.0), ("setup", "fall"): Arc(20.0),
-                   ("hold", "rise"): Arc(-5.0), ("hold", "fall"): Arc(-8.0)}
+    constraints = {("D", None, "setup", "rise"): Arc(10.0), ("D", None, "setup", "fall"): Arc(20.0),
+                   ("D", None, "hold", "rise"): Arc(-5.0), ("D", None, "hold", "fall"): Arc(-8.0)}
     delay = ClockToQ(delay_table(), delay_table(), delay_table(), delay_table())
     model = cell_model(kit, description, Grid(INDEX, (1.0, 4.0)), delay, pins, [("CLK", 1.0)], constraints)
     data = next(pin for pin in model.inputs if pin.name == "D")
@@ -62,7 +62,7 @@ def test_pushout_tables_go_to_the_data_pin(kit):
 
 def test_sweep_needs_its_point_on_the_grid(tmp_path):
     result = CornerResult({"name": "tt_0p70v_25c"}, CELL, tmp_path / "absent.sp", None, None, tmp_path / "x.lib",
-                          {("setup", "rise"): Arc(1.0)})
+                          {("D", None, "setup", "rise"): Arc(1.0)})
     with pytest.raises(CharacterizationError, match="does not exist"):
         sweep_values(None, result, "models", 0.7, 25.0, None)
 

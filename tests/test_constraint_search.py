@@ -4,8 +4,9 @@ import math
 
 import pytest
 
-from pinmargin.characterize.constraint_search import (ConstraintError, Guess, PointResult, Sample, Search, Settings,
-                                                      boundary, brent, extend, point_search, predict, run_searches,
+from pinmargin.characterize.constraint_search import (GEAR_LINE, OPTIONS_LINE, ConstraintError, Guess, PointResult,
+                                                      Sample, Search, Settings, boundary, brent, extend, gear_deck,
+                                                      point_search, predict, run_naming_failure, run_searches,
                                                       table_search)
 from pinmargin.spice import Deck, SpiceError
 
@@ -340,6 +341,51 @@ def test_failed_run_is_named():
 
     with pytest.raises(ConstraintError, match=r"^hold at \(20.0, 20.0\), skew 120.0: .*timestep too small"):
         run_searches(Failing(), [make("setup"), make("hold")])
+
+
+# Gear integration on a failed run
+
+class StopsUnlessGear:
+    """Fails every run of the named deck under trapezoidal integration, and under Gear too when asked."""
+
+    def __init__(self, failing: str, gear_fails: bool = False):
+        self.failing, self.gear_fails, self.runs = failing, gear_fails, []
+
+    def run(self, decks, label=""):
+        for deck in decks:
+            self.runs.append(deck.name)
+            if deck.name.startswith(self.failing) and (GEAR_LINE not in deck.text or self.gear_fails):
+                raise SpiceError(f"runs/0123/deck.sp: Timestep too small; trouble with node \"qn\" ({deck.name})")
+        return [{"gear": GEAR_LINE in deck.text} for deck in decks]
+
+
+def options_deck(name: str) -> Deck:
+    return Deck(name, f"{name}\nv1 a 0 1\n{OPTIONS_LINE}.tran 2p 100p\n.end\n", ("x",))
+
+
+def test_failed_run_is_run_again_with_gear():
+    logged = []
+    runner = StopsUnlessGear("second")
+
+    results = run_naming_failure(runner, [options_deck("first"), options_deck("second")], "batch", logged.append)
+
+    assert results == [{"gear": False}, {"gear": True}]
+    assert runner.runs[-1] == "second, Gear"
+    assert len(logged) == 1 and "second: ngspice stopped" in logged[0] and "Gear" in logged[0]
+
+
+def test_run_that_fails_with_gear_too_is_an_error():
+    with pytest.raises(ConstraintError, match=r"^second: .*Timestep too small.*; with Gear integration: .*second, Gear"):
+        run_naming_failure(StopsUnlessGear("second", gear_fails=True), [options_deck("first"), options_deck("second")],
+                           "batch")
+
+
+def test_gear_deck_changes_only_the_options_line():
+    deck = options_deck("one")
+    changed = gear_deck(deck)
+    assert changed.text.replace(GEAR_LINE, OPTIONS_LINE) == deck.text and changed.measures == deck.measures
+    with pytest.raises(ConstraintError, match="no single options line"):
+        gear_deck(Deck("bare", "bare\n.end\n", ()))
 
 
 # Settings

@@ -78,9 +78,9 @@ def test_rising_edge_deck_is_unchanged_in_form(kit, tmp_path, models):
 def test_falling_edge_leakage_state_holds_master_while_clock_low(fresh, models, clock, data, stored, when, master):
     bench = open_testbench(fresh[FALLING], models, VDD, TEMP, FALLING)
 
-    deck = leakage.leakage_deck(bench, clock, data, stored)
+    deck = leakage.leakage_deck(bench, {"CLK": clock, "D": data}, stored)
 
-    assert leakage.when(bench, clock, data, stored) == when
+    assert leakage.when(bench, {"CLK": clock, "D": data}, stored) == when
     initial = next(line for line in deck.text.splitlines() if line.startswith(".ic"))
     assert (f"x1.{bench.master_node}" in initial) is master
     assert f"vclk clk 0 {bench.level(clock):.9g}" in deck.text

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..netlist import CellNetlist
+from .logic import LogicError, evaluate, names
 
 FOLDER = Path(__file__).parent
 GROUPS = ("ff", "latch", "clock_gate")
@@ -21,6 +22,36 @@ class CellError(ValueError):
 
 
 @dataclass(frozen=True)
+class Constrained:
+    """One constrained pin in one side state; when and sdf_cond name the side state in Liberty."""
+
+    pin: str
+    side: tuple[tuple[str, int], ...] = ()
+    when: str | None = None
+    sdf_cond: str | None = None
+
+    @property
+    def levels(self) -> dict[str, int]:
+        return dict(self.side)
+
+
+@dataclass(frozen=True)
+class SideState:
+    """A clock-to-output side state: the pin that sets the new stored value and the levels of the others."""
+
+    pin: str
+    side: tuple[tuple[str, int], ...] = ()
+
+    @property
+    def levels(self) -> dict[str, int]:
+        return dict(self.side)
+
+    @property
+    def label(self) -> str:
+        return ", ".join([f"{self.pin} moving"] + [f"{pin} = {level}" for pin, level in self.side])
+
+
+@dataclass(frozen=True)
 class CellDescription:
     name: str
     vt: str
@@ -31,7 +62,38 @@ class CellDescription:
     liberty: dict
     held: dict
     source: str
-    constrained: tuple = ()
+    constraints: tuple[Constrained, ...] = ()
+    clock_to_output: tuple[SideState, ...] = ()
+
+    @property
+    def constrained(self) -> tuple[str, ...]:
+        """The constrained pins in the order of their first entry."""
+        return tuple(dict.fromkeys(entry.pin for entry in self.constraints))
+
+    def entries(self, pin: str) -> list[Constrained]:
+        return [entry for entry in self.constraints if entry.pin == pin]
+
+    def next_state(self, levels: dict) -> int:
+        """The value a flip-flop stores at the active edge with these input levels."""
+        try:
+            return evaluate(self.liberty["ff"]["next_state"], levels)
+        except (KeyError, LogicError) as error:
+            raise CellError(f"{self.source}: no next state at {levels} ({error})") from None
+
+    def captures(self, pin: str, side) -> tuple[int, int]:
+        """The stored values that the pin's low and high levels give in a side state.
+
+        A pin whose two levels give the same value cannot change the stored value in that state, so no
+        criterion can see the clock edge there.
+        """
+        side = dict(side)
+        values = tuple(self.next_state({**side, pin: level}) for level in (0, 1))
+        if values[0] == values[1]:
+            state = ", ".join(f"{other} = {level}" for other, level in side.items()) or "no side inputs"
+            raise CellError(f"{self.name}: {pin} cannot change the stored value with {state}, so no criterion "
+                            f"can see the {self.clock} edge; pick a side state in which the stored value follows "
+                            f"{pin}")
+        return values
 
     @property
     def inputs(self) -> list[str]:
@@ -122,22 +184,90 @@ def parse(text: str, source: str) -> CellDescription:
         if pin not in functions:
             raise CellError(f"{source}: output {pin} has no function")
 
-    # Check the constrained pins
-    constrained = []
+    # Check the constrained pins and their side states
+    description = CellDescription(name, vt, group, clock, active, dict(pins), dict(liberty), states, source)
+    side_inputs = [pin for pin, direction in pins.items() if direction == "input" and pin != clock]
+    constraints = []
     for entry in data.get("constrained", []):
         pin = entry.get("pin") if isinstance(entry, dict) else None
         if pin is None:
             raise CellError(f"{source}: a [[constrained]] table needs a pin")
         if pins.get(pin) != "input" or pin == clock:
             raise CellError(f"{source}: constrained pin {pin} is not a data or side input of the cell")
-        unknown = sorted(set(entry) - {"pin"})
+        unknown = sorted(set(entry) - {"pin", "side", "when", "sdf_cond"})
         if unknown:
             raise CellError(f"{source}: constrained pin {pin} has unknown keys {', '.join(unknown)}")
-        if pin in constrained:
-            raise CellError(f"{source}: constrained pin {pin} is listed twice")
-        constrained.append(pin)
+        side = _side(entry.get("side", {}), pin, side_inputs, f"{source}: constrained pin {pin}")
+        when, sdf_cond = entry.get("when"), entry.get("sdf_cond")
+        where = f"{source}: constrained pin {pin}" + ("" if when is None else f" when {when}")
+        if side and (when is None or sdf_cond is None):
+            raise CellError(f"{where}: a side state needs a when and an sdf_cond")
+        if when is not None:
+            _check_when(when, side, pin, side_inputs, where)
+        if sdf_cond is not None and (when is None or not isinstance(sdf_cond, str) or not sdf_cond.strip()):
+            raise CellError(f"{where}: sdf_cond {sdf_cond!r} needs a when and must be a non-empty string")
+        if any(other.pin == pin and other.when == when for other in constraints):
+            raise CellError(f"{where} is listed twice")
+        if group == "ff":
+            _captures(description, pin, side, where)
+        constraints.append(Constrained(pin, side, when, sdf_cond))
+
+    # Check the clock-to-output side states
+    states_out = []
+    for entry in data.get("clock_to_output", []):
+        pin = entry.get("pin") if isinstance(entry, dict) else None
+        if pins.get(pin) != "input" or pin == clock:
+            raise CellError(f"{source}: a [[clock_to_output]] table needs a data or side input pin, not {pin!r}")
+        unknown = sorted(set(entry) - {"pin", "side"})
+        if unknown:
+            raise CellError(f"{source}: clock_to_output pin {pin} has unknown keys {', '.join(unknown)}")
+        where = f"{source}: clock_to_output pin {pin}"
+        side = _side(entry.get("side", {}), pin, side_inputs, where)
+        if group == "ff":
+            _captures(description, pin, side, where)
+        state = SideState(pin, side)
+        if state in states_out:
+            raise CellError(f"{where}: side state {state.label} is listed twice")
+        states_out.append(state)
+    if not states_out and constraints:
+        states_out = [SideState(constraints[0].pin, constraints[0].side)]
     return CellDescription(name, vt, group, clock, active, dict(pins), dict(liberty), states, source,
-                           tuple(constrained))
+                           tuple(constraints), tuple(states_out))
+
+
+def _side(table, pin: str, side_inputs: list[str], where: str) -> tuple[tuple[str, int], ...]:
+    """Side levels in the description's pin order; every other data and side input must be set."""
+    if not isinstance(table, dict):
+        raise CellError(f"{where}: side must be a table of pin levels")
+    for other, level in table.items():
+        if other not in side_inputs or other == pin:
+            raise CellError(f"{where}: side sets {other}, which is not another data or side input")
+        if level not in (0, 1) or isinstance(level, bool):
+            raise CellError(f"{where}: side sets {other} to {level!r}, not 0 or 1")
+    missing = [other for other in side_inputs if other != pin and other not in table]
+    if missing:
+        raise CellError(f"{where}: side leaves {', '.join(missing)} unset")
+    return tuple((other, table[other]) for other in side_inputs if other != pin)
+
+
+def _check_when(when, side: tuple, pin: str, side_inputs: list[str], where: str) -> None:
+    if not isinstance(when, str) or not when.strip():
+        raise CellError(f"{where}: when must be a non-empty expression")
+    try:
+        unknown = sorted(names(when) - (set(side_inputs) - {pin}))
+        if unknown:
+            raise CellError(f"{where}: when names {', '.join(unknown)}, which is not another data or side input")
+        if not evaluate(when, dict(side)):
+            raise CellError(f"{where}: the side state {dict(side)} does not meet its own when")
+    except LogicError as error:
+        raise CellError(f"{where}: {error}") from None
+
+
+def _captures(description, pin: str, side: tuple, where: str) -> None:
+    try:
+        description.captures(pin, side)
+    except CellError as error:
+        raise CellError(f"{where}: {error}") from None
 
 
 def load(name: str) -> CellDescription:

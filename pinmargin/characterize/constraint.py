@@ -3,6 +3,7 @@
 import math
 from dataclasses import dataclass
 
+from ..cells import Constrained
 from ..jobs import Runner
 from ..liberty.model import ConstraintTable
 from ..liberty.table import interpolate
@@ -33,7 +34,7 @@ WINDOW_DELAYS = 0.5
 
 
 def captured_bit(kind: str, edge: str) -> int:
-    """The D value the CLK edge must capture. A rise_constraint is for D rising."""
+    """The level of the constrained pin that the CLK edge must capture. A rise_constraint is for the pin rising."""
     if kind not in KINDS:
         raise ValueError(f"unknown constraint kind {kind!r}")
     if edge not in EDGES:
@@ -50,8 +51,8 @@ def qn_edge(kind: str, edge: str) -> str:
 
 
 def output_edge(bench: Testbench, kind: str, edge: str) -> str:
-    """The edge of the cell's output when the flop captures the new value."""
-    return "rise" if bench.output_bit(captured_bit(kind, edge)) else "fall"
+    """The edge of the cell's output when the flop captures the new value in the bench's side state."""
+    return "rise" if bench.output_bit(bench.stored_from_pin(captured_bit(kind, edge))) else "fall"
 
 
 def arc_name(kind: str, edge: str) -> str:
@@ -119,7 +120,7 @@ def constraint_deck(bench: Testbench, kind: str, edge: str, point: Point, skew_p
     clock = clock_wave(bench, [(0.0, 0), (REWRITE_START_PS, 0), (REWRITE_START_PS + REWRITE_RAMP_PS, 1),
                                (REWRITE_END_PS, 1), (REWRITE_END_PS + REWRITE_RAMP_PS, 0), (timing.edge, 0),
                                (timing.edge + ramp_ps(clock_ps), 1)])
-    stored = 1 - captured_bit(kind, edge)
+    stored = bench.stored_from_pin(1 - captured_bit(kind, edge))
 
     label = f"{arc_name(kind, edge)}, D {data_ps:g} ps, CLK {clock_ps:g} ps, skew {skew_ps:.6g} ps"
     return render(
@@ -129,7 +130,7 @@ def constraint_deck(bench: Testbench, kind: str, edge: str, point: Point, skew_p
         initial=bench.hold_stored(stored), max_step=time_text(settings.step_ps), stop=time_text(timing.window_end),
         edge=time_text(timing.edge), pushout=time_text(timing.pushout), check=time_text(timing.check),
         window_end=time_text(timing.window_end), clock_node=bench.clock, data_node=bench.data,
-        output=bench.output,
+        side_sources=bench.side_sources, output=bench.output,
     )
 
 
@@ -167,6 +168,8 @@ class ArcTables:
     pass_fail: ConstraintTable
     points: tuple[PointResult, ...]
     nominal_ps: tuple[tuple[float, float], ...]
+    pin: str = ""
+    when: str | None = None
 
     @property
     def runs(self) -> int:
@@ -212,43 +215,86 @@ def arc_search(name: str, steps, bench: Testbench, kind: str, edge: str, nominal
 
 
 def point_label(bench: Testbench, kind: str, edge: str, point: Point) -> str:
-    return f"{bench.cell} {arc_name(kind, edge)} at D {point[0]:g} ps, CLK {point[1]:g} ps"
+    state = f" ({bench.state_label})" if bench.side else ""
+    return f"{bench.cell} {arc_name(kind, edge)}{state} at D {point[0]:g} ps, CLK {point[1]:g} ps"
+
+
+def entry_bench(bench: Testbench, entry: Constrained | None) -> Testbench:
+    """The bench of one constrained pin in its side state; the pin must be able to change the stored value there."""
+    if entry is None:
+        entry = bench.description.constraints[0]
+    try:
+        return bench.for_state(entry.pin, entry.side)
+    except CharacterizationError as error:
+        raise ConstraintError(f"{entry.pin}{'' if entry.when is None else ' when ' + entry.when}: {error}") from None
+
+
+@dataclass(frozen=True)
+class TableJob:
+    """One constrained pin in one side state, one kind, both edges, on one grid."""
+
+    entry: Constrained | None
+    kind: str
+    index_1: tuple[float, ...]
+    index_2: tuple[float, ...]
 
 
 def search_tables(runner: Runner, netlist_path, models, vdd: float, temp: float, index_1, index_2,
-                  settings: Settings = Settings(), kinds=KINDS, edges=EDGES, *, cell: str, log=print) -> dict[tuple[str, str], ArcTables]:
-    """Search every arc over D transition (index_1, ps) by CLK transition (index_2, ps).
+                  settings: Settings = Settings(), kinds=KINDS, edges=EDGES, *, cell: str, log=print,
+                  entry: Constrained | None = None) -> dict[tuple[str, str], ArcTables]:
+    """Search every arc of one constrained pin over its transition (index_1, ps) by CLK transition (index_2, ps).
 
-    The four arcs run side by side. Within an arc the rows advance together, each point starting
-    from a guess made of the finished points before it in its row and column.
+    entry picks the pin and side state, by default the cell's first.
     """
-    bench = open_testbench(netlist_path, models, vdd, temp, cell)
-    index_1, index_2 = check_index(index_1, "index_1"), check_index(index_2, "index_2")
-    arcs = [(kind, edge) for kind in kinds for edge in edges]
-    for kind, edge in arcs:
-        captured_bit(kind, edge)
-    nominal = nominal_clock_to_q(runner, bench, arcs, index_2, settings)
+    jobs = [TableJob(entry, kind, index_1, index_2) for kind in kinds]
+    found = search_cell_tables(runner, netlist_path, models, vdd, temp, jobs, settings, edges, cell=cell, log=log)
+    return {(kind, edge): tables for (_, kind, edge), tables in found.items()}
+
+
+def search_cell_tables(runner: Runner, netlist_path, models, vdd: float, temp: float, jobs, settings: Settings,
+                       edges=EDGES, *, cell: str, log=print) -> dict[tuple[int, str, str], ArcTables]:
+    """Search the tables of several constrained pins, side states and kinds of one cell side by side.
+
+    The result is keyed by (job number, kind, edge). Within an arc the rows advance together, each
+    point starting from a guess made of the finished points before it in its row and column. Every side
+    state is checked before anything is simulated.
+    """
+    base = open_testbench(netlist_path, models, vdd, temp, cell)
+    prepared = []
+    for job in jobs:
+        for edge in edges:
+            captured_bit(job.kind, edge)
+        prepared.append((job, entry_bench(base, job.entry), check_index(job.index_1, "index_1"),
+                         check_index(job.index_2, "index_2")))
 
     # Start one search per arc
-    searches = []
-    for kind, edge in arcs:
-        labels = [[point_label(bench, kind, edge, (data, clock)) for clock in index_2] for data in index_1]
-        searches.append(arc_search(arc_name(kind, edge), table_search(index_1, index_2, labels, settings), bench,
-                                   kind, edge, nominal, settings))
-    found = run_searches(runner, searches, log, label=f"{bench.cell} constraint search")
+    searches, keys = [], []
+    for number, (job, bench, index_1, index_2) in enumerate(prepared):
+        arcs = [(job.kind, edge) for edge in edges]
+        nominal = nominal_clock_to_q(runner, bench, arcs, index_2, settings)
+        for kind, edge in arcs:
+            labels = [[point_label(bench, kind, edge, (data, clock)) for clock in index_2] for data in index_1]
+            searches.append(arc_search(f"{bench.data_pin} {arc_name(kind, edge)}",
+                                       table_search(index_1, index_2, labels, settings), bench, kind, edge, nominal,
+                                       settings))
+            keys.append((number, kind, edge, bench, index_1, index_2, nominal))
+    found = run_searches(runner, searches, log, label=f"{base.cell} constraint search")
 
     # Gather the tables
     tables = {}
-    for (kind, edge), rows in zip(arcs, found):
+    for (number, kind, edge, bench, index_1, index_2, nominal), rows in zip(keys, found):
+        entry = prepared[number][0].entry or base.description.constraints[0]
         results = tuple(result for row in rows for result in row)
         pushout = ConstraintTable(index_1, index_2, tuple(tuple(result.pushout for result in row) for row in rows))
         pass_fail = ConstraintTable(index_1, index_2, tuple(tuple(result.pass_fail for result in row) for row in rows))
         arc_nominal = tuple((clock, nominal[kind, edge, clock]) for clock in index_2)
-        tables[kind, edge] = ArcTables(kind, edge, pushout, pass_fail, results, arc_nominal)
+        tables[number, kind, edge] = ArcTables(kind, edge, pushout, pass_fail, results, arc_nominal, entry.pin,
+                                               entry.when)
         runs = sum(result.runs for result in results)
-        log(f"{arc_name(kind, edge)}: {len(results)} points, {runs} runs, {runs / len(results):.2f} per point, "
-            f"{sum(result.failed_first for result in results)} fail before the pushout, "
-            f"{sum(result.stopped for result in results)} stopped at the step limit")
+        state = "" if entry.when is None else f" when {entry.when}"
+        log(f"{entry.pin}{state} {arc_name(kind, edge)}: {len(results)} points, {runs} runs, "
+            f"{runs / len(results):.2f} per point, {sum(result.failed_first for result in results)} fail before "
+            f"the pushout, {sum(result.stopped for result in results)} stopped at the step limit")
     return tables
 
 
@@ -271,32 +317,70 @@ def seed_guess(seed: ArcTables | ConstraintTable, point: Point) -> Guess:
                  interpolate(ConstraintTable(index_1, index_2, roots), x, y, where))
 
 
+@dataclass(frozen=True)
+class PointJob:
+    """Points of one arc of one constrained pin and side state, with the table that seeds their guesses."""
+
+    entry: Constrained | None
+    kind: str
+    edge: str
+    points: tuple[Point, ...]
+    seed: ArcTables | ConstraintTable | None = None
+
+
 def search_points(runner: Runner, netlist_path, models, vdd: float, temp: float, kind: str, edge: str, points,
                   settings: Settings = Settings(), seed: ArcTables | ConstraintTable | None = None, *,
-                  cell: str, log=print) -> list[PointResult]:
-    """Search arbitrary (D transition, CLK transition) points of one arc side by side.
+                  cell: str, log=print, entry: Constrained | None = None) -> list[PointResult]:
+    """Search arbitrary (pin transition, CLK transition) points of one arc side by side.
 
     With a seed (a searched arc, or a table of its written values) every point starts from the seed
-    interpolated there, or else from the settings' bracket.
+    interpolated there, or else from the settings' bracket. entry picks the pin and side state, by
+    default the cell's first.
     """
-    captured_bit(kind, edge)
-    if isinstance(seed, ArcTables) and (seed.kind, seed.edge) != (kind, edge):
-        raise ValueError(f"a {arc_name(seed.kind, seed.edge)} table cannot seed {arc_name(kind, edge)}")
-    bench = open_testbench(netlist_path, models, vdd, temp, cell)
-    points = [(float(data), float(clock)) for data, clock in points]
-    if not points:
-        return []
-    nominal = nominal_clock_to_q(runner, bench, [(kind, edge)], sorted({clock for _, clock in points}), settings)
-    searches = []
-    for point in points:
-        label = point_label(bench, kind, edge, point)
-        guess = None if seed is None else seed_guess(seed, point)
-        searches.append(arc_search(label, point_search(point, label, settings, guess), bench, kind, edge, nominal,
-                                   settings))
-    results = run_searches(runner, searches, log, label=f"{bench.cell} {arc_name(kind, edge)} points")
-    runs = sum(result.runs for result in results)
-    log(f"{arc_name(kind, edge)}: {len(results)} points, {runs} runs, {runs / len(results):.2f} per point")
-    return results
+    job = PointJob(entry, kind, edge, tuple(points), seed)
+    return search_point_sets(runner, netlist_path, models, vdd, temp, [job], settings, cell=cell, log=log)[0]
+
+
+def search_point_sets(runner: Runner, netlist_path, models, vdd: float, temp: float, jobs, settings: Settings,
+                      *, cell: str, log=print) -> list[list[PointResult]]:
+    """Search the points of several arcs side by side, one list of results a job. Every side state and
+    seed is checked before anything is simulated."""
+    for job in jobs:
+        captured_bit(job.kind, job.edge)
+        if isinstance(job.seed, ArcTables) and (job.seed.kind, job.seed.edge) != (job.kind, job.edge):
+            raise ValueError(f"a {arc_name(job.seed.kind, job.seed.edge)} table cannot seed "
+                             f"{arc_name(job.kind, job.edge)}")
+    base = open_testbench(netlist_path, models, vdd, temp, cell)
+    prepared = []
+    for job in jobs:
+        points = [(float(data), float(clock)) for data, clock in job.points]
+        prepared.append((job, entry_bench(base, job.entry), points))
+
+    # Start one search per point
+    searches, owners = [], []
+    for number, (job, bench, points) in enumerate(prepared):
+        if not points:
+            continue
+        nominal = nominal_clock_to_q(runner, bench, [(job.kind, job.edge)], sorted({clock for _, clock in points}),
+                                     settings)
+        for point in points:
+            label = point_label(bench, job.kind, job.edge, point)
+            guess = None if job.seed is None else seed_guess(job.seed, point)
+            searches.append(arc_search(label, point_search(point, label, settings, guess), bench, job.kind, job.edge,
+                                       nominal, settings))
+            owners.append(number)
+    results = run_searches(runner, searches, log, label=f"{base.cell} constraint points")
+
+    # Hand each job its results
+    found: list[list[PointResult]] = [[] for _ in jobs]
+    for number, result in zip(owners, results):
+        found[number].append(result)
+    for (job, bench, points), results in zip(prepared, found):
+        if results:
+            runs = sum(result.runs for result in results)
+            log(f"{bench.data_pin} {arc_name(job.kind, job.edge)}: {len(results)} points, {runs} runs, "
+                f"{runs / len(results):.2f} per point")
+    return found
 
 
 # Replay and sweep of a value

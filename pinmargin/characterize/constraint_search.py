@@ -465,18 +465,42 @@ class Search:
     read: Callable[[Probe, dict, Deck], Sample]
 
 
-def run_naming_failure(runner, decks: list[Deck], label: str) -> list[dict]:
-    """Run a batch. When a run fails, the decks run one at a time to name the one that failed."""
+# A run that stops with a time step too small is run once more with Gear integration. Trapezoidal
+# integration at the 2 ps step stopped on QN of SDFHx1 with SE ramping just after the CLK edge, while
+# Gear at 2 ps and trapezoidal at 1 ps and 1.5 ps ran through to the same QN within 0.001 mV.
+OPTIONS_LINE = ".options noopiter gminsteps=0\n"
+GEAR_LINE = ".options noopiter gminsteps=0 method=gear\n"
+
+
+def gear_deck(deck: Deck) -> Deck:
+    """The same deck with Gear integration; a deck without the usual options line cannot be changed."""
+    if deck.text.count(OPTIONS_LINE) != 1:
+        raise ConstraintError(f"{deck.name}: no single options line to switch to Gear integration")
+    return Deck(f"{deck.name}, Gear", deck.text.replace(OPTIONS_LINE, GEAR_LINE), deck.measures, deck.files)
+
+
+def run_naming_failure(runner, decks: list[Deck], label: str, log: Callable[[str], None] | None = None) -> list[dict]:
+    """Run a batch. When a run fails, the decks run one at a time to name the one that failed; a run that
+    fails is run once more with Gear integration, and a second failure is an error."""
     try:
         return runner.run(decks, label=label)
     except SpiceError:
         # The runs that ended before the failure come from the cache
+        results = []
         for deck in decks:
             try:
-                runner.run([deck], label=deck.name)
+                results.append(runner.run([deck], label=deck.name)[0])
             except SpiceError as error:
-                raise ConstraintError(f"{deck.name}: {error}") from error
-        raise
+                if deck.text.count(OPTIONS_LINE) != 1:
+                    raise ConstraintError(f"{deck.name}: {error}") from error
+                retry = gear_deck(deck)
+                try:
+                    results.append(runner.run([retry], label=retry.name)[0])
+                except SpiceError as second:
+                    raise ConstraintError(f"{deck.name}: {error}; with Gear integration: {second}") from second
+                (log or print)(f"{deck.name}: ngspice stopped ({str(error).splitlines()[0]}); the run with Gear "
+                               f"integration went through")
+        return results
 
 
 def run_searches(runner, searches: list[Search], log: Callable[[str], None] | None = None,
@@ -497,7 +521,7 @@ def run_searches(runner, searches: list[Search], log: Callable[[str], None] | No
         # Run the probes of every active search as one batch
         batch = [(index, probe, searches[index].deck(probe)) for index, probes in requests.items()
                  for probe in probes]
-        values = run_naming_failure(runner, [deck for _, _, deck in batch], f"{label}, round {round_number}")
+        values = run_naming_failure(runner, [deck for _, _, deck in batch], f"{label}, round {round_number}", log)
         received: dict[int, list[Sample]] = {index: [] for index in requests}
         for (index, probe, deck), result in zip(batch, values):
             received[index].append(searches[index].read(probe, result, deck))

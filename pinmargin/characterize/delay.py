@@ -1,6 +1,6 @@
 # Clock-to-QN delay and transition
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from ..jobs import Runner
 from ..liberty.model import Table
@@ -44,6 +44,15 @@ class ClockToQ:
     cell_fall: Table
     rise_transition: Table
     fall_transition: Table
+    # The side state that set each entry, by table, row by row
+    slowest: dict = field(default_factory=dict, compare=False)
+
+    def slowest_counts(self, name: str) -> list[tuple[str, int]]:
+        """Each side state that set entries of a table with the number of entries it set, most first."""
+        counts: dict[str, int] = {}
+        for label in self.slowest.get(name, ()):
+            counts[label] = counts.get(label, 0) + 1
+        return sorted(counts.items(), key=lambda item: -item[1])
 
 
 def clock_to_q_deck(bench: Testbench, transition_ps: float, load_ff: float, qn_edge: str,
@@ -77,14 +86,15 @@ def clock_to_q_deck(bench: Testbench, transition_ps: float, load_ff: float, qn_e
     clock = clock_wave(bench, [(0.0, 0), (lead + REWRITE_START_PS, 0), (lead + REWRITE_START_PS + REWRITE_RAMP_PS, 1),
                                (lead + REWRITE_END_PS, 1), (lead + REWRITE_END_PS + REWRITE_RAMP_PS, 0), (edge, 0),
                                (edge_end, 1)])
-    data = [(change, bench.level(old)), (change + DATA_RAMP_PS, bench.level(new))]
+    old_pin, new_pin = bench.level(bench.pin_for_stored(old)), bench.level(bench.pin_for_stored(new))
+    data = [(change, old_pin), (change + DATA_RAMP_PS, new_pin)]
     if start == "write":
         supply = f"pwl(0 0 {time_text(POWER_UP_PS)} {vdd:.9g})"
-        data = [(0.0, 0.0), (POWER_UP_PS, bench.level(old))] + data
+        data = [(0.0, 0.0), (POWER_UP_PS, old_pin)] + data
         initial = None
     else:
         supply = f"{vdd:.9g}"
-        data = [(0.0, bench.level(old))] + data
+        data = [(0.0, old_pin)] + data
         initial = bench.hold_stored(old)
 
     # Pick the QN thresholds in the order the output crosses them
@@ -97,7 +107,7 @@ def clock_to_q_deck(bench: Testbench, transition_ps: float, load_ff: float, qn_e
         instance=bench.instance, initial=initial, max_step=time_text(step_ps),
         stop=time_text(edge_end + WINDOW_PS), edge=time_text(edge), half=f"{bench.half:.9g}",
         first=f"{first:.9g}", second=f"{second:.9g}", output_edge=qn_edge, clock_edge=bench.clock_edge,
-        clock_node=bench.clock, data_node=bench.data, output=bench.output,
+        clock_node=bench.clock, data_node=bench.data, side_sources=bench.side_sources, output=bench.output,
     )
 
 
@@ -108,10 +118,36 @@ def clock_wave(bench: Testbench, phases) -> list[tuple[float, float]]:
 
 def clock_to_q_decks(netlist_path, models, vdd: float, temp: float, points, cell: str,
                      step_ps: float = STEP_PS) -> list[Deck]:
-    """Two decks per (CLK transition ps, load fF) point, QN rise then QN fall."""
+    """Two decks per side state and (CLK transition ps, load fF) point, QN rise then QN fall."""
     bench = open_testbench(netlist_path, models, vdd, temp, cell)
-    return [clock_to_q_deck(bench, transition, load, edge, step_ps)
-            for transition, load in points for edge in QN_EDGES]
+    benches = [bench.for_state(state.pin, state.side) for state in bench.description.clock_to_output]
+    return [clock_to_q_deck(state_bench, transition, load, edge, step_ps)
+            for state_bench in benches for transition, load in points for edge in QN_EDGES]
+
+
+def slowest(by_state: dict[str, dict[str, list[float]]]) -> tuple[dict[str, list[float]], dict[str, list[str]]]:
+    """The greatest value of each table at each point over the side states, and the state that gave it.
+
+    The first state in order wins a tie.
+    """
+    if not by_state:
+        raise CharacterizationError("no side state to take the slowest of")
+    labels = list(by_state)
+    tables = list(by_state[labels[0]])
+    values: dict[str, list[float]] = {}
+    chosen: dict[str, list[str]] = {}
+    for name in tables:
+        columns = []
+        for label in labels:
+            if name not in by_state[label] or len(by_state[label][name]) != len(by_state[labels[0]][name]):
+                raise CharacterizationError(f"side state {label} gives no {name} value at every point")
+            columns.append(by_state[label][name])
+        values[name], chosen[name] = [], []
+        for point_values in zip(*columns):
+            best = max(range(len(labels)), key=lambda number: (point_values[number], -number))
+            values[name].append(point_values[best])
+            chosen[name].append(labels[best])
+    return values, chosen
 
 
 def read_edge(values: dict[str, float], qn_edge: str, vdd: float, where: str) -> tuple[float, float]:
@@ -123,21 +159,33 @@ def read_edge(values: dict[str, float], qn_edge: str, vdd: float, where: str) ->
     return delay, transition
 
 
-def simulate_clock_to_q(runner: Runner, netlist_path, models, vdd: float, temp: float, points, cell: str,
-                        step_ps: float = STEP_PS) -> dict[str, list[float]]:
-    """Values in ps of the four tables at every point, in the order of the points."""
+def simulate_side_states(runner: Runner, netlist_path, models, vdd: float, temp: float, points, cell: str,
+                         step_ps: float = STEP_PS) -> tuple[dict[str, list[float]], dict[str, list[str]]]:
+    """Values in ps of the four tables at every point, the slowest of the cell's side states, and the state
+    that gave each value."""
     points = [(float(transition), float(load)) for transition, load in points]
+    bench = open_testbench(netlist_path, models, vdd, temp, cell)
+    states = bench.description.clock_to_output
     decks = clock_to_q_decks(netlist_path, models, vdd, temp, points, cell, step_ps)
     results = runner.run(decks, label=f"{cell} clock to QN")
 
-    tables: dict[str, list[float]] = {name: [] for name in TABLES}
-    for index in range(len(points)):
-        for offset, edge in enumerate(QN_EDGES):
-            deck = decks[2 * index + offset]
-            delay, transition = read_edge(results[2 * index + offset], edge, vdd, deck.name)
-            tables[f"cell_{edge}"].append(delay)
-            tables[f"{edge}_transition"].append(transition)
-    return tables
+    by_state: dict[str, dict[str, list[float]]] = {}
+    for number, state in enumerate(states):
+        tables: dict[str, list[float]] = {name: [] for name in TABLES}
+        for index in range(len(points)):
+            for offset, edge in enumerate(QN_EDGES):
+                position = (number * len(points) + index) * len(QN_EDGES) + offset
+                delay, transition = read_edge(results[position], edge, vdd, decks[position].name)
+                tables[f"cell_{edge}"].append(delay)
+                tables[f"{edge}_transition"].append(transition)
+        by_state[state.label] = tables
+    return slowest(by_state)
+
+
+def simulate_clock_to_q(runner: Runner, netlist_path, models, vdd: float, temp: float, points, cell: str,
+                        step_ps: float = STEP_PS) -> dict[str, list[float]]:
+    """Values in ps of the four tables at every point, in the order of the points, the slowest side state's."""
+    return simulate_side_states(runner, netlist_path, models, vdd, temp, points, cell, step_ps)[0]
 
 
 def measure_clock_to_q(runner: Runner, netlist_path, models, vdd: float, temp: float, index_1, index_2, cell: str,
@@ -145,11 +193,11 @@ def measure_clock_to_q(runner: Runner, netlist_path, models, vdd: float, temp: f
     """Simulate the full grid of CLK transition (index_1, ps) by QN load (index_2, fF)."""
     index_1, index_2 = tuple(float(value) for value in index_1), tuple(float(value) for value in index_2)
     points = [(transition, load) for transition in index_1 for load in index_2]
-    values = simulate_clock_to_q(runner, netlist_path, models, vdd, temp, points, cell, step_ps)
+    values, chosen = simulate_side_states(runner, netlist_path, models, vdd, temp, points, cell, step_ps)
 
     def table(name: str) -> Table:
         flat = values[name]
         rows = tuple(tuple(flat[row * len(index_2):(row + 1) * len(index_2)]) for row in range(len(index_1)))
         return Table(index_1, index_2, rows)
 
-    return ClockToQ(*(table(name) for name in TABLES))
+    return ClockToQ(*(table(name) for name in TABLES), slowest={name: tuple(chosen[name]) for name in TABLES})

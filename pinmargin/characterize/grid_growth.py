@@ -9,7 +9,8 @@ from ..cells import load as load_description
 from ..report import run_identity
 from ..session import Setup, log
 from .grid import grid_path, write_grid
-from .sample import constraint_groups, constraint_settings, find_corner, grow_cell_grid, grow_constraint_grid
+from .sample import (constraint_grid_path, constraint_groups, constraint_settings, find_corner, grow_cell_grid,
+                     grow_constraint_grid)
 
 
 def load_index(settings: dict, cell: str) -> list:
@@ -51,14 +52,15 @@ def grow_grids(config: dict, cells: list[str] | None, corner_name: str | None, g
             write_grid(path, grid, name, command)
             log(f"{name}: {len(grid.index_1)} x {len(grid.index_2)} delay grid, {len(grid.additions)} index values "
                 f"added, written to {path}")
-        for kind, timing_type in constraint_groups(description):
-            if kind not in groups:
-                continue
-            log(f"{name}: growing the {timing_type} grid at {corner['name']}")
-            grid = grow_constraint_grid(setup.runner, setup.kit, build, corner, name, kind,
-                                        *constraint_index, constraint_settings(config), log=log)
-            path = grid_path(name, timing_type)
-            write_grid(path, grid, name, command, axes="constraint")
-            log(f"{name}: {len(grid.index_1)} x {len(grid.index_2)} {timing_type} grid, {len(grid.additions)} "
-                f"index values added, written to {path}")
+        for pin in description.constrained:
+            for kind, timing_type in constraint_groups(description):
+                if kind not in groups:
+                    continue
+                log(f"{name}: growing the {pin} {timing_type} grid at {corner['name']}")
+                grid = grow_constraint_grid(setup.runner, setup.kit, build, corner, name, kind,
+                                            *constraint_index, constraint_settings(config), log=log, pin=pin)
+                path = constraint_grid_path(description, pin, timing_type)
+                write_grid(path, grid, name, command, axes="constraint")
+                log(f"{name}: {len(grid.index_1)} x {len(grid.index_2)} {pin} {timing_type} grid, "
+                    f"{len(grid.additions)} index values added, written to {path}")
     return 0

@@ -2,7 +2,7 @@
 
 from ..jobs import Runner
 from ..spice import Deck, render
-from .testbench import CharacterizationError, Testbench, check_level, open_testbench, time_text
+from .testbench import CharacterizationError, Testbench, check_level, node, open_testbench, time_text
 
 TEMPLATE = "leakage_state.sp.j2"
 MEASURES = ("supply_current", "qn_end")
@@ -14,44 +14,59 @@ STOP_PS = 200.0
 STEP_PS = 5.0
 
 
-def states() -> list[tuple[int, int, int]]:
-    """Every (CLK, D, stored value) combination."""
-    return [(clock, data, stored) for clock in (0, 1) for data in (0, 1) for stored in (0, 1)]
+def input_pins(bench: Testbench) -> list[str]:
+    """The clock first, then the data and side inputs in the description's order."""
+    clock = bench.description.clock
+    return [clock] + [pin for pin in bench.description.inputs if pin != clock]
 
 
-def when(bench: Testbench, clock: int, data: int, stored: int) -> str:
-    """The Liberty condition of a state over the clock, the data pin and the output."""
-    output = bench.output_bit(stored)
-    return " & ".join([("" if level else "!") + pin for pin, level in
-                       ((bench.description.clock, clock), (bench.data_pin, data), (bench.output_pin, output))])
+def states(bench: Testbench) -> list[tuple[dict[str, int], int]]:
+    """Every combination of input levels and stored value, as (levels by pin, stored value)."""
+    pins = input_pins(bench)
+    found = []
+    for number in range(1 << len(pins)):
+        levels = {pin: (number >> (len(pins) - 1 - position)) & 1 for position, pin in enumerate(pins)}
+        found += [(levels, stored) for stored in (0, 1)]
+    return found
 
 
-def leakage_deck(bench: Testbench, clock: int, data: int, stored: int) -> Deck:
-    condition = when(bench, clock, data, stored)
+def when(bench: Testbench, levels: dict[str, int], stored: int) -> str:
+    """The Liberty condition of a state over the inputs and the output."""
+    terms = [(pin, levels[pin]) for pin in input_pins(bench)] + [(bench.output_pin, bench.output_bit(stored))]
+    return " & ".join(("" if level else "!") + pin for pin, level in terms)
+
+
+def leakage_deck(bench: Testbench, levels: dict[str, int], stored: int) -> Deck:
+    condition = when(bench, levels, stored)
+    clock = bench.description.clock
+
+    # Name the sources as the other decks do, vd for the data pin and vclk for the clock
+    names = {bench.data_pin: "vd", clock: "vclk"}
+    order = [bench.data_pin, clock] + [pin for pin in input_pins(bench) if pin not in names]
+    sources = [f"{names.get(pin, 'v' + node(pin))} {node(pin)} 0 {bench.level(levels[pin]):.9g}" for pin in order]
     return render(
-        TEMPLATE, f"{bench.cell} leakage, {condition}", MEASURES, title=bench.title(f"leakage, {condition}"),
+        TEMPLATE, f"{bench.cell} leakage, {condition}", MEASURES,
+        title=f"{bench.cell} leakage, {condition}, {bench.vdd:g} V, {bench.temp:g} C",
         models=bench.models, netlist=str(bench.netlist), temp=f"{bench.temp:g}", vdd=f"{bench.vdd:.9g}",
-        data=f"{bench.level(data):.9g}", clock=f"{bench.level(clock):.9g}", instance=bench.instance,
-        initial=bench.hold_stored(stored, bench.clock_phase(clock)), clock_node=bench.clock, data_node=bench.data,
-        output=bench.output, max_step=time_text(STEP_PS), stop=time_text(STOP_PS),
-        settled=time_text(SETTLED_PS),
+        sources=sources, instance=bench.instance, initial=bench.hold_stored(stored, bench.clock_phase(levels[clock])),
+        output=bench.output, max_step=time_text(STEP_PS), stop=time_text(STOP_PS), settled=time_text(SETTLED_PS),
     )
 
 
 def measure_leakage(runner: Runner, netlist_path, models, vdd: float, temp: float,
                     cell: str) -> list[tuple[str, float]]:
-    """Leakage power in pW of the eight states, as (when, power) pairs."""
+    """Leakage power in pW of every state of the inputs and the stored value, as (when, power) pairs."""
     bench = open_testbench(netlist_path, models, vdd, temp, cell)
-    combinations = states()
+    combinations = states(bench)
     decks = [leakage_deck(bench, *combination) for combination in combinations]
     results = runner.run(decks, label=f"{cell} leakage")
 
     powers = []
-    for (clock, data, stored), deck, values in zip(combinations, decks, results):
+    for (levels, stored), deck, values in zip(combinations, decks, results):
         check_level(values["qn_end"], bench.level(bench.output_bit(stored)), bench.vdd, "the output at the end",
                     deck.name)
         power = -values["supply_current"] * bench.vdd * 1e12
         if power <= 0:
             raise CharacterizationError(f"{deck.name}: the supply delivered {power:.4g} pW")
-        powers.append((when(bench, clock, data, stored), power))
+        powers.append((when(bench, levels, stored), power))
     return powers

@@ -10,11 +10,11 @@ from ..config import ConfigError, check_corner, sample_table
 from ..kit import Kit, cell_vt
 from ..liberty.header import read_library_header
 from ..liberty.lef import kit_lef, macro_area_um2
-from ..liberty.model import CellModel, ConstraintArc, LeakageState, OutputPin, Table, TimingArc
+from ..liberty.model import CellModel, ConstraintArc, ConstraintTable, LeakageState, OutputPin, Table, TimingArc
 from ..liberty.table import interpolate
 from ..liberty.writer import write_library
 from .capacitance import measure_capacitance
-from .constraint import ArcTables, search_tables
+from .constraint import ArcTables, TableJob, search_cell_tables
 from .constraint_search import Settings
 from .delay import QN_EDGES, TABLES, ClockToQ, clock_to_q_deck, measure_clock_to_q, read_edge, simulate_clock_to_q
 from .grid import Grid, grid_path, read_grid
@@ -67,6 +67,45 @@ def constraint_groups(description) -> list[tuple[str, str]]:
     return [(kind, f"{kind}_{description.active}") for kind in ("setup", "hold")]
 
 
+def constraint_grid_path(description, pin: str, timing_type: str, folder: Path | None = None) -> Path:
+    """The grid of one constrained pin and timing group; a cell with one constrained pin leaves the pin out."""
+    if len(description.constrained) == 1:
+        return grid_path(description.name, timing_type, folder)
+    return grid_path(description.name, f"{pin}.{timing_type}", folder)
+
+
+def constraint_key(entry, kind: str, edge: str) -> tuple:
+    return entry.pin, entry.when, kind, edge
+
+
+def first_arc(result: "CornerResult", kind: str, edge: str) -> ArcTables:
+    """The searched tables of the cell's first constrained pin and side state."""
+    entry = cell_module.load(result.cell).constraints[0]
+    return result.constraints[constraint_key(entry, kind, edge)]
+
+
+def greatest(tables) -> ConstraintTable:
+    """The pointwise greatest of constraint tables on one grid, the table for tools that ignore when."""
+    tables = list(tables)
+    if not tables:
+        raise CharacterizationError("no table to take the greatest of")
+    first = tables[0]
+    for table in tables[1:]:
+        if (table.index_1, table.index_2) != (first.index_1, first.index_2):
+            raise CharacterizationError(f"tables on different grids, {list(first.index_1)} by {list(first.index_2)} "
+                                        f"and {list(table.index_1)} by {list(table.index_2)}, have no pointwise "
+                                        f"greatest")
+    values = tuple(tuple(max(column) for column in zip(*rows)) for rows in zip(*(table.values for table in tables)))
+    return ConstraintTable(first.index_1, first.index_2, values)
+
+
+def pin_tables(description, constraints: dict, pin: str, kind: str) -> dict[str, ConstraintTable]:
+    """The pushout table without when of one pin and kind by edge, the greatest of its side states' tables."""
+    return {edge: greatest(constraints[constraint_key(entry, kind, edge)].pushout
+                           for entry in description.entries(pin))
+            for edge in ("rise", "fall")}
+
+
 def netlist_path(build: Path, corner: str, cell: str) -> Path:
     path = Path(build) / "netlists" / corner / f"{cell}.sp"
     if not path.is_file():
@@ -107,19 +146,25 @@ def cell_model(kit: Kit, description, grid: Grid, clock_to_q: ClockToQ, pins: di
                constraints: dict | None = None) -> CellModel:
     """Assemble the cell from its description and the measured tables, capacitances and leakage.
 
-    constraints maps (kind, edge) to the searched tables; the pushout tables go into the data pin.
+    constraints maps (pin, when, kind, edge) to the searched tables. A pin gets a group with the when
+    and sdf_cond of each side state, then one without when that holds the greatest of them.
     """
     liberty = description.liberty
     if constraints:
-        arcs = tuple(ConstraintArc(description.clock, timing_type, constraints[kind, "rise"].pushout,
-                                   constraints[kind, "fall"].pushout)
-                     for kind, timing_type in constraint_groups(description))
-        data_pins = list(description.constrained)
-        if len(data_pins) != 1:
-            raise CharacterizationError(f"{description.source}: constraints need one constrained pin, "
-                                        f"not {data_pins}")
         pins = dict(pins)
-        pins[data_pins[0]] = replace(pins[data_pins[0]], constraints=arcs)
+        for pin in description.constrained:
+            arcs = []
+            for kind, timing_type in constraint_groups(description):
+                for entry in description.entries(pin):
+                    if entry.when is None:
+                        continue
+                    arcs.append(ConstraintArc(description.clock, timing_type,
+                                              constraints[constraint_key(entry, kind, "rise")].pushout,
+                                              constraints[constraint_key(entry, kind, "fall")].pushout,
+                                              entry.when, entry.sdf_cond))
+                tables = pin_tables(description, constraints, pin, kind)
+                arcs.append(ConstraintArc(description.clock, timing_type, tables["rise"], tables["fall"]))
+            pins[pin] = replace(pins[pin], constraints=tuple(arcs))
     arc = TimingArc(description.clock, _timing_type(description), "non_unate", clock_to_q.cell_rise,
                     clock_to_q.cell_fall, clock_to_q.rise_transition, clock_to_q.fall_transition)
     outputs = tuple(OutputPin(pin, liberty["functions"][pin], max(grid.index_2), (arc,))
@@ -131,15 +176,18 @@ def cell_model(kit: Kit, description, grid: Grid, clock_to_q: ClockToQ, pins: di
 
 
 def search_constraints(runner, description, netlist: Path, models: str, vdd: float, temp: float,
-                       settings: Settings, log=print, grid_dir: Path | None = None) -> dict[tuple[str, str], ArcTables]:
-    """Setup and hold tables of the data pin on the committed grid of each timing group."""
-    found = {}
-    for kind, timing_type in constraint_groups(description):
-        grid = read_grid(grid_path(description.name, timing_type, grid_dir), description.name)
-        log(f"{description.name} {timing_type} on a {len(grid.index_1)} x {len(grid.index_2)} grid")
-        found.update(search_tables(runner, netlist, models, vdd, temp, grid.index_1, grid.index_2, settings,
-                                   kinds=(kind,), cell=description.name, log=log))
-    return found
+                       settings: Settings, log=print, grid_dir: Path | None = None) -> dict[tuple, ArcTables]:
+    """Setup and hold tables of every constrained pin and side state on the committed grid of its pin and
+    timing group, all searched side by side, keyed by (pin, when, kind, edge)."""
+    jobs = []
+    for pin in description.constrained:
+        for kind, timing_type in constraint_groups(description):
+            path = constraint_grid_path(description, pin, timing_type, grid_dir)
+            grid = read_grid(path, description.name)
+            log(f"{description.name} {pin} {timing_type} on a {len(grid.index_1)} x {len(grid.index_2)} grid")
+            jobs += [TableJob(entry, kind, grid.index_1, grid.index_2) for entry in description.entries(pin)]
+    found = search_cell_tables(runner, netlist, models, vdd, temp, jobs, settings, cell=description.name, log=log)
+    return {constraint_key(jobs[number].entry, kind, edge): tables for (number, kind, edge), tables in found.items()}
 
 
 def characterize_corner(kit: Kit, runner, build: Path, corner: dict, names, folder: Path, generator: list[str],
@@ -298,8 +346,9 @@ def kit_medians(kit: Kit, result: CornerResult) -> KitMedians:
             tables = read_constraint_tables(path, result.cell, pin, description.clock, timing_type)
         except ReaderError as error:
             raise CharacterizationError(str(error)) from None
+        own = pin_tables(description, result.constraints, pin, kind)
         for edge in ("rise", "fall"):
-            ours, reference = result.constraints[kind, edge].pushout, tables[f"{edge}_constraint"]
+            ours, reference = own[edge], tables[f"{edge}_constraint"]
             for row, x in enumerate(reference.index_1):
                 for column, y in enumerate(reference.index_2):
                     if not (ours.index_1[0] <= x <= ours.index_1[-1] and ours.index_2[0] <= y <= ours.index_2[-1]):
@@ -331,20 +380,42 @@ def grow_cell_grid(runner, kit: Kit, build: Path, corner: dict, cell: str, index
     return grow_grid(index_1, index_2, simulate, log=log)
 
 
+def greatest_values(values: dict[str, list[float]], groups: dict[str, list[str]]) -> dict[str, list[float]]:
+    """The tables with, for each named group of them, the table of their pointwise greatest added."""
+    found = dict(values)
+    for name, members in groups.items():
+        if name in found:
+            raise CharacterizationError(f"table {name} is there already")
+        missing = [member for member in members if member not in values]
+        if missing or not members:
+            raise CharacterizationError(f"greatest {name}: no table {', '.join(missing) or 'given'}")
+        found[name] = [max(column) for column in zip(*(values[member] for member in members))]
+    return found
+
+
 def grow_constraint_grid(runner, kit: Kit, build: Path, corner: dict, cell: str, kind: str, index_1, index_2,
-                         settings: Settings, log=print) -> Grid:
-    """Grow the grid of one constraint group on the pushout values of its rise and fall tables."""
+                         settings: Settings, log=print, pin: str | None = None) -> Grid:
+    """Grow the grid of one constrained pin and constraint group on the pushout values of its rise and fall
+    tables in every side state, and on their greatest where the pin has several, which is the table
+    without when and is not bilinear where the side states' tables cross."""
     from .constraint import search_points
     from .grid import grow_grid
 
+    description = cell_module.load(cell)
+    entries = description.entries(pin or description.constrained[0])
     netlist = netlist_path(build, corner["name"], cell)
     models = str(kit.models(corner["process"]))
 
     def simulate(points):
-        return {f"{edge}_constraint": [result.pushout for result in search_points(
+        values, groups = {}, {}
+        for entry in entries:
+            state = "" if entry.when is None else f" when {entry.when}"
+            for edge in ("rise", "fall"):
+                values[f"{edge}_constraint{state}"] = [result.pushout for result in search_points(
                     runner, netlist, models, float(corner["vdd"]), float(corner["temp"]), kind, edge, points,
-                    settings, cell=cell, log=log)]
-                for edge in ("rise", "fall")}
+                    settings, cell=cell, log=log, entry=entry)]
+                groups.setdefault(f"{edge}_constraint greatest", []).append(f"{edge}_constraint{state}")
+        return greatest_values(values, groups if len(entries) > 1 else {})
 
     return grow_grid(index_1, index_2, simulate, log=log)
 
@@ -353,6 +424,9 @@ def grow_constraint_grid(runner, kit: Kit, build: Path, corner: dict, cell: str,
 
 @dataclass(frozen=True)
 class UnseenTable:
+    """The unseen points of one table. A table without when whose pin has side states with a when is judged
+    on their bisections and counts no runs of its own."""
+
     kind: str
     timing_type: str
     edge: str
@@ -360,32 +434,72 @@ class UnseenTable:
     worst_ratio: float
     worst_at: tuple[float, float]
     runs: int
+    pin: str = ""
+    when: str | None = None
+
+    @property
+    def name(self) -> str:
+        condition = "" if self.when is None else f" when {self.when}"
+        return f"{self.pin} {self.timing_type} {self.edge}_constraint{condition}"
 
 
 def judge_unseen(runner, library: Path, description, netlist: Path, models: str, vdd: float, temp: float,
                  settings: Settings, count: int, seed: int, log=print) -> list[UnseenTable]:
-    """Bisect points that no grid held and compare them with the written tables, one Sobol draw a table."""
+    """Bisect points that no grid held and compare them with the written tables, one Sobol draw a pin, kind
+    and edge.
+
+    Each table with a when is judged against the bisections of its side state, and the table without
+    when against the greatest of the bisections of every side state of the pin at the same points.
+    All bisections of the cell run side by side.
+    """
     from ..liberty.reader import ReaderError, read_constraint_tables
-    from .constraint import search_points
+    from .constraint import PointJob, search_point_sets
     from .unseen import table_at, unseen_points, worst_unseen
 
-    judged = []
-    for number, (kind, timing_type) in enumerate(constraint_groups(description)):
-        [data_pin] = description.constrained
+    def read(pin: str, timing_type: str, when: str | None) -> dict:
         try:
-            tables = read_constraint_tables(library, description.name, data_pin, description.clock, timing_type)
+            return read_constraint_tables(library, description.name, pin, description.clock, timing_type, when)
         except ReaderError as error:
             raise CharacterizationError(str(error)) from None
-        for offset, edge in enumerate(("rise", "fall")):
-            table = tables[f"{edge}_constraint"]
-            points = unseen_points(count, table.index_1, table.index_2, seed + 2 * number + offset)
-            results = search_points(runner, netlist, models, vdd, temp, kind, edge, points, settings,
-                                    seed=table, cell=description.name, log=log)
-            rows = tuple((result.point, table_at(table, result.point, f"{timing_type} {edge}_constraint"),
-                          result.pushout) for result in results)
+
+    # Draw the points and set up one bisection job a side state
+    jobs, plans = [], []
+    for pin_number, pin in enumerate(description.constrained):
+        entries = description.entries(pin)
+        for number, (kind, timing_type) in enumerate(constraint_groups(description)):
+            plain = read(pin, timing_type, None)
+            conditional = {entry.when: read(pin, timing_type, entry.when) for entry in entries if entry.when}
+            for offset, edge in enumerate(("rise", "fall")):
+                name = f"{edge}_constraint"
+                table = plain[name]
+                points = unseen_points(count, table.index_1, table.index_2,
+                                       seed + 4 * pin_number + 2 * number + offset)
+                states = []
+                for entry in entries:
+                    own = table if entry.when is None else conditional[entry.when][name]
+                    states.append((entry, own, len(jobs)))
+                    jobs.append(PointJob(entry, kind, edge, tuple(points), own))
+                plans.append((pin, kind, timing_type, edge, table, states))
+    found = search_point_sets(runner, netlist, models, vdd, temp, jobs, settings, cell=description.name, log=log)
+
+    # Compare every table with its bisections
+    judged = []
+    for pin, kind, timing_type, edge, table, states in plans:
+        where = f"{pin} {timing_type} {edge}_constraint"
+        for entry, own, number in states:
+            if entry.when is None:
+                continue
+            rows = tuple((result.point, table_at(own, result.point, f"{where} when {entry.when}"), result.pushout)
+                         for result in found[number])
             ratio, point = worst_unseen(list(rows))
             judged.append(UnseenTable(kind, timing_type, edge, rows, ratio, point,
-                                      sum(result.runs for result in results)))
+                                      sum(result.runs for result in found[number]), pin, entry.when))
+        columns = [found[number] for _, _, number in states]
+        rows = tuple((results[0].point, table_at(table, results[0].point, where),
+                      max(result.pushout for result in results)) for results in zip(*columns))
+        ratio, point = worst_unseen(list(rows))
+        runs = 0 if any(entry.when for entry, _, _ in states) else sum(result.runs for result in columns[0])
+        judged.append(UnseenTable(kind, timing_type, edge, rows, ratio, point, runs, pin, None))
     return judged
 
 
@@ -463,7 +577,7 @@ def sweep_values(runner, result: CornerResult, models: str, vdd: float, temp: fl
     bench = open_testbench(result.netlist, models, vdd, temp, result.cell)
     found = []
     for kind in ("setup", "hold"):
-        arc = result.constraints[kind, "rise"]
+        arc = first_arc(result, kind, "rise")
         item = next((entry for entry in arc.points if entry.point == SWEEP_POINT), None)
         if item is None:
             raise CharacterizationError(f"the {kind} grid of {result.cell} holds no point {SWEEP_POINT}")

@@ -10,8 +10,8 @@ from ..report import run_identity
 from ..report.ci_sample import write_sample_report
 from ..session import Setup, log
 from .grid import configured_grid_dir
-from .sample import (characterize_corner, constraint_settings, failed_replays, generator_lines, judge_unseen,
-                     replay_table, sample_selection, sweep_values, unseen_seed)
+from .sample import (characterize_corner, constraint_settings, failed_replays, first_arc, generator_lines,
+                     judge_unseen, replay_table, sample_selection, sweep_values, unseen_seed)
 
 
 def characterize_sample(config: dict, sample: str | None, cells: list[str] | None, corners: list[str] | None,
@@ -43,7 +43,7 @@ def characterize_sample(config: dict, sample: str | None, cells: list[str] | Non
         vdd, temp = float(result.corner["vdd"]), float(result.corner["temp"])
         key = result.corner["name"], result.cell
         log(f"{key[0]}: replaying {result.cell} setup rise_constraint")
-        arc = result.constraints["setup", "rise"]
+        arc = first_arc(result, "setup", "rise")
         criteria = {item.point: "pass_fail" if item.failed_first else "pushout" for item in arc.points}
         replays[key] = replay_table(setup.runner, result.netlist, models, vdd, temp, result.cell, "setup", "rise",
                                     arc.pushout, settings, criteria)

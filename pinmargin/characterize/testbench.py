@@ -1,6 +1,6 @@
 # Flip-flop testbench set-up
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import cells as cell_module
@@ -59,6 +59,8 @@ class Testbench:
     ports: tuple[str, ...]
     slave_node: str
     master_node: str
+    data_pin: str = ""
+    side: tuple[tuple[str, int], ...] = ()
 
     @property
     def cell(self) -> str:
@@ -73,12 +75,30 @@ class Testbench:
         return node(self.description.clock)
 
     @property
-    def data_pin(self) -> str:
-        return self.description.constrained[0]
-
-    @property
     def data(self) -> str:
         return node(self.data_pin)
+
+    @property
+    def side_sources(self) -> list[str]:
+        """A DC source for every side input, at its level in the bench's side state."""
+        return [f"vside_{node(pin)} {node(pin)} 0 {self.level(level):.9g}" for pin, level in self.side]
+
+    def for_state(self, pin: str, side) -> "Testbench":
+        """The same bench with another moving pin and side state, which must let the pin set the stored value."""
+        side = tuple(side.items()) if isinstance(side, dict) else tuple(side)
+        try:
+            self.description.captures(pin, side)
+        except CellError as error:
+            raise CharacterizationError(str(error)) from None
+        return replace(self, data_pin=pin, side=side)
+
+    def stored_from_pin(self, level: int) -> int:
+        """The value the active edge stores with the moving pin at a level and the side inputs at theirs."""
+        return self.description.next_state({**dict(self.side), self.data_pin: level})
+
+    def pin_for_stored(self, stored: int) -> int:
+        """The level of the moving pin that makes the active edge store a value."""
+        return 0 if self.stored_from_pin(0) == stored else 1
 
     @property
     def output_pin(self) -> str:
@@ -127,8 +147,16 @@ class Testbench:
         nodes = [self.slave_node] + ([self.master_node] if phase else [])
         return ".ic " + " ".join(f"v({INSTANCE}.{node})={self.level(stored):.9g}" for node in nodes)
 
+    @property
+    def state_label(self) -> str:
+        """The moving pin and side levels, empty for a cell without side inputs."""
+        if not self.side:
+            return ""
+        return ", ".join([f"{self.data_pin} moving"] + [f"{pin} = {level}" for pin, level in self.side])
+
     def title(self, what: str) -> str:
-        return f"{self.cell} {what}, {self.vdd:g} V, {self.temp:g} C"
+        state = f" ({self.state_label})" if self.side else ""
+        return f"{self.cell} {what}{state}, {self.vdd:g} V, {self.temp:g} C"
 
 
 def open_testbench(netlist_path, models, vdd: float, temp: float, cell: str) -> Testbench:
@@ -151,8 +179,10 @@ def open_testbench(netlist_path, models, vdd: float, temp: float, cell: str) -> 
         raise CharacterizationError(f"{description.source}: a flip-flop testbench needs a constrained pin and one "
                                     f"output, not {list(description.constrained)} and {description.outputs}")
     slave, master = latch_nodes(netlist, description.outputs[0])
-    return Testbench(path.resolve(), str(models), float(vdd), float(temp), description, tuple(netlist.ports), slave,
-                     master)
+    bench = Testbench(path.resolve(), str(models), float(vdd), float(temp), description, tuple(netlist.ports), slave,
+                      master)
+    state = description.clock_to_output[0]
+    return bench.for_state(state.pin, state.side)
 
 
 def _inverter_outputs(netlist: CellNetlist, nets) -> set[str]:

@@ -6,6 +6,9 @@
 vdd vdd 0 {{ supply }}
 vss vss 0 0
 vd {{ data_node }} 0 pwl({{ data }})
+{% for line in side_sources %}
+{{ line }}
+{% endfor %}
 vclk {{ clock_node }} 0 pwl({{ clock }})
 cload {{ output }} 0 {{ load }}
 

@@ -5,8 +5,9 @@
 
 vdd vdd 0 {{ vdd }}
 vss vss 0 0
-vd {{ data_node }} 0 {{ data }}
-vclk {{ clock_node }} 0 {{ clock }}
+{% for line in sources %}
+{{ line }}
+{% endfor %}
 
 {{ instance }}
 {{ initial }}

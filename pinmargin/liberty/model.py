@@ -44,6 +44,7 @@ class ConstraintArc:
     rise_constraint: ConstraintTable
     fall_constraint: ConstraintTable
     when: str | None = None
+    sdf_cond: str | None = None
 
 
 @dataclass(frozen=True)

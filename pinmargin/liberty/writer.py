@@ -153,6 +153,10 @@ def _check_constraint(arc: ConstraintArc, inputs: dict, clocks: list, where: str
     if arc.when is not None:
         _expression(arc.when, where, "when")
         _references(arc.when, inputs, where, "when")
+    if arc.sdf_cond is not None:
+        if arc.when is None:
+            _fail(where, f"sdf_cond {arc.sdf_cond!r} needs a when")
+        _expression(arc.sdf_cond, where, "sdf_cond")
     for table_name in CONSTRAINT_NAMES:
         _check_constraint_table(getattr(arc, table_name), f"{where} {table_name}")
 
@@ -432,6 +436,8 @@ def _constraint(out: _Text, arc: ConstraintArc, templates: dict) -> None:
         out.attribute("timing_type", arc.timing_type)
         if arc.when is not None:
             out.quoted("when", arc.when)
+        if arc.sdf_cond is not None:
+            out.quoted("sdf_cond", arc.sdf_cond)
         for table_name in CONSTRAINT_NAMES:
             _table(out, table_name, getattr(arc, table_name), templates)
 

@@ -5,7 +5,7 @@ import time
 from pathlib import Path
 
 from ..characterize.grid import grid_path, read_grid
-from ..characterize.sample import (SECOND_POINT, compare_with_kit, find_corner, fresh_subset, kit_tables,
+from ..characterize.sample import (SECOND_POINT, compare_with_kit, find_corner, first_arc, fresh_subset, kit_tables,
                                    netlist_path, ratio_ranges, second_simulation)
 from ..cells import load as load_description
 from ..kit import cell_vt
@@ -125,7 +125,7 @@ def _constraint_tables_section(result) -> list[str]:
              "Each entry is the pushout value written to Liberty and, in brackets, its gap to the pass-fail "
              "value (pushout minus pass-fail) in ps. A star marks a point where the cell failed before the "
              "pushout was reached, so the entry is the pass-fail value.", ""]
-    for (kind, edge), arc in sorted(result.constraints.items()):
+    for (kind, edge), arc in sorted(((arc.kind, arc.edge), arc) for arc in result.constraints.values()):
         clocks = arc.pushout.index_2
         by_point = {item.point: item for item in arc.points}
         runs = arc.runs / len(arc.points)
@@ -157,7 +157,7 @@ def _constraint_kit_section(kit, result) -> list[str]:
         kit_tables_found = read_constraint_tables(path, result.cell, description.constrained[0], description.clock,
                                                   f"{kind}_{description.active}")
         for edge in ("rise", "fall"):
-            ours = result.constraints[kind, edge].pushout
+            ours = first_arc(result, kind, edge).pushout
             reference = kit_tables_found[f"{edge}_constraint"]
             lines += [f"### {kind} {edge}_constraint (ps), pinmargin / kit (error %)", "",
                       "| D transition (ps) | " + " | ".join(f"CLK {clock:g} ps" for clock in reference.index_2) + " |",
@@ -213,8 +213,8 @@ def plot_gaps(results, folder: Path) -> Path:
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
     for axis, kind in zip(axes, ("setup", "hold")):
         for result in results:
-            gaps = [item.pushout - item.pass_fail for (found_kind, _), arc in result.constraints.items()
-                    if found_kind == kind for item in arc.points]
+            gaps = [item.pushout - item.pass_fail for arc in result.constraints.values() if arc.kind == kind
+                    for item in arc.points]
             axis.hist(gaps, bins=20, alpha=0.6, label=result.corner["name"])
         axis.set_title(f"{kind}: pushout minus pass-fail")
         axis.set_xlabel("gap (ps)")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ..cells import load as load_description
 from ..characterize.grid import grid_path, read_grid
-from ..characterize.sample import constraint_groups, kit_medians
+from ..characterize.sample import constraint_grid_path, constraint_groups, constraint_key, kit_medians
 from ..characterize.unseen import ABSOLUTE_PS, RELATIVE
 from .ageing import RATIO, ageing_pairs, ageing_rows
 
@@ -30,8 +30,9 @@ def _grid_text(table) -> str:
     return f"{len(table.index_1)} x {len(table.index_2)}"
 
 
-def _unseen_cells(judged, table_kind: str, edge: str) -> list[str]:
-    found = next((table for table in judged if table.kind == table_kind and table.edge == edge), None)
+def _unseen_cells(judged, table_kind: str, edge: str, pin: str = "", when: str | None = None) -> list[str]:
+    found = next((table for table in judged if table.kind == table_kind and table.edge == edge
+                  and table.pin == pin and table.when == when), None)
     if found is None:
         return ["not judged", "", ""]
     verdict = "yes" if found.worst_ratio <= 1 else "no"
@@ -41,8 +42,8 @@ def _unseen_cells(judged, table_kind: str, edge: str) -> list[str]:
 def _delay_rows(result, judged) -> list[str]:
     rows = []
     table = result.clock_to_q.cell_rise
-    runs = len(table.index_1) * len(table.index_2)
     description = load_description(result.cell)
+    runs = len(table.index_1) * len(table.index_2) * len(description.clock_to_output)
     arc = f"{description.clock} to {description.outputs[0]}"
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         cells = [result.corner["name"], result.cell, f"{arc} {name}", _grid_text(getattr(result.clock_to_q, name))]
@@ -53,14 +54,50 @@ def _delay_rows(result, judged) -> list[str]:
 
 
 def _constraint_rows(result, judged) -> list[str]:
+    """A row for each searched table, then, for a pin with side states, one for its table without when."""
     rows = []
-    for (kind, edge), arc in sorted(result.constraints.items()):
-        gaps = [item.pushout - item.pass_fail for item in arc.points]
-        cells = [result.corner["name"], result.cell, f"{kind} {edge}_constraint", _grid_text(arc.pushout)]
-        cells += _unseen_cells(judged, kind, edge)
-        cells += [f"{statistics.median(gaps):.2f} / {max(gaps):.2f}", str(arc.runs)]
-        rows.append("| " + " | ".join(cells) + " |")
+    description = load_description(result.cell)
+    several = len(description.constrained) > 1
+    for pin in description.constrained:
+        for kind in ("setup", "hold"):
+            for edge in ("rise", "fall"):
+                entries = [entry for entry in description.entries(pin)
+                           if constraint_key(entry, kind, edge) in result.constraints]
+                name = f"{pin} {kind} {edge}_constraint" if several else f"{kind} {edge}_constraint"
+                for entry in entries:
+                    arc = result.constraints[constraint_key(entry, kind, edge)]
+                    gaps = [item.pushout - item.pass_fail for item in arc.points]
+                    condition = "" if entry.when is None else f" when {entry.when}"
+                    cells = [result.corner["name"], result.cell, f"{name}{condition}", _grid_text(arc.pushout)]
+                    cells += _unseen_cells(judged, kind, edge, pin, entry.when)
+                    cells += [f"{statistics.median(gaps):.2f} / {max(gaps):.2f}", str(arc.runs)]
+                    rows.append("| " + " | ".join(cells) + " |")
+                if any(entry.when for entry in entries):
+                    table = result.constraints[constraint_key(entries[0], kind, edge)].pushout
+                    cells = [result.corner["name"], result.cell, f"{name}, greatest of the side states",
+                             _grid_text(table)]
+                    cells += _unseen_cells(judged, kind, edge, pin, None)
+                    cells += ["", "0"]
+                    rows.append("| " + " | ".join(cells) + " |")
     return rows
+
+
+def _slowest(results) -> list[str]:
+    """The side state that sets each delay and transition table of a cell with several."""
+    chosen = [result for result in results if len(load_description(result.cell).clock_to_output) > 1]
+    if not chosen:
+        return []
+    lines = ["## Slowest side states", "",
+             "The clock-to-output arc carries no when, so each entry of its tables is the slowest of the side "
+             "states that let the clock edge write a new value. The table lists, for each table, the side states "
+             "that set its entries and how many entries each set.", "",
+             "| corner | cell | table | slowest side state (entries) |", "|---|---|---|---|"]
+    for result in chosen:
+        total = len(result.clock_to_q.cell_rise.index_1) * len(result.clock_to_q.cell_rise.index_2)
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            counts = "; ".join(f"{label} ({count} of {total})" for label, count in result.clock_to_q.slowest_counts(name))
+            lines.append(f"| {result.corner['name']} | {result.cell} | {name} | {counts} |")
+    return lines + [""]
 
 
 def _at(row, point) -> str:
@@ -126,11 +163,13 @@ def _kit_medians(kit, results) -> list[str]:
 def _grids(names, grid_dir) -> list[str]:
     lines = ["## Grids", ""]
     for name in names:
-        groups = [timing_type for _, timing_type in constraint_groups(load_description(name))]
-        for group in [None, *groups]:
-            path = grid_path(name, group, grid_dir)
+        description = load_description(name)
+        paths = [("delay", grid_path(name, None, grid_dir))]
+        paths += [(f"{pin} {timing_type}" if len(description.constrained) > 1 else timing_type,
+                   constraint_grid_path(description, pin, timing_type, grid_dir))
+                  for pin in description.constrained for _, timing_type in constraint_groups(description)]
+        for what, path in paths:
             grid = read_grid(path, name)
-            what = "delay" if group is None else group
             lines.append(f"- {name} {what}: `{path.name}`, index_1 "
                          f"{', '.join(f'{value:g}' for value in grid.index_1)}; index_2 "
                          f"{', '.join(f'{value:g}' for value in grid.index_2)}")
@@ -180,6 +219,7 @@ def write_library_report(path: Path, identity: dict, names, results, unseen: dic
         lines += _delay_rows(result, judged)
         lines += _constraint_rows(result, judged)
     lines.append("")
+    lines += _slowest(results)
     if kit is not None:
         lines += _kit_medians(kit, results)
     lines += _ageing(results)

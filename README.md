@@ -294,6 +294,51 @@ and falling-edge registers. On the committed library of the library run at tt_0p
 rising-edge flop of the library, with the same two proofs. A library whose DFFLQNx1 is clocked on
 the wrong edge, or that lacks it, must fail.
 
+## Scan flop and side states
+
+SDFHx1_ASAP7_75t_R stores `((SE * SI) + (!SE * D))` at the rising CLK edge. Its constrained pins
+matter in some side states only, so each `[[constrained]]` entry of its description names the pin,
+the levels of the other data and side inputs while the pin moves (`side`), and the `when` and
+`sdf_cond` that Liberty gives that state:
+
+| pin | when | side levels | sdf_cond |
+|---|---|---|---|
+| D | `!SE` | SE = 0, SI = 0 | `SE == 1'b0` |
+| SI | `SE` | SE = 1, D = 0 | `SE == 1'b1` |
+| SE | `D * !SI` | D = 1, SI = 0 | `D == 1'b1 && SI == 1'b0` |
+| SE | `!D * SI` | D = 0, SI = 1 | `D == 1'b0 && SI == 1'b1` |
+
+The input that a mux leg does not select is held at 0. The stored value that a level of the pin gives
+is taken from the `next_state` of the description, so the flop starts each constraint deck at the
+value that the pin's old level selects. SE changes the stored value only where D and SI differ, and a
+side state in which the pin cannot change the stored value is refused by the description and by the
+search, before anything is simulated.
+
+Each pin gets a `setup_rising` and a `hold_rising` group for each of its side states, with the `when`
+and `sdf_cond` of the state, and then one group without `when` for tools that ignore it. That group
+holds the pointwise greatest of the pin's conditional tables. The conditional tables of SE cross, so
+their greatest is not bilinear between grid points. The tables of a pin are therefore grown together
+on one grid, `pinmargin/grids/CELL.PIN.{setup,hold}_rising.toml`, in which `make grids` adds a point
+wherever any of them, or their greatest, misses by more than 5% or 2 ps. A cell with one constrained
+pin keeps the file names without the pin.
+
+The CLK to QN arc carries no `when`. Its `[[clock_to_output]]` entries list every static side state
+in which the clock edge writes a new value: D moving with SE low (SI at 0 or 1) and SI moving with SE
+high (D at 0 or 1). Each entry of the delay and transition tables is the greatest over these four
+states, and the library report names the state that set each table's entries. Pin capacitance is
+measured on D, SI, SE and CLK, and leakage in all 32 states of CLK, SE, D, SI and the stored value,
+each with its `when`.
+
+The unseen-point bench judges every table of the cell. A table with a `when` is compared with the
+bisections of its side state, and a pin's table without `when` with the greater of its side states'
+bisections at the same 16 points. The rows `sdfhx1_{d,si,se}_{setup,hold}_unseen` of
+`signoff/pinmargin_library.toml` bound the worst of each pin and kind at 1.
+
+With SE rising just after the CLK edge, trapezoidal integration at the 2 ps step stopped one SDFHx1
+deck with a time step too small. A constraint run that fails is therefore run once more with Gear
+integration (`method=gear`), and the log names it. A second failure is an error, and runs that do not
+fail are unchanged.
+
 ## Library run
 
 `make library` is the main job for the timing models. It ages the cells of `[sample.library]` in
