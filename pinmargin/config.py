@@ -46,3 +46,16 @@ def sample_cells(config: dict, name: str) -> list[str]:
 def check_corner(corner: dict) -> None:
     check_condition(float(corner["vdd"]), float(corner["temp"]), f"corner {corner['name']} vdd",
                     f"corner {corner['name']} temp")
+
+
+def kit_corners(config: dict, corners) -> list[str]:
+    """The fresh corners among these that the kit's shipped tables describe: those without unlike_kit."""
+    known = {corner["name"]: corner for corner in config.get("corner", [])}
+    found = []
+    for name in corners:
+        if name not in known:
+            raise ConfigError(f"no corner {name} in the configuration; corners: {', '.join(known)}")
+        corner = known[name]
+        if corner.get("netlist") == "fresh" and "unlike_kit" not in corner:
+            found.append(name)
+    return found

@@ -98,7 +98,12 @@ def _measured_task(deck: Deck, folder: str, simulator: Simulator) -> tuple[dict[
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     values = _task(deck, folder, simulator)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return values, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return values, cpu_seconds(before, after)
+
+
+def cpu_seconds(before, after) -> float:
+    """User and system CPU time between two getrusage readings."""
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def _ignore_interrupt() -> None:

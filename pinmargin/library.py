@@ -42,6 +42,16 @@ def run_signoff(configuration: str, log_path: Path, command: str = "signoff") ->
     return signoff_verdict("".join(lines)), code
 
 
+def run_counts(runner) -> tuple[int, int, float]:
+    """Decks simulated, decks read from the cache and ngspice CPU-seconds of a runner so far."""
+    return runner.simulated, runner.cached, runner.ngspice_cpu_s()
+
+
+def corner_run(corner: str, before: tuple[int, int, float], after: tuple[int, int, float], wall_s: float) -> CornerRun:
+    """The decks and CPU time of one corner from the runner's counts before and after it."""
+    return CornerRun(corner, after[0] - before[0], after[1] - before[1], wall_s, after[2] - before[2])
+
+
 def run_library(config: dict, cells: list[str] | None, corners: list[str] | None, lib_dir: Path | None,
                 unseen_count: int | None, report: Path, signoff: str | None, build: Path,
                 open_setup: Callable[[], Setup]) -> int:
@@ -71,8 +81,7 @@ def run_library(config: dict, cells: list[str] | None, corners: list[str] | None
     runner = setup.runner
     for number, corner in enumerate(corner_list, 1):
         log(f"corner {number} of {len(corner_list)}: {corner['name']}")
-        started, simulated, cached = time.monotonic(), runner.simulated, runner.cached
-        cpu_before = runner.ngspice_cpu_s()
+        started, before = time.monotonic(), run_counts(runner)
         found = characterize_corner(setup.kit, runner, build, corner, names, folder, generator, settings,
                                     log=log, grid_dir=grid_dir)
         models = str(setup.kit.models(corner["process"]))
@@ -86,9 +95,7 @@ def run_library(config: dict, cells: list[str] | None, corners: list[str] | None
                                        count, seed)
                     + judge_unseen(runner, result.library, description, result.netlist, models, vdd, temp,
                                    settings, count, seed, log=log))
-        cpu_s = runner.ngspice_cpu_s() - cpu_before
-        runs.append(CornerRun(corner["name"], runner.simulated - simulated, runner.cached - cached,
-                              time.monotonic() - started, cpu_s))
+        runs.append(corner_run(corner["name"], before, run_counts(runner), time.monotonic() - started))
         log(f"{corner['name']}: simulated {runs[-1].simulated} decks and read {runs[-1].cached} from the cache "
             f"in {runs[-1].wall_s:.0f} s")
         results += found

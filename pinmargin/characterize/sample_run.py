@@ -53,7 +53,7 @@ def characterize_sample(config: dict, sample: str | None, cells: list[str] | Non
                                        models, vdd, temp, settings, unseen_count, unseen_seed(config), log=log)
     report.parent.mkdir(parents=True, exist_ok=True)
     write_sample_report(report, identity, config, setup, build, results, started, replays,
-                        sweeps, unseen, unseen_count, log=log)
+                        sweeps, unseen, unseen_count, log=log, corners=[corner["name"] for corner in corner_list])
     log(f"report written to {report}")
 
     # Fail on a replayed value that does not hold or is not broken 1 ps short

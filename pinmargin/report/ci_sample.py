@@ -8,6 +8,7 @@ from ..characterize.grid import grid_path, read_grid
 from ..characterize.sample import (SECOND_POINT, compare_with_kit, find_corner, first_arc, fresh_subset, kit_tables,
                                    netlist_path, ratio_ranges, second_simulation)
 from ..cells import load as load_description
+from ..config import kit_corners
 from ..kit import cell_vt
 from ..liberty.table import interpolate
 
@@ -228,11 +229,48 @@ def plot_gaps(results, folder: Path) -> Path:
     return path
 
 
+class ReportError(ValueError):
+    pass
+
+
+KIT_SECTIONS = ("## {cell} against the kit at {corner}", "## Setup and hold against the kit at {corner}")
+
+
+def check_kit_sections(lines: list[str], cells, corners) -> None:
+    """Every cell must have both kit sections at every corner that the kit's tables describe."""
+    headings = set(lines)
+    for corner in corners:
+        for cell in cells:
+            for heading in KIT_SECTIONS:
+                wanted = heading.format(cell=cell, corner=corner)
+                if wanted not in headings:
+                    raise ReportError(f"the report has no section {wanted[3:]!r}; {corner} is compared with the kit, "
+                                      f"so it must be characterised and reported")
+
+
+def runs_lines(runner, wall_s: float, results) -> list[str]:
+    """Decks, wall time and ngspice CPU time of the run, and the runs a point of the setup and hold search."""
+    cpu_s = runner.ngspice_cpu_s()
+    constraint_runs = sum(arc.runs for result in results for arc in result.constraints.values())
+    constraint_points = sum(len(arc.points) for result in results for arc in result.constraints.values())
+    lines = ["## Runs", "",
+             f"The command simulated {runner.simulated} decks and read {runner.cached} from the cache, in "
+             f"{wall_s:.0f} s wall time and {cpu_s:.0f} CPU-seconds of ngspice on "
+             f"{runner.jobs} workers, {cpu_s / max(runner.simulated, 1):.2f} CPU-seconds a deck."]
+    if constraint_points:
+        lines.append(f"The setup and hold search took {constraint_runs / constraint_points:.1f} runs a point for "
+                     f"both criteria together, over {constraint_points} points.")
+    return lines + [""]
+
+
 def write_sample_report(path: Path, identity: dict, config: dict, setup, build: Path, results, started: float,
                         replays: dict, sweeps: dict, unseen: dict, unseen_count: int,
-                        log=print) -> None:
+                        log=print, corners=None) -> None:
+    """Write the sample report. corners are the corners the run was asked for, by default those of the
+    results; each of them that the kit describes must get both kit sections of every cell."""
     names = sorted({result.cell for result in results})
     corner_names = list(dict.fromkeys(result.corner["name"] for result in results))
+    kit_names = kit_corners(config, corners if corners is not None else corner_names)
     sample = config.get("sample", {}).get("ci", {})
     lines = [
         "# Characterisation sample",
@@ -250,7 +288,7 @@ def write_sample_report(path: Path, identity: dict, config: dict, setup, build: 
 
     # Compare fresh corners with the kit
     for result in results:
-        if result.corner.get("netlist") == "fresh" and float(result.corner["temp"]) == 25.0:
+        if result.corner["name"] in kit_names:
             lines += _kit_section(setup.kit, result)
     lines += _pins_section(results)
 
@@ -259,7 +297,7 @@ def write_sample_report(path: Path, identity: dict, config: dict, setup, build: 
         lines += _constraint_tables_section(result)
         lines += _replay_section(result, replays[result.corner["name"], result.cell])
         lines += _sweep_section(result, sweeps[result.corner["name"], result.cell])
-        if result.corner.get("netlist") == "fresh" and float(result.corner["temp"]) == 25.0:
+        if result.corner["name"] in kit_names:
             lines += _constraint_kit_section(setup.kit, result)
     if unseen:
         lines += ["## Unseen constraint points", "",
@@ -284,16 +322,6 @@ def write_sample_report(path: Path, identity: dict, config: dict, setup, build: 
             lines += _ageing_section(config, setup, build, result, find_corner(config, reference), log)
 
     # Record runs and times
-    runner = setup.runner
-    cpu_s = runner.ngspice_cpu_s()
-    constraint_runs = sum(arc.runs for result in results for arc in result.constraints.values())
-    constraint_points = sum(len(arc.points) for result in results for arc in result.constraints.values())
-    lines += ["## Runs", "",
-              f"The command simulated {runner.simulated} decks and read {runner.cached} from the cache, in "
-              f"{time.monotonic() - started:.0f} s wall time and {cpu_s:.0f} CPU-seconds of ngspice on "
-              f"{runner.jobs} workers, {cpu_s / max(runner.simulated, 1):.2f} CPU-seconds a deck."]
-    if constraint_points:
-        lines.append(f"The setup and hold search took {constraint_runs / constraint_points:.1f} runs a point for "
-                     f"both criteria together, over {constraint_points} points.")
-    lines.append("")
+    lines += runs_lines(setup.runner, time.monotonic() - started, results)
+    check_kit_sections(lines, names, kit_names)
     Path(path).write_text("\n".join(lines).rstrip() + "\n")

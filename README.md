@@ -207,7 +207,7 @@ link below 1 mOhm as a short and merges its two nets.
 `make ci-sample` writes the aged netlists of DFFHQNx1_ASAP7_75t_R from the committed calibration
 (`pinmargin age --cells DFFHQNx1_ASAP7_75t_R`), then characterises the cell at the two CI corners
 into `build/lib/ci/pinmargin_asap7_{corner}.lib`. `make ci-sample REPORT=doc/reports/ci_sample.md UNSEEN=8`
-also rewrites the committed report, with the unseen-point errors of every constraint table. Copies of both libraries are committed under `lib/ci/`, and
+also rewrites the committed report, with the unseen-point errors of every constraint table. The report compares with the kit's tables every fresh corner of the run whose `[[corner]]` in the configuration has no `unlike_kit`, as signoff does, and it fails when such a corner lacks either kit section. Copies of both libraries are committed under `lib/ci/`, and
 signoff's `[[rebuilt]]` check compares them with the ones just built.
 
 | corner | netlist | VDD | temperature |
