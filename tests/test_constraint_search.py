@@ -372,6 +372,7 @@ def test_failed_run_is_run_again_with_gear():
     assert results == [{"gear": False}, {"gear": True}]
     assert runner.runs[-1] == "second, Gear"
     assert len(logged) == 1 and "second: ngspice stopped" in logged[0] and "Gear" in logged[0]
+    assert "Timestep too small" in logged[0]
 
 
 def test_run_that_fails_with_gear_too_is_an_error():

@@ -374,3 +374,63 @@ def test_sdf_cond_without_when_is_refused(kit, tmp_path):
 def test_grid_files_of_a_cell_with_several_pins_carry_the_pin():
     assert constraint_grid_path(load(SCAN), "SE", "hold_rising").name == f"{SCAN}.SE.hold_rising.toml"
     assert constraint_grid_path(load(FLOP), "D", "hold_rising").name == f"{FLOP}.hold_rising.toml"
+
+
+# Unseen points of the tables with and without when
+
+def written_scan_library(kit, tmp_path) -> Path:
+    from pinmargin.characterize.grid import Grid
+    from pinmargin.liberty.header import read_library_header
+
+    description = load(SCAN)
+    table = Table((5.0, 40.0), (1.0, 4.0), ((10.0, 20.0), (30.0, 40.0)))
+    pins = {pin: InputPin(pin, 0.5, 0.5, clock=pin == "CLK") for pin in description.inputs}
+    model = cell_model(kit, description, Grid((5.0, 40.0), (1.0, 4.0)), ClockToQ(table, table, table, table), pins,
+                       [("CLK & SE & D & SI & QN", 1.0)], scan_constraints(VALUES))
+    path = tmp_path / "scan.lib"
+    write_library(path, kit.name, read_library_header(kit, {"R"}, "tt"),
+                  {"name": "tt_0p70v_25c", "process": "tt", "vdd": 0.7, "temp": 25.0}, [model], ["scan test"])
+    return path
+
+
+@pytest.mark.parametrize("first, second", [(30.0, 12.0), (12.0, 30.0)])
+def test_table_without_when_is_judged_against_the_greater_bisection(kit, tmp_path, monkeypatch, first, second):
+    """Bisections of SE setup rise at 1 ps over and under the tables: the conditional tables are judged on their
+    own, the table without when on the greater of the two at each point."""
+    from pinmargin.characterize import sample
+    from pinmargin.characterize.constraint_search import PointResult
+    from pinmargin.characterize.unseen import table_at
+
+    library = written_scan_library(kit, tmp_path)
+    bisected = {"D * !SI": first, "!D * SI": second}
+    seen = []
+
+    def fake_search(runner, netlist, models, vdd, temp, jobs, settings, *, cell, log=print):
+        found = []
+        for job in jobs:
+            seen.append((job.entry.pin, job.entry.when, job.kind, job.edge, job.points))
+            base = bisected.get(job.entry.when, 0.0) if job.kind == "setup" and job.edge == "rise" else None
+            values = [table_at(job.seed, point) if base is None else base + 1.0 for point in job.points]
+            found.append([PointResult(point, value, value, value, False, (value - 0.1, value), (value - 0.1, value),
+                                      1, 1, False, False, 0, 4) for point, value in zip(job.points, values)])
+        return found
+
+    monkeypatch.setattr(constraint, "search_point_sets", fake_search)
+    judged = sample.judge_unseen(None, library, load(SCAN), Path("x.sp"), "m", VDD, TEMP, Settings(), 3, 7)
+
+    # The two side states of SE share their points, and every pin and kind is judged
+    se_rise = [item for item in seen if item[0] == "SE" and item[2] == "setup" and item[3] == "rise"]
+    assert len(se_rise) == 2 and se_rise[0][4] == se_rise[1][4]
+    assert len(judged) == 8 + 8 + 12
+    by_name = {table.name: table for table in judged}
+
+    # Compare the conditional tables with their own bisections and the plain table with the greater
+    plain = by_name["SE setup_rising rise_constraint"]
+    for when, value in bisected.items():
+        table = by_name[f"SE setup_rising rise_constraint when {when}"]
+        assert [row[2] for row in table.rows] == [value + 1.0] * 3
+    assert [row[2] for row in plain.rows] == [max(first, second) + 1.0] * 3
+    assert plain.runs == 0
+    assert plain.worst_ratio == pytest.approx(max(abs(row[1] - row[2]) / max(0.05 * abs(row[2]), 2.0)
+                                                  for row in plain.rows))
+    assert by_name["D setup_rising fall_constraint"].worst_ratio == pytest.approx(0.0)

@@ -30,10 +30,6 @@ class Constrained:
     when: str | None = None
     sdf_cond: str | None = None
 
-    @property
-    def levels(self) -> dict[str, int]:
-        return dict(self.side)
-
 
 @dataclass(frozen=True)
 class SideState:
@@ -41,10 +37,6 @@ class SideState:
 
     pin: str
     side: tuple[tuple[str, int], ...] = ()
-
-    @property
-    def levels(self) -> dict[str, int]:
-        return dict(self.side)
 
     @property
     def label(self) -> str:

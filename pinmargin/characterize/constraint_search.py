@@ -498,8 +498,10 @@ def run_naming_failure(runner, decks: list[Deck], label: str, log: Callable[[str
                     results.append(runner.run([retry], label=retry.name)[0])
                 except SpiceError as second:
                     raise ConstraintError(f"{deck.name}: {error}; with Gear integration: {second}") from second
-                (log or print)(f"{deck.name}: ngspice stopped ({str(error).splitlines()[0]}); the run with Gear "
-                               f"integration went through")
+                lines = str(error).splitlines()
+                reason = next((line.strip() for line in lines if "timestep too small" in line.lower()), lines[0])
+                (log or print)(f"{deck.name}: ngspice stopped ({reason}); the run with Gear integration went "
+                               f"through")
         return results
 
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import cells as cell_module
-from ..cells import CellDescription, CellError
+from ..cells import CellDescription, CellError, SideState
 from ..netlist import CellNetlist, NetlistError
 
 INSTANCE = "x1"
@@ -150,9 +150,7 @@ class Testbench:
     @property
     def state_label(self) -> str:
         """The moving pin and side levels, empty for a cell without side inputs."""
-        if not self.side:
-            return ""
-        return ", ".join([f"{self.data_pin} moving"] + [f"{pin} = {level}" for pin, level in self.side])
+        return SideState(self.data_pin, self.side).label if self.side else ""
 
     def title(self, what: str) -> str:
         state = f" ({self.state_label})" if self.side else ""
