@@ -270,15 +270,16 @@ V1 and V2 from the work on the falling-edge and x3 flops, and X1 and X2 from the
      - ``make library``: the delay unseen points of DFFHQNx3_L over its whole box, and the kit
        comparison at every kit point of the cell.
    * - X1
-     - SDFHx1 with SE rising just after the CLK edge stopped ngspice with a time step too small on QN
-       under trapezoidal integration at the constraint decks' 2 ps step (D 5 ps, CLK 5 ps, skew
-       -6.6 ps), which would end a whole characterisation.
+     - SDFHx1 with SE ramping during the CLK edge stopped ngspice with a time step too small on QN at
+       the constraint decks' 2 ps step (SE setup at D 5 ps, CLK 5 ps, skew -6.6 ps; SE hold at D 5 ps,
+       CLK 110 ps, skew 1.4 ps), under trapezoidal and Gear integration alike, which would end a whole
+       characterisation.
      - medium
-     - A constraint run that fails is run once more with Gear integration, named in the log, and a
-       second failure is an error. Gear at 2 ps and trapezoidal at 1 and 1.5 ps ran that deck through
-       to the same QN within 0.001 mV. Runs that do not fail are unchanged.
-     - ``tests/test_constraint_search.py`` (a failing run retried with Gear, a second failure an error,
-       a deck without the options line refused).
+     - A constraint run that fails is run once more at half the maximum time step, named in the log,
+       and a second failure is an error. Both decks ran through at 1 ps and 1.5 ps. Runs that do not
+       fail are unchanged.
+     - ``tests/test_constraint_search.py`` (a failing run retried at 1 ps, a second failure an error, a
+       deck without one ``.tran`` line refused).
    * - X2
      - SE changes the stored value of SDFHx1 only where D and SI differ. A search in a side state with
        D equal to SI sees no output event, and every run would fail or pass alike.

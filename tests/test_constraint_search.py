@@ -4,10 +4,9 @@ import math
 
 import pytest
 
-from pinmargin.characterize.constraint_search import (GEAR_LINE, OPTIONS_LINE, ConstraintError, Guess, PointResult,
-                                                      Sample, Search, Settings, boundary, brent, extend, gear_deck,
-                                                      point_search, predict, run_naming_failure, run_searches,
-                                                      table_search)
+from pinmargin.characterize.constraint_search import (ConstraintError, Guess, PointResult, Sample, Search, Settings,
+                                                      boundary, brent, extend, finer_deck, point_search, predict,
+                                                      run_naming_failure, run_searches, table_search)
 from pinmargin.spice import Deck, SpiceError
 
 LABEL = "DFFHQNx1_ASAP7_75t_R setup rise_constraint at D 20 ps, CLK 20 ps"
@@ -343,50 +342,54 @@ def test_failed_run_is_named():
         run_searches(Failing(), [make("setup"), make("hold")])
 
 
-# Gear integration on a failed run
+# Half the time step on a failed run
 
-class StopsUnlessGear:
-    """Fails every run of the named deck under trapezoidal integration, and under Gear too when asked."""
+class StopsAtTwoPicoseconds:
+    """Fails every run of the named deck at a 2 ps step, and at the finer step too when asked."""
 
-    def __init__(self, failing: str, gear_fails: bool = False):
-        self.failing, self.gear_fails, self.runs = failing, gear_fails, []
+    def __init__(self, failing: str, finer_fails: bool = False):
+        self.failing, self.finer_fails, self.runs = failing, finer_fails, []
 
     def run(self, decks, label=""):
         for deck in decks:
             self.runs.append(deck.name)
-            if deck.name.startswith(self.failing) and (GEAR_LINE not in deck.text or self.gear_fails):
-                raise SpiceError(f"runs/0123/deck.sp: Timestep too small; trouble with node \"qn\" ({deck.name})")
-        return [{"gear": GEAR_LINE in deck.text} for deck in decks]
+            coarse = ".tran 2p 100p 0 2p" in deck.text
+            if deck.name.startswith(self.failing) and (coarse or self.finer_fails):
+                raise SpiceError(f"runs/0123/deck.sp: ngspice exited with 1\ndoAnalyses: TRAN:  Timestep too small; "
+                                 f"trouble with node \"qn\" ({deck.name})")
+        return [{"coarse": ".tran 2p 100p 0 2p" in deck.text} for deck in decks]
 
 
-def options_deck(name: str) -> Deck:
-    return Deck(name, f"{name}\nv1 a 0 1\n{OPTIONS_LINE}.tran 2p 100p\n.end\n", ("x",))
+def stepped_deck(name: str) -> Deck:
+    return Deck(name, f"{name}\nv1 a 0 1\n.options noopiter gminsteps=0\n.tran 2p 100p 0 2p\n.end\n", ("x",))
 
 
-def test_failed_run_is_run_again_with_gear():
+def test_failed_run_is_run_again_at_half_the_step():
     logged = []
-    runner = StopsUnlessGear("second")
+    runner = StopsAtTwoPicoseconds("second")
 
-    results = run_naming_failure(runner, [options_deck("first"), options_deck("second")], "batch", logged.append)
+    results = run_naming_failure(runner, [stepped_deck("first"), stepped_deck("second")], "batch", logged.append)
 
-    assert results == [{"gear": False}, {"gear": True}]
-    assert runner.runs[-1] == "second, Gear"
-    assert len(logged) == 1 and "second: ngspice stopped" in logged[0] and "Gear" in logged[0]
+    assert results == [{"coarse": True}, {"coarse": False}]
+    assert runner.runs[-1] == "second, 1p step"
+    assert len(logged) == 1 and "second: ngspice stopped" in logged[0] and "half the time step" in logged[0]
     assert "Timestep too small" in logged[0]
 
 
-def test_run_that_fails_with_gear_too_is_an_error():
-    with pytest.raises(ConstraintError, match=r"^second: .*Timestep too small.*; with Gear integration: .*second, Gear"):
-        run_naming_failure(StopsUnlessGear("second", gear_fails=True), [options_deck("first"), options_deck("second")],
-                           "batch")
+def test_run_that_fails_at_half_the_step_too_is_an_error():
+    with pytest.raises(ConstraintError, match=r"(?s)^second: .*Timestep too small.*; at half the time step: .*1p step"):
+        run_naming_failure(StopsAtTwoPicoseconds("second", finer_fails=True),
+                           [stepped_deck("first"), stepped_deck("second")], "batch")
 
 
-def test_gear_deck_changes_only_the_options_line():
-    deck = options_deck("one")
-    changed = gear_deck(deck)
-    assert changed.text.replace(GEAR_LINE, OPTIONS_LINE) == deck.text and changed.measures == deck.measures
-    with pytest.raises(ConstraintError, match="no single options line"):
-        gear_deck(Deck("bare", "bare\n.end\n", ()))
+def test_finer_deck_changes_only_the_tran_line():
+    deck = stepped_deck("one")
+    changed = finer_deck(deck)
+    assert changed.text.replace(".tran 1p 100p 0 1p", ".tran 2p 100p 0 2p") == deck.text
+    assert changed.measures == deck.measures
+    for text in ("bare\n.end\n", "two\n.tran 2p 100p 0 1p\n.end\n", "x\n.tran 2p 9p 0 2p\n.tran 2p 9p 0 2p\n"):
+        with pytest.raises(ConstraintError, match="no single .tran line"):
+            finer_deck(Deck("bad", text, ()))
 
 
 # Settings

@@ -1,6 +1,7 @@
 # Batched constraint search
 
 import math
+import re
 from collections.abc import Callable, Generator
 from dataclasses import dataclass, field
 
@@ -465,23 +466,26 @@ class Search:
     read: Callable[[Probe, dict, Deck], Sample]
 
 
-# A run that stops with a time step too small is run once more with Gear integration. Trapezoidal
-# integration at the 2 ps step stopped on QN of SDFHx1 with SE ramping just after the CLK edge, while
-# Gear at 2 ps and trapezoidal at 1 ps and 1.5 ps ran through to the same QN within 0.001 mV.
-OPTIONS_LINE = ".options noopiter gminsteps=0\n"
-GEAR_LINE = ".options noopiter gminsteps=0 method=gear\n"
+# A run that stops with a time step too small is run once more at half the maximum time step. At the
+# 2 ps step both trapezoidal and Gear integration stopped on QN of SDFHx1 where SE ramps during the CLK
+# edge, while the same decks at 1 ps and 1.5 ps ran through.
+TRAN_LINE = re.compile(r"^\.tran (\S+)p (\S+) 0 (\S+)p$", re.MULTILINE)
 
 
-def gear_deck(deck: Deck) -> Deck:
-    """The same deck with Gear integration; a deck without the usual options line cannot be changed."""
-    if deck.text.count(OPTIONS_LINE) != 1:
-        raise ConstraintError(f"{deck.name}: no single options line to switch to Gear integration")
-    return Deck(f"{deck.name}, Gear", deck.text.replace(OPTIONS_LINE, GEAR_LINE), deck.measures, deck.files)
+def finer_deck(deck: Deck) -> Deck:
+    """The same deck at half the maximum time step; a deck without one .tran line of that form cannot be changed."""
+    found = TRAN_LINE.findall(deck.text)
+    if len(found) != 1 or found[0][0] != found[0][2]:
+        raise ConstraintError(f"{deck.name}: no single .tran line with a step and an equal maximum step in ps")
+    step, stop, _ = found[0]
+    half = f"{float(step) / 2:.9g}p"
+    text = TRAN_LINE.sub(f".tran {half} {stop} 0 {half}", deck.text)
+    return Deck(f"{deck.name}, {half} step", text, deck.measures, deck.files)
 
 
 def run_naming_failure(runner, decks: list[Deck], label: str, log: Callable[[str], None] | None = None) -> list[dict]:
     """Run a batch. When a run fails, the decks run one at a time to name the one that failed; a run that
-    fails is run once more with Gear integration, and a second failure is an error."""
+    fails is run once more at half the time step, and a second failure is an error."""
     try:
         return runner.run(decks, label=label)
     except SpiceError:
@@ -491,16 +495,16 @@ def run_naming_failure(runner, decks: list[Deck], label: str, log: Callable[[str
             try:
                 results.append(runner.run([deck], label=deck.name)[0])
             except SpiceError as error:
-                if deck.text.count(OPTIONS_LINE) != 1:
+                if len(TRAN_LINE.findall(deck.text)) != 1:
                     raise ConstraintError(f"{deck.name}: {error}") from error
-                retry = gear_deck(deck)
+                retry = finer_deck(deck)
                 try:
                     results.append(runner.run([retry], label=retry.name)[0])
                 except SpiceError as second:
-                    raise ConstraintError(f"{deck.name}: {error}; with Gear integration: {second}") from second
+                    raise ConstraintError(f"{deck.name}: {error}; at half the time step: {second}") from second
                 lines = str(error).splitlines()
                 reason = next((line.strip() for line in lines if "timestep too small" in line.lower()), lines[0])
-                (log or print)(f"{deck.name}: ngspice stopped ({reason}); the run with Gear integration went "
+                (log or print)(f"{deck.name}: ngspice stopped ({reason}); the run at half the time step went "
                                f"through")
         return results
 

@@ -10,7 +10,8 @@ Built so far: the ring method on NAND2xp33_ASAP7_75t_R (PBTI) and NOR2xp33_ASAP7
 supply study that writes the calibration, the inverter check of the gate source on INVx1_ASAP7_75t_R,
 the stress classification and aged netlists of the six sequential cells, and Liberty of the
 flip-flops DFFHQNx1_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R and DFFHQNx3_ASAP7_75t_L (clock-to-QN delay and
-transition, pin capacitance, leakage, and setup and hold of D) at the four TT corners. OpenSTA times a path from one DFFHQNx1 to another on that Liberty, and
+transition, pin capacitance, leakage, and setup and hold of D) and of the scan flop SDFHx1_ASAP7_75t_R
+(setup and hold of D, SI and SE with the `when` of each side state) at the four TT corners. OpenSTA times a path from one DFFHQNx1 to another on that Liberty, and
 ngspice times the same path. Every part that is not built yet stands in `signoff/pending`.
 
 ## Set-up and the two commands
@@ -334,15 +335,15 @@ bisections of its side state, and a pin's table without `when` with the greater 
 bisections at the same 16 points. The rows `sdfhx1_{d,si,se}_{setup,hold}_unseen` of
 `signoff/pinmargin_library.toml` bound the worst of each pin and kind at 1.
 
-With SE rising just after the CLK edge, trapezoidal integration at the 2 ps step stopped one SDFHx1
-deck with a time step too small. A constraint run that fails is therefore run once more with Gear
-integration (`method=gear`), and the log names it. A second failure is an error, and runs that do not
-fail are unchanged.
+Where SE ramps during the CLK edge, two SDFHx1 decks stopped at the 2 ps step with a time step too
+small, under trapezoidal and Gear integration alike, and ran through at 1 ps and 1.5 ps. A constraint
+run that fails is therefore run once more at half the maximum time step, and the log names it. A
+second failure is an error, and runs that do not fail are unchanged.
 
 ## Library run
 
 `make library` is the main job for the timing models. It ages the cells of `[sample.library]` in
-`config/asap7.toml` (the three flip-flops) from the committed calibration, characterises them
+`config/asap7.toml` (the three flip-flops and the scan flop) from the committed calibration, characterises them
 on the committed grids at the four TT corners and writes `build/lib/pinmargin_asap7_{corner}.lib`.
 Every delay and transition table is simulated again at 16 points that no grid held, and every setup
 and hold table is bisected at 16 such points, drawn from the same Sobol stream as the CI bench.
