@@ -173,7 +173,7 @@ def test_bad_output_or_constrained_pin_names_file(tmp_path, old, new, message):
 
 def test_constrained_pin_missing_from_netlist_names_file(kit, tmp_path):
     path = edited(tmp_path, FLOP, 'D = "input"\n', 'D = "input"\nSI = "input"\n')
-    path.write_text(path.read_text().replace('pin = "D"', 'pin = "SI"\nwhen = "!D"\nsdf_cond = "D == 0"\nside = { D = 0 }')
+    path.write_text(path.read_text().replace('pin = "D"', 'pin = "SI"\nwhen = "!D"\nsdf_cond = "D == 0"')
                     .replace('next_state = "D"', 'next_state = "SI"').replace("D = 0\n", "D = 0\nSI = 0\n")
                     .replace("D = 1\n", "D = 1\nSI = 0\n"))
     description = parse_file(path)

@@ -91,6 +91,9 @@ def test_scan_flop_constraints_and_side_states():
     assert [(entry.pin, entry.when) for entry in description.constraints] == [
         ("D", "!SE"), ("SI", "SE"), ("SE", "D * !SI"), ("SE", "!D * SI")]
     assert all(entry.sdf_cond for entry in description.constraints)
+    assert [entry.sides for entry in description.constraints] == [
+        ((("SE", 0), ("SI", 0)), (("SE", 0), ("SI", 1))), ((("SE", 1), ("D", 0)), (("SE", 1), ("D", 1))),
+        ((("D", 1), ("SI", 0)),), ((("D", 0), ("SI", 1)),)]
     assert [state.label for state in description.clock_to_output] == [
         "D moving, SE = 0, SI = 0", "D moving, SE = 0, SI = 1", "SI moving, SE = 1, D = 0", "SI moving, SE = 1, D = 1"]
 
@@ -112,21 +115,22 @@ def test_select_pin_without_a_difference_to_select_is_refused(side):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('side = { D = 1, SI = 0 }', 'side = { D = 1, SI = 1 }',
-     "constrained pin SE when D \\* !SI: the side state {'D': 1, 'SI': 1} does not meet its own when"),
-    ('when = "D * !SI"\nsdf_cond = "D == 1\'b1 && SI == 1\'b0"\nside = { D = 1, SI = 0 }',
-     'when = "D * SI"\nsdf_cond = "D == 1\'b1 && SI == 1\'b1"\nside = { D = 1, SI = 1 }',
+    ('when = "D * !SI"\nsdf_cond = "D == 1\'b1 && SI == 1\'b0"', 'when = "D"\nsdf_cond = "D == 1\'b1"',
      "SE cannot change the stored value with D = 1, SI = 1"),
-    ('side = { SE = 0, SI = 0 }', 'side = { SE = 0 }', "constrained pin D: side leaves SI unset"),
-    ('side = { SE = 0, SI = 0 }', 'side = { SE = 0, SI = 2 }', "side sets SI to 2, not 0 or 1"),
-    ('side = { SE = 0, SI = 0 }', 'side = { SE = 0, SI = 0, CLK = 0 }', "side sets CLK, which is not another"),
+    ('when = "D * !SI"', 'when = "D * !D"', "no level of D, SI meets the when"),
     ('when = "!SE"', 'when = "!SE * CLK"', "when names CLK, which is not another data or side input"),
     ('when = "!SE"', 'when = "!SE *"', "ends early"),
-    ('sdf_cond = "SE == 1\'b0"\n', '', "a side state needs a when and an sdf_cond"),
+    ('sdf_cond = "SE == 1\'b0"\n', '', "needs a when and an sdf_cond"),
+    ('when = "!SE"\n', '', "needs a when and an sdf_cond"),
+    ('when = "!SE"\n', 'when = "!SE"\nside = { SE = 0 }\n', "constrained pin D has unknown keys side"),
     ('[[clock_to_output]]\npin = "D"\nside = { SE = 0, SI = 1 }',
      '[[clock_to_output]]\npin = "D"\nside = { SE = 0, SI = 0 }', "is listed twice"),
     ('[[clock_to_output]]\npin = "SI"\nside = { SE = 1, D = 0 }',
      '[[clock_to_output]]\npin = "SI"\nside = { SE = 0, D = 0 }', "SI cannot change the stored value"),
+    ('[[clock_to_output]]\npin = "D"\nside = { SE = 0, SI = 0 }', '[[clock_to_output]]\npin = "D"\nside = { SE = 0 }',
+     "clock_to_output pin D: side leaves SI unset"),
+    ('[[clock_to_output]]\npin = "D"\nside = { SE = 0, SI = 0 }',
+     '[[clock_to_output]]\npin = "D"\nside = { SE = 0, SI = 2 }', "side sets SI to 2, not 0 or 1"),
 ])
 def test_bad_side_state_names_file(old, new, message):
     text = DESCRIPTION.read_text()
@@ -137,7 +141,7 @@ def test_bad_side_state_names_file(old, new, message):
 
 def test_observability_is_checked_before_anything_is_simulated(scan_netlist, models):
     """A search asked for SE where D equals SI stops with the reason, and no deck is run."""
-    entry = Constrained("SE", (("D", 1), ("SI", 1)), "D * SI", "D == 1'b1 && SI == 1'b1")
+    entry = Constrained("SE", ((("D", 1), ("SI", 1)),), "D * SI", "D == 1'b1 && SI == 1'b1")
 
     with pytest.raises(ConstraintError, match="SE when D \\* SI: .*SE cannot change the stored value with D = 1, "
                                               "SI = 1, so no criterion can see the CLK edge"):
@@ -434,3 +438,24 @@ def test_table_without_when_is_judged_against_the_greater_bisection(kit, tmp_pat
     assert plain.worst_ratio == pytest.approx(max(abs(row[1] - row[2]) / max(0.05 * abs(row[2]), 2.0)
                                                   for row in plain.rows))
     assert by_name["D setup_rising fall_constraint"].worst_ratio == pytest.approx(0.0)
+
+
+def point_result(point, pushout: float, runs: int):
+    from pinmargin.characterize.constraint_search import PointResult
+
+    return PointResult(point, pushout - 1.0, pushout, pushout, False, (pushout - 1.1, pushout - 1.0),
+                       (pushout - 0.1, pushout), 1, 1, False, False, 0, runs)
+
+
+def test_slowest_point_takes_the_greater_pushout_in_either_order():
+    low, high = point_result((5.0, 180.0), -27.7, 12), point_result((5.0, 180.0), -25.6, 14)
+    for order in ([low, high], [high, low]):
+        chosen = constraint.slowest_point(order)
+        assert chosen.pushout == -25.6 and chosen.pass_fail == -26.6 and chosen.runs == 26
+
+
+def test_slowest_point_of_different_points_fails():
+    with pytest.raises(ConstraintError, match="no single point"):
+        constraint.slowest_point([point_result((5.0, 5.0), 1.0, 1), point_result((5.0, 40.0), 1.0, 1)])
+    with pytest.raises(ConstraintError, match="no single point"):
+        constraint.slowest_point([])

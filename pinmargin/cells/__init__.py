@@ -23,10 +23,11 @@ class CellError(ValueError):
 
 @dataclass(frozen=True)
 class Constrained:
-    """One constrained pin in one side state; when and sdf_cond name the side state in Liberty."""
+    """One constrained pin under one when, which sdf_cond names for SDF. sides holds every level of the other
+    data and side inputs that the when allows, and the table is the slowest of them."""
 
     pin: str
-    side: tuple[tuple[str, int], ...] = ()
+    sides: tuple[tuple[tuple[str, int], ...], ...] = ((),)
     when: str | None = None
     sdf_cond: str | None = None
 
@@ -186,23 +187,23 @@ def parse(text: str, source: str) -> CellDescription:
             raise CellError(f"{source}: a [[constrained]] table needs a pin")
         if pins.get(pin) != "input" or pin == clock:
             raise CellError(f"{source}: constrained pin {pin} is not a data or side input of the cell")
-        unknown = sorted(set(entry) - {"pin", "side", "when", "sdf_cond"})
+        unknown = sorted(set(entry) - {"pin", "when", "sdf_cond"})
         if unknown:
             raise CellError(f"{source}: constrained pin {pin} has unknown keys {', '.join(unknown)}")
-        side = _side(entry.get("side", {}), pin, side_inputs, f"{source}: constrained pin {pin}")
         when, sdf_cond = entry.get("when"), entry.get("sdf_cond")
         where = f"{source}: constrained pin {pin}" + ("" if when is None else f" when {when}")
-        if side and (when is None or sdf_cond is None):
-            raise CellError(f"{where}: a side state needs a when and an sdf_cond")
-        if when is not None:
-            _check_when(when, side, pin, side_inputs, where)
+        others = [other for other in side_inputs if other != pin]
+        if others and (when is None or sdf_cond is None):
+            raise CellError(f"{where}: a pin beside other data or side inputs needs a when and an sdf_cond")
         if sdf_cond is not None and (when is None or not isinstance(sdf_cond, str) or not sdf_cond.strip()):
             raise CellError(f"{where}: sdf_cond {sdf_cond!r} needs a when and must be a non-empty string")
+        sides = _allowed_sides(when, others, where)
         if any(other.pin == pin and other.when == when for other in constraints):
             raise CellError(f"{where} is listed twice")
         if group == "ff":
-            _captures(description, pin, side, where)
-        constraints.append(Constrained(pin, side, when, sdf_cond))
+            for side in sides:
+                _captures(description, pin, side, where)
+        constraints.append(Constrained(pin, sides, when, sdf_cond))
 
     # Check the clock-to-output side states
     states_out = []
@@ -222,7 +223,7 @@ def parse(text: str, source: str) -> CellDescription:
             raise CellError(f"{where}: side state {state.label} is listed twice")
         states_out.append(state)
     if not states_out and constraints:
-        states_out = [SideState(constraints[0].pin, constraints[0].side)]
+        states_out = [SideState(constraints[0].pin, constraints[0].sides[0])]
     return CellDescription(name, vt, group, clock, active, dict(pins), dict(liberty), states, source,
                            tuple(constraints), tuple(states_out))
 
@@ -242,17 +243,26 @@ def _side(table, pin: str, side_inputs: list[str], where: str) -> tuple[tuple[st
     return tuple((other, table[other]) for other in side_inputs if other != pin)
 
 
-def _check_when(when, side: tuple, pin: str, side_inputs: list[str], where: str) -> None:
+def _allowed_sides(when, others: list[str], where: str) -> tuple[tuple[tuple[str, int], ...], ...]:
+    """Every assignment of the other data and side inputs, in the description's order, that the when allows."""
+    if when is None:
+        return ((),) if not others else ()
     if not isinstance(when, str) or not when.strip():
         raise CellError(f"{where}: when must be a non-empty expression")
     try:
-        unknown = sorted(names(when) - (set(side_inputs) - {pin}))
+        unknown = sorted(names(when) - set(others))
         if unknown:
             raise CellError(f"{where}: when names {', '.join(unknown)}, which is not another data or side input")
-        if not evaluate(when, dict(side)):
-            raise CellError(f"{where}: the side state {dict(side)} does not meet its own when")
+        sides = []
+        for number in range(1 << len(others)):
+            side = tuple((other, (number >> (len(others) - 1 - position)) & 1) for position, other in enumerate(others))
+            if evaluate(when, dict(side)):
+                sides.append(side)
     except LogicError as error:
         raise CellError(f"{where}: {error}") from None
+    if not sides:
+        raise CellError(f"{where}: no level of {', '.join(others)} meets the when")
+    return tuple(sides)
 
 
 def _captures(description, pin: str, side: tuple, where: str) -> None:

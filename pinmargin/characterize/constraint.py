@@ -1,7 +1,7 @@
 # Setup and hold of flip-flops
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from ..cells import Constrained
 from ..jobs import Runner
@@ -219,14 +219,32 @@ def point_label(bench: Testbench, kind: str, edge: str, point: Point) -> str:
     return f"{bench.cell} {arc_name(kind, edge)}{state} at D {point[0]:g} ps, CLK {point[1]:g} ps"
 
 
-def entry_bench(bench: Testbench, entry: Constrained | None) -> Testbench:
-    """The bench of one constrained pin in its side state; the pin must be able to change the stored value there."""
+def entry_bench(bench: Testbench, entry: Constrained | None, side=None) -> Testbench:
+    """The bench of one constrained pin in one side state, by default the entry's first; the pin must be able
+    to change the stored value there."""
     if entry is None:
         entry = bench.description.constraints[0]
     try:
-        return bench.for_state(entry.pin, entry.side)
+        return bench.for_state(entry.pin, entry.sides[0] if side is None else side)
     except CharacterizationError as error:
         raise ConstraintError(f"{entry.pin}{'' if entry.when is None else ' when ' + entry.when}: {error}") from None
+
+
+def entry_benches(bench: Testbench, entry: Constrained | None) -> list[Testbench]:
+    """A bench for every side state that the entry's when allows."""
+    entry = entry or bench.description.constraints[0]
+    return [entry_bench(bench, entry, side) for side in entry.sides]
+
+
+def slowest_point(results) -> PointResult:
+    """The result with the greatest pushout value of one point over several side states, the first on a tie,
+    counting the runs of all of them."""
+    results = list(results)
+    if not results or len({result.point for result in results}) != 1:
+        raise ConstraintError(f"no single point to take the slowest side state of: "
+                              f"{[result.point for result in results]}")
+    slowest = max(range(len(results)), key=lambda number: (results[number].pushout, -number))
+    return replace(results[slowest], runs=sum(result.runs for result in results))
 
 
 @dataclass(frozen=True)
@@ -264,37 +282,45 @@ def search_cell_tables(runner: Runner, netlist_path, models, vdd: float, temp: f
     for job in jobs:
         for edge in edges:
             captured_bit(job.kind, edge)
-        prepared.append((job, entry_bench(base, job.entry), check_index(job.index_1, "index_1"),
+        prepared.append((job, entry_benches(base, job.entry), check_index(job.index_1, "index_1"),
                          check_index(job.index_2, "index_2")))
 
-    # Start one search per arc
+    # Start one search per arc and side state
     searches, keys = [], []
-    for number, (job, bench, index_1, index_2) in enumerate(prepared):
+    for number, (job, benches, index_1, index_2) in enumerate(prepared):
         arcs = [(job.kind, edge) for edge in edges]
-        nominal = nominal_clock_to_q(runner, bench, arcs, index_2, settings)
-        for kind, edge in arcs:
-            labels = [[point_label(bench, kind, edge, (data, clock)) for clock in index_2] for data in index_1]
-            searches.append(arc_search(f"{bench.data_pin} {arc_name(kind, edge)}",
-                                       table_search(index_1, index_2, labels, settings), bench, kind, edge, nominal,
-                                       settings))
-            keys.append((number, kind, edge, bench, index_1, index_2, nominal))
+        for bench in benches:
+            nominal = nominal_clock_to_q(runner, bench, arcs, index_2, settings)
+            for kind, edge in arcs:
+                labels = [[point_label(bench, kind, edge, (data, clock)) for clock in index_2] for data in index_1]
+                searches.append(arc_search(f"{bench.data_pin} {arc_name(kind, edge)}",
+                                           table_search(index_1, index_2, labels, settings), bench, kind, edge,
+                                           nominal, settings))
+                keys.append((number, kind, edge, nominal))
     found = run_searches(runner, searches, log, label=f"{base.cell} constraint search")
 
-    # Gather the tables
+    # Take the slowest side state at every point
+    states: dict[tuple[int, str, str], list] = {}
+    for (number, kind, edge, nominal), rows in zip(keys, found):
+        states.setdefault((number, kind, edge), []).append((rows, nominal))
     tables = {}
-    for (number, kind, edge, bench, index_1, index_2, nominal), rows in zip(keys, found):
-        entry = prepared[number][0].entry or base.description.constraints[0]
+    for (number, kind, edge), searched in states.items():
+        job, _, index_1, index_2 = prepared[number]
+        entry = job.entry or base.description.constraints[0]
+        rows = [[slowest_point(results) for results in zip(*(rows[row] for rows, _ in searched))]
+                for row in range(len(index_1))]
         results = tuple(result for row in rows for result in row)
         pushout = ConstraintTable(index_1, index_2, tuple(tuple(result.pushout for result in row) for row in rows))
         pass_fail = ConstraintTable(index_1, index_2, tuple(tuple(result.pass_fail for result in row) for row in rows))
-        arc_nominal = tuple((clock, nominal[kind, edge, clock]) for clock in index_2)
+        arc_nominal = tuple((clock, max(nominal[kind, edge, clock] for _, nominal in searched)) for clock in index_2)
         tables[number, kind, edge] = ArcTables(kind, edge, pushout, pass_fail, results, arc_nominal, entry.pin,
                                                entry.when)
         runs = sum(result.runs for result in results)
         state = "" if entry.when is None else f" when {entry.when}"
-        log(f"{entry.pin}{state} {arc_name(kind, edge)}: {len(results)} points, {runs} runs, "
-            f"{runs / len(results):.2f} per point, {sum(result.failed_first for result in results)} fail before "
-            f"the pushout, {sum(result.stopped for result in results)} stopped at the step limit")
+        log(f"{entry.pin}{state} {arc_name(kind, edge)}: {len(results)} points, {len(searched)} side states, "
+            f"{runs} runs, {runs / len(results):.2f} per point, "
+            f"{sum(result.failed_first for result in results)} fail before the pushout, "
+            f"{sum(result.stopped for result in results)} stopped at the step limit")
     return tables
 
 
@@ -354,32 +380,35 @@ def search_point_sets(runner: Runner, netlist_path, models, vdd: float, temp: fl
     prepared = []
     for job in jobs:
         points = [(float(data), float(clock)) for data, clock in job.points]
-        prepared.append((job, entry_bench(base, job.entry), points))
+        prepared.append((job, entry_benches(base, job.entry), points))
 
-    # Start one search per point
+    # Start one search per point and side state
     searches, owners = [], []
-    for number, (job, bench, points) in enumerate(prepared):
+    for number, (job, benches, points) in enumerate(prepared):
         if not points:
             continue
-        nominal = nominal_clock_to_q(runner, bench, [(job.kind, job.edge)], sorted({clock for _, clock in points}),
-                                     settings)
-        for point in points:
-            label = point_label(bench, job.kind, job.edge, point)
-            guess = None if job.seed is None else seed_guess(job.seed, point)
-            searches.append(arc_search(label, point_search(point, label, settings, guess), bench, job.kind, job.edge,
-                                       nominal, settings))
-            owners.append(number)
+        for state, bench in enumerate(benches):
+            nominal = nominal_clock_to_q(runner, bench, [(job.kind, job.edge)],
+                                         sorted({clock for _, clock in points}), settings)
+            for position, point in enumerate(points):
+                label = point_label(bench, job.kind, job.edge, point)
+                guess = None if job.seed is None else seed_guess(job.seed, point)
+                searches.append(arc_search(label, point_search(point, label, settings, guess), bench, job.kind,
+                                           job.edge, nominal, settings))
+                owners.append((number, position))
     results = run_searches(runner, searches, log, label=f"{base.cell} constraint points")
 
-    # Hand each job its results
-    found: list[list[PointResult]] = [[] for _ in jobs]
-    for number, result in zip(owners, results):
-        found[number].append(result)
-    for (job, bench, points), results in zip(prepared, found):
+    # Take the slowest side state of every point
+    by_point: dict[tuple[int, int], list[PointResult]] = {}
+    for owner, result in zip(owners, results):
+        by_point.setdefault(owner, []).append(result)
+    found = [[slowest_point(by_point[number, position]) for position in range(len(points))]
+             for number, (_, _, points) in enumerate(prepared)]
+    for (job, benches, points), results in zip(prepared, found):
         if results:
             runs = sum(result.runs for result in results)
-            log(f"{bench.data_pin} {arc_name(job.kind, job.edge)}: {len(results)} points, {runs} runs, "
-                f"{runs / len(results):.2f} per point")
+            log(f"{benches[0].data_pin} {arc_name(job.kind, job.edge)}: {len(results)} points, "
+                f"{len(benches)} side states, {runs} runs, {runs / len(results):.2f} per point")
     return found
 
 
