@@ -4,7 +4,7 @@ Design review
 Each row is a case in which the design failed or could fail, with its severity, the fix and the test
 or run that covers it. R1 to R11 come from the first review of the plan, S1 to S7 from the work on Release 1, T1 to T5
 from the review of the Release 2 plan, U1 to U5 from the review of the remaining cells and the surrogate, and
-V1 and V2 from the work on the falling-edge and x3 flops, and X1 and X2 from the work on the scan flop.
+V1 and V2 from the work on the falling-edge and x3 flops, and X1 to X3 from the work on the scan flop.
 "Not built yet" means the part comes in a later release and the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -238,8 +238,8 @@ V1 and V2 from the work on the falling-edge and x3 flops, and X1 and X2 from the
        greater of the side states' bisections at the same points.
      - ``tests/test_scan_flop.py::test_crossing_surfaces_grow_the_grid_of_their_greatest`` (two planes
        add no point, their greatest adds the ridge), the grids of ``make grids CELLS=SDFHx1_ASAP7_75t_R``,
-       and the rows ``sdfhx1_se_setup_unseen`` and ``sdfhx1_se_hold_unseen`` of the library sign-off
-       recorded in ``doc/reports/library.md``.
+       and the rows ``sdfhx1_se_setup_unseen`` and ``sdfhx1_se_hold_unseen`` of the library sign-off,
+       which no library run has reached yet (``plan:cell:SDFHx1_ASAP7_75t_R``).
    * - U5
      - An aged-to-fresh ratio of a setup or hold table is unbounded or changes sign, because those
        tables cross zero.
@@ -288,4 +288,14 @@ V1 and V2 from the work on the falling-edge and x3 flops, and X1 and X2 from the
        before anything is simulated.
      - ``tests/test_scan_flop.py`` (the description with D = SI = 1, and a search of SE at D = SI = 1
        with a runner that fails if called).
+   * - X3
+     - The tables of SDFHx1 were first searched with the input that the mux does not select held at 0.
+       ``signoff run`` on the tt_0p70v_25c library found the SI setup for SI falling (CLK 180 ps,
+       SI 5 ps) at -27.74 ps in the table while the cell still failed at -25.74 ps with D at 1. Searched
+       again, that point is -27.76 ps with D at 0 and -23.41 ps with D at 1.
+     - high
+     - Every level of the other inputs that the ``when`` allows is a side state of the table, each is
+       searched, and the table takes the slowest at every point, as the delay tables do.
+     - ``tests/test_scan_flop.py`` (the side states of each entry, the slowest point in both orders)
+       and ``signoff run`` on the tt_0p70v_25c library written after the fix.
 

@@ -45,6 +45,8 @@ Measured run times:
 | `characterize --sample ci --jobs 2` under `taskset -c 6,7`, fresh build, one process pool a job (at a7a8d89 a pool a batch) | 2 cores | 322 s (317 s with a pool a batch), 2663 decks |
 | `make library JOBS=6` at commit 096c83fcb102, empty cache, a CI run on the two other cores | 8 cores, 6 ngspice workers | 1034 s: characterisation and unseen points 829 s (8731 decks, 3358 CPU-s), library sign-off about 270 s (the sum of its check times) |
 | `make study JOBS=6` at commit a444db99afff, empty cache | 8 cores, 6 ngspice workers | ring study 620 s (499 decks), then `age` about 8 min |
+| `make library JOBS=8` at commit e55d717, the four cells, stopped in its second corner for time | 8 cores, 8 ngspice workers | tt_0p70v_25c 1919 s (15449 decks) before the stop |
+| `pinmargin library --corners tt_0p70v_25c` at commit 9d1b9e9, the four cells, with `signoff run` on that corner | 8 cores, 8 ngspice workers | 2439 s in all, SIGNOFF PASS (arcs 97 of 97, SDFHx1 unseen worst 0.801) |
 | `taskset -c 0,1 bash .ci/run` at commit c3b5f2b, clean clone, another CI run on the remaining cores | 2 cores | 913 s: venv 38 s, CI sample 270 s, signoff 346 s, pytest 259 s |
 | `taskset -c 2-7 bash .ci/run` at commit c3b5f2b, clean clone, beside the 2-core run | 6 cores | 500 s: venv 39 s, CI sample 121 s, signoff 136 s, pytest 204 s |
 | `taskset -c 0,1 bash .ci/run` at commit 519708d, clean clone, another CI run on the remaining cores | 2 cores | 1537 s: venv 46 s, CI sample 563 s, signoff 542 s, pytest 386 s |
@@ -290,30 +292,41 @@ from the kit's functional model. A QN function written as `IQ` matches its own m
 second proof catches it. The proofs run `clk2fflogic` on both sides first, because Yosys otherwise
 treats every flop as a plain delay whatever its clock edge, and every CLK pin of a mapped design must
 be driven straight from the clock port. The design of `tests/cases/edge_pipeline.v` has rising-edge
-and falling-edge registers. On the committed library of the library run at tt_0p70v_25c
-(`lib/library/`), the falling-edge ones must map to DFFLQNx1_ASAP7_75t_R and the others to a
+and falling-edge registers. On the committed library at tt_0p70v_25c (`lib/library/`), which the
+run of that corner alone at commit 9d1b9e9 wrote for the four cells and which passed `signoff run` on
+that corner, the falling-edge ones must map to DFFLQNx1_ASAP7_75t_R and the others to a
 rising-edge flop of the library, with the same two proofs. A library whose DFFLQNx1 is clocked on
 the wrong edge, or that lacks it, must fail.
+
+`tests/test_yosys_scan.py` reads `tests/cases/scan_chain.v`, three SDFHx1_ASAP7_75t_R in a scan
+chain, with the same library and proves it equivalent to the RTL of `tests/cases/scan_chain_rtl.v`,
+with the cell modelled from the library and from the kit's model. The netlist with SE and SI swapped
+on one stage fails both proofs, and a library whose next state inverts the mux fails the first.
+`dfflibmap` with the whole library maps every register of `flop_pipeline.v` to a plain flop. It
+leaves SDFHx1 out for the scan RTL as well, whose mux goes into logic in front of DFFHQNx1, and that
+mapping must pass both proofs too.
 
 ## Scan flop and side states
 
 SDFHx1_ASAP7_75t_R stores `((SE * SI) + (!SE * D))` at the rising CLK edge. Its constrained pins
-matter in some side states only, so each `[[constrained]]` entry of its description names the pin,
-the levels of the other data and side inputs while the pin moves (`side`), and the `when` and
-`sdf_cond` that Liberty gives that state:
+matter in some side states only, so each `[[constrained]]` entry of its description names the pin
+with the `when` and `sdf_cond` that Liberty gives it. Every level of the other data and side inputs
+that the `when` allows is a side state of the entry, each is searched, and the table takes the
+slowest of them at every point:
 
-| pin | when | side levels | sdf_cond |
+| pin | when | side states | sdf_cond |
 |---|---|---|---|
-| D | `!SE` | SE = 0, SI = 0 | `SE == 1'b0` |
-| SI | `SE` | SE = 1, D = 0 | `SE == 1'b1` |
-| SE | `D * !SI` | D = 1, SI = 0 | `D == 1'b1 && SI == 1'b0` |
-| SE | `!D * SI` | D = 0, SI = 1 | `D == 1'b0 && SI == 1'b1` |
+| D | `!SE` | SI = 0, SI = 1 | `SE == 1'b0` |
+| SI | `SE` | D = 0, D = 1 | `SE == 1'b1` |
+| SE | `D * !SI` | D = 1 and SI = 0 | `D == 1'b1 && SI == 1'b0` |
+| SE | `!D * SI` | D = 0 and SI = 1 | `D == 1'b0 && SI == 1'b1` |
 
-The input that a mux leg does not select is held at 0. The stored value that a level of the pin gives
-is taken from the `next_state` of the description, so the flop starts each constraint deck at the
-value that the pin's old level selects. SE changes the stored value only where D and SI differ, and a
-side state in which the pin cannot change the stored value is refused by the description and by the
-search, before anything is simulated.
+The level of the input that the mux does not select matters. At tt_0p70v_25c, CLK 180 ps and SI 5 ps,
+the SI setup for SI falling is -27.76 ps with D at 0 and -23.41 ps with D at 1. The stored value
+that a level of the pin gives is taken from the `next_state` of the description, so the flop starts
+each constraint deck at the value that the pin's old level selects. SE changes the stored value only
+where D and SI differ, and a `when` that allows a side state in which the pin cannot change the stored
+value is refused by the description, as is such a search, before anything is simulated.
 
 Each pin gets a `setup_rising` and a `hold_rising` group for each of its side states, with the `when`
 and `sdf_cond` of the state, and then one group without `when` for tools that ignore it. That group
