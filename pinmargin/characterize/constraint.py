@@ -249,7 +249,7 @@ def slowest_point(results) -> PointResult:
 
 @dataclass(frozen=True)
 class TableJob:
-    """One constrained pin in one side state, one kind, both edges, on one grid."""
+    """One constrained pin under one when, one kind, both edges, on one grid."""
 
     entry: Constrained | None
     kind: str
@@ -262,7 +262,7 @@ def search_tables(runner: Runner, netlist_path, models, vdd: float, temp: float,
                   entry: Constrained | None = None) -> dict[tuple[str, str], ArcTables]:
     """Search every arc of one constrained pin over its transition (index_1, ps) by CLK transition (index_2, ps).
 
-    entry picks the pin and side state, by default the cell's first.
+    entry picks the pin and its when, by default the cell's first, and each table is the slowest of its side states.
     """
     jobs = [TableJob(entry, kind, index_1, index_2) for kind in kinds]
     found = search_cell_tables(runner, netlist_path, models, vdd, temp, jobs, settings, edges, cell=cell, log=log)
@@ -345,7 +345,7 @@ def seed_guess(seed: ArcTables | ConstraintTable, point: Point) -> Guess:
 
 @dataclass(frozen=True)
 class PointJob:
-    """Points of one arc of one constrained pin and side state, with the table that seeds their guesses."""
+    """Points of one arc of one constrained pin under one when, with the table that seeds their guesses."""
 
     entry: Constrained | None
     kind: str
@@ -360,8 +360,8 @@ def search_points(runner: Runner, netlist_path, models, vdd: float, temp: float,
     """Search arbitrary (pin transition, CLK transition) points of one arc side by side.
 
     With a seed (a searched arc, or a table of its written values) every point starts from the seed
-    interpolated there, or else from the settings' bracket. entry picks the pin and side state, by
-    default the cell's first.
+    interpolated there, or else from the settings' bracket. entry picks the pin and its when, by default
+    the cell's first, and each point takes the slowest of its side states.
     """
     job = PointJob(entry, kind, edge, tuple(points), seed)
     return search_point_sets(runner, netlist_path, models, vdd, temp, [job], settings, cell=cell, log=log)[0]
