@@ -150,12 +150,12 @@ def test_leakage_against_longer_window(kit, netlists, runner):
 
     # Settle ten times longer in a deck of the same template
     bench = open_testbench(fresh, models, 0.7, 25.0, CELL)
-    condition = leakage.when(bench, 0, 1, 1)
+    condition = leakage.when(bench, {"CLK": 0, "D": 1}, 1)
     deck = render(
         leakage.TEMPLATE, f"{CELL} leakage, {condition}, long window", leakage.MEASURES,
         title=bench.title(f"leakage, {condition}, long window"), models=bench.models, netlist=str(bench.netlist),
-        temp="25", vdd="0.7", data="0.7", clock="0", instance=bench.instance, initial=bench.hold_stored(1, 0),
-        clock_node=bench.clock, data_node=bench.data, output=bench.output, max_step="5p", stop="2000p", settled="1000p",
+        temp="25", vdd="0.7", sources=[f"vd {bench.data} 0 0.7", f"vclk {bench.clock} 0 0"], instance=bench.instance,
+        initial=bench.hold_stored(1, 0), output=bench.output, max_step="5p", stop="2000p", settled="1000p",
     )
     long_power = -runner.run([deck])[0]["supply_current"] * 0.7 * 1e12
     print(f"{condition}: {powers[condition]:.2f} pW against {long_power:.2f} pW over 1 to 2 ns")
