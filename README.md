@@ -45,7 +45,7 @@ Measured run times:
 | `characterize --sample ci --jobs 2` under `taskset -c 6,7`, fresh build, one process pool a job (at a7a8d89 a pool a batch) | 2 cores | 322 s (317 s with a pool a batch), 2663 decks |
 | `make library JOBS=6` at commit 096c83fcb102, empty cache, a CI run on the two other cores | 8 cores, 6 ngspice workers | 1034 s: characterisation and unseen points 829 s (8731 decks, 3358 CPU-s), library sign-off about 270 s (the sum of its check times) |
 | `make study JOBS=6` at commit a444db99afff, empty cache | 8 cores, 6 ngspice workers | ring study 620 s (499 decks), then `age` about 8 min |
-| `taskset -c 0,1 bash .ci/run` at commit 4e95c8f, clean clone, alone until its signoff step, then beside a 6-core run | 2 cores, a host whose ngspice ran 0.53 CPU-s a deck against 0.20 at c11a9d1 | about 2830 s: venv 66 s, CI sample 795 s, signoff 1155 s, pytest 814 s (one test failed, mended in 5aa940d) |
+| `taskset -c 0,1 bash .ci/run` at commit f43c5b6, clean clone, alone until its signoff step, then beside a 6-core run | 2 cores, a host whose ngspice ran 0.53 CPU-s a deck against 0.20 at c11a9d1 | about 2830 s: venv 66 s, CI sample 795 s, signoff 1155 s, pytest 814 s (one test failed, mended in 5aa940d) |
 | `taskset -c 2-7 bash .ci/run` at commit 7dbd25c, clean clone, beside the 2-core run | 6 cores, the same host | venv 68 s, CI sample 359 s, signoff 453 s, pytest 636 s (the same test failed) |
 | `make library JOBS=8` at commit e55d717, the four cells, stopped in its second corner for time | 8 cores, 8 ngspice workers | tt_0p70v_25c 1919 s (15449 decks) before the stop |
 | `pinmargin library --corners tt_0p70v_25c` at commit 9d1b9e9, the four cells, with `signoff run` on that corner | 8 cores, 8 ngspice workers | 2439 s in all, SIGNOFF PASS (arcs 97 of 97, SDFHx1 unseen worst 0.801) |
