@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 JOBS ?=
 SIGNOFF_RUN ?= signoff run signoff/pinmargin.toml
-PYTEST_RUN ?= $(BIN)/python -m pytest -q -p no:cacheprovider tests
+PYTEST_RUN ?= $(BIN)/python -m pytest -q -p no:cacheprovider --durations=20 tests
 SAMPLE_RUN ?= $(MAKE) --no-print-directory ci-sample
 REPORT ?=
 REPORT_OPTION := $(if $(REPORT),--report $(REPORT))
@@ -45,10 +45,8 @@ grids: venv
 
 # CI sample: netlists from the committed calibration, then both CI corners' Liberty
 ci-sample: venv
-	@start=$$(date +%s); \
-	$(BIN)/python -m pinmargin $(JOBS_OPTION) age --cells DFFHQNx1_ASAP7_75t_R && \
-	$(BIN)/python -m pinmargin $(JOBS_OPTION) characterize --sample ci --lib-dir build/lib/ci --unseen $(UNSEEN) $(REPORT_OPTION); \
-	status=$$?; echo "step ci-sample: $$(( $$(date +%s) - start )) s"; exit $$status
+	@scripts/timed_step ci-sample $(SHELL) -c '$(BIN)/python -m pinmargin $(JOBS_OPTION) age --cells DFFHQNx1_ASAP7_75t_R && \
+	$(BIN)/python -m pinmargin $(JOBS_OPTION) characterize --sample ci --lib-dir build/lib/ci --unseen $(UNSEEN) $(REPORT_OPTION)'
 
 # Tests: the CI sample, signoff whole, then pytest even when signoff failed, then the open items
 test: venv
@@ -61,12 +59,10 @@ test: venv
 	exit $$status
 
 signoff: venv
-	@start=$$(date +%s); $(SIGNOFF_RUN); status=$$?; \
-	echo "step signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+	@scripts/timed_step signoff $(SHELL) -c '$(SIGNOFF_RUN)'
 
 pytest: venv
-	@start=$$(date +%s); $(PYTEST_RUN); status=$$?; \
-	echo "step pytest: $$(( $$(date +%s) - start )) s"; exit $$status
+	@scripts/timed_step pytest $(SHELL) -c '$(PYTEST_RUN)'
 
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending

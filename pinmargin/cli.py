@@ -10,6 +10,7 @@ from . import config as config_module
 from .kit import KitError, check_condition
 from .calibration import CalibrationError
 from .cells import CellError
+from .jobs import TALLY
 from .netlist import NetlistError
 from .report import print_figures, run_identity
 from .ring.extract import FitError, SeriesError
@@ -320,6 +321,7 @@ def main(argv=None) -> int:
     if args.jobs is not None and args.jobs < 1:
         log("--jobs must be at least 1")
         return 2
+    started = time.monotonic()
     try:
         return args.handler(args)
     except EXPECTED as error:
@@ -329,6 +331,10 @@ def main(argv=None) -> int:
         cache = Path(args.build) / "cache.sqlite"
         log(f"interrupted: {cache} keeps {_cache_count(Path(args.build))}; run the command again to resume")
         return 130
+    finally:
+        # Give the run's ngspice total, which the CI budget report reads
+        if TALLY.simulated or TALLY.cached:
+            log(f"{TALLY.line()} in {time.monotonic() - started:.0f} s")
 
 
 if __name__ == "__main__":

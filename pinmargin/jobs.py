@@ -126,6 +126,26 @@ def _remove_if_empty(folder: Path) -> None:
         pass
 
 
+class Tally:
+    """Decks and ngspice CPU-seconds of every runner of this process."""
+
+    def __init__(self):
+        self.simulated = 0
+        self.cached = 0
+        self.cpu_seconds = 0.0
+        self.outside = 0
+
+    def line(self) -> str:
+        text = (f"ngspice: {self.simulated} decks simulated, {self.cached} read from the cache, "
+                f"{self.cpu_seconds:.1f} CPU-s")
+        if self.outside:
+            text += f", {self.outside} of the decks on an outside executor, whose CPU time is not counted"
+        return text
+
+
+TALLY = Tally()
+
+
 class Runner:
     """Runs decks through an executor; a repeated deck is read from the cache."""
 
@@ -188,6 +208,7 @@ class Runner:
                 missing.setdefault(key, []).append(index)
             else:
                 self.cached += 1
+                TALLY.cached += 1
         progress = Progress(label, len(decks), stream=open(os.devnull, "w") if self.quiet else None)
         progress.step(len(decks) - sum(len(indices) for indices in missing.values()))
         if missing:
@@ -222,9 +243,13 @@ class Runner:
                     if own:
                         values, seconds = values
                         self.cpu_seconds += seconds
+                        TALLY.cpu_seconds += seconds
+                    else:
+                        TALLY.outside += 1
                     indices = missing[key]
                     self.cache.put(key, decks[indices[0]].name, values)
                     self.simulated += 1
+                    TALLY.simulated += 1
                     for index in indices:
                         results[index] = values
                     progress.step(len(indices))

@@ -73,7 +73,7 @@ def run_library(config: dict, cells: list[str] | None, corners: list[str] | None
     folder = lib_dir or Path(config_module.require(sample, "lib_dir", "sample.library"))
     grid_dir = configured_grid_dir(config)
     setup = open_setup()
-    settings = constraint_settings(config)
+    settings = constraint_settings(config, "library")
     generator = generator_lines(identity)
 
     # Characterise each corner, then judge its tables at unseen points

@@ -41,3 +41,10 @@ def cases() -> Path:
 
 def pytest_configure(config):
     config.addinivalue_line("markers", "spice: runs ngspice")
+
+
+def pytest_terminal_summary(terminalreporter):
+    # Give the ngspice total of the in-process runners, which the CI budget report reads
+    from pinmargin.jobs import TALLY
+
+    terminalreporter.write_line(f"pinmargin tests: {TALLY.line()}")

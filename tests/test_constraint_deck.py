@@ -1,5 +1,6 @@
 # Constraint decks and their output, without ngspice
 
+import math
 import re
 from pathlib import Path
 
@@ -222,6 +223,14 @@ def test_seed_from_a_searched_arc():
     arc = constraint.ArcTables("hold", "fall", pushout, pass_fail, tuple(results), ((5.0, 60.0), (45.0, 70.0)))
 
     assert constraint.seed_guess(arc, (25.0, 5.0)) == Guess(6.0, 9.0)
+
+    # Guess a point searched for the pushout alone at its root
+    alone = list(results)
+    alone[2] = PointResult((45.0, 5.0), math.nan, 11.0, 11.0, False, (math.nan, math.nan), (10.9, 11.0), 0, 0, False,
+                           False, 0, 4, pass_fail_searched=False)
+    partial = constraint.ArcTables("hold", "fall", pushout, ConstraintTable(index, index, ((4.0, 2.0), (math.nan, 6.0))),
+                                   tuple(alone), ((5.0, 60.0), (45.0, 70.0)))
+    assert constraint.seed_guess(partial, (25.0, 5.0)) == Guess(7.5, 9.0)
     with pytest.raises(ValueError, match="a hold fall_constraint table cannot seed setup fall_constraint"):
         constraint.search_points(None, Path("/missing.sp"), "/missing.pm", VDD, 25.0, "setup", "fall", [(5.0, 5.0)],
                                  seed=arc, cell=CELL)

@@ -117,3 +117,17 @@ def test_unseen_bench_on_a_sample_of_several_cells_needs_one_of_them(monkeypatch
     assert cli.main(["--config", str(config), "--build", str(tmp_path / "build"), "bench", "constraints_unseen",
                      "--sample", "library", *option]) == 1
     assert re.search(message, capsys.readouterr().err)
+
+
+def test_pass_fail_points_of_each_sample():
+    from pinmargin import config as config_module
+    from pinmargin.characterize.sample import constraint_settings
+
+    config = config_module.load()
+    assert constraint_settings(config, "ci").pass_fail_points == "subset"
+    assert constraint_settings(config, "library").pass_fail_points == "every"
+    assert constraint_settings(config).pass_fail_points == "every"
+
+    config["sample"]["ci"]["pass_fail_points"] = "some"
+    with pytest.raises(config_module.ConfigError, match=r"\[sample.ci\].*pass_fail_points"):
+        constraint_settings(config, "ci")

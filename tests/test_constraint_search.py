@@ -6,7 +6,8 @@ import pytest
 
 from pinmargin.characterize.constraint_search import (ConstraintError, Guess, PointResult, Sample, Search, Settings,
                                                       boundary, brent, extend, finer_deck, point_search, predict,
-                                                      run_naming_failure, run_searches, table_search)
+                                                      pass_fail_points, run_naming_failure, run_searches,
+                                                      subset_indexes, table_search)
 from pinmargin.spice import Deck, SpiceError
 
 LABEL = "DFFHQNx1_ASAP7_75t_R setup rise_constraint at D 20 ps, CLK 20 ps"
@@ -406,3 +407,78 @@ def test_settings_out_of_range(options):
 def test_default_settings():
     assert (SETTINGS.pushout_fraction, SETTINGS.check_delays, SETTINGS.rail_fraction, SETTINGS.tolerance_ps,
             SETTINGS.max_steps, SETTINGS.step_ps, SETTINGS.load_ff) == (0.10, 3.0, 0.10, 0.1, 14, 1.0, 2.88)
+
+
+# Pushout alone
+
+@pytest.mark.parametrize("error", [0.0, 0.8, -2.5])
+def test_pushout_alone_matches_both_criteria(error):
+    flop = Flop(9.7, 7.2)
+    guess = Guess(7.2 + error, 9.7 + error)
+    both = search(flop, guess=guess)
+    alone, asked = drive(point_search(POINT, LABEL, SETTINGS, guess, pass_fail=False),
+                         lambda probe: flop.sample(probe.skew))
+
+    assert not alone.pass_fail_searched and both.pass_fail_searched
+    assert math.isnan(alone.pass_fail) and not alone.failed_first
+    assert straddles(alone.pushout_bracket, flop.root)
+    assert abs(alone.pushout - both.pushout) <= SETTINGS.tolerance_ps
+    assert alone.runs == len(asked) < both.runs
+    assert alone.guess() == Guess(alone.pushout, alone.pushout)
+
+
+@pytest.mark.parametrize("guess", [None, Guess(9.0, 7.5)])
+def test_pushout_alone_searches_the_pass_fail_boundary_when_the_root_fails_it(guess):
+    flop = Flop(7.2, 9.7)
+    result, _ = drive(point_search(POINT, LABEL, SETTINGS, guess, pass_fail=False),
+                      lambda probe: flop.sample(probe.skew))
+
+    assert result.pass_fail_searched and result.failed_first
+    assert result.pushout == result.pass_fail
+    assert straddles(result.pass_fail_bracket, 9.7)
+
+
+def test_pushout_alone_with_every_pushout_passing():
+    flop = Flop(-1000.0, 9.7)
+    result, _ = drive(point_search(POINT, LABEL, SETTINGS, pass_fail=False), lambda probe: flop.sample(probe.skew))
+
+    assert result.pass_fail_searched and result.failed_first and result.pushout_root is None
+    assert straddles(result.pass_fail_bracket, 9.7)
+
+
+@pytest.mark.parametrize("count, positions", [(1, [0]), (2, [0, 1]), (3, [0, 1, 2]), (4, [0, 1, 3]),
+                                              (5, [0, 2, 4]), (8, [0, 3, 7])])
+def test_subset_of_an_axis(count, positions):
+    assert subset_indexes(count) == positions
+
+
+def test_subset_of_an_empty_axis_fails():
+    with pytest.raises(ValueError):
+        subset_indexes(0)
+    with pytest.raises(ValueError, match="pass_fail_points"):
+        pass_fail_points(3, 3, "some")
+    with pytest.raises(ValueError, match="pass_fail_points"):
+        Settings(pass_fail_points="some")
+
+
+def test_table_search_with_the_pass_fail_subset():
+    index_1, index_2 = (5.0, 20.0, 80.0, 320.0), (5.0, 10.0, 40.0, 160.0, 320.0)
+    labels = [[f"D {x:g} ps, CLK {y:g} ps" for y in index_2] for x in index_1]
+    subset = Settings(pass_fail_points="subset")
+    rows, asked = drive(table_search(index_1, index_2, labels, subset),
+                        lambda probe: surface_flop(probe.point).sample(probe.skew))
+    every, every_asked = drive(table_search(index_1, index_2, labels, SETTINGS),
+                               lambda probe: surface_flop(probe.point).sample(probe.skew))
+
+    searched = {(row, column) for row, results in enumerate(rows) for column, result in enumerate(results)
+                if result.pass_fail_searched}
+    assert searched == {(row, column) for row in (0, 1, 3) for column in (0, 2, 4)}
+    for row, results in enumerate(rows):
+        for column, result in enumerate(results):
+            flop = surface_flop(result.point)
+            assert straddles(result.pushout_bracket, flop.root)
+            assert abs(result.pushout - every[row][column].pushout) <= SETTINGS.tolerance_ps
+            if result.pass_fail_searched:
+                assert straddles(result.pass_fail_bracket, flop.pass_fail)
+    print(f"pass-fail at the subset: {len(asked)} runs; at every point: {len(every_asked)} runs")
+    assert len(asked) < len(every_asked)

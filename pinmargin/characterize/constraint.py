@@ -336,10 +336,12 @@ def seed_guess(seed: ArcTables | ConstraintTable, point: Point) -> Guess:
     if not isinstance(seed, ArcTables):
         value = interpolate(table, x, y, "constraint seed")
         return Guess(value, value)
-    roots = tuple(tuple(result.guess().pushout for result in seed.points[row * len(index_2):(row + 1) * len(index_2)])
-                  for row in range(len(index_1)))
+    guesses = [[result.guess() for result in seed.points[row * len(index_2):(row + 1) * len(index_2)]]
+               for row in range(len(index_1))]
+    roots = tuple(tuple(guess.pushout for guess in row) for row in guesses)
+    boundaries = tuple(tuple(guess.pass_fail for guess in row) for row in guesses)
     where = f"{arc_name(seed.kind, seed.edge)} seed"
-    return Guess(interpolate(seed.pass_fail, x, y, where),
+    return Guess(interpolate(ConstraintTable(index_1, index_2, boundaries), x, y, where),
                  interpolate(ConstraintTable(index_1, index_2, roots), x, y, where))
 
 

@@ -15,6 +15,9 @@ class ConstraintError(CharacterizationError):
     pass
 
 
+PASS_FAIL_POINTS = ("every", "subset")
+
+
 @dataclass(frozen=True)
 class Settings:
     """Criteria, deck and search limits. Skews and times are in ps and the load in fF."""
@@ -33,6 +36,9 @@ class Settings:
     bracket_ps: tuple[float, float] = (-100.0, 150.0)
     widen_factor: float = 3.0
     widen_limit: int = 6
+    # Where a table searches the pass-fail boundary beside the pushout root: at every point, or at the
+    # first, a middle and the last index value of each axis
+    pass_fail_points: str = "every"
 
     def __post_init__(self):
         low, high = self.bracket_ps
@@ -45,6 +51,9 @@ class Settings:
             raise ValueError(f"the rail fraction must lie between 0 and 0.5, not {self.rail_fraction:g}")
         if self.tolerance_ps <= 0 or self.step_ps <= 0 or self.load_ff < 0:
             raise ValueError("the tolerance and time step must be positive and the load not negative")
+        if self.pass_fail_points not in PASS_FAIL_POINTS:
+            raise ValueError(f"pass_fail_points must be one of {', '.join(PASS_FAIL_POINTS)}, "
+                             f"not {self.pass_fail_points!r}")
         if self.max_steps < 1 or self.widen_limit < 0 or self.widen_factor <= 1:
             raise ValueError("the step limit must be at least 1, the widening limit not negative and the "
                              "widening factor above 1")
@@ -100,7 +109,8 @@ class PointResult:
     """Both boundaries of one table point in ps.
 
     pushout is the value written to Liberty. When the pass-fail boundary lies above the pushout root,
-    pushout takes the pass-fail value and failed_first is set.
+    pushout takes the pass-fail value and failed_first is set. A point searched for the pushout alone
+    has no pass-fail value (NaN) and pass_fail_searched unset.
     """
 
     point: Point
@@ -117,13 +127,16 @@ class PointResult:
     widenings: int
     runs: int
     samples: tuple[Sample, ...] = field(repr=False, default=())
+    pass_fail_searched: bool = True
 
     @property
     def stopped(self) -> bool:
         return self.pass_fail_stopped or self.pushout_stopped
 
     def guess(self) -> Guess:
-        return Guess(self.pass_fail, self.pushout if self.pushout_root is None else self.pushout_root)
+        """The boundaries to start a neighbour from; an unsearched pass-fail boundary is guessed at the root."""
+        pushout = self.pushout if self.pushout_root is None else self.pushout_root
+        return Guess(self.pass_fail if self.pass_fail_searched else pushout, pushout)
 
 
 def boundary(samples, passes: Callable[[Sample], bool]) -> Boundary:
@@ -302,15 +315,17 @@ def _pushout_search(samples: list[Sample], centre: float | None, settings: Setti
     outcome.found = found
 
 
-def point_search(point: Point, label: str, settings: Settings,
-                 guess: Guess | None = None) -> Generator[list[Probe], list[Sample], PointResult]:
-    """Search both boundaries of one point. Every yielded list of probes is one batch.
+def point_search(point: Point, label: str, settings: Settings, guess: Guess | None = None,
+                 pass_fail: bool = True) -> Generator[list[Probe], list[Sample], PointResult]:
+    """Search both boundaries of one point, or the pushout root alone. Every yielded list of probes is one batch.
 
     Without a guess the first batch is the settings' bracket, and ends that give the same state are an
-    error. With a guess the first batch holds a probe half the tolerance on each side of both guessed
-    boundaries, and a criterion whose runs do not bracket it widens by the widening factor, at most
+    error. With a guess the first batch holds a probe half the tolerance on each side of each guessed
+    boundary, and a criterion whose runs do not bracket it widens by the widening factor, at most
     widen_limit times. The pushout root (Brent's method) and the pass-fail boundary (bisection over
-    every run of the point) then advance side by side, one probe each per batch.
+    every run of the point) then advance side by side, one probe each per batch. Without pass_fail the
+    pass-fail boundary is searched only when the run at the root fails it, because the boundary then
+    lies above the root and gives the value.
     """
     samples: list[Sample] = []
     tolerance = settings.tolerance_ps
@@ -321,6 +336,25 @@ def point_search(point: Point, label: str, settings: Settings,
         if len(received) != len(probes):
             raise ConstraintError(f"{label}: {len(received)} results for {len(probes)} runs")
         samples.extend(received)
+
+    def advance(searches):
+        wanted = {}
+        for search in searches:
+            try:
+                wanted[search] = next(search)
+            except StopIteration:
+                pass
+        while wanted:
+            done = {sample.skew for sample in samples}
+            fresh = [skew for skew in dict.fromkeys(wanted.values()) if skew not in done]
+            if fresh:
+                yield from run(fresh)
+            asked, wanted = wanted, {}
+            for search in asked:
+                try:
+                    wanted[search] = next(search)
+                except StopIteration:
+                    pass
 
     # Run the bracket or the probes about the guess
     if guess is None:
@@ -334,39 +368,34 @@ def point_search(point: Point, label: str, settings: Settings,
         pass_fail_centre = pushout_centre = None
     else:
         pass_fail_centre, pushout_centre = guess.pass_fail, guess.pushout
-        yield from run(sorted({centre + side * tolerance / 2 for centre in (pass_fail_centre, pushout_centre)
-                               for side in (-1, 1)}))
+        centres = (pass_fail_centre, pushout_centre) if pass_fail else (pushout_centre,)
+        yield from run(sorted({centre + side * tolerance / 2 for centre in centres for side in (-1, 1)}))
 
-    # Advance both searches side by side
-    pushout, pass_fail = _Outcome(), _Outcome()
-    wanted = {}
-    for search in (_pushout_search(samples, pushout_centre, settings, label, pushout),
-                   _pass_fail_search(samples, pass_fail_centre, settings, label, pass_fail)):
-        try:
-            wanted[search] = next(search)
-        except StopIteration:
-            pass
-    while wanted:
-        done = {sample.skew for sample in samples}
-        fresh = [skew for skew in dict.fromkeys(wanted.values()) if skew not in done]
-        if fresh:
-            yield from run(fresh)
-        asked, wanted = wanted, {}
-        for search in asked:
-            try:
-                wanted[search] = next(search)
-            except StopIteration:
-                pass
-
-    # Take the pass-fail value where the cell fails before the pushout
+    # Advance both searches side by side, or the pushout alone
+    pushout, pass_fail_outcome = _Outcome(), _Outcome()
+    searches = [_pushout_search(samples, pushout_centre, settings, label, pushout)]
+    if pass_fail:
+        searches.append(_pass_fail_search(samples, pass_fail_centre, settings, label, pass_fail_outcome))
+    yield from advance(searches)
     pushout_bracket = None if pushout.found.failing is None else (pushout.found.failing, pushout.found.passing)
     root = None if pushout_bracket is None else pushout_bracket[1]
-    value = pass_fail.found.passing
+
+    # Search the pass-fail boundary after all where the run at the root fails it
+    searched = pass_fail or root is None or not _at(samples, root).passes
+    if not pass_fail and searched:
+        yield from advance([_pass_fail_search(samples, pass_fail_centre, settings, label, pass_fail_outcome)])
+    if not searched:
+        return PointResult(point, math.nan, root, root, False, (math.nan, math.nan), pushout_bracket, 0,
+                           pushout.steps, False, pushout.stopped, pushout.widenings, len(samples), tuple(samples),
+                           pass_fail_searched=False)
+
+    # Take the pass-fail value where the cell fails before the pushout
+    value = pass_fail_outcome.found.passing
     failed_first = root is None or value > root
     return PointResult(point, value, value if failed_first else root, root, failed_first,
-                       (pass_fail.found.failing, value), pushout_bracket, pass_fail.steps, pushout.steps,
-                       pass_fail.stopped, pushout.stopped, pushout.widenings + pass_fail.widenings, len(samples),
-                       tuple(samples))
+                       (pass_fail_outcome.found.failing, value), pushout_bracket, pass_fail_outcome.steps,
+                       pushout.steps, pass_fail_outcome.stopped, pushout.stopped,
+                       pushout.widenings + pass_fail_outcome.widenings, len(samples), tuple(samples))
 
 
 def extend(at: float, positions, values) -> float:
@@ -417,6 +446,22 @@ def predict(results: dict[tuple[int, int], PointResult], row: int, column: int, 
     return Guess(combine(lambda guess: guess.pass_fail), combine(lambda guess: guess.pushout))
 
 
+def subset_indexes(count: int) -> list[int]:
+    """The first, a middle and the last position of an axis of count index values."""
+    if count < 1:
+        raise ValueError("an axis needs at least one index value")
+    return sorted({0, (count - 1) // 2, count - 1})
+
+
+def pass_fail_points(rows: int, columns: int, where: str) -> set[tuple[int, int]]:
+    """The table points whose pass-fail boundary is searched."""
+    if where == "every":
+        return {(row, column) for row in range(rows) for column in range(columns)}
+    if where == "subset":
+        return {(row, column) for row in subset_indexes(rows) for column in subset_indexes(columns)}
+    raise ValueError(f"pass_fail_points must be one of {', '.join(PASS_FAIL_POINTS)}, not {where!r}")
+
+
 def table_search(index_1, index_2, labels, settings: Settings) -> Generator[list[Probe], list[Sample], list]:
     """Search every point of a table, each as soon as the points before it in its row and column are done.
 
@@ -426,6 +471,7 @@ def table_search(index_1, index_2, labels, settings: Settings) -> Generator[list
     results: dict[tuple[int, int], PointResult] = {}
     active: dict[tuple[int, int], tuple[Generator, list[Probe]]] = {}
     started: set[tuple[int, int]] = set()
+    pass_fail_at = pass_fail_points(len(index_1), len(index_2), settings.pass_fail_points)
 
     while True:
         # Start every point whose neighbours are done
@@ -436,7 +482,8 @@ def table_search(index_1, index_2, labels, settings: Settings) -> Generator[list
                     continue
                 started.add((row, column))
                 steps = point_search((index_1[row], index_2[column]), labels[row][column], settings,
-                                     predict(results, row, column, index_1, index_2))
+                                     predict(results, row, column, index_1, index_2),
+                                     pass_fail=(row, column) in pass_fail_at)
                 active[row, column] = (steps, next(steps))
         if not active:
             break

@@ -49,10 +49,17 @@ def generator_lines(identity: dict) -> list[str]:
             "Every value comes from ngspice runs of pinmargin on the netlist of the corner."]
 
 
-def constraint_settings(config: dict) -> Settings:
+def constraint_settings(config: dict, sample: str | None = None) -> Settings:
+    """Search settings of the configuration, with the pass-fail points of the sample when one is named."""
     section = config.get("constraint", {})
-    return Settings(pushout_fraction=float(section.get("pushout_fraction", Settings.pushout_fraction)),
-                    step_ps=float(section.get("step_ps", Settings.step_ps)))
+    points = Settings.pass_fail_points
+    if sample is not None:
+        points = config_module.sample_table(config, sample).get("pass_fail_points", points)
+    try:
+        return Settings(pushout_fraction=float(section.get("pushout_fraction", Settings.pushout_fraction)),
+                        step_ps=float(section.get("step_ps", Settings.step_ps)), pass_fail_points=points)
+    except ValueError as error:
+        raise config_module.ConfigError(f"[sample.{sample}]: {error}" if sample else str(error)) from None
 
 
 def _flip_flop(description) -> None:

@@ -30,7 +30,7 @@ def characterize_sample(config: dict, sample: str | None, cells: list[str] | Non
     setup = open_setup()
     generator = generator_lines(identity)
 
-    settings = constraint_settings(config)
+    settings = constraint_settings(config, sample)
     results = []
     for corner in corner_list:
         results += characterize_corner(setup.kit, setup.runner, build, corner, names, folder, generator,

@@ -125,7 +125,8 @@ def _constraint_tables_section(result) -> list[str]:
     lines = [f"## Setup and hold of {result.cell} at {result.corner['name']}", "",
              "Each entry is the pushout value written to Liberty and, in brackets, its gap to the pass-fail "
              "value (pushout minus pass-fail) in ps. A star marks a point where the cell failed before the "
-             "pushout was reached, so the entry is the pass-fail value.", ""]
+             "pushout was reached, so the entry is the pass-fail value. An entry without a gap was searched "
+             "for the pushout alone, and its run at the root passed the pass-fail criterion.", ""]
     for (kind, edge), arc in sorted(((arc.kind, arc.edge), arc) for arc in result.constraints.values()):
         clocks = arc.pushout.index_2
         by_point = {item.point: item for item in arc.points}
@@ -138,7 +139,8 @@ def _constraint_tables_section(result) -> list[str]:
             for clock in clocks:
                 item = by_point[data, clock]
                 star = "*" if item.failed_first else ""
-                cells.append(f"{item.pushout:.2f}{star} ({item.pushout - item.pass_fail:+.2f})")
+                gap = f" ({item.pushout - item.pass_fail:+.2f})" if item.pass_fail_searched else ""
+                cells.append(f"{item.pushout:.2f}{star}{gap}")
             lines.append(f"| {data:g} | " + " | ".join(cells) + " |")
         lines.append("")
     return lines
@@ -215,7 +217,7 @@ def plot_gaps(results, folder: Path) -> Path:
     for axis, kind in zip(axes, ("setup", "hold")):
         for result in results:
             gaps = [item.pushout - item.pass_fail for arc in result.constraints.values() if arc.kind == kind
-                    for item in arc.points]
+                    for item in arc.points if item.pass_fail_searched]
             axis.hist(gaps, bins=20, alpha=0.6, label=result.corner["name"])
         axis.set_title(f"{kind}: pushout minus pass-fail")
         axis.set_xlabel("gap (ps)")

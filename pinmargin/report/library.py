@@ -66,11 +66,12 @@ def _constraint_rows(result, judged) -> list[str]:
                 name = f"{pin} {kind} {edge}_constraint" if several else f"{kind} {edge}_constraint"
                 for entry in entries:
                     arc = result.constraints[constraint_key(entry, kind, edge)]
-                    gaps = [item.pushout - item.pass_fail for item in arc.points]
+                    gaps = [item.pushout - item.pass_fail for item in arc.points if item.pass_fail_searched]
                     condition = "" if entry.when is None else f" when {entry.when}"
                     cells = [result.corner["name"], result.cell, f"{name}{condition}", _grid_text(arc.pushout)]
                     cells += _unseen_cells(judged, kind, edge, pin, entry.when)
-                    cells += [f"{statistics.median(gaps):.2f} / {max(gaps):.2f}", str(arc.runs)]
+                    gap_text = f"{statistics.median(gaps):.2f} / {max(gaps):.2f}" if gaps else "pushout alone"
+                    cells += [gap_text, str(arc.runs)]
                     rows.append("| " + " | ".join(cells) + " |")
                 if any(entry.when for entry in entries):
                     table = result.constraints[constraint_key(entries[0], kind, edge)].pushout

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from ..config import ConfigError, require
 from ..jobs import Runner
 from ..netlist import CellNetlist
 from ..stress import BtiLaw, law_kind
@@ -16,6 +17,19 @@ KIND_INDEX = {"pbti": 1, "nbti": 2}
 
 def n_label(n: float) -> str:
     return f"n0p{round(n * 1000):03d}"
+
+
+def transient_stop_s(settings: dict, frequency_hz: float) -> float:
+    """Stop time of a timed ring: the settling and measured periods and a margin, at the fresh frequency, widened.
+
+    The last measured crossing comes (settle + periods) periods after the first rise, which falls
+    inside the first period, so the margin and the factor cover an aged or wobbled ring.
+    """
+    margin = require(settings, "stop_margin_periods", "ring")
+    factor = require(settings, "stop_factor", "ring")
+    if margin < 1 or factor < 1:
+        raise ConfigError(f"[ring] stop_margin_periods = {margin} and stop_factor = {factor} must be at least 1")
+    return (settings["settle_periods"] + settings["measure_periods"] + margin) / frequency_hz * factor
 
 
 def series_times(config: dict) -> np.ndarray:
@@ -121,6 +135,28 @@ class RingStudy:
         return figures
 
 
+def planted_series_decks(ring: Ring, config: dict, condition: Condition, overdrives: dict[str, dict[str, float]],
+                         stop_s: float, planted_n: list[float]) -> tuple[list, list]:
+    """Decks of every planted series, sensitive and insensitive at each time, with the plan of each n."""
+    settings = config["ring"]
+    times = series_times(config)
+    draws = wobble(config, ring.kind, len(times))
+    decks, plans = [], []
+    for n in planted_n:
+        laws = planted_laws(config, n)
+        plans.append((n, laws, draws))
+        for time_s, (supply, temperature) in zip(times, draws):
+            wobbled = Condition(condition.vdd * (1 + supply), condition.temp + temperature)
+            for wiring in ("sensitive", "insensitive"):
+                shifts = ring.planted_shifts(laws, overdrives[wiring], time_s, condition.vdd)
+
+                # Name the unshifted decks of t = 0 alike for every n, so that each is simulated once
+                label = f"t {time_s:.4g} s" if time_s == 0 else f"n {n:.4f} t {time_s:.4g} s"
+                decks.append(ring.transient_deck(wiring, wobbled, shifts, stop_s, settings["step_ps"],
+                                                 settings["settle_periods"], settings["measure_periods"], label))
+    return decks, plans
+
+
 def _fit_or_failure(times, shift_mv, what: str, failures: list[str]) -> PowerLaw | None:
     try:
         return fit_power_law(times, shift_mv)
@@ -149,7 +185,7 @@ def run_ring_study(kind: str, config: dict, cell: CellNetlist, models: str, cond
     if not stressed:
         raise RuntimeError(f"{kind}: no {ring.polarity} device of the stopped sensitive ring is stressed")
     enable_device = ring.enable_device("insensitive")
-    stop_s = (settle + periods + 3) / probe_result["freq"] * 1.25
+    stop_s = transient_stop_s(settings, probe_result["freq"])
     log(f"{kind}: stressed {ring.polarity} devices {', '.join(stressed)}; fresh ring at "
         f"{probe_result['freq'] * 1e-9:.4f} GHz; transient stop {stop_s * 1e9:.3f} ns")
 
@@ -193,18 +229,8 @@ def run_ring_study(kind: str, config: dict, cell: CellNetlist, models: str, cond
 
     # Simulate every planted series
     times = series_times(config)
-    series_decks = []
-    plans = []
-    draws = wobble(config, kind, len(times))
-    for n in (planted_n or settings["planted_n"]) if series else []:
-        laws = planted_laws(config, n)
-        plans.append((n, laws, draws))
-        for time_s, (supply, temperature) in zip(times, draws):
-            wobbled = Condition(condition.vdd * (1 + supply), condition.temp + temperature)
-            for wiring in ("sensitive", "insensitive"):
-                shifts = ring.planted_shifts(laws, overdrives[wiring], time_s, condition.vdd)
-                series_decks.append(ring.transient_deck(wiring, wobbled, shifts, stop_s, step_ps, settle, periods,
-                                                        f"n {n:.4f} t {time_s:.4g} s"))
+    series_decks, plans = planted_series_decks(ring, config, condition, overdrives, stop_s,
+                                               (planted_n or settings["planted_n"]) if series else [])
     series_results = runner.run(series_decks, label=f"{kind} series")
 
     # Extract and fit each series

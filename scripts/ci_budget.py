@@ -1,0 +1,318 @@
+#!/usr/bin/env python3
+# CI budget report
+
+import argparse
+import json
+import platform
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+STEP_LINE = re.compile(r"^step (\S+): (\d+) s, ([\d.]+) CPU-s, exit (\d+)$")
+CI_STEP_LINE = re.compile(r"^== (.+): (\d+) s$")
+CI_TOTAL_LINE = re.compile(r"^== CI total: (\d+) s$")
+NGSPICE_LINE = re.compile(r"ngspice: (\d+) decks simulated, (\d+) read from the cache, ([\d.]+) CPU-s(?: in (\d+) s)?")
+DURATION_LINE = re.compile(r"^([\d.]+)s (setup|call|teardown)\s+(\S+)$")
+PYTEST_SUMMARY = re.compile(r"^=*\s*(.*\d+ passed.*) in ([\d.]+)s")
+STEPS = ("ci-sample", "signoff", "pytest")
+SAMPLE_RUNS = re.compile(r"simulated (\d+) decks and read (\d+) from the cache, in (\d+) s wall time and (\d+) "
+                         r"CPU-seconds of ngspice on (\d+) workers")
+SAMPLE_POINTS = re.compile(r"took ([\d.]+) runs a point for both criteria together, over (\d+) points")
+UNSEEN_ROW = re.compile(r"^\| \S+ \| \S+ \S+ \| [\d.]+ \| .* \| ([\d.]+) \|$")
+BUDGET_S = 20 * 60
+CORES = 2
+SURROGATE_BISECTIONS = 4 * (48 + 8)
+
+
+class BudgetError(RuntimeError):
+    pass
+
+
+@dataclass
+class Ngspice:
+    decks: int = 0
+    cached: int = 0
+    cpu_s: float = 0.0
+    wall_s: float | None = None
+
+    def add(self, match: re.Match) -> None:
+        self.decks += int(match.group(1))
+        self.cached += int(match.group(2))
+        self.cpu_s += float(match.group(3))
+        if match.group(4) is not None:
+            self.wall_s = (self.wall_s or 0.0) + float(match.group(4))
+
+
+@dataclass
+class Step:
+    name: str
+    wall_s: int
+    cpu_s: float | None
+    status: int
+    ngspice: Ngspice = field(default_factory=Ngspice)
+
+
+@dataclass
+class CiLog:
+    commit: str
+    cores: str
+    venv_s: int
+    total_s: int
+    steps: dict[str, Step]
+    durations: list[tuple[float, str, str]]
+    pytest_summary: str
+
+
+def read_log(path: Path) -> CiLog:
+    """Step times, ngspice totals and the slowest tests from the output of .ci/run."""
+    if not path.is_file():
+        raise BudgetError(f"{path}: no CI log")
+    lines = path.read_text(errors="replace").splitlines()
+    commit = cores = None
+    venv_s = total_s = None
+    steps: dict[str, Step] = {}
+    pending = Ngspice()
+    durations = []
+    in_durations = False
+    summary = None
+    for line in lines:
+        text = line.strip()
+        if text.startswith("commit: "):
+            commit = text.split(None, 1)[1]
+        elif text.startswith("cores: "):
+            cores = text.split(None, 1)[1]
+        if match := CI_TOTAL_LINE.match(text):
+            total_s = int(match.group(1))
+        elif (match := CI_STEP_LINE.match(text)) and match.group(1) == "python venv":
+            venv_s = int(match.group(2))
+        if match := NGSPICE_LINE.search(text):
+            pending.add(match)
+        if match := STEP_LINE.match(text):
+            name = match.group(1)
+            steps[name] = Step(name, int(match.group(2)), float(match.group(3)), int(match.group(4)), pending)
+            pending = Ngspice()
+        if "slowest" in text and "durations" in text and text.startswith("="):
+            in_durations = True
+            continue
+        if in_durations:
+            if match := DURATION_LINE.match(text):
+                durations.append((float(match.group(1)), match.group(2), match.group(3)))
+                continue
+            if text and not text.startswith("(") and not text.startswith("="):
+                raise BudgetError(f"{path}: unreadable line in the slowest durations: {text!r}")
+            if text.startswith("="):
+                in_durations = False
+        if match := PYTEST_SUMMARY.match(text):
+            summary = f"{match.group(1).strip(' =')} in {float(match.group(2)):.0f} s"
+
+    missing = [name for name, value in (("commit", commit), ("cores", cores), ("python venv step", venv_s),
+                                        ("CI total", total_s), ("pytest summary", summary)) if value is None]
+    missing += [f"step {name}" for name in STEPS if name not in steps]
+    if not durations:
+        missing.append("slowest durations")
+    if missing:
+        raise BudgetError(f"{path}: the CI log has no {', '.join(missing)}")
+    return CiLog(commit, cores, venv_s, total_s, steps, durations, summary)
+
+
+@dataclass
+class Bench:
+    name: str
+    corner: str
+    ngspice: Ngspice
+
+
+def read_benches(folder: Path) -> list[Bench]:
+    """The ngspice total of every command bench run under a signoff output folder."""
+    benches = []
+    for log in sorted(folder.glob("spec/*/*/command.log")):
+        matches = [match for line in log.read_text(errors="replace").splitlines()
+                   if (match := NGSPICE_LINE.search(line))]
+        if not matches:
+            raise BudgetError(f"{log}: the bench printed no ngspice total")
+        total = Ngspice()
+        for match in matches:
+            total.add(match)
+        benches.append(Bench(log.parent.parent.name, log.parent.name, total))
+    return benches
+
+
+def read_signoff(folder: Path) -> tuple[dict, list[Bench], dict[str, list[Bench]]]:
+    report = folder / "report.json"
+    if not report.is_file():
+        raise BudgetError(f"{report}: no signoff report")
+    try:
+        data = json.loads(report.read_text())
+        checks = {name: (check["status"], float(check["seconds"]), len(check["items"]))
+                  for name, check in data["checks"].items()}
+    except (ValueError, KeyError, TypeError) as error:
+        raise BudgetError(f"{report}: unreadable signoff report ({error})") from None
+    benches = read_benches(folder)
+    if not benches:
+        raise BudgetError(f"{folder}: no bench logs under spec/")
+    faults = {run.parent.name: read_benches(run) for run in sorted(folder.glob("faults/*/run"))}
+    return checks, benches, faults
+
+
+@dataclass
+class SampleCost:
+    decks: int
+    cpu_s: float
+    runs_a_point: float
+    points: int
+    unseen_runs_a_point: float
+
+    @property
+    def cpu_a_deck(self) -> float:
+        return self.cpu_s / self.decks
+
+
+def read_sample(path: Path) -> SampleCost:
+    """Decks, CPU-seconds and runs a point of the CI sample from its report."""
+    if not path.is_file():
+        raise BudgetError(f"{path}: no CI sample report")
+    text = path.read_text()
+    runs = SAMPLE_RUNS.search(text)
+    points = SAMPLE_POINTS.search(text)
+    unseen = [float(match.group(1)) for line in text.splitlines() if (match := UNSEEN_ROW.match(line))]
+    if not runs or not points:
+        raise BudgetError(f"{path}: the CI sample report gives no runs or no runs a point")
+    if int(runs.group(1)) == 0:
+        raise BudgetError(f"{path}: the CI sample simulated no decks")
+    return SampleCost(int(runs.group(1)), float(runs.group(4)), float(points.group(1)), int(points.group(2)),
+                      sum(unseen) / len(unseen) if unseen else float("nan"))
+
+
+def additions(sample: SampleCost, log: CiLog, checks: dict, benches: list[Bench]) -> list[tuple[str, float, str]]:
+    """The 2-core seconds that the planned parts of the CI sample would add, from this run's costs."""
+    step = log.steps["ci-sample"]
+    unseen = [bench for bench in benches if bench.name == "constraints_unseen"]
+    unseen_s = sum(bench.ngspice.wall_s or 0 for bench in unseen) / max(1, len(unseen))
+    arcs_s = checks.get("arcs", ("", 0.0, 0))[1] / 2
+    cell_s = step.wall_s / 2 + unseen_s + arcs_s
+    pushout_runs = sample.unseen_runs_a_point if sample.unseen_runs_a_point == sample.unseen_runs_a_point \
+        else sample.runs_a_point
+    surrogate_s = SURROGATE_BISECTIONS * pushout_runs * sample.cpu_a_deck / CORES
+    basis = (f"half the CI sample step, one constraints_unseen bench ({unseen_s:.0f} s) and half the arcs check "
+             f"({arcs_s:.0f} s), DFFHQNx1 at one corner")
+    return [
+        ("DHLx1 at tt_0p70v_125c_10y_held1, four tables", cell_s, basis),
+        ("ICGx1 at tt_0p70v_125c_10y_held1, four ENA tables", cell_s, basis),
+        ("surrogate of DFFHQNx1 held at 1, four tables", surrogate_s,
+         f"{SURROGATE_BISECTIONS} bisections at {pushout_runs:.1f} runs (pushout alone, the unseen points' rate) "
+         f"and {sample.cpu_a_deck:.2f} CPU-s a deck on {CORES} cores"),
+    ]
+
+
+def cpu_model() -> str:
+    try:
+        for line in Path("/proc/cpuinfo").read_text().splitlines():
+            if line.startswith("model name"):
+                return line.split(":", 1)[1].strip()
+    except OSError:
+        pass
+    return platform.processor() or platform.machine()
+
+
+def ngspice_cells(ngspice: Ngspice) -> str:
+    return f"{ngspice.decks} | {ngspice.cpu_s:.0f}"
+
+
+def budget_section(log: CiLog, planned: list[tuple[str, float, str]]) -> str:
+    total = log.total_s + sum(seconds for _, seconds, _ in planned)
+    rows = [f"| {name} | {seconds:.0f} | {basis} |" for name, seconds, basis in planned]
+    text = ("| part | 2-core s | estimated from |\n|---|---|---|\n" + "\n".join(rows) + "\n\n"
+            f"With these parts CI would take about {total:.0f} s on 2 cores of this machine, against the budget of "
+            f"{BUDGET_S} s. ")
+    if total <= BUDGET_S:
+        return text + "It fits.\n"
+    if log.total_s > BUDGET_S:
+        return text + (f"The CI of this commit alone takes {log.total_s} s, so it does not fit even with every "
+                       "planned part in the library job; the ring series, the tests and the CI sample must come "
+                       "down first.\n")
+    moved, remaining = [], total
+    for name, seconds, _ in sorted(planned, key=lambda part: -part[1]):
+        if remaining <= BUDGET_S:
+            break
+        moved.append(f"{name} ({seconds:.0f} s)")
+        remaining -= seconds
+    return text + f"To fit, these would move to the library job: {', '.join(moved)}.\n"
+
+
+def write_report(log: CiLog, checks: dict, benches: list[Bench], faults: dict[str, list[Bench]], log_name: str,
+                 machine: str, sample: SampleCost) -> str:
+    # Count the benches' and faults' runs in the signoff step, because they print into their own logs
+    for bench in benches + [bench for fault in faults.values() for bench in fault]:
+        log.steps["signoff"].ngspice.decks += bench.ngspice.decks
+        log.steps["signoff"].ngspice.cpu_s += bench.ngspice.cpu_s
+    rows = [f"| python venv | {log.venv_s} | | | |"]
+    for name in STEPS:
+        step = log.steps[name]
+        rows.append(f"| {name} | {step.wall_s} | {step.cpu_s:.0f} | {ngspice_cells(step.ngspice)} |")
+    rows.append(f"| CI total | {log.total_s} | | | |")
+    check_rows = [f"| {name} | {status} | {seconds:.0f} | {items} |" for name, (status, seconds, items) in checks.items()]
+    bench_rows = [f"| {bench.name} | {bench.corner} | {bench.ngspice.wall_s or 0:.0f} | {ngspice_cells(bench.ngspice)} |"
+                  for bench in benches]
+    fault_rows = [f"| {fault} | {bench.name} | {bench.ngspice.wall_s or 0:.0f} | {ngspice_cells(bench.ngspice)} |"
+                  for fault, fault_benches in faults.items() for bench in fault_benches]
+    slowest = sorted(log.durations, reverse=True)[:20]
+    test_rows = [f"| {test} | {phase} | {seconds:.1f} |" for seconds, phase, test in slowest]
+    return (
+        "# CI budget\n\n"
+        f"This file is generated by `scripts/ci_budget.py` from `{log_name}`, the output of "
+        f"`taskset -c 0,1 bash .ci/run` on a clean clone at commit {log.commit}, and from that clone's "
+        f"`build/signoff/pinmargin`; edit the generator, not the file. The machine is {machine} "
+        f"(the run saw {log.cores}).\n\n"
+        "## Steps\n\n"
+        "CPU-seconds count every process a step ran. The ngspice columns count the decks that the project's own "
+        "commands simulated and their ngspice CPU-seconds; signoff's own simulations (the arcs check) are in the "
+        "step's CPU-seconds only.\n\n"
+        "| step | wall s | CPU-s | ngspice decks | ngspice CPU-s |\n|---|---|---|---|---|\n"
+        + "\n".join(rows) + "\n\n"
+        f"pytest: {log.pytest_summary}.\n\n"
+        "## Signoff checks\n\n"
+        "Signoff runs its checks side by side, so their wall times overlap and add up to more than the step.\n\n"
+        "| check | status | wall s | items |\n|---|---|---|---|\n" + "\n".join(check_rows) + "\n\n"
+        "## Benches\n\n"
+        "Each command bench of the spec check, at each signoff condition. Wall time is the bench command's own.\n\n"
+        "| bench | condition | wall s | ngspice decks | ngspice CPU-s |\n|---|---|---|---|---|\n"
+        + "\n".join(bench_rows) + "\n\n"
+        "The fault check runs a bench again on a patched copy:\n\n"
+        "| fault | bench | wall s | ngspice decks | ngspice CPU-s |\n|---|---|---|---|---|\n"
+        + ("\n".join(fault_rows) if fault_rows else "| none | | | | |") + "\n\n"
+        "## Budget for what comes\n\n"
+        f"The CI sample took {sample.runs_a_point:.1f} runs a point for both criteria over {sample.points} points, "
+        f"and the unseen points {sample.unseen_runs_a_point:.1f} runs a point under the pushout alone, at "
+        f"{sample.cpu_a_deck:.2f} CPU-seconds a deck. Each new cell is taken to cost what DFFHQNx1 costs at one "
+        "corner, until its own search is measured.\n\n"
+        + budget_section(log, additions(sample, log, checks, benches)) + "\n"
+        "## Slowest tests\n\n"
+        "| test | phase | s |\n|---|---|---|\n" + "\n".join(test_rows) + "\n"
+    )
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser(description="Write the CI budget report from a 2-core CI run")
+    parser.add_argument("--log", type=Path, required=True, help="output of taskset -c 0,1 bash .ci/run")
+    parser.add_argument("--signoff", type=Path, required=True, help="build/signoff/pinmargin of the same clone")
+    parser.add_argument("--sample-report", type=Path, required=True,
+                        help="build/reports/ci_sample.md of the same clone")
+    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "reports" / "ci_budget.md")
+    args = parser.parse_args()
+    try:
+        log = read_log(args.log)
+        checks, benches, faults = read_signoff(args.signoff)
+        sample = read_sample(args.sample_report)
+    except BudgetError as error:
+        print(f"ci budget: {error}", file=sys.stderr)
+        return 1
+    args.output.write_text(write_report(log, checks, benches, faults, args.log.name, cpu_model(), sample))
+    print(f"ci budget: written to {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,163 @@
+# CI budget report and step timer
+
+import importlib.util
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "ci_budget"
+SCRIPT = ROOT / "scripts" / "ci_budget.py"
+
+
+def budget(tmp_path, log=CASE / "ci.log", signoff=CASE / "signoff", sample=CASE / "ci_sample.md"):
+    output = tmp_path / "ci_budget.md"
+    result = subprocess.run([sys.executable, str(SCRIPT), "--log", str(log), "--signoff", str(signoff),
+                             "--sample-report", str(sample), "--output", str(output)], capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    return result, output
+
+
+@pytest.fixture(scope="module")
+def generator():
+    spec = importlib.util.spec_from_file_location("ci_budget", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules["ci_budget"] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_report_from_a_ci_log(tmp_path):
+    result, output = budget(tmp_path)
+    assert result.returncode == 0
+    text = output.read_text()
+    assert "commit 0123456789ab" in text
+    assert "| ci-sample | 795 | 1460 | 2663 | 1412 |" in text
+    assert "| signoff | 1155 | 2211 | 113 | 1130 |" in text
+    assert "| pytest | 814 | 1580 | 812 | 401 |" in text
+    assert "| ring_pbti | tt_0p70v_25c_temp_125_vdd_1.0 | 619 | 113 | 1130 |" in text
+    assert "| swapped_subtraction_pbti | ring_pbti | 2 | 0 | 0 |" in text
+    assert "1235 passed, 1 xfailed in 810 s" in text
+
+    # Sort the tests by time, whatever order pytest printed them in
+    rows = [line for line in text.splitlines() if line.startswith("| tests/")]
+    assert [float(row.split("|")[3]) for row in rows] == [41.2, 12.5, 3.0]
+
+
+@pytest.mark.parametrize("dropped, message", [
+    ("step signoff:", "step signoff"),
+    ("commit:", "commit"),
+    ("slowest 20 durations", "slowest durations"),
+    ("== CI total", "CI total"),
+])
+def test_log_without_a_section_fails(tmp_path, dropped, message):
+    log = tmp_path / "ci.log"
+    log.write_text("".join(line for line in (CASE / "ci.log").read_text().splitlines(keepends=True)
+                           if dropped not in line))
+    result, output = budget(tmp_path, log=log)
+    assert result.returncode == 1 and message in result.stderr
+    assert not output.exists()
+
+
+def test_garbled_duration_line_fails(tmp_path):
+    log = tmp_path / "ci.log"
+    log.write_text((CASE / "ci.log").read_text().replace("12.50s setup    tests", "12.50 seconds of tests"))
+    result, _ = budget(tmp_path, log=log)
+    assert result.returncode == 1 and "unreadable line" in result.stderr
+
+
+def test_missing_inputs_fail(tmp_path):
+    result, _ = budget(tmp_path, log=tmp_path / "none.log")
+    assert result.returncode == 1 and "no CI log" in result.stderr
+
+    signoff = tmp_path / "signoff"
+    shutil.copytree(CASE / "signoff", signoff)
+    (signoff / "report.json").unlink()
+    result, _ = budget(tmp_path, signoff=signoff)
+    assert result.returncode == 1 and "no signoff report" in result.stderr
+
+
+def test_bench_without_ngspice_total_fails(tmp_path):
+    signoff = tmp_path / "signoff"
+    shutil.copytree(CASE / "signoff", signoff)
+    for log in signoff.glob("spec/*/*/command.log"):
+        log.write_text("n_error_n0p200 = 0.0054\n")
+    result, _ = budget(tmp_path, signoff=signoff)
+    assert result.returncode == 1 and "no ngspice total" in result.stderr
+
+
+def test_garbled_signoff_report_fails(tmp_path):
+    signoff = tmp_path / "signoff"
+    shutil.copytree(CASE / "signoff", signoff)
+    (signoff / "report.json").write_text('{"checks": {"arcs": {"status": "pass"}}}')
+    result, _ = budget(tmp_path, signoff=signoff)
+    assert result.returncode == 1 and "unreadable signoff report" in result.stderr
+
+
+def test_timed_step_passes_the_status_and_counts_child_cpu():
+    script = ROOT / "scripts" / "timed_step"
+    busy = subprocess.run([str(script), "busy", sys.executable, "-c", "sum(range(3 * 10**7))"],
+                          capture_output=True, text=True)
+    assert busy.returncode == 0
+    words = busy.stdout.split()
+    assert words[:2] == ["step", "busy:"] and float(words[4]) > 0.1 and words[-1] == "0"
+
+    failed = subprocess.run([str(script), "failed", "false"], capture_output=True, text=True)
+    assert failed.returncode == 1 and failed.stdout.strip().endswith("exit 1")
+
+    usage = subprocess.run([str(script), "alone"], capture_output=True, text=True)
+    assert usage.returncode == 2 and "usage" in usage.stderr
+
+
+def test_sample_report_missing_or_garbled_fails(tmp_path):
+    result, _ = budget(tmp_path, sample=tmp_path / "none.md")
+    assert result.returncode == 1 and "no CI sample report" in result.stderr
+
+    garbled = tmp_path / "ci_sample.md"
+    garbled.write_text((CASE / "ci_sample.md").read_text().replace("runs a point for both criteria", "runs"))
+    result, _ = budget(tmp_path, sample=garbled)
+    assert result.returncode == 1 and "no runs a point" in result.stderr
+
+
+def test_surrogate_by_hand(generator):
+    sample = generator.SampleCost(decks=1000, cpu_s=500.0, runs_a_point=13.0, points=176, unseen_runs_a_point=12.0)
+    log = generator.read_log(CASE / "ci.log")
+    planned = generator.additions(sample, log, {"arcs": ("pass", 600.0, 35)}, [])
+    surrogate = planned[2][1]
+    assert surrogate == pytest.approx(224 * 12.0 * 0.5 / 2)
+    assert planned[0][1] == pytest.approx(795 / 2 + 0 + 300)
+
+
+def test_budget_verdicts(generator):
+    log = generator.read_log(CASE / "ci.log")
+
+    # Fit, just past the budget, and a CI that is over the budget alone
+    log.total_s = 1000
+    assert "It fits" in generator.budget_section(log, [("a", 100.0, ""), ("b", 100.0, "")])
+    over = generator.budget_section(log, [("small", 90.0, ""), ("large", 111.0, "")])
+    assert "would move to the library job: large (111 s)." in over
+    over = generator.budget_section(log, [("large", 111.0, ""), ("small", 90.0, "")])
+    assert "would move to the library job: large (111 s)." in over
+    log.total_s = 1201
+    assert "does not fit even with every planned part" in generator.budget_section(log, [("a", 1.0, "")])
+
+
+def test_command_total_reads_back(tmp_path, generator):
+    result = subprocess.run([sys.executable, "-m", "pinmargin", "--build", str(tmp_path / "build"), "inverter"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    match = generator.NGSPICE_LINE.search(result.stderr.splitlines()[-1])
+    assert match and match.group(1) == "3" and match.group(2) == "0" and float(match.group(3)) > 0
+
+
+def test_tally_line():
+    from pinmargin.jobs import Tally
+
+    tally = Tally()
+    tally.simulated, tally.cached, tally.cpu_seconds = 5, 2, 3.25
+    assert tally.line() == "ngspice: 5 decks simulated, 2 read from the cache, 3.2 CPU-s"
+    tally.outside = 1
+    assert tally.line().endswith(", 1 of the decks on an outside executor, whose CPU time is not counted")

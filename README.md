@@ -133,6 +133,15 @@ offset (within 2 K) from a seeded generator. The threshold shift is `(D_sens - D
 `A * t^n + B` is fitted with lmfit. The sensitive ring alone is fitted too, to show the effect of
 the offsets without the subtraction.
 
+A ring transient starts from alternating node voltages, runs at a 1 ps step, and takes the period
+over 4 rising crossings of the first stage output after 2 of settling. It stops at (2 + 4 + 1) fresh
+periods times 1.1 (`[ring] stop_margin_periods` and `stop_factor`), because the seventh rise of the
+slowest ring of the benches came 6.27 fresh periods after the start. The time step is bounded by the
+1 ps of `.tran`, so a later stop leaves every figure as it is. The unshifted decks of t = 0 are
+simulated once for the three n. `scripts/ring_window_study.py` compares the earlier stop with this
+one, figure by figure, and shorter windows and a 2 ps step against the configured ones, and writes
+`doc/reports/ring_window.md`.
+
 ## Supply study and calibration
 
 The study runs the planted series at 0.7, 0.8, 0.9 and 1.0 V, each stressed and measured at its own
@@ -266,6 +275,12 @@ is reached, the table takes the pass-fail value. A bracket whose ends give the s
 error. A point starts from a guess taken from its finished neighbours and widens its bracket a
 limited number of times. Liberty carries the pushout tables as `setup_rising` and `hold_rising` of
 D, with `related_pin : "CLK"`. Constraint decks run at a 2 ps step (`[constraint] step_ps`).
+
+The CI sample searches the pass-fail boundary at the first, a middle and the last index value of each
+axis (`[sample.ci] pass_fail_points = "subset"`) and the pushout root alone at the other points. Where
+the run at the root fails the pass-fail criterion there, the boundary lies above the root, so it is
+searched after all and gives the value. The report gives the gap where the boundary was searched.
+`make library` searches both at every point.
 
 The grid of each timing group starts at 5, 40 and 320 ps of D and CLK transition, and `make grids`
 adds index values at tt_0p70v_25c as for the delay grid. The grids are committed as
@@ -450,4 +465,23 @@ DC shift, must make `pinmargin check-stress` fail.
 | `doc/reports/library.md` | the last `make library` run: every arc at every TT corner, its runs and times, and the library sign-off verdict |
 | `doc/reports/ci_sample.md` | the CI sample's tables beside the kit's, the grid, pin capacitance, leakage and the ageing ratios |
 | `lib/ci/*.lib` | the CI sample's Liberty |
+| `doc/reports/ci_budget.md` | wall time, CPU-seconds and decks of each CI step, signoff check and bench on 2 cores, the slowest tests, and the budget for the parts to come |
+| `doc/reports/ring_window.md` | the ring benches' figures under the earlier and the configured stop, and under shorter windows and a 2 ps step |
 | `doc/design_review.rst` | failing cases of the design and the tests that cover them |
+
+## CI budget
+
+CI must end within 60 minutes on a 2-core machine, and machines of this kind differ in speed by about
+3 times, so it is held to 20 minutes under `taskset -c 0,1` on the machine it is timed on. Each step
+of `make test` runs under `scripts/timed_step`, which prints its wall time and the CPU time of every
+process it ran, every `pinmargin` command ends with its decks and ngspice CPU-seconds, and pytest
+prints its 20 slowest tests and the ngspice total of its in-process runners. From the output of a
+clean 2-core run and that clone's signoff folder and CI sample report,
+
+    taskset -c 0,1 bash .ci/run 2>&1 | tee ci.log
+    .venv/bin/python scripts/ci_budget.py --log ci.log --signoff build/signoff/pinmargin \
+        --sample-report build/reports/ci_sample.md --output doc/reports/ci_budget.md
+
+writes `doc/reports/ci_budget.md`, which also estimates what DHLx1, ICGx1 and the surrogate will add
+from the measured costs. Signoff's own simulations (the arcs check) count in the step's CPU-seconds
+only.
