@@ -4,7 +4,8 @@ Design review
 Each row is a case in which the design failed or could fail, with its severity, the fix and the test
 or run that covers it. R1 to R11 come from the first review of the plan, S1 to S7 from the work on Release 1, T1 to T5
 from the review of the Release 2 plan, U1 to U5 from the review of the remaining cells and the surrogate, and
-V1 and V2 from the work on the falling-edge and x3 flops, and X1 to X3 from the work on the scan flop.
+V1 and V2 from the work on the falling-edge and x3 flops, X1 to X3 from the work on the scan flop, and W7
+from the review of the CI budget.
 "Not built yet" means the part comes in a later release and the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -207,11 +208,14 @@ V1 and V2 from the work on the falling-edge and x3 flops, and X1 to X3 from the 
        CI corners with the surrogate came to 61 to 72 minutes on 2 cores.
      - high
      - In CI the pass-fail criterion runs at a 3x3 subset of each table and the pushout alone
-       elsewhere. DHLx1 and ICGx1 join CI at the aged corner only, in a configuration of their own,
-       after one search of each is timed. Not built yet (``plan:cell:DHLx1_ASAP7_75t_R``,
-       ``plan:cell:ICGx1_ASAP7_75t_R``, ``plan:constraint_budget``).
-     - ``taskset -c 0,1 bash .ci/run`` step times and the runs a point of ``doc/reports/ci_sample.md``,
-       once the latch and the clock gate join the CI sample.
+       elsewhere (``[sample.ci] pass_fail_points``); a point whose run at the root fails pass-fail
+       searches the boundary after all. DHLx1 and ICGx1 join CI at the aged corner only, in a
+       configuration of their own, after one search of each is timed. Not built yet
+       (``plan:cell:DHLx1_ASAP7_75t_R``, ``plan:cell:ICGx1_ASAP7_75t_R``, ``plan:constraint_budget``).
+     - ``tests/test_constraint_search.py`` (the pushout alone against both criteria, the fallback
+       where the cell fails first, the subset of a table); ``taskset -c 0,1 bash .ci/run`` step times
+       and the runs a point of ``doc/reports/ci_sample.md``, once the latch and the clock gate join
+       the CI sample.
    * - U2
      - The surrogate's ageing states spanned supplies of 0.63 to 0.77 V, but the surrogate has no
        supply input, and the supply moves clock-to-QN more than ten years of ageing.
@@ -298,4 +302,15 @@ V1 and V2 from the work on the falling-edge and x3 flops, and X1 to X3 from the 
        searched, and the table takes the slowest at every point, as the delay tables do.
      - ``tests/test_scan_flop.py`` (the side states of each entry, the slowest point in both orders)
        and ``signoff run`` on the tt_0p70v_25c library written after the fix.
-
+   * - W7
+     - The CI budget assumed one machine's 2-core speed. A clean 2-core CI of the three-flop release
+       took 913 s on one machine of this kind and 2960 s on another, alone, so the latch, the clock
+       gate and the surrogate would take CI past 60 minutes on the slower one.
+     - high
+     - CI is held to 20 minutes on 2 cores on the machine it is timed on. ``scripts/ci_budget.py``
+       reports every step, check and bench from a 2-core run. The ring transients stop at 7.7 fresh
+       periods instead of 11.25 with every figure unchanged, the t = 0 decks are simulated once for
+       the three n, and the CI sample searches pass-fail at a 3x3 subset of each table.
+     - ``tests/test_ci_budget.py``, ``tests/test_ring_stop.py``; ``doc/reports/ring_window.md``
+       (both stop rules, figure by figure); ``doc/reports/ci_budget.md`` from a ``taskset -c 0,1``
+       run.

@@ -20,7 +20,7 @@ PYTEST_SUMMARY = re.compile(r"^=*\s*(.*\d+ passed.*) in ([\d.]+)s")
 STEPS = ("ci-sample", "signoff", "pytest")
 SAMPLE_RUNS = re.compile(r"simulated (\d+) decks and read (\d+) from the cache, in (\d+) s wall time and (\d+) "
                          r"CPU-seconds of ngspice on (\d+) workers")
-SAMPLE_POINTS = re.compile(r"took ([\d.]+) runs a point for both criteria together, over (\d+) points")
+SAMPLE_POINTS = re.compile(r"took ([\d.]+) runs a point over (\d+) points, with the pass-fail boundary searched")
 UNSEEN_ROW = re.compile(r"^\| \S+ \| \S+ \S+ \| [\d.]+ \| .* \| ([\d.]+) \|$")
 BUDGET_S = 20 * 60
 CORES = 2
@@ -284,7 +284,7 @@ def write_report(log: CiLog, checks: dict, benches: list[Bench], faults: dict[st
         "| fault | bench | wall s | ngspice decks | ngspice CPU-s |\n|---|---|---|---|---|\n"
         + ("\n".join(fault_rows) if fault_rows else "| none | | | | |") + "\n\n"
         "## Budget for what comes\n\n"
-        f"The CI sample took {sample.runs_a_point:.1f} runs a point for both criteria over {sample.points} points, "
+        f"The CI sample took {sample.runs_a_point:.1f} runs a point over {sample.points} points, "
         f"and the unseen points {sample.unseen_runs_a_point:.1f} runs a point under the pushout alone, at "
         f"{sample.cpu_a_deck:.2f} CPU-seconds a deck. Each new cell is taken to cost what DFFHQNx1 costs at one "
         "corner, until its own search is measured.\n\n"

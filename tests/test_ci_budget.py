@@ -117,7 +117,7 @@ def test_sample_report_missing_or_garbled_fails(tmp_path):
     assert result.returncode == 1 and "no CI sample report" in result.stderr
 
     garbled = tmp_path / "ci_sample.md"
-    garbled.write_text((CASE / "ci_sample.md").read_text().replace("runs a point for both criteria", "runs"))
+    garbled.write_text((CASE / "ci_sample.md").read_text().replace("runs a point over", "runs over"))
     result, _ = budget(tmp_path, sample=garbled)
     assert result.returncode == 1 and "no runs a point" in result.stderr
 

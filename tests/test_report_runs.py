@@ -54,14 +54,15 @@ def test_cpu_seconds_count_user_and_system_time_apart():
     assert cpu_seconds(Reading(1.0, 2.0), Reading(1.75, 2.0)) == pytest.approx(0.75, abs=1e-12)
 
 
-def arc(runs_per_point: int, points: int = 4):
+def arc(runs_per_point: int, points: int = 4, searched: bool = True):
     table = ConstraintTable((5.0, 40.0), (5.0, 40.0), ((1.0, 2.0), (3.0, 4.0)))
 
     @dataclass
     class Point:
         runs: int
+        pass_fail_searched: bool
 
-    return ArcTables("setup", "rise", table, table, tuple(Point(runs_per_point) for _ in range(points)), ())
+    return ArcTables("setup", "rise", table, table, tuple(Point(runs_per_point, searched) for _ in range(points)), ())
 
 
 def test_sample_runs_section_against_a_hand_calculation():
@@ -72,7 +73,13 @@ def test_sample_runs_section_against_a_hand_calculation():
     print(text)
     assert ("simulated 8 decks and read 3 from the cache, in 61 s wall time and 18 CPU-seconds of ngspice on 2 "
             "workers, 2.30 CPU-seconds a deck.") in text
-    assert "7.5 runs a point for both criteria together, over 8 points" in text
+    assert "7.5 runs a point over 8 points, with the pass-fail boundary searched beside the pushout root at every point" in text
+
+    # Count the points searched for the pushout alone
+    alone = CornerResult({"name": "tt_0p70v_25c"}, CELL, None, None, None, None,
+                         {("D", None, "setup", "rise"): arc(10, searched=False), ("D", None, "setup", "fall"): arc(5)})
+    text = "\n".join(runs_lines(StubRunner(8, 3, 2, 18.4), 61.2, [alone]))
+    assert "7.5 runs a point over 8 points, with the pass-fail boundary searched beside the pushout root at 4 of them" in text
 
 
 def test_library_corner_run_against_a_hand_calculation(tmp_path):

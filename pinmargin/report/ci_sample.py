@@ -259,9 +259,13 @@ def runs_lines(runner, wall_s: float, results) -> list[str]:
              f"The command simulated {runner.simulated} decks and read {runner.cached} from the cache, in "
              f"{wall_s:.0f} s wall time and {cpu_s:.0f} CPU-seconds of ngspice on "
              f"{runner.jobs} workers, {cpu_s / max(runner.simulated, 1):.2f} CPU-seconds a deck."]
+    searched = sum(item.pass_fail_searched for result in results for arc in result.constraints.values()
+                   for item in arc.points)
     if constraint_points:
-        lines.append(f"The setup and hold search took {constraint_runs / constraint_points:.1f} runs a point for "
-                     f"both criteria together, over {constraint_points} points.")
+        where = "every point" if searched == constraint_points else f"{searched} of them"
+        lines.append(f"The setup and hold search took {constraint_runs / constraint_points:.1f} runs a point over "
+                     f"{constraint_points} points, with the pass-fail boundary searched beside the pushout root "
+                     f"at {where}.")
     return lines + [""]
 
 
