@@ -5,8 +5,10 @@ from pathlib import Path
 
 import pytest
 
+from pinmargin.characterize.sample import kit_tables
 from pinmargin.jobs import Runner, default_jobs
-from pinmargin.kit import open_kit
+from pinmargin.kit import cell_vt, open_kit
+from pinmargin.liberty.reader import read_constraint_tables
 from pinmargin.netlist import read_library
 from pinmargin.spice import Simulator
 
@@ -21,6 +23,25 @@ def kit():
 @pytest.fixture(scope="session")
 def kit_library(kit):
     return read_library(kit.netlist("R"))
+
+
+@pytest.fixture(scope="session")
+def shipped_flop_tables(kit):
+    """Delay tables of CLK to QN and setup and hold tables of D of a flop in the kit's TT Liberty."""
+    found = {}
+
+    # Parse the kit Liberty once an arc, because every read takes a few seconds
+    def tables(cell: str, timing: str) -> tuple[dict, dict]:
+        if (cell, timing) not in found:
+            path = kit.shipped_liberty(cell_vt(cell), "tt")
+            print(f"reading the kit tables of {cell}, {timing} edge", flush=True)
+            delays = kit_tables(path, cell, "QN", "CLK", f"{timing}_edge")
+            constraints = {kind: read_constraint_tables(path, cell, "D", "CLK", f"{kind}_{timing}")
+                           for kind in ("setup", "hold")}
+            found[cell, timing] = delays, constraints
+        return found[cell, timing]
+
+    return tables
 
 
 @pytest.fixture(scope="module")

@@ -72,8 +72,8 @@ def test_kit_worst_in_either_order(order):
     assert comparison.median_pct == pytest.approx(1.5)
 
 
-def test_kit_tables_of_the_shipped_cell(kit):
-    tables = kit_tables(kit.shipped_liberty("R", "tt"), CELL, "QN", "CLK", "rising_edge")
+def test_kit_tables_of_the_shipped_cell(shipped_flop_tables):
+    tables, _ = shipped_flop_tables(CELL, "rising")
     assert len(tables["cell_rise"].index_1) == 7 and len(tables["cell_fall"].values) == 7
     assert all(value > 0 for row in tables["fall_transition"].values for value in row)
 
@@ -169,20 +169,18 @@ class _Arc:
         self.pushout = pushout
 
 
-def _shifted_result(kit, name: str, delay_factor: float, constraint_offset_ps: float, timing: str):
+def _shifted_result(shipped_flop_tables, name: str, delay_factor: float, constraint_offset_ps: float, timing: str):
     """A result whose tables are the kit's own, delays scaled and constraints offset."""
     from pinmargin.characterize.sample import CornerResult
     from pinmargin.liberty.model import ConstraintTable
-    from pinmargin.liberty.reader import read_constraint_tables
 
-    path = kit.shipped_liberty(name.rsplit("_", 1)[1], "tt")
-    reference = kit_tables(path, name, "QN", "CLK", f"{timing}_edge")
+    reference, kit_constraints = shipped_flop_tables(name, timing)
     scaled = {table: Table(found.index_1, found.index_2,
                            tuple(tuple(value * delay_factor for value in row) for row in found.values))
               for table, found in reference.items()}
     constraints = {}
     for kind in ("setup", "hold"):
-        tables = read_constraint_tables(path, name, "D", "CLK", f"{kind}_{timing}")
+        tables = kit_constraints[kind]
         for edge in ("rise", "fall"):
             found = tables[f"{edge}_constraint"]
             constraints["D", None, kind, edge] = _Arc(ConstraintTable(found.index_1, found.index_2, tuple(
@@ -193,10 +191,10 @@ def _shifted_result(kit, name: str, delay_factor: float, constraint_offset_ps: f
 
 @pytest.mark.parametrize("name, timing", [(CELL, "rising"), ("DFFLQNx1_ASAP7_75t_R", "falling"),
                                           ("DFFHQNx3_ASAP7_75t_L", "rising")])
-def test_kit_medians_against_a_hand_calculation(kit, name, timing):
+def test_kit_medians_against_a_hand_calculation(kit, shipped_flop_tables, name, timing):
     from pinmargin.characterize.sample import kit_medians
 
-    medians = kit_medians(kit, _shifted_result(kit, name, 1.02, 1.5, timing))
+    medians = kit_medians(kit, _shifted_result(shipped_flop_tables, name, 1.02, 1.5, timing))
 
     print(f"{name}: delay {medians.delay_pct:.4f}%, constraints {medians.constraint_ps:.4f} ps, "
           f"{medians.constraint_pct:.2f}%")
@@ -207,11 +205,11 @@ def test_kit_medians_against_a_hand_calculation(kit, name, timing):
     assert medians.constraint_pct > 0
 
 
-def test_kit_medians_of_a_table_outside_the_kit_index_fail(kit):
+def test_kit_medians_of_a_table_outside_the_kit_index_fail(kit, shipped_flop_tables):
     from pinmargin.characterize.sample import kit_medians
     from pinmargin.liberty.model import ConstraintTable
 
-    result = _shifted_result(kit, CELL, 1.0, 0.0, "rising")
+    result = _shifted_result(shipped_flop_tables, CELL, 1.0, 0.0, "rising")
     small = ConstraintTable((500.0, 600.0), (500.0, 600.0), ((1.0, 2.0), (3.0, 4.0)))
     constraints = {key: _Arc(small) for key in result.constraints}
 

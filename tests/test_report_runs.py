@@ -1,6 +1,5 @@
 # Report figures of runs and kit sections
 
-import functools
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,7 +11,7 @@ from pinmargin.characterize.constraint import ArcTables
 from pinmargin.characterize.constraint_search import PointResult
 from pinmargin.characterize.delay import ClockToQ
 from pinmargin.characterize.grid import Grid
-from pinmargin.characterize.sample import CornerResult, cell_model, find_corner, kit_tables
+from pinmargin.characterize.sample import CornerResult, cell_model, find_corner
 from pinmargin.jobs import cpu_seconds
 from pinmargin.liberty.model import ConstraintTable, InputPin, Table
 from pinmargin.library import corner_run
@@ -129,20 +128,10 @@ class StubSetup:
     runner: StubRunner
 
 
-@functools.lru_cache(maxsize=1)
-def kit_reads(kit) -> tuple[dict, dict]:
-    """The kit's delay and constraint tables of the flop, read once for the module."""
-    from pinmargin.liberty.reader import read_constraint_tables
-
-    path = kit.shipped_liberty("R", "tt")
-    constraints = {kind: read_constraint_tables(path, CELL, "D", "CLK", f"{kind}_rising") for kind in ("setup", "hold")}
-    return kit_tables(path, CELL, "QN", "CLK", "rising_edge"), constraints
-
-
-def kit_result(kit, corner: dict) -> CornerResult:
+def kit_result(kit, shipped_flop_tables, corner: dict) -> CornerResult:
     """A result whose tables are the kit's own, so no ngspice run is needed to report it."""
     description = load_description(CELL)
-    delays, kit_constraints = kit_reads(kit)
+    delays, kit_constraints = shipped_flop_tables(CELL, "rising")
     constraints = {}
     for kind in ("setup", "hold"):
         for edge in ("rise", "fall"):
@@ -160,9 +149,9 @@ def kit_result(kit, corner: dict) -> CornerResult:
     return CornerResult(corner, CELL, Path("unused.sp"), model, clock_to_q, Path("unused.lib"), constraints)
 
 
-def sample_report(kit, tmp_path, corners: list[str], asked: list[str]) -> str:
+def sample_report(kit, shipped_flop_tables, tmp_path, corners: list[str], asked: list[str]) -> str:
     config = config_module.load()
-    results = [kit_result(kit, find_corner(config, name)) for name in corners]
+    results = [kit_result(kit, shipped_flop_tables, find_corner(config, name)) for name in corners]
     keys = [(name, CELL) for name in corners]
     path = tmp_path / "ci_sample.md"
     write_sample_report(path, IDENTITY, config, StubSetup(kit, StubRunner(4, 0, 1, 1.0)), tmp_path, results, 0.0,
@@ -170,17 +159,17 @@ def sample_report(kit, tmp_path, corners: list[str], asked: list[str]) -> str:
     return path.read_text()
 
 
-def test_sample_report_of_the_kit_corner_has_both_kit_sections(kit, tmp_path):
-    text = sample_report(kit, tmp_path, ["tt_0p70v_25c"], ["tt_0p70v_25c"])
+def test_sample_report_of_the_kit_corner_has_both_kit_sections(kit, shipped_flop_tables, tmp_path):
+    text = sample_report(kit, shipped_flop_tables, tmp_path, ["tt_0p70v_25c"], ["tt_0p70v_25c"])
     assert f"## {CELL} against the kit at tt_0p70v_25c" in text
     assert "## Setup and hold against the kit at tt_0p70v_25c" in text
 
 
-def test_sample_report_of_a_fresh_corner_unlike_the_kit_has_none(kit, tmp_path):
-    text = sample_report(kit, tmp_path, ["tt_0p70v_125c"], ["tt_0p70v_125c"])
+def test_sample_report_of_a_fresh_corner_unlike_the_kit_has_none(kit, shipped_flop_tables, tmp_path):
+    text = sample_report(kit, shipped_flop_tables, tmp_path, ["tt_0p70v_125c"], ["tt_0p70v_125c"])
     assert "against the kit" not in text
 
 
-def test_sample_report_without_its_kit_corner_fails(kit, tmp_path):
+def test_sample_report_without_its_kit_corner_fails(kit, shipped_flop_tables, tmp_path):
     with pytest.raises(ReportError, match="no section .* tt_0p70v_25c is compared with the kit"):
-        sample_report(kit, tmp_path, ["tt_0p70v_125c"], ["tt_0p70v_25c", "tt_0p70v_125c"])
+        sample_report(kit, shipped_flop_tables, tmp_path, ["tt_0p70v_125c"], ["tt_0p70v_25c", "tt_0p70v_125c"])

@@ -40,8 +40,17 @@ def simulator(kit):
     return Simulator(str(kit.osdi()))
 
 
+# Share one cache across the module, because several tests run the same fresh, kit-cell and link decks
+@pytest.fixture(scope="module")
+def runner(simulator, tmp_path_factory):
+    runner = Runner(simulator, build=tmp_path_factory.mktemp("rings"), jobs=4, quiet=True)
+    yield runner
+    runner.close()
+
+
+# Give the tests that count runs or look into the build folder a cache of their own
 @pytest.fixture
-def runner(simulator, tmp_path):
+def fresh_runner(simulator, tmp_path):
     runner = Runner(simulator, build=tmp_path, jobs=4, quiet=True)
     yield runner
     runner.cache.close()
@@ -222,18 +231,18 @@ def test_threshold_shift_matches_hand_calculation(kit, settings, runner):
 
 
 @pytest.mark.spice
-def test_cache_hits_repeated_deck_and_misses_changed_netlist(kit, settings, runner, simulator, tmp_path):
+def test_cache_hits_repeated_deck_and_misses_changed_netlist(kit, settings, fresh_runner, simulator, tmp_path):
     ring = make_ring(kit, settings, "pbti")
     rail_device = device_on_pin(ring.cell, ring.polarity, ring.rail_pin)
     fresh = stage_delay_deck(ring, "sensitive", CONDITION)
     shifted = stage_delay_deck(ring, "sensitive", CONDITION, {rail_device: 0.010})
     assert shifted.text == fresh.text and shifted.files != fresh.files
 
-    first = simulate(runner, [fresh], "first run")[0]
-    assert runner.simulated == 1
+    first = simulate(fresh_runner, [fresh], "first run")[0]
+    assert fresh_runner.simulated == 1
 
-    repeated = simulate(runner, [fresh], "repeated deck")[0]
-    assert (runner.simulated, runner.cached) == (1, 1)
+    repeated = simulate(fresh_runner, [fresh], "repeated deck")[0]
+    assert (fresh_runner.simulated, fresh_runner.cached) == (1, 1)
     assert repeated == first
 
     # Reopen the build folder, as a second command would
@@ -244,28 +253,28 @@ def test_cache_hits_repeated_deck_and_misses_changed_netlist(kit, settings, runn
     finally:
         reopened.cache.close()
 
-    changed = simulate(runner, [shifted], "cell netlist with 10 mV on the rail device")[0]
-    assert runner.simulated == 2
+    changed = simulate(fresh_runner, [shifted], "cell netlist with 10 mV on the rail device")[0]
+    assert fresh_runner.simulated == 2
     assert changed["tphl"] > first["tphl"]
 
 
 @pytest.mark.spice
 @pytest.mark.parametrize("failure", ["stop too short", "ring stopped"])
-def test_unmet_measure_raises_naming_the_deck(kit, settings, runner, monkeypatch, tmp_path, failure):
+def test_unmet_measure_raises_naming_the_deck(kit, settings, fresh_runner, monkeypatch, tmp_path, failure):
     ring = make_ring(kit, settings, "pbti")
     if failure == "stop too short":
         deck = ring_deck(ring, settings, "sensitive", {}, "short", stop_s=0.3e-9)
     else:
         _, rerender = ring_deck_renderer(ring, settings, monkeypatch)
         deck = rerender(ring.cell.text(), "stopped", enable_level=ring.stop_level(CONDITION.vdd))
-    key = deck_key(deck, runner.simulator)
+    key = deck_key(deck, fresh_runner.simulator)
     path = (tmp_path / "runs" / key[:20]).resolve() / "deck.sp"
 
     with pytest.raises(SpiceError) as raised:
-        runner.run([deck], label=failure)
+        fresh_runner.run([deck], label=failure)
     print(f"{failure}: {str(raised.value).splitlines()[0]}")
 
     assert str(path) in str(raised.value)
     assert path.is_file()
-    assert runner.cache.get(key) is None
-    assert runner.simulated == 0
+    assert fresh_runner.cache.get(key) is None
+    assert fresh_runner.simulated == 0

@@ -15,6 +15,14 @@ from pinmargin.spice import Simulator
 PLANTED_M = 5
 SUPPLIES = [0.8, 1.0]
 
+# Sweep the link at 0 and 40 mV only. The fit through the origin is carried by the largest shift,
+# and S read 0.1% above the four-point sweep at both supplies.
+LINK_SHIFTS_MV = [0, 40]
+
+# Stop the probe at 2.5 ns. It measures up to the seventh rising edge of the ring, which comes 1.33 ns
+# into the run at 0.8 V. A supply below 0.8 V needs the default 4 ns.
+PROBE_STOP_NS = 2.5
+
 
 @pytest.fixture(scope="module")
 def short_study(kit, tmp_path_factory):
@@ -22,6 +30,8 @@ def short_study(kit, tmp_path_factory):
     settings["ring"]["series_points"] = 4
     settings["ring"]["study_vdds"] = SUPPLIES
     settings["ring"]["planted_n"] = [settings["calibration"]["pbti_n"]]
+    settings["ring"]["link_shifts_mv"] = LINK_SHIFTS_MV
+    settings["ring"]["probe_stop_ns"] = PROBE_STOP_NS
     settings["bti"]["voltage_exponent"] = PLANTED_M
     name = settings["ring"]["pbti"]["cell"]
     cells = {"pbti": CellNetlist.from_file(kit.netlist("R"), name)}
