@@ -16,7 +16,8 @@ SCRIPT = ROOT / "scripts" / "ci_budget.py"
 def budget(tmp_path, log=CASE / "ci.log", signoff=CASE / "signoff", sample=CASE / "ci_sample.md"):
     output = tmp_path / "ci_budget.md"
     result = subprocess.run([sys.executable, str(SCRIPT), "--log", str(log), "--signoff", str(signoff),
-                             "--sample-report", str(sample), "--output", str(output)], capture_output=True, text=True)
+                             "--sample-report", str(sample), "--conditions", "Nothing else ran on the machine.",
+                             "--output", str(output)], capture_output=True, text=True)
     print(result.stdout, result.stderr)
     return result, output
 
@@ -34,7 +35,7 @@ def test_report_from_a_ci_log(tmp_path):
     result, output = budget(tmp_path)
     assert result.returncode == 0
     text = output.read_text()
-    assert "commit 0123456789ab" in text
+    assert "commit 0123456789ab" in text and "Nothing else ran on the machine." in text
     assert "| ci-sample | 795 | 1460 | 2663 | 1412 |" in text
     assert "| signoff | 1155 | 2211 | 113 | 1130 |" in text
     assert "| pytest | 814 | 1580 | 812 | 401 |" in text
@@ -161,3 +162,22 @@ def test_tally_line():
     assert tally.line() == "ngspice: 5 decks simulated, 2 read from the cache, 3.2 CPU-s"
     tally.outside = 1
     assert tally.line().endswith(", 1 of the decks on an outside executor, whose CPU time is not counted")
+
+
+def test_durations_closed_by_a_rule(tmp_path):
+    log = tmp_path / "ci.log"
+    log.write_text((CASE / "ci.log").read_text().replace(
+        "1235 passed, 1 xfailed in 810.28s (0:13:30)\n",
+        "(17 durations < 0.005s hidden.  Use -vv to show these durations.)\n"
+        "================= 1235 passed, 1 xfailed in 810.28s (0:13:30) ==================\n"))
+    result, output = budget(tmp_path, log=log)
+    assert result.returncode == 0
+    assert "1235 passed, 1 xfailed in 810 s" in output.read_text()
+
+
+def test_surrogate_without_unseen_points_takes_the_sample_rate(generator):
+    sample = generator.SampleCost(decks=1000, cpu_s=500.0, runs_a_point=10.0, points=176,
+                                  unseen_runs_a_point=float("nan"))
+    log = generator.read_log(CASE / "ci.log")
+    name, seconds, basis = generator.additions(sample, log, {"arcs": ("pass", 600.0, 35)}, [])[2]
+    assert seconds == pytest.approx(224 * 10.0 * 0.5 / 2) and "for want of unseen points" in basis

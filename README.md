@@ -480,7 +480,8 @@ clean 2-core run and that clone's signoff folder and CI sample report,
 
     taskset -c 0,1 bash .ci/run 2>&1 | tee ci.log
     .venv/bin/python scripts/ci_budget.py --log ci.log --signoff build/signoff/pinmargin \
-        --sample-report build/reports/ci_sample.md --output doc/reports/ci_budget.md
+        --sample-report build/reports/ci_sample.md --conditions "Nothing else ran on the machine." \
+        --output doc/reports/ci_budget.md
 
 writes `doc/reports/ci_budget.md`, which also estimates what DHLx1, ICGx1 and the surrogate will add
 from the measured costs. Signoff's own simulations (the arcs check) count in the step's CPU-seconds
