@@ -243,7 +243,8 @@ from the review of the CI budget.
      - ``tests/test_scan_flop.py::test_crossing_surfaces_grow_the_grid_of_their_greatest`` (two planes
        add no point, their greatest adds the ridge), the grids of ``make grids CELLS=SDFHx1_ASAP7_75t_R``,
        and the rows ``sdfhx1_se_setup_unseen`` and ``sdfhx1_se_hold_unseen`` of the library sign-off,
-       which no library run has reached yet (``plan:cell:SDFHx1_ASAP7_75t_R``).
+       which passed at the four TT corners in the ``make library`` run at commit e2c12a8
+       (``doc/reports/library.md``).
    * - U5
      - An aged-to-fresh ratio of a setup or hold table is unbounded or changes sign, because those
        tables cross zero.
@@ -300,8 +301,9 @@ from the review of the CI budget.
      - high
      - Every level of the other inputs that the ``when`` allows is a side state of the table, each is
        searched, and the table takes the slowest at every point, as the delay tables do.
-     - ``tests/test_scan_flop.py`` (the side states of each entry, the slowest point in both orders)
-       and ``signoff run`` on the tt_0p70v_25c library written after the fix.
+     - ``tests/test_scan_flop.py`` (the side states of each entry, the slowest point in both orders),
+       ``signoff run`` on the tt_0p70v_25c library written after the fix, and the library sign-off of
+       the ``make library`` run at commit e2c12a8 at the four TT corners.
    * - W7
      - The CI budget assumed one machine's 2-core speed. A clean 2-core CI of the three-flop release
        took 913 s on one machine of this kind and 2960 s on another, alone, so the latch, the clock

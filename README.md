@@ -45,8 +45,11 @@ Measured run times:
 | `characterize --sample ci --jobs 2` under `taskset -c 6,7`, fresh build, one process pool a job (at a7a8d89 a pool a batch) | 2 cores | 322 s (317 s with a pool a batch), 2663 decks |
 | `make library JOBS=6` at commit 096c83fcb102, empty cache, a CI run on the two other cores | 8 cores, 6 ngspice workers | 1034 s: characterisation and unseen points 829 s (8731 decks, 3358 CPU-s), library sign-off about 270 s (the sum of its check times) |
 | `make study JOBS=6` at commit a444db99afff, empty cache | 8 cores, 6 ngspice workers | ring study 620 s (499 decks), then `age` about 8 min |
+| `taskset -c 0,1 bash .ci/run` at commit 03798d4, clean clone, beside `make library JOBS=8` on all 8 cores | 2 cores | 3061 s: venv 104 s, CI sample 1040 s (2169 decks; with 8 unseen points a table the sample took 3025 decks at 3443a56 against 3554 at c11a9d1, before the pass-fail subset), signoff 1057 s (ring benches 109 decks each), pytest 860 s; `doc/reports/ci_budget.md` |
+| `bash .ci/run` at commit bb1f170, clean clone, beside the same library run | 8 cores | 1796 s: venv 104 s, CI sample 546 s, signoff 406 s, pytest 740 s |
 | `taskset -c 0,1 bash .ci/run` at commit f43c5b6, clean clone, alone until its signoff step, then beside a 6-core run | 2 cores, a host whose ngspice ran 0.53 CPU-s a deck against 0.20 at c11a9d1 | about 2830 s: venv 66 s, CI sample 795 s, signoff 1155 s, pytest 814 s (one test failed, mended in 5aa940d) |
 | `taskset -c 2-7 bash .ci/run` at commit 7dbd25c, clean clone, beside the 2-core run | 6 cores, the same host | venv 68 s, CI sample 359 s, signoff 453 s, pytest 636 s (the same test failed) |
+| `make library JOBS=8` at commit e2c12a8, the four cells, empty cache, beside the other runs of its session | 8 cores, 8 ngspice workers | 4 h 13 min: characterisation and unseen points 11640 s (80578 decks, 61494 CPU-s), library sign-off SIGNOFF PASS (arcs 387 of 387 in 1496 s, spec 12 of 12 in 3465 s) |
 | `make library JOBS=8` at commit e55d717, the four cells, stopped in its second corner for time | 8 cores, 8 ngspice workers | tt_0p70v_25c 1919 s (15449 decks) before the stop |
 | `pinmargin library --corners tt_0p70v_25c` at commit 9d1b9e9, the four cells, with `signoff run` on that corner | 8 cores, 8 ngspice workers | 2439 s in all, SIGNOFF PASS (arcs 97 of 97, SDFHx1 unseen worst 0.801) |
 | `taskset -c 0,1 bash .ci/run` at commit c3b5f2b, clean clone, another CI run on the remaining cores | 2 cores | 913 s: venv 38 s, CI sample 270 s, signoff 346 s, pytest 259 s |
@@ -311,7 +314,7 @@ treats every flop as a plain delay whatever its clock edge, and every CLK pin of
 be driven straight from the clock port. The design of `tests/cases/edge_pipeline.v` has rising-edge
 and falling-edge registers. On the committed library at tt_0p70v_25c (`lib/library/`), which the
 run of that corner alone at commit 9d1b9e9 wrote for the four cells and which passed `signoff run` on
-that corner, the falling-edge ones must map to DFFLQNx1_ASAP7_75t_R and the others to a
+that corner (the `make library` run at commit e2c12a8 wrote the same values there), the falling-edge ones must map to DFFLQNx1_ASAP7_75t_R and the others to a
 rising-edge flop of the library, with the same two proofs. A library whose DFFLQNx1 is clocked on
 the wrong edge, or that lacks it, must fail.
 
