@@ -6,7 +6,9 @@ BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 JOBS ?=
 SIGNOFF_RUN ?= signoff run signoff/pinmargin.toml
-PYTEST_RUN ?= $(BIN)/python -m pytest -q -p no:cacheprovider --durations=20 tests
+# One test process a usable CPU, each test file in one process, so that its module fixtures run once
+PYTEST_WORKERS ?= $(shell nproc)
+PYTEST_RUN ?= $(BIN)/python -m pytest -q -p no:cacheprovider -n $(PYTEST_WORKERS) --dist loadfile --durations=20 tests
 SAMPLE_RUN ?= $(MAKE) --no-print-directory ci-sample
 REPORT ?=
 REPORT_OPTION := $(if $(REPORT),--report $(REPORT))

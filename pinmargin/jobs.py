@@ -135,6 +135,17 @@ class Tally:
         self.cpu_seconds = 0.0
         self.outside = 0
 
+    def counts(self) -> list:
+        return [self.simulated, self.cached, self.cpu_seconds, self.outside]
+
+    def add(self, counts: list) -> None:
+        """Add the counts of another process, as counts() gave them."""
+        simulated, cached, cpu_seconds, outside = counts
+        self.simulated += simulated
+        self.cached += cached
+        self.cpu_seconds += cpu_seconds
+        self.outside += outside
+
     def line(self) -> str:
         text = (f"ngspice: {self.simulated} decks simulated, {self.cached} read from the cache, "
                 f"{self.cpu_seconds:.1f} CPU-s")

@@ -83,7 +83,7 @@ def run_library(config: dict, cells: list[str] | None, corners: list[str] | None
         log(f"corner {number} of {len(corner_list)}: {corner['name']}")
         started, before = time.monotonic(), run_counts(runner)
         found = characterize_corner(setup.kit, runner, build, corner, names, folder, generator, settings,
-                                    log=log, grid_dir=grid_dir)
+                                    log=log, grid_dir=grid_dir, previous=results)
         models = str(setup.kit.models(corner["process"]))
         vdd, temp = float(corner["vdd"]), float(corner["temp"])
         for result in found:

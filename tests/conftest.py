@@ -64,6 +64,25 @@ def pytest_configure(config):
     config.addinivalue_line("markers", "spice: runs ngspice")
 
 
+def pytest_sessionfinish(session):
+    # Hand a worker's ngspice total to the controller when the tests run in several processes
+    output = getattr(session.config, "workeroutput", None)
+    if output is not None:
+        from pinmargin.jobs import TALLY
+
+        output["pinmargin_tally"] = TALLY.counts()
+
+
+@pytest.hookimpl(optionalhook=True)
+def pytest_testnodedown(node, error):
+    from pinmargin.jobs import TALLY
+
+    counts = getattr(node, "workeroutput", {}).get("pinmargin_tally")
+    if counts is None:
+        raise RuntimeError(f"test worker {node.gateway.id} ended without its ngspice total ({error})")
+    TALLY.add(counts)
+
+
 def pytest_terminal_summary(terminalreporter):
     # Give the ngspice total of the in-process runners, which the CI budget report reads
     from pinmargin.jobs import TALLY

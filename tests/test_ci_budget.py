@@ -164,6 +164,18 @@ def test_tally_line():
     assert tally.line().endswith(", 1 of the decks on an outside executor, whose CPU time is not counted")
 
 
+def test_tally_of_two_test_processes():
+    from pinmargin.jobs import Tally
+
+    first, second = Tally(), Tally()
+    first.simulated, first.cached, first.cpu_seconds = 5, 2, 3.25
+    second.simulated, second.cached, second.cpu_seconds, second.outside = 7, 0, 1.5, 2
+    first.add(second.counts())
+    assert first.counts() == [12, 2, 4.75, 2]
+    with pytest.raises(ValueError):
+        first.add([1, 2, 3.0])
+
+
 def test_durations_closed_by_a_rule(tmp_path):
     log = tmp_path / "ci.log"
     log.write_text((CASE / "ci.log").read_text().replace(

@@ -482,3 +482,71 @@ def test_table_search_with_the_pass_fail_subset():
                 assert straddles(result.pass_fail_bracket, flop.pass_fail)
     print(f"pass-fail at the subset: {len(asked)} runs; at every point: {len(every_asked)} runs")
     assert len(asked) < len(every_asked)
+
+
+def test_prediction_follows_the_difference_from_a_reference():
+    index = (5.0, 10.0, 20.0, 40.0, 80.0)
+
+    def reference_surface(x, y):
+        return 30.0 * math.sin(x / 7.0) * math.cos(y / 5.0)
+
+    def surface(x, y):
+        return reference_surface(x, y) + 1.5 + 0.4 * math.log(x) - 0.3 * math.log(y)
+
+    results = exact_results(surface, index, index)
+    reference = {(row, column): Guess(reference_surface(x, y) - 2.0, reference_surface(x, y))
+                 for row, x in enumerate(index) for column, y in enumerate(index)}
+
+    # Expect the difference, linear in both logarithms, to be carried over exactly
+    for row in range(len(index)):
+        for column in range(len(index)):
+            if (row, column) == (0, 0):
+                assert predict(results, 0, 0, index, index, reference) == reference[0, 0]
+                continue
+            guess = predict(results, row, column, index, index, reference)
+            expected = surface(index[row], index[column])
+            if row >= 1 and column >= 1 or row >= 2 or column >= 2:
+                assert guess.pushout == pytest.approx(expected)
+                assert guess.pass_fail == pytest.approx(expected - 2.0)
+    assert abs(predict(results, 3, 3, index, index).pushout - surface(40.0, 40.0)) > 1.0
+
+
+@pytest.mark.parametrize("offset", [0.0, 1.7, -3.2])
+def test_table_search_from_a_reference_corner(offset):
+    index_1, index_2 = (5.0, 20.0, 80.0, 320.0), (5.0, 10.0, 40.0, 160.0)
+    labels = [[f"D {x:g} ps, CLK {y:g} ps" for y in index_2] for x in index_1]
+
+    def aged_flop(point) -> Flop:
+        flop = surface_flop(point)
+        return Flop(flop.root + offset, flop.pass_fail + offset)
+
+    def reference(point) -> Guess:
+        flop = surface_flop(point)
+        return Guess(flop.pass_fail, flop.root)
+
+    alone, alone_asked = drive(table_search(index_1, index_2, labels, SETTINGS),
+                               lambda probe: aged_flop(probe.point).sample(probe.skew))
+    guided, guided_asked = drive(table_search(index_1, index_2, labels, SETTINGS, reference),
+                                 lambda probe: aged_flop(probe.point).sample(probe.skew))
+
+    # Expect the same boundaries from fewer runs, the first point included
+    for row, results in enumerate(guided):
+        for column, result in enumerate(results):
+            flop = aged_flop(result.point)
+            assert straddles(result.pushout_bracket, flop.root)
+            assert straddles(result.pass_fail_bracket, flop.pass_fail)
+            assert abs(result.pushout - alone[row][column].pushout) <= SETTINGS.tolerance_ps
+    print(f"offset {offset:+g} ps: {len(guided_asked)} runs with the reference, {len(alone_asked)} without")
+    assert guided[0][0].runs < alone[0][0].runs
+    assert len(guided_asked) < len(alone_asked)
+
+
+def test_brent_with_a_margin_of_one_ulp():
+    # A run exactly at the root passes with a margin of zero, which the search turns into one ulp
+    steps = brent(8.623, -0.0257, 8.923, math.ulp(0.0), 0.1)
+    skew = next(steps)
+    assert 8.623 < skew < 8.923
+    with pytest.raises(ValueError, match="no sign change"):
+        next(brent(8.623, -0.0257, 8.923, -math.ulp(0.0), 0.1))
+    with pytest.raises(ValueError, match="no sign change"):
+        next(brent(8.623, 0.0257, 8.923, math.ulp(0.0), 0.1))

@@ -62,6 +62,22 @@ def test_value_replays_and_sweeps(bench, models, runner, kind, edge):
         assert value - SWEEP_STEP_PS <= low < high <= value + SWEEP_STEP_PS
 
 
+@pytest.mark.spice
+def test_off_grid_point_searches_the_pushout_alone_under_the_subset(bench, models, runner):
+    found = {}
+    for where in ("every", "subset"):
+        settings = Settings(bracket_ps=SETTINGS.bracket_ps, pass_fail_points=where)
+        [found[where]] = constraint.search_points(runner, bench.netlist, models, VDD, TEMP, "setup", "rise", [POINT],
+                                                  settings, cell=CELL, log=print)
+        print(f"pass-fail points {where}: pushout {found[where].pushout:.3f} ps, {found[where].runs} runs")
+
+    # Expect the subset to leave the pass-fail boundary of a point off every grid unsearched
+    every, subset = found["every"], found["subset"]
+    assert every.pass_fail_searched and not every.failed_first
+    assert not subset.pass_fail_searched and subset.runs < every.runs
+    assert abs(subset.pushout - every.pushout) <= SETTINGS.tolerance_ps
+
+
 # Relaxed clock-to-QN
 
 class HeldDataRunner(Runner):

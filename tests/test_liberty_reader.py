@@ -4,6 +4,7 @@ import gzip
 
 import pytest
 
+from pinmargin.liberty import reader
 from pinmargin.liberty.model import ConstraintTable, Table
 from pinmargin.liberty.reader import ReaderError, read_constraint_tables, read_delay_tables
 
@@ -169,3 +170,27 @@ def test_compressed_library_reads(good, tmp_path):
     print(f"compressed {good.name} into {path}")
     assert read_constraint_tables(path, CELL, "D", "CLK", "setup_rising") == \
         read_constraint_tables(good, CELL, "D", "CLK", "setup_rising")
+
+
+def test_text_read_again_is_parsed_once(good, tmp_path, monkeypatch):
+    parsed = []
+
+    def counting(text):
+        parsed.append(len(text))
+        return original(text)
+
+    original = reader.parse_liberty
+    monkeypatch.setattr(reader, "parse_liberty", counting)
+    reader._parsed.cache_clear()
+    first = read_constraint_tables(good, CELL, "D", "CLK", "setup_rising")
+    assert read_constraint_tables(good, CELL, "D", "CLK", "setup_rising") == first
+    assert len(parsed) == 1
+
+    # Expect a rewrite of the same size and a copy elsewhere to be read as they now are
+    path = tmp_path / "same_size.lib"
+    path.write_text(good.read_text().replace('"12.5, 9.25"', '"13.5, 9.25"'))
+    changed = read_constraint_tables(path, CELL, "D", "CLK", "setup_rising")
+    assert changed["rise_constraint"].values[0][0] == 13.5 and len(parsed) == 2
+    path.write_text(good.read_text())
+    assert read_constraint_tables(path, CELL, "D", "CLK", "setup_rising") == first and len(parsed) == 2
+    reader._parsed.cache_clear()

@@ -9,7 +9,7 @@ from pinmargin.config import ConfigError
 from pinmargin.kit import cell_vt
 from pinmargin.netlist import CellNetlist
 from pinmargin.ring.oscillator import Condition, Ring
-from pinmargin.ring.study import planted_series_decks, series_times, transient_stop_s
+from pinmargin.ring.study import planted_series_decks, series_indexes, series_times, transient_stop_s
 from pinmargin.spice import deck_key, Simulator
 
 
@@ -60,3 +60,41 @@ def test_t0_decks_are_shared_by_every_n(kit, settings):
     assert all(pair == first[0] for pair in first)
     later = {keys[number * 2 * times + 2] for number in range(len(planted))}
     assert len(later) == len(planted)
+
+
+def test_series_stride_keeps_first_and_last_times(settings):
+    config = {"ring": dict(settings["ring"], series_points=16)}
+    assert series_indexes(config) == list(range(17))
+    assert series_indexes(config, 3) == [0, 1, 4, 7, 10, 13, 16]
+    assert series_indexes(config, 5) == [0, 1, 6, 11, 16]
+    assert series_indexes(config, 15) == [0, 1, 16]
+
+
+@pytest.mark.parametrize("stride, message", [(2, "must divide 15"), (4, "must divide 15"), (0, "at least 1"),
+                                             (1.5, "whole number"), ("3", "whole number"), (True, "whole number")])
+def test_series_stride_that_drops_a_time_fails(settings, stride, message):
+    config = {"ring": dict(settings["ring"], series_points=16)}
+    with pytest.raises(ConfigError, match=message):
+        series_indexes(config, stride)
+
+
+def test_strided_series_decks_are_a_subset_of_the_full_series(kit, settings):
+    name = settings["ring"]["nbti"]["cell"]
+    cell = CellNetlist.from_file(kit.netlist(cell_vt(name)), name)
+    ring = Ring("nbti", cell, settings["ring"]["stages"], str(kit.models()))
+    overdrives = {wiring: {device: 1.0 for device in cell.devices} for wiring in ("sensitive", "insensitive")}
+    planted = settings["ring"]["planted_n"]
+    condition = Condition(1.0, 125)
+    full, _ = planted_series_decks(ring, copy.deepcopy(settings), condition, overdrives, 2e-9, planted)
+    strided, plans = planted_series_decks(ring, copy.deepcopy(settings), condition, overdrives, 2e-9, planted, 3)
+
+    # Expect seven times a series, each deck equal to the full series' deck at that time
+    simulator = Simulator(str(kit.osdi()))
+    full_keys = [deck_key(deck, simulator) for deck in full]
+    strided_keys = [deck_key(deck, simulator) for deck in strided]
+    assert len(strided) == 2 * 7 * len(planted)
+    times = len(series_times(settings))
+    expected = [full_keys[number * 2 * times + 2 * index + side] for number in range(len(planted))
+                for index in series_indexes(settings, 3) for side in (0, 1)]
+    assert strided_keys == expected
+    assert all(len(plan[2]) == 7 for plan in plans)

@@ -1,5 +1,6 @@
 # Setup and hold of flip-flops
 
+import functools
 import math
 from dataclasses import dataclass, replace
 
@@ -270,13 +271,21 @@ def search_tables(runner: Runner, netlist_path, models, vdd: float, temp: float,
 
 
 def search_cell_tables(runner: Runner, netlist_path, models, vdd: float, temp: float, jobs, settings: Settings,
-                       edges=EDGES, *, cell: str, log=print) -> dict[tuple[int, str, str], ArcTables]:
+                       edges=EDGES, *, cell: str, log=print,
+                       references: dict[tuple[int, str, str], ArcTables] | None = None
+                       ) -> dict[tuple[int, str, str], ArcTables]:
     """Search the tables of several constrained pins, side states and kinds of one cell side by side.
 
     The result is keyed by (job number, kind, edge). Within an arc the rows advance together, each
-    point starting from a guess made of the finished points before it in its row and column. Every side
-    state is checked before anything is simulated.
+    point starting from a guess made of the finished points before it in its row and column. An arc
+    with a reference (its tables at another corner, by the same key) guesses from the difference to
+    it, every side state alike. Every side state is checked before anything is simulated.
     """
+    references = references or {}
+    for (number, kind, edge), reference in references.items():
+        if (reference.kind, reference.edge) != (kind, edge):
+            raise ValueError(f"a {arc_name(reference.kind, reference.edge)} table cannot be the reference of "
+                             f"{arc_name(kind, edge)}")
     base = open_testbench(netlist_path, models, vdd, temp, cell)
     prepared = []
     for job in jobs:
@@ -293,9 +302,11 @@ def search_cell_tables(runner: Runner, netlist_path, models, vdd: float, temp: f
             nominal = nominal_clock_to_q(runner, bench, arcs, index_2, settings)
             for kind, edge in arcs:
                 labels = [[point_label(bench, kind, edge, (data, clock)) for clock in index_2] for data in index_1]
+                reference = references.get((number, kind, edge))
+                guide = None if reference is None else functools.partial(seed_guess, reference)
                 searches.append(arc_search(f"{bench.data_pin} {arc_name(kind, edge)}",
-                                           table_search(index_1, index_2, labels, settings), bench, kind, edge,
-                                           nominal, settings))
+                                           table_search(index_1, index_2, labels, settings, guide), bench, kind,
+                                           edge, nominal, settings))
                 keys.append((number, kind, edge, nominal))
     found = run_searches(runner, searches, log, label=f"{base.cell} constraint search")
 
@@ -372,7 +383,11 @@ def search_points(runner: Runner, netlist_path, models, vdd: float, temp: float,
 def search_point_sets(runner: Runner, netlist_path, models, vdd: float, temp: float, jobs, settings: Settings,
                       *, cell: str, log=print) -> list[list[PointResult]]:
     """Search the points of several arcs side by side, one list of results a job. Every side state and
-    seed is checked before anything is simulated."""
+    seed is checked before anything is simulated.
+
+    Points off a table's grid search the pass-fail boundary beside the pushout root only where the
+    settings search it at every table point; otherwise the pushout root alone, with the pass-fail
+    boundary where the run at the root fails it."""
     for job in jobs:
         captured_bit(job.kind, job.edge)
         if isinstance(job.seed, ArcTables) and (job.seed.kind, job.seed.edge) != (job.kind, job.edge):
@@ -395,8 +410,8 @@ def search_point_sets(runner: Runner, netlist_path, models, vdd: float, temp: fl
             for position, point in enumerate(points):
                 label = point_label(bench, job.kind, job.edge, point)
                 guess = None if job.seed is None else seed_guess(job.seed, point)
-                searches.append(arc_search(label, point_search(point, label, settings, guess), bench, job.kind,
-                                           job.edge, nominal, settings))
+                steps = point_search(point, label, settings, guess, pass_fail=settings.pass_fail_points == "every")
+                searches.append(arc_search(label, steps, bench, job.kind, job.edge, nominal, settings))
                 owners.append((number, position))
     results = run_searches(runner, searches, log, label=f"{base.cell} constraint points")
 

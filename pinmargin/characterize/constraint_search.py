@@ -148,6 +148,11 @@ def boundary(samples, passes: Callable[[Sample], bool]) -> Boundary:
                              default=None))
 
 
+def _opposite(first: float, second: float) -> bool:
+    # Compare signs, not the product, which underflows to zero for a margin of one ulp
+    return (first < 0 < second) or (second < 0 < first)
+
+
 def brent(low: float, low_value: float, high: float, high_value: float,
           tolerance: float) -> Generator[float, float, tuple[float, float]]:
     """Brent's root finder, one abscissa per step, returning the final sign-change bracket.
@@ -155,7 +160,7 @@ def brent(low: float, low_value: float, high: float, high_value: float,
     The caller sends the function value at each yielded abscissa. The search ends when the bracket
     is no wider than the tolerance.
     """
-    if low_value * high_value >= 0:
+    if not _opposite(low_value, high_value):
         raise ValueError(f"no sign change between {low:g} and {high:g}")
     previous, previous_value = low, low_value
     current, current_value = high, high_value
@@ -164,7 +169,7 @@ def brent(low: float, low_value: float, high: float, high_value: float,
 
     while True:
         # Keep the sign change between current and block
-        if previous_value * current_value < 0:
+        if _opposite(previous_value, current_value):
             block, block_value = previous, previous_value
             step = last_step = current - previous
         if abs(block_value) < abs(current_value):
@@ -412,8 +417,12 @@ def extend(at: float, positions, values) -> float:
     return total
 
 
-def predict(results: dict[tuple[int, int], PointResult], row: int, column: int, index_1, index_2) -> Guess | None:
+def predict(results: dict[tuple[int, int], PointResult], row: int, column: int, index_1, index_2,
+            reference: dict[tuple[int, int], Guess] | None = None) -> Guess | None:
     """Guess a point from the finished points before it in its row and column.
+
+    With a reference (the same table at another corner) the difference from the reference is carried
+    over instead of the value, and the first point starts at the reference.
 
     Inside the table the step from the row above is carried over from the two columns before, linear
     in the logarithm of the CLK transition. In the second column the step from the column before is
@@ -421,7 +430,8 @@ def predict(results: dict[tuple[int, int], PointResult], row: int, column: int, 
     extended as a quadratic in the logarithm of the transition.
     """
     def value(key, pick) -> float:
-        return pick(results[key].guess())
+        own = pick(results[key].guess())
+        return own if reference is None else own - pick(reference[key])
 
     def combine(pick) -> float:
         if row > 0 and column >= 2:
@@ -442,8 +452,11 @@ def predict(results: dict[tuple[int, int], PointResult], row: int, column: int, 
         return extend(index_1[row], index_1[first:row], [value((other, 0), pick) for other in range(first, row)])
 
     if (row, column) == (0, 0):
-        return None
-    return Guess(combine(lambda guess: guess.pass_fail), combine(lambda guess: guess.pushout))
+        return None if reference is None else reference[0, 0]
+    guess = Guess(combine(lambda guess: guess.pass_fail), combine(lambda guess: guess.pushout))
+    if reference is None:
+        return guess
+    return Guess(guess.pass_fail + reference[row, column].pass_fail, guess.pushout + reference[row, column].pushout)
 
 
 def subset_indexes(count: int) -> list[int]:
@@ -462,13 +475,18 @@ def pass_fail_points(rows: int, columns: int, where: str) -> set[tuple[int, int]
     raise ValueError(f"pass_fail_points must be one of {', '.join(PASS_FAIL_POINTS)}, not {where!r}")
 
 
-def table_search(index_1, index_2, labels, settings: Settings) -> Generator[list[Probe], list[Sample], list]:
+def table_search(index_1, index_2, labels, settings: Settings,
+                 reference: Callable[[Point], Guess] | None = None) -> Generator[list[Probe], list[Sample], list]:
     """Search every point of a table, each as soon as the points before it in its row and column are done.
 
     The points that can run form a front across the table, so the rows advance side by side, each one
-    point behind the row before it. The result holds the rows of point results.
+    point behind the row before it. A reference gives the same table's boundaries at another corner,
+    and the guesses follow the difference from it. The result holds the rows of point results.
     """
     results: dict[tuple[int, int], PointResult] = {}
+    guesses = None if reference is None else {
+        (row, column): reference((index_1[row], index_2[column]))
+        for row in range(len(index_1)) for column in range(len(index_2))}
     active: dict[tuple[int, int], tuple[Generator, list[Probe]]] = {}
     started: set[tuple[int, int]] = set()
     pass_fail_at = pass_fail_points(len(index_1), len(index_2), settings.pass_fail_points)
@@ -482,7 +500,7 @@ def table_search(index_1, index_2, labels, settings: Settings) -> Generator[list
                     continue
                 started.add((row, column))
                 steps = point_search((index_1[row], index_2[column]), labels[row][column], settings,
-                                     predict(results, row, column, index_1, index_2),
+                                     predict(results, row, column, index_1, index_2, guesses),
                                      pass_fail=(row, column) in pass_fail_at)
                 active[row, column] = (steps, next(steps))
         if not active:

@@ -14,7 +14,7 @@ from ..liberty.model import CellModel, ConstraintArc, ConstraintTable, LeakageSt
 from ..liberty.table import interpolate
 from ..liberty.writer import write_library
 from .capacitance import measure_capacitance
-from .constraint import ArcTables, TableJob, search_cell_tables
+from .constraint import EDGES, ArcTables, TableJob, search_cell_tables
 from .constraint_search import Settings
 from .delay import QN_EDGES, TABLES, ClockToQ, clock_to_q_deck, measure_clock_to_q, read_edge, simulate_clock_to_q
 from .grid import Grid, grid_path, read_grid
@@ -183,9 +183,13 @@ def cell_model(kit: Kit, description, grid: Grid, clock_to_q: ClockToQ, pins: di
 
 
 def search_constraints(runner, description, netlist: Path, models: str, vdd: float, temp: float,
-                       settings: Settings, log=print, grid_dir: Path | None = None) -> dict[tuple, ArcTables]:
+                       settings: Settings, log=print, grid_dir: Path | None = None,
+                       reference: dict[tuple, ArcTables] | None = None) -> dict[tuple, ArcTables]:
     """Setup and hold tables of every constrained pin and side state on the committed grid of its pin and
-    timing group, all searched side by side, keyed by (pin, when, kind, edge)."""
+    timing group, all searched side by side, keyed by (pin, when, kind, edge).
+
+    A reference holds the same cell's tables at another corner by the same keys, which guide the
+    guesses of each search; the values found do not depend on it beyond the search tolerance."""
     jobs = []
     for pin in description.constrained:
         for kind, timing_type in constraint_groups(description):
@@ -193,13 +197,23 @@ def search_constraints(runner, description, netlist: Path, models: str, vdd: flo
             grid = read_grid(path, description.name)
             log(f"{description.name} {pin} {timing_type} on a {len(grid.index_1)} x {len(grid.index_2)} grid")
             jobs += [TableJob(entry, kind, grid.index_1, grid.index_2) for entry in description.entries(pin)]
-    found = search_cell_tables(runner, netlist, models, vdd, temp, jobs, settings, cell=description.name, log=log)
+    references = {}
+    for number, job in enumerate(jobs):
+        for edge in EDGES:
+            tables = (reference or {}).get(constraint_key(job.entry, job.kind, edge))
+            if tables is not None:
+                references[number, job.kind, edge] = tables
+    found = search_cell_tables(runner, netlist, models, vdd, temp, jobs, settings, cell=description.name, log=log,
+                               references=references)
     return {constraint_key(jobs[number].entry, kind, edge): tables for (number, kind, edge), tables in found.items()}
 
 
 def characterize_corner(kit: Kit, runner, build: Path, corner: dict, names, folder: Path, generator: list[str],
-                        settings: Settings, log=print, grid_dir: Path | None = None) -> list[CornerResult]:
-    """Simulate every cell at one corner and write the corner's library."""
+                        settings: Settings, log=print, grid_dir: Path | None = None,
+                        previous: list[CornerResult] = ()) -> list[CornerResult]:
+    """Simulate every cell at one corner and write the corner's library.
+
+    The constraint search of a cell starts from its tables at the last corner of previous that holds it."""
     models = str(kit.models(corner["process"]))
     vdd, temp = float(corner["vdd"]), float(corner["temp"])
     results = []
@@ -211,8 +225,11 @@ def characterize_corner(kit: Kit, runner, build: Path, corner: dict, names, fold
         clock_to_q = measure_clock_to_q(runner, netlist, models, vdd, temp, grid.index_1, grid.index_2, name)
         pins = measure_capacitance(runner, netlist, models, vdd, temp, name)
         leakage = measure_leakage(runner, netlist, models, vdd, temp, name)
+        earlier = [result for result in previous if result.cell == name]
+        if earlier:
+            log(f"{corner['name']}: {name} constraint guesses follow {earlier[-1].corner['name']}")
         constraints = search_constraints(runner, description, netlist, models, vdd, temp, settings, log=log,
-                                         grid_dir=grid_dir)
+                                         grid_dir=grid_dir, reference=earlier[-1].constraints if earlier else None)
         model = cell_model(kit, description, grid, clock_to_q, pins, leakage, constraints)
         results.append(CornerResult(corner, name, netlist, model, clock_to_q, library_path(folder, corner["name"]),
                                     constraints))

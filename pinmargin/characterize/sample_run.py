@@ -34,7 +34,7 @@ def characterize_sample(config: dict, sample: str | None, cells: list[str] | Non
     results = []
     for corner in corner_list:
         results += characterize_corner(setup.kit, setup.runner, build, corner, names, folder, generator,
-                                       settings, log=log, grid_dir=configured_grid_dir(config))
+                                       settings, log=log, grid_dir=configured_grid_dir(config), previous=results)
 
     # Replay one table a corner, sweep one setup and one hold value, and judge unseen points on request
     replays, sweeps, unseen = {}, {}, {}

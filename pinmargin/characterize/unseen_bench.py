@@ -19,7 +19,8 @@ def unseen_figures(setup: Setup, condition: Condition, count: int, sample_name: 
     if cell is not None and cell not in names:
         raise config_module.ConfigError(f"{cell} is not a cell of [sample.{sample_name}]: {', '.join(names)}")
     judged = judge_unseen(setup.runner, library, load_description(cell or names[0]), setup.netlist_path, setup.models,
-                          condition.vdd, condition.temp, constraint_settings(config), count, seed, log=log)
+                          condition.vdd, condition.temp, constraint_settings(config, sample_name), count, seed,
+                          log=log)
     description = load_description(cell or names[0])
     several = len(description.constrained) > 1
     figures = {}

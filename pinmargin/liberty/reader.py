@@ -1,5 +1,6 @@
 # Liberty table reader
 
+import functools
 import gzip
 from pathlib import Path
 
@@ -36,13 +37,19 @@ def _library(path: Path):
 
     # Parse the whole library, which also holds the templates
     try:
-        library = parse_liberty(text)
+        library = _parsed(text)
     except LibertyParserError as error:
         message = " ".join(str(error).split())
         raise ReaderError(f"{path}: not readable as Liberty ({message})") from None
     if library.group_name != "library":
         raise ReaderError(f"{path}: top group is {library.group_name!r}, not library")
     return library
+
+
+# Keep the last few parsed texts, because a kit file takes seconds to parse and is read once a table
+@functools.lru_cache(maxsize=8)
+def _parsed(text: str):
+    return parse_liberty(text)
 
 
 def _one(groups: list, path: Path, what: str):

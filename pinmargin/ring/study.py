@@ -38,6 +38,17 @@ def series_times(config: dict) -> np.ndarray:
     return np.concatenate([[0.0], points])
 
 
+def series_indexes(config: dict, stride: int = 1) -> list[int]:
+    """Indexes into series_times of t = 0 and every stride-th time, the first and the last included."""
+    points = config["ring"]["series_points"]
+    if not isinstance(stride, int) or isinstance(stride, bool) or stride < 1:
+        raise ConfigError(f"a series stride of {stride!r} is not a whole number of at least 1")
+    if (points - 1) % stride:
+        raise ConfigError(f"a stride of {stride} over {points} series times would drop the last time; "
+                          f"it must divide {points - 1}")
+    return [0, *range(1, points + 1, stride)]
+
+
 def planted_laws(config: dict, n: float) -> dict[str, BtiLaw]:
     bti = config["bti"]
     return {
@@ -136,11 +147,16 @@ class RingStudy:
 
 
 def planted_series_decks(ring: Ring, config: dict, condition: Condition, overdrives: dict[str, dict[str, float]],
-                         stop_s: float, planted_n: list[float]) -> tuple[list, list]:
-    """Decks of every planted series, sensitive and insensitive at each time, with the plan of each n."""
+                         stop_s: float, planted_n: list[float], stride: int = 1) -> tuple[list, list]:
+    """Decks of every planted series, sensitive and insensitive at each time, with the plan of each n.
+
+    A stride keeps t = 0 and every stride-th time with its own wobble draw, so its decks are a
+    subset of the full series' decks.
+    """
     settings = config["ring"]
-    times = series_times(config)
-    draws = wobble(config, ring.kind, len(times))
+    indexes = series_indexes(config, stride)
+    times = series_times(config)[indexes]
+    draws = [wobble(config, ring.kind, len(series_times(config)))[index] for index in indexes]
     decks, plans = [], []
     for n in planted_n:
         laws = planted_laws(config, n)
@@ -167,7 +183,7 @@ def _fit_or_failure(times, shift_mv, what: str, failures: list[str]) -> PowerLaw
 
 def run_ring_study(kind: str, config: dict, cell: CellNetlist, models: str, condition: Condition,
                    runner: Runner, log=print, planted_n: list[float] | None = None,
-                   series: bool = True) -> RingStudy:
+                   series: bool = True, series_stride: int = 1) -> RingStudy:
     settings = config["ring"]
     ring = Ring(kind, cell, settings["stages"], models)
     step_ps = settings["step_ps"]
@@ -228,9 +244,9 @@ def run_ring_study(kind: str, config: dict, cell: CellNetlist, models: str, cond
         return study
 
     # Simulate every planted series
-    times = series_times(config)
+    times = series_times(config)[series_indexes(config, series_stride)]
     series_decks, plans = planted_series_decks(ring, config, condition, overdrives, stop_s,
-                                               (planted_n or settings["planted_n"]) if series else [])
+                                               (planted_n or settings["planted_n"]) if series else [], series_stride)
     series_results = runner.run(series_decks, label=f"{kind} series")
 
     # Extract and fit each series
