@@ -143,7 +143,10 @@ slowest ring of the benches came 6.27 fresh periods after the start. The time st
 1 ps of `.tran`, so a later stop leaves every figure as it is. The unshifted decks of t = 0 are
 simulated once for the three n. `scripts/ring_window_study.py` compares the earlier stop with this
 one, figure by figure, and shorter windows and a 2 ps step against the configured ones, and writes
-`doc/reports/ring_window.md`.
+`doc/reports/ring_window.md`. `scripts/ring_series_study.py` fits the benches over every third and
+every fifth time of the series, whose decks are a subset of the full series' decks, and writes
+`doc/reports/ring_series.md`. Both move the largest shift-recovery error by more than half a
+percentage point, far past its 0.01 resolution, so the benches fit all 16 times.
 
 ## Supply study and calibration
 
@@ -276,14 +279,19 @@ which lies on its early side, is bisected over the same runs. Each stops at a br
 at 14 steps, and a value is the passing end of its bracket. Where the cell fails before the pushout
 is reached, the table takes the pass-fail value. A bracket whose ends give the same state is an
 error. A point starts from a guess taken from its finished neighbours and widens its bracket a
-limited number of times. Liberty carries the pushout tables as `setup_rising` and `hold_rising` of
+limited number of times. At the second and later corners of a run, a cell's search follows its tables
+at the corner before it: the first point is guessed at that corner's value, and each later guess
+carries over the difference from that corner instead of the value. A guess only places the first
+runs, so a value found this way differs from one found without it by less than the 0.1 ps bracket.
+Liberty carries the pushout tables as `setup_rising` and `hold_rising` of
 D, with `related_pin : "CLK"`. Constraint decks run at a 2 ps step (`[constraint] step_ps`).
 
 The CI sample searches the pass-fail boundary at the first, a middle and the last index value of each
 axis (`[sample.ci] pass_fail_points = "subset"`) and the pushout root alone at the other points. Where
 the run at the root fails the pass-fail criterion there, the boundary lies above the root, so it is
 searched after all and gives the value. The report gives the gap where the boundary was searched.
-`make library` searches both at every point.
+Unseen points lie off every grid, so under the subset they are searched for the pushout root alone,
+with the same fallback. `make library` searches both at every point, unseen points included.
 
 The grid of each timing group starts at 5, 40 and 320 ps of D and CLK transition, and `make grids`
 adds index values at tt_0p70v_25c as for the delay grid. The grids are committed as
@@ -478,7 +486,9 @@ CI must end within 60 minutes on a 2-core machine, and machines of this kind dif
 3 times, so it is held to 20 minutes under `taskset -c 0,1` on the machine it is timed on. Each step
 of `make test` runs under `scripts/timed_step`, which prints its wall time and the CPU time of every
 process it ran, every `pinmargin` command ends with its decks and ngspice CPU-seconds, and pytest
-prints its 20 slowest tests and the ngspice total of its in-process runners. From the output of a
+prints its 20 slowest tests and the ngspice total of its in-process runners. pytest runs one test
+process a usable CPU (pytest-xdist, `PYTEST_WORKERS`, by default what `nproc` gives), each test file
+in one process so that its module fixtures run once, and the processes' ngspice totals are added up. From the output of a
 clean 2-core run and that clone's signoff folder and CI sample report,
 
     taskset -c 0,1 bash .ci/run 2>&1 | tee ci.log
