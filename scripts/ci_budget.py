@@ -18,6 +18,7 @@ CI_TOTAL_LINE = re.compile(r"^== CI total: (\d+) s$")
 NGSPICE_LINE = re.compile(r"ngspice: (\d+) decks simulated, (\d+) read from the cache, ([\d.]+) CPU-s(?: in (\d+) s)?")
 DURATION_LINE = re.compile(r"^([\d.]+)s (setup|call|teardown)\s+(\S+)$")
 PYTEST_SUMMARY = re.compile(r"^=*\s*(.*\d+ passed.*) in ([\d.]+)s")
+RUNS_A_POINT = re.compile(r"^runs_per_point = ([\d.eE+-]+)$")
 STEPS = ("ci-sample", "signoff", "pytest")
 SAMPLE_RUNS = re.compile(r"simulated (\d+) decks and read (\d+) from the cache, in (\d+) s wall time and (\d+) "
                          r"CPU-seconds of ngspice on (\d+) workers")
@@ -126,6 +127,7 @@ class Bench:
     name: str
     corner: str
     ngspice: Ngspice
+    runs_a_point: float | None = None
 
 
 def read_benches(folder: Path) -> list[Bench]:
@@ -139,7 +141,9 @@ def read_benches(folder: Path) -> list[Bench]:
         total = Ngspice()
         for match in matches:
             total.add(match)
-        benches.append(Bench(log.parent.parent.name, log.parent.name, total))
+        runs = [float(match.group(1)) for line in log.read_text(errors="replace").splitlines()
+                if (match := RUNS_A_POINT.match(line.strip()))]
+        benches.append(Bench(log.parent.parent.name, log.parent.name, total, runs[-1] if runs else None))
     return benches
 
 
@@ -189,6 +193,17 @@ def read_sample(path: Path) -> SampleCost:
                       sum(unseen) / len(unseen) if unseen else float("nan"))
 
 
+def unseen_runs_a_point(sample: SampleCost, benches: list[Bench]) -> tuple[float, str]:
+    """Runs a point of the unseen searches, from the sample report or else the unseen benches, and its source."""
+    if not math.isnan(sample.unseen_runs_a_point):
+        return sample.unseen_runs_a_point, "the CI sample report's unseen points"
+    rates = [bench.runs_a_point for bench in benches if bench.name == "constraints_unseen"
+             and bench.runs_a_point is not None]
+    if rates:
+        return sum(rates) / len(rates), "the unseen benches"
+    return float("nan"), ""
+
+
 def additions(sample: SampleCost, log: CiLog, checks: dict, benches: list[Bench]) -> list[tuple[str, float, str]]:
     """The 2-core seconds that the planned parts of the CI sample would add, from this run's costs."""
     step = log.steps["ci-sample"]
@@ -196,10 +211,11 @@ def additions(sample: SampleCost, log: CiLog, checks: dict, benches: list[Bench]
     unseen_s = sum(bench.ngspice.wall_s or 0 for bench in unseen) / max(1, len(unseen))
     arcs_s = checks.get("arcs", ("", 0.0, 0))[1] / 2
     cell_s = step.wall_s / 2 + unseen_s + arcs_s
-    # Take the CI sample's rate where the run judged no unseen points
-    unseen_rate = not math.isnan(sample.unseen_runs_a_point)
-    pushout_runs = sample.unseen_runs_a_point if unseen_rate else sample.runs_a_point
-    rate = "pushout alone, the unseen points' rate" if unseen_rate else "the CI sample's rate, for want of unseen points"
+    # Take the CI sample's rate where no unseen points were judged
+    unseen_runs, source = unseen_runs_a_point(sample, benches)
+    unseen_rate = not math.isnan(unseen_runs)
+    pushout_runs = unseen_runs if unseen_rate else sample.runs_a_point
+    rate = f"the rate of {source}" if unseen_rate else "the CI sample's rate, for want of unseen points"
     surrogate_s = SURROGATE_BISECTIONS * pushout_runs * sample.cpu_a_deck / CORES
     basis = (f"half the CI sample step, one constraints_unseen bench ({unseen_s:.0f} s) and half the arcs check "
              f"({arcs_s:.0f} s), DFFHQNx1 at one corner")
@@ -247,8 +263,25 @@ def budget_section(log: CiLog, planned: list[tuple[str, float, str]]) -> str:
     return text + f"To fit, these would move to the library job: {', '.join(moved)}.\n"
 
 
+def before_section(log: CiLog, before: CiLog | None, before_conditions: str) -> str:
+    if before is None:
+        return ""
+    rows = [f"| python venv | {before.venv_s} | {log.venv_s} | | |"]
+    for name in STEPS:
+        earlier, now = before.steps[name], log.steps[name]
+        rows.append(f"| {name} | {earlier.wall_s} | {now.wall_s} | {earlier.cpu_s:.0f} | {now.cpu_s:.0f} |")
+    rows.append(f"| CI total | {before.total_s} | {log.total_s} | | |")
+    return ("## Against the earlier run\n\n"
+            f"The earlier run is a clean clone at commit {before.commit} under `taskset -c 0,1` on the same machine "
+            f"(the run saw {before.cores}). {before_conditions.strip().rstrip('.')}. pytest: {before.pytest_summary}."
+            "\n\n"
+            "| step | wall s before | wall s now | CPU-s before | CPU-s now |\n|---|---|---|---|---|\n"
+            + "\n".join(rows) + "\n\n")
+
+
 def write_report(log: CiLog, checks: dict, benches: list[Bench], faults: dict[str, list[Bench]], log_name: str,
-                 machine: str, sample: SampleCost, conditions: str) -> str:
+                 machine: str, sample: SampleCost, conditions: str, before: CiLog | None = None,
+                 before_conditions: str = "") -> str:
     # Count the benches' and faults' runs in the signoff step, because they print into their own logs
     for bench in benches + [bench for fault in faults.values() for bench in fault]:
         log.steps["signoff"].ngspice.decks += bench.ngspice.decks
@@ -278,6 +311,7 @@ def write_report(log: CiLog, checks: dict, benches: list[Bench], faults: dict[st
         "| step | wall s | CPU-s | ngspice decks | ngspice CPU-s |\n|---|---|---|---|---|\n"
         + "\n".join(rows) + "\n\n"
         f"pytest: {log.pytest_summary}.\n\n"
+        + before_section(log, before, before_conditions) +
         "## Signoff checks\n\n"
         "Signoff runs its checks side by side, so their wall times overlap and add up to more than the step.\n\n"
         "| check | status | wall s | items |\n|---|---|---|---|\n" + "\n".join(check_rows) + "\n\n"
@@ -290,8 +324,9 @@ def write_report(log: CiLog, checks: dict, benches: list[Bench], faults: dict[st
         + ("\n".join(fault_rows) if fault_rows else "| none | | | | |") + "\n\n"
         "## Budget for what comes\n\n"
         f"The CI sample took {sample.runs_a_point:.1f} runs a point over {sample.points} points"
-        + ("" if math.isnan(sample.unseen_runs_a_point) else
-           f", and the unseen points {sample.unseen_runs_a_point:.1f} runs a point under the pushout alone")
+        + ("" if math.isnan(unseen_runs_a_point(sample, benches)[0]) else
+           f", and {unseen_runs_a_point(sample, benches)[1]} {unseen_runs_a_point(sample, benches)[0]:.1f} runs "
+           "a point")
         + f", at {sample.cpu_a_deck:.2f} CPU-seconds a deck. Each new cell is taken to cost what DFFHQNx1 costs at one "
         "corner, until its own search is measured.\n\n"
         + budget_section(log, additions(sample, log, checks, benches)) + "\n"
@@ -308,16 +343,24 @@ def main() -> int:
                         help="build/reports/ci_sample.md of the same clone")
     parser.add_argument("--conditions", required=True,
                         help="what else ran on the machine during the CI run, as a sentence for the report")
+    parser.add_argument("--before", type=Path, help="output of an earlier 2-core CI run, to set the steps against")
+    parser.add_argument("--before-conditions", default="",
+                        help="what else ran on the machine during the earlier run, as a sentence for the report")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "reports" / "ci_budget.md")
     args = parser.parse_args()
+    if args.before is not None and not args.before_conditions.strip():
+        print("ci budget: --before needs --before-conditions", file=sys.stderr)
+        return 1
     try:
         log = read_log(args.log)
+        before = None if args.before is None else read_log(args.before)
         checks, benches, faults = read_signoff(args.signoff)
         sample = read_sample(args.sample_report)
     except BudgetError as error:
         print(f"ci budget: {error}", file=sys.stderr)
         return 1
-    args.output.write_text(write_report(log, checks, benches, faults, args.log.name, cpu_model(), sample, args.conditions))
+    args.output.write_text(write_report(log, checks, benches, faults, args.log.name, cpu_model(), sample,
+                                        args.conditions, before, args.before_conditions))
     print(f"ci budget: written to {args.output}")
     return 0
 

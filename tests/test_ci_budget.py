@@ -193,3 +193,48 @@ def test_surrogate_without_unseen_points_takes_the_sample_rate(generator):
     log = generator.read_log(CASE / "ci.log")
     name, seconds, basis = generator.additions(sample, log, {"arcs": ("pass", 600.0, 35)}, [])[2]
     assert seconds == pytest.approx(224 * 10.0 * 0.5 / 2) and "for want of unseen points" in basis
+
+
+def test_surrogate_takes_the_unseen_benches_rate(generator, tmp_path):
+    sample = generator.SampleCost(decks=1000, cpu_s=500.0, runs_a_point=10.0, points=176,
+                                  unseen_runs_a_point=float("nan"))
+    log = generator.read_log(CASE / "ci.log")
+    for corner, rate in (("tt_0p70v_25c", 5.0), ("tt_0p70v_125c_10y_held1", 6.0)):
+        folder = tmp_path / "spec" / "constraints_unseen" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(
+            f"setup_worst_ratio = 0.5\nruns_per_point = {rate}\n"
+            "pinmargin: ngspice: 170 decks simulated, 0 read from the cache, 100.0 CPU-s in 60 s\n")
+    benches = generator.read_benches(tmp_path)
+    assert [bench.runs_a_point for bench in benches] == [6.0, 5.0]
+    name, seconds, basis = generator.additions(sample, log, {"arcs": ("pass", 600.0, 35)}, benches)[2]
+    assert seconds == pytest.approx(224 * 5.5 * 0.5 / 2) and "the rate of the unseen benches" in basis
+
+    # Expect the sample report's own unseen points to come first
+    sample.unseen_runs_a_point = 7.0
+    assert generator.additions(sample, log, {}, benches)[2][1] == pytest.approx(224 * 7.0 * 0.5 / 2)
+
+
+def test_report_against_an_earlier_run(tmp_path):
+    earlier = tmp_path / "earlier.log"
+    earlier.write_text((CASE / "ci.log").read_text().replace("step ci-sample: 795 s", "step ci-sample: 900 s")
+                       .replace("commit: 0123456789ab", "commit: 00000000beef"))
+    output = tmp_path / "ci_budget.md"
+    command = [sys.executable, str(SCRIPT), "--log", str(CASE / "ci.log"), "--signoff", str(CASE / "signoff"),
+               "--sample-report", str(CASE / "ci_sample.md"), "--conditions", "Nothing else ran on the machine.",
+               "--before", str(earlier), "--output", str(output)]
+
+    # Expect the earlier run's conditions to be asked for, then both runs' steps side by side
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 1 and "--before needs --before-conditions" in result.stderr
+    result = subprocess.run(command + ["--before-conditions", "A second run shared the machine."],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert "commit 00000000beef" in text and "A second run shared the machine." in text
+    assert "| ci-sample | 900 | 795 | 1460 | 1460 |" in text
+
+    # Expect an earlier log without its steps to fail
+    earlier.write_text((CASE / "ci.log").read_text().replace("step pytest:", "pytest took"))
+    result = subprocess.run(command + ["--before-conditions", "Alone."], capture_output=True, text=True)
+    assert result.returncode == 1 and "step pytest" in result.stderr
