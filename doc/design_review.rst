@@ -4,8 +4,8 @@ Design review
 Each row is a case in which the design failed or could fail, with its severity, the fix and the test
 or run that covers it. R1 to R11 come from the first review of the plan, S1 to S7 from the work on Release 1, T1 to T5
 from the review of the Release 2 plan, U1 to U5 from the review of the remaining cells and the surrogate, and
-V1 and V2 from the work on the falling-edge and x3 flops, X1 to X3 from the work on the scan flop, and W7
-from the review of the CI budget.
+V1 and V2 from the work on the falling-edge and x3 flops, X1 to X3 from the work on the scan flop, W7
+from the review of the CI budget, and Y1 from the work on it.
 "Not built yet" means the part comes in a later release and the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -310,9 +310,24 @@ from the review of the CI budget.
        gate and the surrogate would take CI past 60 minutes on the slower one.
      - high
      - CI is held to 20 minutes on 2 cores on the machine it is timed on. ``scripts/ci_budget.py``
-       reports every step, check and bench from a 2-core run. The ring transients stop at 7.7 fresh
-       periods instead of 11.25 with every figure unchanged, the t = 0 decks are simulated once for
-       the three n, and the CI sample searches pass-fail at a 3x3 subset of each table.
-     - ``tests/test_ci_budget.py``, ``tests/test_ring_stop.py``; ``doc/reports/ring_window.md``
-       (both stop rules, figure by figure); ``doc/reports/ci_budget.md`` from a ``taskset -c 0,1``
-       run.
+       reports every step, check and bench from a 2-core run, against an earlier run. The ring
+       transients stop at 7.7 fresh periods instead of 11.25 with every figure unchanged, and the
+       t = 0 decks are simulated once for the three n; shorter windows, a 2 ps step and a series of
+       every third or fifth time moved a figure past its resolution and were refused. The CI sample
+       searches pass-fail at a 3x3 subset of each table and unseen points for the pushout alone, the
+       aged corner's search follows the fresh corner's tables, a Liberty text is parsed once a process,
+       and pytest runs one process a CPU. The issue's 12 minutes is not met on the machine of the
+       report (see ``plan:ci_budget``).
+     - ``tests/test_ci_budget.py``, ``tests/test_ring_stop.py``, ``tests/test_constraint_search.py``
+       (guesses from a reference corner), ``tests/test_constraint_spice.py`` (an off-grid point under
+       the subset), ``tests/test_liberty_reader.py``; ``doc/reports/ring_window.md`` and
+       ``doc/reports/ring_series.md`` (figures before and after each change);
+       ``doc/reports/ci_budget.md`` from a ``taskset -c 0,1`` run.
+   * - Y1
+     - A run exactly at the pushout root passes with a margin of 0, which Brent's method takes as one
+       ulp. Its product with the other end's margin underflowed to 0, so a valid bracket was refused
+       as having no sign change. A synthetic table guided by a reference corner hit it.
+     - low
+     - Brent's method compares the signs of the two margins instead of testing their product.
+     - ``tests/test_constraint_search.py`` (a margin of one ulp against a small negative one, and two
+       margins of one sign, which still fail).

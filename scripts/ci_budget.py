@@ -251,9 +251,8 @@ def budget_section(log: CiLog, planned: list[tuple[str, float, str]]) -> str:
     if total <= BUDGET_S:
         return text + "It fits.\n"
     if log.total_s > BUDGET_S:
-        return text + (f"The CI of this commit alone takes {log.total_s} s, so it does not fit even with every "
-                       "planned part in the library job; the ring series, the tests and the CI sample must come "
-                       "down first.\n")
+        return text + (f"The CI of this commit alone takes {log.total_s} s, {log.total_s / BUDGET_S:.1f} times the "
+                       "budget, so it does not fit even with every planned part in the library job.\n")
     moved, remaining = [], total
     for name, seconds, _ in sorted(planned, key=lambda part: -part[1]):
         if remaining <= BUDGET_S:

@@ -143,7 +143,8 @@ def test_budget_verdicts(generator):
     over = generator.budget_section(log, [("large", 111.0, ""), ("small", 90.0, "")])
     assert "would move to the library job: large (111 s)." in over
     log.total_s = 1201
-    assert "does not fit even with every planned part" in generator.budget_section(log, [("a", 1.0, "")])
+    assert "1201 s, 1.0 times the budget, so it does not fit even with every planned part" in \
+        generator.budget_section(log, [("a", 1.0, "")])
 
 
 def test_command_total_reads_back(tmp_path, generator):

@@ -155,8 +155,10 @@ def planted_series_decks(ring: Ring, config: dict, condition: Condition, overdri
     """
     settings = config["ring"]
     indexes = series_indexes(config, stride)
-    times = series_times(config)[indexes]
-    draws = [wobble(config, ring.kind, len(series_times(config)))[index] for index in indexes]
+    every_time = series_times(config)
+    every_draw = wobble(config, ring.kind, len(every_time))
+    times = every_time[indexes]
+    draws = [every_draw[index] for index in indexes]
     decks, plans = [], []
     for n in planted_n:
         laws = planted_laws(config, n)

@@ -41,6 +41,9 @@ Measured run times:
 
 | run | machine | time |
 |---|---|---|
+| `taskset -c 0,1 bash .ci/run` at commit c745430, clean clone, empty HOME, alone | 2 cores, a host whose ngspice ran 0.66 CPU-s a deck | 2438 s: venv 90 s, CI sample 747 s (1991 decks), signoff 958 s (SIGNOFF PASS; unseen benches 189 and 205 decks, ring benches 109 each), pytest 643 s (1290 passed, 1 xfailed, 2 test processes); `doc/reports/ci_budget.md` |
+| `taskset -c 0,1 bash .ci/run` at commit 3a884c0, clean clone, empty HOME, alone | 2 cores, the same host, 0.62 CPU-s a deck | 2706 s: venv 96 s, CI sample 770 s (2169 decks), signoff 1016 s (SIGNOFF PASS; unseen benches 430 and 428 decks), pytest 824 s (1272 passed, 1 xfailed, one process) |
+| `characterize --sample ci --jobs 8 --unseen 8` at commit 17d41e5, alone | 8 cores | 308 s, 2383 decks (3025 at 3443a56): 9.3 runs a point with the aged corner's search following the fresh corner, 5.1 to 6.2 runs an unseen point for the pushout alone |
 | `make library JOBS=8` at commit 5b4301d10d3e, the three flip-flops, empty cache for the new netlists | 8 cores, 8 ngspice workers | 1337 s: characterisation and unseen points 1056 s (25044 decks, 5010 CPU-s of ngspice), library sign-off 266 s, SIGNOFF PASS |
 | `characterize --sample ci --jobs 2` under `taskset -c 6,7`, fresh build, one process pool a job (at a7a8d89 a pool a batch) | 2 cores | 322 s (317 s with a pool a batch), 2663 decks |
 | `make library JOBS=6` at commit 096c83fcb102, empty cache, a CI run on the two other cores | 8 cores, 6 ngspice workers | 1034 s: characterisation and unseen points 829 s (8731 decks, 3358 CPU-s), library sign-off about 270 s (the sum of its check times) |
@@ -497,5 +500,11 @@ clean 2-core run and that clone's signoff folder and CI sample report,
         --output doc/reports/ci_budget.md
 
 writes `doc/reports/ci_budget.md`, which also estimates what DHLx1, ICGx1 and the surrogate will add
-from the measured costs. Signoff's own simulations (the arcs check) count in the step's CPU-seconds
+from the measured costs. With `--before` (the output of an earlier 2-core run) and
+`--before-conditions`, it sets each step's wall time and CPU-seconds against that run.
+
+The committed report comes from a clean clone at commit c745430, alone on 2 cores of a host whose
+ngspice ran 0.66 CPU-seconds a deck: 2438 s, against 2706 s at commit 3a884c0 on the same host. The
+ring benches, the arcs check and the tests keep CI above 20 minutes on such a host, which stands in
+`signoff/pending` as `plan:ci_budget`. Signoff's own simulations (the arcs check) count in the step's CPU-seconds
 only.
