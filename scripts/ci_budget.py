@@ -296,6 +296,7 @@ def write_report(log: CiLog, checks: dict, benches: list[Bench], faults: dict[st
     fault_rows = [f"| {fault} | {bench.name} | {bench.ngspice.wall_s or 0:.0f} | {ngspice_cells(bench.ngspice)} |"
                   for fault, fault_benches in faults.items() for bench in fault_benches]
     slowest = sorted(log.durations, reverse=True)[:20]
+    unseen_runs, unseen_source = unseen_runs_a_point(sample, benches)
     test_rows = [f"| {test} | {phase} | {seconds:.1f} |" for seconds, phase, test in slowest]
     return (
         "# CI budget\n\n"
@@ -323,9 +324,7 @@ def write_report(log: CiLog, checks: dict, benches: list[Bench], faults: dict[st
         + ("\n".join(fault_rows) if fault_rows else "| none | | | | |") + "\n\n"
         "## Budget for what comes\n\n"
         f"The CI sample took {sample.runs_a_point:.1f} runs a point over {sample.points} points"
-        + ("" if math.isnan(unseen_runs_a_point(sample, benches)[0]) else
-           f", and {unseen_runs_a_point(sample, benches)[1]} {unseen_runs_a_point(sample, benches)[0]:.1f} runs "
-           "a point")
+        + ("" if math.isnan(unseen_runs) else f", and {unseen_source} {unseen_runs:.1f} runs a point")
         + f", at {sample.cpu_a_deck:.2f} CPU-seconds a deck. Each new cell is taken to cost what DFFHQNx1 costs at one "
         "corner, until its own search is measured.\n\n"
         + budget_section(log, additions(sample, log, checks, benches)) + "\n"

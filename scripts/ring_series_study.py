@@ -1,29 +1,24 @@
 #!/usr/bin/env python3
 # Ring series length study
 
-import argparse
 import datetime
 import os
 import platform
 import subprocess
 import sys
 import time
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+# The window study puts the repository on the path and gives the bounds of a bench change
+from ring_window_study import (LINK_RESOLUTION_PCT_PER_MV, N_ERROR_GROWTH, RECOVERY_RESOLUTION_PCT, ROOT,
+                               bench_changes, ring_figures, study_arguments)
 
-from pinmargin import config as config_module  # noqa: E402
-from pinmargin.jobs import Runner  # noqa: E402
-from pinmargin.kit import cell_vt, open_kit  # noqa: E402
-from pinmargin.netlist import CellNetlist  # noqa: E402
-from pinmargin.ring.oscillator import Condition  # noqa: E402
-from pinmargin.ring.study import n_label, run_ring_study, series_indexes  # noqa: E402
-from pinmargin.spice import Simulator  # noqa: E402
+from pinmargin import config as config_module
+from pinmargin.jobs import Runner
+from pinmargin.kit import open_kit
+from pinmargin.ring.oscillator import Condition
+from pinmargin.ring.study import n_label, series_indexes
+from pinmargin.spice import Simulator
 
-LINK_RESOLUTION_PCT_PER_MV = 1e-4
-RECOVERY_RESOLUTION_PCT = 1e-2
-N_ERROR_GROWTH = 0.002
 MIN_SERIES_TIMES = 4
 
 
@@ -47,13 +42,7 @@ def strides_of(config: dict) -> list[int]:
 
 
 def main() -> int:
-    parser = argparse.ArgumentParser(description="n errors of the ring benches over subsets of the series times")
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
-    parser.add_argument("--build", type=Path, default=ROOT / "build" / "ring_series")
-    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "reports" / "ring_series.md")
-    parser.add_argument("--vdd", type=float, default=1.0)
-    parser.add_argument("--temp", type=float, default=125.0)
-    args = parser.parse_args()
+    args = study_arguments("n errors of the ring benches over subsets of the series times", "series")
 
     config = config_module.load(None)
     kit = open_kit(config.get("kit", "asap7"))
@@ -72,13 +61,8 @@ def main() -> int:
             counting = CountingRunner(runner)
             for kind in ("pbti", "nbti"):
                 print(f"ring series: {kind}, stride {stride}", flush=True)
-                name = config["ring"][kind]["cell"]
-                cell = CellNetlist.from_file(kit.netlist(cell_vt(name)), name)
-                study = run_ring_study(kind, config, cell, models, condition, counting, log=lambda message: None,
-                                       series_stride=stride)
-                if study.failures:
-                    raise RuntimeError(f"{kind}, stride {stride}: {'; '.join(study.failures)}")
-                figures[stride][kind] = study.figures()
+                figures[stride][kind] = ring_figures(kind, config, models, condition, counting, quiet=True,
+                                                     series_stride=stride)
             asked[stride] = len(counting.texts) / 2
         simulated, cached, cpu_s = runner.simulated, runner.cached, runner.ngspice_cpu_s()
     wall_s = time.monotonic() - started
@@ -88,13 +72,8 @@ def main() -> int:
     lines, within = [], []
     for stride in strides:
         rows = figures[stride]
-        growth = max(rows[kind][f"n_error_{label}"] - base[kind][f"n_error_{label}"]
-                     for kind in rows for label in planted)
-        link = max(abs(rows[kind]["link_pct_per_mv"] - base[kind]["link_pct_per_mv"]) for kind in rows)
-        recovery = max(abs(rows[kind]["shift_recovery_error_pct_max"] - base[kind]["shift_recovery_error_pct_max"])
-                       for kind in rows)
+        growth, link, recovery, passes = bench_changes(rows, base, planted)
         single = min(rows[kind]["single_ring_n_error_min"] for kind in rows)
-        passes = growth <= N_ERROR_GROWTH and link <= LINK_RESOLUTION_PCT_PER_MV and recovery <= RECOVERY_RESOLUTION_PCT
         errors = " | ".join(f"{rows[kind][f'n_error_{label}']:.4f}" for kind in ("pbti", "nbti") for label in planted)
         if passes and stride > 1:
             within.append(stride)

@@ -86,25 +86,43 @@ class WindowRunner:
         return {"tper": period, "freq": window.periods / period}
 
 
-def ring_figures(kind: str, config: dict, models: str, condition: Condition, runner, quiet: bool) -> dict:
+def ring_figures(kind: str, config: dict, models: str, condition: Condition, runner, quiet: bool,
+                 series_stride: int = 1) -> dict:
     kit = open_kit(config.get("kit", "asap7"))
     name = config["ring"][kind]["cell"]
     cell = CellNetlist.from_file(kit.netlist(cell_vt(name)), name)
     log = (lambda message: None) if quiet else (lambda message: print(f"ring window: {message}", flush=True))
-    study = run_ring_study(kind, config, cell, models, condition, runner, log=log)
+    study = run_ring_study(kind, config, cell, models, condition, runner, log=log, series_stride=series_stride)
     if study.failures:
         raise RuntimeError(f"{kind}: {'; '.join(study.failures)}")
     return study.figures()
 
 
-def main() -> int:
-    parser = argparse.ArgumentParser(description="n errors of the ring benches for shorter measurement windows")
+def bench_changes(figures: dict, base: dict, planted: list[str]) -> tuple[float, float, float, bool]:
+    """Largest n error growth, link change and shift-recovery change of both benches against a base, and
+    whether all three stay within bounds."""
+    growth = max(figures[kind][f"n_error_{label}"] - base[kind][f"n_error_{label}"]
+                 for kind in figures for label in planted)
+    link = max(abs(figures[kind]["link_pct_per_mv"] - base[kind]["link_pct_per_mv"]) for kind in figures)
+    recovery = max(abs(figures[kind]["shift_recovery_error_pct_max"] - base[kind]["shift_recovery_error_pct_max"])
+                   for kind in figures)
+    within = growth <= N_ERROR_GROWTH and link <= LINK_RESOLUTION_PCT_PER_MV and recovery <= RECOVERY_RESOLUTION_PCT
+    return growth, link, recovery, within
+
+
+def study_arguments(description: str, name: str) -> argparse.Namespace:
+    """Options of a ring bench study, with its build folder and report named after it."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
-    parser.add_argument("--build", type=Path, default=ROOT / "build" / "ring_window")
-    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "reports" / "ring_window.md")
+    parser.add_argument("--build", type=Path, default=ROOT / "build" / f"ring_{name}")
+    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "reports" / f"ring_{name}.md")
     parser.add_argument("--vdd", type=float, default=1.0)
     parser.add_argument("--temp", type=float, default=125.0)
-    args = parser.parse_args()
+    return parser.parse_args()
+
+
+def main() -> int:
+    args = study_arguments("n errors of the ring benches for shorter measurement windows", "window")
 
     config = config_module.load(None)
     kit = open_kit(config.get("kit", "asap7"))
@@ -173,13 +191,7 @@ def main() -> int:
                          default=0.0)
     lines = []
     for step_ps, window, figures in rows:
-        growth = max(figures[kind][f"n_error_{label}"] - base[kind][f"n_error_{label}"]
-                     for kind in figures for label in planted)
-        link = max(abs(figures[kind]["link_pct_per_mv"] - base[kind]["link_pct_per_mv"]) for kind in figures)
-        recovery = max(abs(figures[kind]["shift_recovery_error_pct_max"] - base[kind]["shift_recovery_error_pct_max"])
-                       for kind in figures)
-        passes = (growth <= N_ERROR_GROWTH and link <= LINK_RESOLUTION_PCT_PER_MV
-                  and recovery <= RECOVERY_RESOLUTION_PCT)
+        growth, link, recovery, passes = bench_changes(figures, base, planted)
         errors = " | ".join(f"{figures[kind][f'n_error_{label}']:.4f}" for kind in ("pbti", "nbti") for label in planted)
         lines.append(f"| {step_ps:g} ps | {window.settle} | {window.periods} | {errors} | {growth:+.4f} | "
                      f"{link:.5f} | {recovery:.3f} | {'within' if passes else 'outside'} |")

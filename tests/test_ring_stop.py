@@ -42,11 +42,16 @@ def test_stop_without_its_keys_fails(settings):
         transient_stop_s(ring, 5e9)
 
 
-def test_t0_decks_are_shared_by_every_n(kit, settings):
-    name = settings["ring"]["pbti"]["cell"]
+def ring_of(kit, settings, kind: str) -> tuple[Ring, dict]:
+    """The ring of one kind and an overdrive of 1 V on every device of both wirings."""
+    name = settings["ring"][kind]["cell"]
     cell = CellNetlist.from_file(kit.netlist(cell_vt(name)), name)
-    ring = Ring("pbti", cell, settings["ring"]["stages"], str(kit.models()))
     overdrives = {wiring: {device: 1.0 for device in cell.devices} for wiring in ("sensitive", "insensitive")}
+    return Ring(kind, cell, settings["ring"]["stages"], str(kit.models())), overdrives
+
+
+def test_t0_decks_are_shared_by_every_n(kit, settings):
+    ring, overdrives = ring_of(kit, settings, "pbti")
     planted = settings["ring"]["planted_n"]
     decks, plans = planted_series_decks(ring, copy.deepcopy(settings), Condition(1.0, 125), overdrives, 2e-9, planted)
 
@@ -79,10 +84,7 @@ def test_series_stride_that_drops_a_time_fails(settings, stride, message):
 
 
 def test_strided_series_decks_are_a_subset_of_the_full_series(kit, settings):
-    name = settings["ring"]["nbti"]["cell"]
-    cell = CellNetlist.from_file(kit.netlist(cell_vt(name)), name)
-    ring = Ring("nbti", cell, settings["ring"]["stages"], str(kit.models()))
-    overdrives = {wiring: {device: 1.0 for device in cell.devices} for wiring in ("sensitive", "insensitive")}
+    ring, overdrives = ring_of(kit, settings, "nbti")
     planted = settings["ring"]["planted_n"]
     condition = Condition(1.0, 125)
     full, _ = planted_series_decks(ring, copy.deepcopy(settings), condition, overdrives, 2e-9, planted)
