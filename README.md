@@ -377,7 +377,7 @@ each with its `when`.
 The unseen-point bench judges every table of the cell. A table with a `when` is compared with the
 bisections of its side state, and a pin's table without `when` with the greater of its side states'
 bisections at the same 16 points. The rows `sdfhx1_{d,si,se}_{setup,hold}_unseen` of
-`signoff/pinmargin_library.toml` bound the worst of each pin and kind at 1.
+the locked `signoff/pinmargin_library.limits.toml` bound the worst of each pin and kind at 1.
 
 Where SE ramps during the CLK edge, two SDFHx1 decks stopped at the 2 ps step with a time step too
 small, under trapezoidal and Gear integration alike, and ran through at 1 ps and 1.5 ps. A constraint
