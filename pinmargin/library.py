@@ -13,7 +13,7 @@ from .characterize.grid import configured_grid_dir
 from .characterize.sample import (characterize_corner, constraint_settings, generator_lines, judge_delay_unseen,
                                   judge_unseen, sample_selection, unseen_seed)
 from .kit import KitError
-from .report import run_identity
+from .report import Stopwatch, run_identity
 from .report.library import CornerRun, write_library_report
 from .session import Setup, log
 
@@ -54,9 +54,10 @@ def corner_run(corner: str, before: tuple[int, int, float], after: tuple[int, in
 
 def run_library(config: dict, cells: list[str] | None, corners: list[str] | None, lib_dir: Path | None,
                 unseen_count: int | None, report: Path, signoff: str | None, build: Path,
-                open_setup: Callable[[], Setup]) -> int:
+                open_setup: Callable[[], Setup], clock: Callable[[], float] = time.monotonic) -> int:
     """Characterise the library at every corner of [sample.library], judge it at unseen points, write the
-    report and, when a signoff configuration is named, run it and add its verdict.
+    report and, when a signoff configuration is named, run it and add its verdict. clock gives the wall
+    times of the report.
 
     The kit and runner are opened only after the configuration and the cells check out.
     """
@@ -72,6 +73,7 @@ def run_library(config: dict, cells: list[str] | None, corners: list[str] | None
     seed = unseen_seed(config)
     folder = lib_dir or Path(config_module.require(sample, "lib_dir", "sample.library"))
     grid_dir = configured_grid_dir(config)
+    kit_names = config_module.kit_corners(config, [corner["name"] for corner in corner_list])
     setup = open_setup()
     settings = constraint_settings(config, "library")
     generator = generator_lines(identity)
@@ -81,7 +83,7 @@ def run_library(config: dict, cells: list[str] | None, corners: list[str] | None
     runner = setup.runner
     for number, corner in enumerate(corner_list, 1):
         log(f"corner {number} of {len(corner_list)}: {corner['name']}")
-        started, before = time.monotonic(), run_counts(runner)
+        stopwatch, before = Stopwatch(clock), run_counts(runner)
         found = characterize_corner(setup.kit, runner, build, corner, names, folder, generator, settings,
                                     log=log, grid_dir=grid_dir, previous=results)
         models = str(setup.kit.models(corner["process"]))
@@ -95,7 +97,7 @@ def run_library(config: dict, cells: list[str] | None, corners: list[str] | None
                                        count, seed)
                     + judge_unseen(runner, result.library, description, result.netlist, models, vdd, temp,
                                    settings, count, seed, log=log))
-        runs.append(corner_run(corner["name"], before, run_counts(runner), time.monotonic() - started))
+        runs.append(corner_run(corner["name"], before, run_counts(runner), stopwatch.elapsed_s()))
         log(f"{corner['name']}: simulated {runs[-1].simulated} decks and read {runs[-1].cached} from the cache "
             f"in {runs[-1].wall_s:.0f} s")
         results += found
@@ -105,15 +107,15 @@ def run_library(config: dict, cells: list[str] | None, corners: list[str] | None
 
     def write(verdict, signoff_s=None):
         write_library_report(report, identity, names, results, unseen, runs, count, seed, runner.jobs, verdict,
-                             signoff, grid_dir, setup.kit, signoff_s)
+                             signoff, grid_dir, setup.kit, signoff_s, kit_names)
 
     write(None)
     log(f"report written to {report}")
     if not signoff:
         return 0
     log(f"running signoff run {signoff}")
-    started = time.monotonic()
+    stopwatch = Stopwatch(clock)
     verdict, code = run_signoff(signoff, build / "reports" / "library_signoff.log")
-    write(verdict, time.monotonic() - started)
+    write(verdict, stopwatch.elapsed_s())
     log(f"report written to {report} with the verdict: {verdict}")
     return 0 if code == 0 else 1

@@ -100,8 +100,26 @@ def file_digest(path: Path) -> tuple[str, str]:
     return _file_digest(str(path), stat.st_mtime_ns, stat.st_size)
 
 
+def simulated_lines(text: str) -> str:
+    """The lines of an included SPICE file that ngspice reads, without its comment lines."""
+    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+
+
+@functools.lru_cache(maxsize=256)
+def _include_digest(path: str, mtime_ns: int, size: int) -> tuple[str, str]:
+    content = Path(path).read_bytes().decode(errors="replace")
+    return hashlib.sha256(simulated_lines(content).encode()).hexdigest(), content
+
+
+def include_digest(path: Path) -> tuple[str, str]:
+    """Hash an included file without its comment lines, so that a provenance header alone keeps the key."""
+    stat = path.stat()
+    return _include_digest(str(path), stat.st_mtime_ns, stat.st_size)
+
+
 def deck_key(deck: Deck, simulator: Simulator) -> str:
-    """Hash the deck, every file it includes (followed recursively), the .spiceinit, OSDI and ngspice."""
+    """Hash the deck, every file it includes (followed recursively, comment lines left out), the .spiceinit,
+    OSDI and ngspice."""
     digest = hashlib.sha256()
     digest.update(deck.text.encode())
     local = dict(deck.files)
@@ -123,7 +141,7 @@ def deck_key(deck: Deck, simulator: Simulator) -> str:
         seen.add(key)
         if not path.is_file():
             raise SpiceError(f"deck {deck.name} includes {name}, which does not exist")
-        hexdigest, content = file_digest(path)
+        hexdigest, content = include_digest(path)
         digest.update(f"\0include {key}\0{hexdigest}".encode())
         pending.extend((child, path.parent) for child in _included(content))
     for name, content in deck.files:

@@ -7,8 +7,10 @@ import numpy as np
 import pytest
 
 from pinmargin.ageing import DeviceStress, assign_shifts, classify_overdrive, write_netlist
+from pinmargin.ageing_run import netlist_header
 from pinmargin.calibration import load
 from pinmargin.netlist import CellNetlist
+from pinmargin.spice import Deck, Simulator, deck_key, simulated_lines
 from pinmargin.stress import StressError, overdrive_samples
 
 CALIBRATION = "calibration_good.toml"
@@ -270,3 +272,45 @@ def test_written_netlist_keeps_connectivity(kit, tmp_path):
         assert aged_nets.net(other.gate_pin) == fresh_nets.net(device.gate_pin), name
         assert {aged_nets.net(other.drain), aged_nets.net(other.source)} == \
             {fresh_nets.net(device.drain), fresh_nets.net(device.source)}, name
+
+
+# Cache key of an aged netlist
+
+def aged_deck_key(kit, cell, path, shifts_mv: dict, commit: str) -> str:
+    identity = {"command": "python -m pinmargin age", "commit": commit}
+    write_netlist(path, cell, shifts_mv, netlist_header(CELL, "tt_0p70v_125c_10y_held1", identity))
+    deck = Deck("aged_key", f'{CELL} key\n.include "{path}"\n.end\n', ("tcq_rise",))
+    return deck_key(deck, Simulator(str(kit.osdi())))
+
+
+def test_new_commit_alone_keeps_the_key(kit, tmp_path):
+    cell = CellNetlist.from_file(kit.netlist("R"), CELL)
+    path = tmp_path / f"{CELL}.sp"
+    shifts_mv = {"M6": 35.0, "M12": 25.0}
+
+    # Write the same shifts at two commits
+    first = aged_deck_key(kit, cell, path, shifts_mv, "84a1957aaaaa")
+    first_text = path.read_text()
+    second = aged_deck_key(kit, cell, path, shifts_mv, "23bfc8dbbbbb")
+    print(f"keys {first[:12]} and {second[:12]}")
+
+    assert "84a1957aaaaa" in first_text and "23bfc8dbbbbb" in path.read_text()
+    assert first == second
+
+
+@pytest.mark.parametrize("device, shift_mv", [("M6", 35.001), ("M12", 24.999), ("M3", 0.001)])
+def test_one_changed_shift_changes_the_key(kit, tmp_path, device, shift_mv):
+    cell = CellNetlist.from_file(kit.netlist("R"), CELL)
+    path = tmp_path / f"{CELL}.sp"
+    shifts_mv = {"M6": 35.0, "M12": 25.0}
+
+    before = aged_deck_key(kit, cell, path, shifts_mv, "84a1957aaaaa")
+    after = aged_deck_key(kit, cell, path, {**shifts_mv, device: shift_mv}, "84a1957aaaaa")
+
+    assert before != after
+
+
+def test_simulated_lines_keep_every_card():
+    text = "* header\n  * indented comment\nr1 a b {2*3}\n+ tc1=0\n.param x = 1 * 2\n"
+
+    assert simulated_lines(text) == "r1 a b {2*3}\n+ tc1=0\n.param x = 1 * 2"

@@ -14,7 +14,9 @@ from pinmargin.characterize.grid import Grid
 from pinmargin.characterize.sample import CornerResult, cell_model, find_corner
 from pinmargin.jobs import cpu_seconds
 from pinmargin.liberty.model import ConstraintTable, InputPin, Table
-from pinmargin.library import corner_run
+from pinmargin import library as library_module
+from pinmargin.library import corner_run, run_library
+from pinmargin.report import Stopwatch, counted
 from pinmargin.report.ci_sample import ReportError, check_kit_sections, runs_lines, write_sample_report
 from pinmargin.report.library import write_library_report
 
@@ -37,6 +39,36 @@ class StubRunner:
 
     def ngspice_cpu_s(self) -> float:
         return self.cpu_s
+
+
+def readings(*values: float):
+    """A clock that gives these readings in turn and fails when asked once more."""
+    given = iter(values)
+    return lambda: next(given)
+
+
+# Wall time
+
+def test_stopwatch_of_given_readings():
+    """Started at 100 s: 161.25 - 100 = 61.25 s, then 170 - 100 = 70 s."""
+    stopwatch = Stopwatch(readings(100.0, 161.25, 170.0))
+    assert stopwatch.elapsed_s() == pytest.approx(61.25, abs=1e-12)
+    assert stopwatch.elapsed_s() == pytest.approx(70.0, abs=1e-12)
+
+
+def test_stopwatch_of_a_clock_that_goes_back_fails():
+    stopwatch = Stopwatch(readings(100.0, 99.5))
+    with pytest.raises(ValueError, match="the clock went back from 100 s to 99.5 s"):
+        stopwatch.elapsed_s()
+
+
+def test_stopwatch_of_an_unchanged_clock_is_zero():
+    assert Stopwatch(readings(5.0, 5.0)).elapsed_s() == 0.0
+
+
+@pytest.mark.parametrize("count, text", [(0, "0 side states"), (1, "1 side state"), (2, "2 side states")])
+def test_counted_side_states(count, text):
+    assert counted(count, "side state") == text
 
 
 # CPU time
@@ -149,14 +181,23 @@ def kit_result(kit, shipped_flop_tables, corner: dict) -> CornerResult:
     return CornerResult(corner, CELL, Path("unused.sp"), model, clock_to_q, Path("unused.lib"), constraints)
 
 
-def sample_report(kit, shipped_flop_tables, tmp_path, corners: list[str], asked: list[str]) -> str:
+def sample_report(kit, shipped_flop_tables, tmp_path, corners: list[str], asked: list[str],
+                  stopwatch: Stopwatch | None = None) -> str:
     config = config_module.load()
     results = [kit_result(kit, shipped_flop_tables, find_corner(config, name)) for name in corners]
     keys = [(name, CELL) for name in corners]
     path = tmp_path / "ci_sample.md"
-    write_sample_report(path, IDENTITY, config, StubSetup(kit, StubRunner(4, 0, 1, 1.0)), tmp_path, results, 0.0,
-                        {key: [] for key in keys}, {key: [] for key in keys}, {}, 0, log=print, corners=asked)
+    write_sample_report(path, IDENTITY, config, StubSetup(kit, StubRunner(4, 0, 1, 1.0)), tmp_path, results,
+                        stopwatch or Stopwatch(readings(0.0, 1.0)), {key: [] for key in keys},
+                        {key: [] for key in keys}, {}, 0, log=print, corners=asked)
     return path.read_text()
+
+
+def test_sample_report_wall_time_from_the_clock(kit, shipped_flop_tables, tmp_path):
+    """Started at 1000 s and written at 1061.4 s: 61 s of wall time."""
+    text = sample_report(kit, shipped_flop_tables, tmp_path, ["tt_0p70v_125c"], ["tt_0p70v_125c"],
+                         Stopwatch(readings(1000.0, 1061.4)))
+    assert "from the cache, in 61 s wall time and 1 CPU-seconds of ngspice" in text
 
 
 def test_sample_report_of_the_kit_corner_has_both_kit_sections(kit, shipped_flop_tables, tmp_path):
@@ -173,3 +214,42 @@ def test_sample_report_of_a_fresh_corner_unlike_the_kit_has_none(kit, shipped_fl
 def test_sample_report_without_its_kit_corner_fails(kit, shipped_flop_tables, tmp_path):
     with pytest.raises(ReportError, match="no section .* tt_0p70v_25c is compared with the kit"):
         sample_report(kit, shipped_flop_tables, tmp_path, ["tt_0p70v_125c"], ["tt_0p70v_25c", "tt_0p70v_125c"])
+
+
+# Library run figures
+
+def library_report(kit, shipped_flop_tables, tmp_path, monkeypatch, config: dict, clock) -> str:
+    """The library report of a run of tt_0p70v_25c whose tables are the kit's own and whose sign-off is a stub."""
+    monkeypatch.setattr(library_module, "characterize_corner",
+                        lambda kit_, runner, build, corner, *args, **options:
+                        [kit_result(kit, shipped_flop_tables, corner)])
+    monkeypatch.setattr(library_module, "run_signoff", lambda configuration, log_path: ("SIGNOFF PASS stub", 0))
+    report = tmp_path / "library.md"
+    code = run_library(config, [CELL], ["tt_0p70v_25c"], tmp_path / "lib", 0, report, "signoff/stub.toml",
+                       tmp_path / "build", lambda: StubSetup(kit, StubRunner(0, 0, 2, 0.0)), clock)
+    assert code == 0
+    return report.read_text()
+
+
+def test_library_report_wall_times_from_the_clock(kit, shipped_flop_tables, tmp_path, monkeypatch):
+    """The corner runs from 100 to 161 s (61 s) and the sign-off from 200 to 452 s (252 s)."""
+    text = library_report(kit, shipped_flop_tables, tmp_path, monkeypatch, config_module.load(),
+                          readings(100.0, 161.0, 200.0, 452.0))
+    print(text[text.index("## Runs"):])
+    assert "| tt_0p70v_25c | 0 | 0 | 61 | 0 |" in text
+    assert "| all | 0 | 0 | 61 | 0 |" in text
+    assert "The sign-off took 252 s of wall time." in text
+
+
+def test_library_report_kit_corner_from_the_configuration(kit, shipped_flop_tables, tmp_path, monkeypatch):
+    config = config_module.load()
+    text = library_report(kit, shipped_flop_tables, tmp_path, monkeypatch, config, readings(0.0, 1.0, 2.0, 3.0))
+    assert f"| tt_0p70v_25c | {CELL} | 0.00 | " in text
+
+    # Mark the corner as unlike the kit, so that the run holds no kit corner
+    for corner in config["corner"]:
+        if corner["name"] == "tt_0p70v_25c":
+            corner["unlike_kit"] = "a test marks it unlike the kit"
+    text = library_report(kit, shipped_flop_tables, tmp_path, monkeypatch, config, readings(0.0, 1.0, 2.0, 3.0))
+    assert "The run held no corner that the kit's shipped tables describe" in text
+    assert f"| tt_0p70v_25c | {CELL} | 0.00 | " not in text

@@ -8,6 +8,7 @@ from ..cells import Constrained
 from ..jobs import Runner
 from ..liberty.model import ConstraintTable
 from ..liberty.table import interpolate
+from ..report import counted
 from ..spice import Deck, SpiceError, render
 from .constraint_search import (ConstraintError, Guess, Point, PointResult, Probe, Sample, Search, Settings,
                                 point_search, run_naming_failure, run_searches, table_search)
@@ -328,7 +329,7 @@ def search_cell_tables(runner: Runner, netlist_path, models, vdd: float, temp: f
                                                entry.when)
         runs = sum(result.runs for result in results)
         state = "" if entry.when is None else f" when {entry.when}"
-        log(f"{entry.pin}{state} {arc_name(kind, edge)}: {len(results)} points, {len(searched)} side states, "
+        log(f"{entry.pin}{state} {arc_name(kind, edge)}: {len(results)} points, {counted(len(searched), 'side state')}, "
             f"{runs} runs, {runs / len(results):.2f} per point, "
             f"{sum(result.failed_first for result in results)} fail before the pushout, "
             f"{sum(result.stopped for result in results)} stopped at the step limit")
@@ -425,7 +426,7 @@ def search_point_sets(runner: Runner, netlist_path, models, vdd: float, temp: fl
         if results:
             runs = sum(result.runs for result in results)
             log(f"{benches[0].data_pin} {arc_name(job.kind, job.edge)}: {len(results)} points, "
-                f"{len(benches)} side states, {runs} runs, {runs / len(results):.2f} per point")
+                f"{counted(len(benches), 'side state')}, {runs} runs, {runs / len(results):.2f} per point")
     return found
 
 

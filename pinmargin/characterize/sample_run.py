@@ -1,12 +1,11 @@
 # Sample characterisation run
 
 import sys
-import time
 from collections.abc import Callable
 from pathlib import Path
 
 from ..cells import load as load_description
-from ..report import run_identity
+from ..report import Stopwatch, run_identity
 from ..report.ci_sample import write_sample_report
 from ..session import Setup, log
 from .grid import configured_grid_dir
@@ -21,7 +20,7 @@ def characterize_sample(config: dict, sample: str | None, cells: list[str] | Non
 
     The kit and runner are opened only after the cells and corners check out.
     """
-    started = time.monotonic()
+    stopwatch = Stopwatch()
     identity = run_identity(sys.argv[1:])
     names, corner_list = sample_selection(config, sample, cells, corners)
     for name in names:
@@ -52,7 +51,7 @@ def characterize_sample(config: dict, sample: str | None, cells: list[str] | Non
             unseen[key] = judge_unseen(setup.runner, result.library, load_description(result.cell), result.netlist,
                                        models, vdd, temp, settings, unseen_count, unseen_seed(config), log=log)
     report.parent.mkdir(parents=True, exist_ok=True)
-    write_sample_report(report, identity, config, setup, build, results, started, replays,
+    write_sample_report(report, identity, config, setup, build, results, stopwatch, replays,
                         sweeps, unseen, unseen_count, log=log, corners=[corner["name"] for corner in corner_list])
     log(f"report written to {report}")
 

@@ -4,6 +4,8 @@ import datetime
 import os
 import platform
 import subprocess
+import time
+from collections.abc import Callable
 
 
 # Reports and committed samples that jobs write and nothing reads back
@@ -37,7 +39,26 @@ def run_identity(argv: list[str]) -> dict[str, str]:
     }
 
 
+def counted(count: int, noun: str) -> str:
+    """A count with its noun, singular for exactly one (1 side state, 2 side states)."""
+    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
+
+
 def print_figures(figures: dict[str, float]) -> None:
     """Print figures as name = value lines, the form signoff and the tests read."""
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
+
+
+class Stopwatch:
+    """Wall time from its start, read from a clock that never goes back (time.monotonic unless given)."""
+
+    def __init__(self, clock: Callable[[], float] = time.monotonic):
+        self.clock = clock
+        self.started_s = clock()
+
+    def elapsed_s(self) -> float:
+        now_s = self.clock()
+        if now_s < self.started_s:
+            raise ValueError(f"the clock went back from {self.started_s:g} s to {now_s:g} s")
+        return now_s - self.started_s

@@ -1,7 +1,6 @@
 # Characterisation sample report
 
 import statistics
-import time
 from pathlib import Path
 
 from ..characterize.grid import grid_path, read_grid
@@ -269,7 +268,7 @@ def runs_lines(runner, wall_s: float, results) -> list[str]:
     return lines + [""]
 
 
-def write_sample_report(path: Path, identity: dict, config: dict, setup, build: Path, results, started: float,
+def write_sample_report(path: Path, identity: dict, config: dict, setup, build: Path, results, stopwatch,
                         replays: dict, sweeps: dict, unseen: dict, unseen_count: int,
                         log=print, corners=None) -> None:
     """Write the sample report. corners are the corners the run was asked for, by default those of the
@@ -328,6 +327,6 @@ def write_sample_report(path: Path, identity: dict, config: dict, setup, build: 
             lines += _ageing_section(config, setup, build, result, find_corner(config, reference), log)
 
     # Record runs and times
-    lines += runs_lines(setup.runner, time.monotonic() - started, results)
+    lines += runs_lines(setup.runner, stopwatch.elapsed_s(), results)
     check_kit_sections(lines, names, kit_names)
     Path(path).write_text("\n".join(lines).rstrip() + "\n")

@@ -11,10 +11,6 @@ from ..characterize.unseen import ABSOLUTE_PS, RELATIVE
 from .ageing import RATIO, ageing_pairs, ageing_rows
 
 
-# The fresh corner that the kit's typical tables describe
-KIT_CORNER = "tt_0p70v_25c"
-
-
 @dataclass(frozen=True)
 class CornerRun:
     """Runs and times of one corner: characterisation and unseen points together."""
@@ -140,23 +136,24 @@ def _ageing(results) -> list[str]:
     return lines + [""]
 
 
-def _kit_medians(kit, results) -> list[str]:
-    fresh = [result for result in results if result.corner["name"] == KIT_CORNER]
+def _kit_medians(kit, results, kit_corners) -> list[str]:
+    fresh = [result for result in results if result.corner["name"] in kit_corners]
     if not fresh:
-        return ["## Against the kit", "", f"The run held no {KIT_CORNER} corner, so nothing was compared with the kit.",
-                ""]
+        return ["## Against the kit", "", "The run held no corner that the kit's shipped tables describe, so nothing "
+                "was compared with the kit.", ""]
     lines = ["## Against the kit", "",
-             f"Each cell's tables at {KIT_CORNER}, looked up at the kit's index points, against the shipped tables of "
+             f"Each cell's tables at {', '.join(dict.fromkeys(result.corner['name'] for result in fresh))}, looked "
+             f"up at the kit's index points, against the shipped tables of "
              f"its Vt. The delay and slew figure is the median absolute error in percent over the four tables. The "
              f"setup and hold figures are the median absolute error in percent over the kit values that are not "
              f"zero, and in ps over all values, of the pushout tables. These are the report's own figures; "
              f"signoff's kit median of the whole library is in its report.", "",
-             "| cell | delay and slew median (%) | points | setup and hold median (%) | setup and hold median (ps) "
-             "| points |",
-             "|---|---|---|---|---|---|"]
+             "| corner | cell | delay and slew median (%) | points | setup and hold median (%) | "
+             "setup and hold median (ps) | points |",
+             "|---|---|---|---|---|---|---|"]
     for result in fresh:
         medians = kit_medians(kit, result)
-        lines.append(f"| {medians.cell} | {medians.delay_pct:.2f} | {medians.delay_points} | "
+        lines.append(f"| {medians.corner} | {medians.cell} | {medians.delay_pct:.2f} | {medians.delay_points} | "
                      f"{medians.constraint_pct:.2f} | {medians.constraint_ps:.2f} | {medians.constraint_points} |")
     return lines + [""]
 
@@ -179,9 +176,9 @@ def _grids(names, grid_dir) -> list[str]:
 
 def write_library_report(path: Path, identity: dict, names, results, unseen: dict, runs: list[CornerRun],
                          unseen_count: int, seed: int, jobs: int, verdict: str | None, signoff_config: str | None,
-                         grid_dir=None, kit=None, signoff_s: float | None = None) -> None:
+                         grid_dir=None, kit=None, signoff_s: float | None = None, kit_corners=()) -> None:
     """Write every cell, corner and arc with its grid, unseen-point error and search gap, the ageing of every
-    table, and the run totals."""
+    table, and the run totals. With a kit, the results at kit_corners are compared with its shipped tables."""
     corners = list(dict.fromkeys(result.corner["name"] for result in results))
     libraries = list(dict.fromkeys(str(result.library) for result in results))
     lines = [
@@ -222,7 +219,7 @@ def write_library_report(path: Path, identity: dict, names, results, unseen: dic
     lines.append("")
     lines += _slowest(results)
     if kit is not None:
-        lines += _kit_medians(kit, results)
+        lines += _kit_medians(kit, results, kit_corners)
     lines += _ageing(results)
     lines += _grids(names, grid_dir)
 

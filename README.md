@@ -66,7 +66,9 @@ Measured run times:
 | `taskset -c 0,1 bash .ci/run` at Release 1 | 2 cores | 25 min: venv 92 s, signoff 1001 s, pytest 389 s |
 
 Results are cached in `BUILD/cache.sqlite` by the deck text and every file it reads, so a repeated
-or interrupted run simulates only what is missing. Ctrl-C ends a run with the number of results the
+or interrupted run simulates only what is missing. The comment lines of an included file are left out
+of the key, so an aged netlist whose provenance header names a new commit, with the same sources, is
+still found in the cache. Ctrl-C ends a run with the number of results the
 cache keeps, and the same command resumes it. Every output of a command goes under the build folder
 (`--build`, default `build`), and a report goes into `doc/` only when `--report` names it there, as
 `make study` does. The common options `--build`, `--jobs`, `--config` and `--scheduler` may stand
