@@ -131,7 +131,8 @@ def command_characterize(args) -> int:
     config = config_module.load(args.config)
     return characterize_sample(config, args.sample, args.cells, args.corners, Path(args.build),
                                Path(args.lib_dir) if args.lib_dir else None, args.unseen,
-                               _report_path(args, f"{args.sample or 'cells'}_sample.md"), partial(Setup, args))
+                               _report_path(args, f"{args.sample or 'cells'}_sample.md"), partial(Setup, args),
+                               Path(args.signoff_report) if args.signoff_report else None)
 
 
 def command_library(args) -> int:
@@ -260,6 +261,9 @@ def parser() -> argparse.ArgumentParser:
     characterize.add_argument("--report", default=None,
                               help="Markdown report to write (default: BUILD/reports/SAMPLE_sample.md; "
                                    "make ci-sample REPORT=doc/reports/ci_sample.md writes the committed one)")
+    characterize.add_argument("--signoff-report", default=None,
+                              help="signoff's report.json of a run on the same Liberty files, whose constraint "
+                                   "median against the kit the report gives beside its own")
     characterize.set_defaults(handler=command_characterize)
 
     library = commands.add_parser("library", help="the whole library at every corner of [sample.library], "

@@ -15,6 +15,7 @@ from .characterize.sample import (characterize_corner, constraint_settings, gene
 from .kit import KitError
 from .report import Stopwatch, run_identity
 from .report.library import CornerRun, write_library_report
+from .report.signoff_figures import JudgedLibraries, SignoffReportError, constraint_median_name, signoff_report_path
 from .session import Setup, log
 
 
@@ -105,9 +106,9 @@ def run_library(config: dict, cells: list[str] | None, corners: list[str] | None
     # Write the report, then run the library sign-off and write it again with the verdict
     report.parent.mkdir(parents=True, exist_ok=True)
 
-    def write(verdict, signoff_s=None):
+    def write(verdict, signoff_s=None, figures=None):
         write_library_report(report, identity, names, results, unseen, runs, count, seed, runner.jobs, verdict,
-                             signoff, grid_dir, setup.kit, signoff_s, kit_names)
+                             signoff, grid_dir, setup.kit, signoff_s, kit_names, figures)
 
     write(None)
     log(f"report written to {report}")
@@ -116,6 +117,19 @@ def run_library(config: dict, cells: list[str] | None, corners: list[str] | None
     log(f"running signoff run {signoff}")
     stopwatch = Stopwatch(clock)
     verdict, code = run_signoff(signoff, build / "reports" / "library_signoff.log")
-    write(verdict, stopwatch.elapsed_s())
+    signoff_s = stopwatch.elapsed_s()
+
+    # Read signoff's constraint medians of the libraries it judged
+    kit_libraries = {name: [result.library for result in results if result.corner["name"] == name]
+                     for name in kit_names}
+    try:
+        judged = JudgedLibraries(signoff_report_path(signoff),
+                                 [library for libraries in kit_libraries.values() for library in libraries])
+        figures = [judged.figure(constraint_median_name(name), libraries) for name, libraries in kit_libraries.items()]
+    except SignoffReportError as error:
+        write(verdict, signoff_s, f"it could not be read ({error})")
+        log(f"report written to {report} with the verdict: {verdict}; signoff's figures could not be read: {error}")
+        return 1
+    write(verdict, signoff_s, figures)
     log(f"report written to {report} with the verdict: {verdict}")
     return 0 if code == 0 else 1

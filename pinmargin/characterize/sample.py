@@ -336,6 +336,46 @@ def compare_with_kit(ours: ClockToQ, kit: dict[str, Table]) -> list[KitCompariso
 
 
 @dataclass(frozen=True)
+class KitPoint:
+    """pinmargin's constraint table, interpolated at one index point of the kit's table, beside the kit's value."""
+
+    data_ps: float
+    clock_ps: float
+    value_ps: float
+    kit_ps: float
+
+    @property
+    def error_ps(self) -> float:
+        return abs(self.value_ps - self.kit_ps)
+
+    @property
+    def error_pct(self) -> float | None:
+        """The error in percent of the kit's value, none where the kit's value is zero."""
+        return 100 * self.error_ps / abs(self.kit_ps) if self.kit_ps else None
+
+
+def constraint_kit_points(ours: ConstraintTable, reference: ConstraintTable, where: str) -> list[KitPoint]:
+    """pinmargin's table at every index point of the kit's table that lies inside pinmargin's index."""
+    points = []
+    for row, data in enumerate(reference.index_1):
+        for column, clock in enumerate(reference.index_2):
+            if not (ours.index_1[0] <= data <= ours.index_1[-1] and ours.index_2[0] <= clock <= ours.index_2[-1]):
+                continue
+            points.append(KitPoint(data, clock, interpolate(ours, data, clock, where), reference.values[row][column]))
+    return points
+
+
+def kit_point_medians(points: list[KitPoint]) -> tuple[float, int, float, int]:
+    """The median error in percent over the kit values that are not zero and its count, and the median error
+    in ps over every point and its count."""
+    percents = [point.error_pct for point in points if point.error_pct is not None]
+    if not percents:
+        raise CharacterizationError("no kit point with a value other than zero to compare")
+    return (statistics.median(percents), len(percents), statistics.median(point.error_ps for point in points),
+            len(points))
+
+
+@dataclass(frozen=True)
 class KitMedians:
     """One cell's median errors against the kit's tables at one corner."""
 
@@ -363,7 +403,7 @@ def kit_medians(kit: Kit, result: CornerResult) -> KitMedians:
         reference = kit_tables(path, result.cell, output, description.clock, _timing_type(description))
         delays += [abs(row[5]) for comparison in compare_with_kit(result.clock_to_q, reference)
                    for row in comparison.rows]
-    percents, differences = [], []
+    points = []
     for (kind, timing_type), pin in ((group, pin) for group in constraint_groups(description)
                                      for pin in description.constrained):
         try:
@@ -372,20 +412,12 @@ def kit_medians(kit: Kit, result: CornerResult) -> KitMedians:
             raise CharacterizationError(str(error)) from None
         own = pin_tables(description, result.constraints, pin, kind)
         for edge in ("rise", "fall"):
-            ours, reference = own[edge], tables[f"{edge}_constraint"]
-            for row, x in enumerate(reference.index_1):
-                for column, y in enumerate(reference.index_2):
-                    if not (ours.index_1[0] <= x <= ours.index_1[-1] and ours.index_2[0] <= y <= ours.index_2[-1]):
-                        continue
-                    value = interpolate(ours, x, y, f"{timing_type} {edge}_constraint")
-                    kit_value = reference.values[row][column]
-                    differences.append(abs(value - kit_value))
-                    if kit_value:
-                        percents.append(100 * abs(value - kit_value) / abs(kit_value))
-    if not delays or not percents:
+            points += constraint_kit_points(own[edge], tables[f"{edge}_constraint"], f"{timing_type} {edge}_constraint")
+    if not delays or not points:
         raise CharacterizationError(f"{result.cell}: no kit points to compare at {result.corner['name']}")
-    return KitMedians(result.cell, result.corner["name"], statistics.median(delays), len(delays),
-                      statistics.median(percents), statistics.median(differences), len(differences))
+    constraint_pct, _, constraint_ps, count = kit_point_medians(points)
+    return KitMedians(result.cell, result.corner["name"], statistics.median(delays), len(delays), constraint_pct,
+                      constraint_ps, count)
 
 
 # Grid growth

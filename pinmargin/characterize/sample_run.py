@@ -5,20 +5,24 @@ from collections.abc import Callable
 from pathlib import Path
 
 from ..cells import load as load_description
+from ..config import kit_corners
 from ..report import Stopwatch, run_identity
+from ..report.signoff_figures import JudgedLibraries
 from ..report.ci_sample import write_sample_report
 from ..session import Setup, log
 from .grid import configured_grid_dir
 from .sample import (characterize_corner, constraint_settings, failed_replays, first_arc, generator_lines,
-                     judge_unseen, replay_table, sample_selection, sweep_values, unseen_seed)
+                     judge_unseen, library_path, replay_table, sample_selection, sweep_values, unseen_seed)
 
 
 def characterize_sample(config: dict, sample: str | None, cells: list[str] | None, corners: list[str] | None,
                         build: Path, lib_dir: Path | None, unseen_count: int, report: Path,
-                        open_setup: Callable[[], Setup]) -> int:
+                        open_setup: Callable[[], Setup], signoff_report: Path | None = None) -> int:
     """Characterise the cells at each corner, replay and sweep written values, and write the sample report.
 
-    The kit and runner are opened only after the cells and corners check out.
+    The kit and runner are opened only after the cells and corners check out. A signoff report.json of a
+    run on the libraries already in the folder gives signoff's constraint median beside the report's own,
+    as long as the libraries written again keep the tables it judged.
     """
     stopwatch = Stopwatch()
     identity = run_identity(sys.argv[1:])
@@ -26,6 +30,10 @@ def characterize_sample(config: dict, sample: str | None, cells: list[str] | Non
     for name in names:
         load_description(name)
     folder = lib_dir or build / "lib" / (sample or "cells")
+    judged = None
+    if signoff_report is not None:
+        kit_names = kit_corners(config, [corner["name"] for corner in corner_list])
+        judged = JudgedLibraries(signoff_report, [library_path(folder, name) for name in kit_names])
     setup = open_setup()
     generator = generator_lines(identity)
 
@@ -52,7 +60,8 @@ def characterize_sample(config: dict, sample: str | None, cells: list[str] | Non
                                        models, vdd, temp, settings, unseen_count, unseen_seed(config), log=log)
     report.parent.mkdir(parents=True, exist_ok=True)
     write_sample_report(report, identity, config, setup, build, results, stopwatch, replays,
-                        sweeps, unseen, unseen_count, log=log, corners=[corner["name"] for corner in corner_list])
+                        sweeps, unseen, unseen_count, log=log, corners=[corner["name"] for corner in corner_list],
+                        judged=judged)
     log(f"report written to {report}")
 
     # Fail on a replayed value that does not hold or is not broken 1 ps short

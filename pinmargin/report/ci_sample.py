@@ -4,12 +4,14 @@ import statistics
 from pathlib import Path
 
 from ..characterize.grid import grid_path, read_grid
-from ..characterize.sample import (SECOND_POINT, compare_with_kit, find_corner, first_arc, fresh_subset, kit_tables,
-                                   netlist_path, ratio_ranges, second_simulation)
+from ..characterize.sample import (SECOND_POINT, compare_with_kit, constraint_kit_points, find_corner, first_arc,
+                                   fresh_subset, kit_point_medians, kit_tables, netlist_path, ratio_ranges,
+                                   second_simulation)
 from ..cells import load as load_description
 from ..config import kit_corners
 from ..kit import cell_vt
 from ..liberty.table import interpolate
+from .signoff_figures import SignoffFigure, SignoffReportError, constraint_median_name
 
 TABLE_TITLES = {"cell_rise": "QN rise delay", "cell_fall": "QN fall delay",
                 "rise_transition": "QN rise transition", "fall_transition": "QN fall transition"}
@@ -145,7 +147,7 @@ def _constraint_tables_section(result) -> list[str]:
     return lines
 
 
-def _constraint_kit_section(kit, result) -> list[str]:
+def _constraint_kit_section(kit, result, signoff) -> list[str]:
     from ..liberty.reader import read_constraint_tables
 
     path = kit.shipped_liberty(cell_vt(result.cell), result.corner["process"])
@@ -154,34 +156,57 @@ def _constraint_kit_section(kit, result) -> list[str]:
              "in percent of the kit's value. Many kit values lie within a few ps of zero, where a percentage "
              "says little.", ""]
     description = load_description(result.cell)
-    percents, differences = [], []
+    points, own_points = [], 0
     for kind in ("setup", "hold"):
         kit_tables_found = read_constraint_tables(path, result.cell, description.constrained[0], description.clock,
                                                   f"{kind}_{description.active}")
         for edge in ("rise", "fall"):
             ours = first_arc(result, kind, edge).pushout
+            own_points += len(ours.index_1) * len(ours.index_2)
             reference = kit_tables_found[f"{edge}_constraint"]
+            found = {(point.data_ps, point.clock_ps): point
+                     for point in constraint_kit_points(ours, reference, f"{kind} {edge}_constraint")}
+            points += found.values()
             lines += [f"### {kind} {edge}_constraint (ps), pinmargin / kit (error %)", "",
                       "| D transition (ps) | " + " | ".join(f"CLK {clock:g} ps" for clock in reference.index_2) + " |",
                       "|---|" + "---|" * len(reference.index_2)]
-            for row, data in enumerate(reference.index_1):
+            for data in reference.index_1:
                 cells = []
-                for column, clock in enumerate(reference.index_2):
-                    value = interpolate(ours, data, clock)
-                    kit_value = reference.values[row][column]
-                    if kit_value:
-                        percent = 100 * (value - kit_value) / abs(kit_value)
-                        percents.append(abs(percent))
-                        cells.append(f"{value:.2f} / {kit_value:.2f} ({percent:+.0f}%)")
+                for clock in reference.index_2:
+                    point = found.get((data, clock))
+                    if point is None:
+                        cells.append("outside")
+                    elif point.error_pct is None:
+                        cells.append(f"{point.value_ps:.2f} / 0")
                     else:
-                        cells.append(f"{value:.2f} / 0")
-                    differences.append(abs(value - kit_value))
+                        signed = 100 * (point.value_ps - point.kit_ps) / abs(point.kit_ps)
+                        cells.append(f"{point.value_ps:.2f} / {point.kit_ps:.2f} ({signed:+.0f}%)")
                 lines.append(f"| {data:g} | " + " | ".join(cells) + " |")
             lines.append("")
-    lines += [f"Over all {len(differences)} values the median error is {statistics.median(differences):.2f} ps and "
-              f"the worst {max(differences):.2f} ps. Over the {len(percents)} values where the kit's is not zero the "
-              f"median error is {statistics.median(percents):.1f}% and the worst {max(percents):.0f}%.", ""]
+    median_pct, percent_count, median_ps, count = kit_point_medians(points)
+    worst_pct = max(point.error_pct for point in points if point.error_pct is not None)
+    lines += [f"Over all {count} values the median error is {median_ps:.2f} ps and "
+              f"the worst {max(point.error_ps for point in points):.2f} ps. Over the {percent_count} values where "
+              f"the kit's is not zero the median error is {median_pct:.1f}% and the worst {worst_pct:.0f}%.", ""]
+    lines += _signoff_median_lines(result, signoff, own_points)
     return lines
+
+
+def _signoff_median_lines(result, signoff, own_points: int) -> list[str]:
+    """Signoff's constraint median of the same corner beside the report's own, or why it is not given."""
+    corner = result.corner["name"]
+    lines = [f"The figure above is the report's own: it is taken at the kit's index points, with pinmargin's "
+             f"table interpolated there, in percent of the kit's value over the values that are not zero. "
+             f"Signoff's figure `{constraint_median_name(corner)}` is taken at the {own_points} index points of "
+             f"pinmargin's own tables, with the kit's table interpolated there, in percent of the kit's value, "
+             f"where a kit value of zero counts as the largest error. The two sets of points differ, so the two "
+             f"medians differ."]
+    if isinstance(signoff, SignoffFigure):
+        lines.append(f"Signoff's figure for this Liberty file is {signoff.value:.1f}%, read from `{signoff.report}` "
+                     f"(verdict {signoff.verdict}), whose inputs hold the same file.")
+    else:
+        lines.append(f"Signoff's figure is not given here: {signoff}.")
+    return lines + [""]
 
 
 def _replay_section(result, replays) -> list[str]:
@@ -268,11 +293,24 @@ def runs_lines(runner, wall_s: float, results) -> list[str]:
     return lines + [""]
 
 
+def _signoff_median(judged, result, results) -> SignoffFigure | str:
+    """Signoff's constraint median of the result's corner, which must have judged every library of that corner."""
+    if judged is None:
+        return "no signoff report was named (--signoff-report)"
+    corner = result.corner["name"]
+    libraries = [other.library for other in results if other.corner["name"] == corner]
+    try:
+        return judged.figure(constraint_median_name(corner), libraries)
+    except SignoffReportError as error:
+        raise ReportError(str(error)) from None
+
+
 def write_sample_report(path: Path, identity: dict, config: dict, setup, build: Path, results, stopwatch,
                         replays: dict, sweeps: dict, unseen: dict, unseen_count: int,
-                        log=print, corners=None) -> None:
+                        log=print, corners=None, judged=None) -> None:
     """Write the sample report. corners are the corners the run was asked for, by default those of the
-    results; each of them that the kit describes must get both kit sections of every cell."""
+    results; each of them that the kit describes must get both kit sections of every cell. Libraries that
+    a signoff run judged (JudgedLibraries) give signoff's constraint median beside the report's own."""
     names = sorted({result.cell for result in results})
     corner_names = list(dict.fromkeys(result.corner["name"] for result in results))
     kit_names = kit_corners(config, corners if corners is not None else corner_names)
@@ -303,7 +341,7 @@ def write_sample_report(path: Path, identity: dict, config: dict, setup, build: 
         lines += _replay_section(result, replays[result.corner["name"], result.cell])
         lines += _sweep_section(result, sweeps[result.corner["name"], result.cell])
         if result.corner["name"] in kit_names:
-            lines += _constraint_kit_section(setup.kit, result)
+            lines += _constraint_kit_section(setup.kit, result, _signoff_median(judged, result, results))
     if unseen:
         lines += ["## Unseen constraint points", "",
                   f"Each table is judged at {unseen_count} Sobol points that no grid held, bisected under the "

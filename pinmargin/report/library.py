@@ -136,7 +136,7 @@ def _ageing(results) -> list[str]:
     return lines + [""]
 
 
-def _kit_medians(kit, results, kit_corners) -> list[str]:
+def _kit_medians(kit, results, kit_corners, signoff_figures) -> list[str]:
     fresh = [result for result in results if result.corner["name"] in kit_corners]
     if not fresh:
         return ["## Against the kit", "", "The run held no corner that the kit's shipped tables describe, so nothing "
@@ -146,8 +146,7 @@ def _kit_medians(kit, results, kit_corners) -> list[str]:
              f"up at the kit's index points, against the shipped tables of "
              f"its Vt. The delay and slew figure is the median absolute error in percent over the four tables. The "
              f"setup and hold figures are the median absolute error in percent over the kit values that are not "
-             f"zero, and in ps over all values, of the pushout tables. These are the report's own figures; "
-             f"signoff's kit median of the whole library is in its report.", "",
+             f"zero, and in ps over all values, of the pushout tables. These are the report's own figures.", "",
              "| corner | cell | delay and slew median (%) | points | setup and hold median (%) | "
              "setup and hold median (ps) | points |",
              "|---|---|---|---|---|---|---|"]
@@ -155,6 +154,15 @@ def _kit_medians(kit, results, kit_corners) -> list[str]:
         medians = kit_medians(kit, result)
         lines.append(f"| {medians.corner} | {medians.cell} | {medians.delay_pct:.2f} | {medians.delay_points} | "
                      f"{medians.constraint_pct:.2f} | {medians.constraint_ps:.2f} | {medians.constraint_points} |")
+    lines += ["", "Signoff's setup and hold figure (`kit_median_error_CORNER_constraints_pct`) is one for the whole "
+              "library at a corner. It is taken at the index points of pinmargin's own tables, with the kit's table "
+              "interpolated there, in percent of the kit's value, where a kit value of zero counts as the largest "
+              "error. The two sets of points differ, so the two medians differ."]
+    if isinstance(signoff_figures, str):
+        lines.append(f"Signoff's figure is not given here: {signoff_figures}.")
+    else:
+        lines += [f"Signoff's `{figure.name}` is {figure.value:.1f}%, read from `{figure.report}` (verdict "
+                  f"{figure.verdict}), whose inputs hold the libraries of this run." for figure in signoff_figures]
     return lines + [""]
 
 
@@ -176,9 +184,11 @@ def _grids(names, grid_dir) -> list[str]:
 
 def write_library_report(path: Path, identity: dict, names, results, unseen: dict, runs: list[CornerRun],
                          unseen_count: int, seed: int, jobs: int, verdict: str | None, signoff_config: str | None,
-                         grid_dir=None, kit=None, signoff_s: float | None = None, kit_corners=()) -> None:
+                         grid_dir=None, kit=None, signoff_s: float | None = None, kit_corners=(),
+                         signoff_figures=None) -> None:
     """Write every cell, corner and arc with its grid, unseen-point error and search gap, the ageing of every
-    table, and the run totals. With a kit, the results at kit_corners are compared with its shipped tables."""
+    table, and the run totals. With a kit, the results at kit_corners are compared with its shipped tables,
+    beside signoff's figures of the same libraries (or the reason they are not given)."""
     corners = list(dict.fromkeys(result.corner["name"] for result in results))
     libraries = list(dict.fromkeys(str(result.library) for result in results))
     lines = [
@@ -219,7 +229,10 @@ def write_library_report(path: Path, identity: dict, names, results, unseen: dic
     lines.append("")
     lines += _slowest(results)
     if kit is not None:
-        lines += _kit_medians(kit, results, kit_corners)
+        if signoff_figures is None:
+            signoff_figures = ("the library sign-off was not run by this command" if verdict is None else
+                               "the library sign-off gave no figures to this report")
+        lines += _kit_medians(kit, results, kit_corners, signoff_figures)
     lines += _ageing(results)
     lines += _grids(names, grid_dir)
 
