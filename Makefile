@@ -12,6 +12,8 @@ PYTEST_RUN ?= $(BIN)/python -m pytest -q -p no:cacheprovider -n $(PYTEST_WORKERS
 SAMPLE_RUN ?= $(MAKE) --no-print-directory ci-sample
 REPORT ?=
 REPORT_OPTION := $(if $(REPORT),--report $(REPORT))
+SIGNOFF_REPORT ?=
+SIGNOFF_REPORT_OPTION := $(if $(SIGNOFF_REPORT),--signoff-report $(SIGNOFF_REPORT))
 UNSEEN ?= 0
 JOBS_OPTION := $(if $(JOBS),--jobs $(JOBS))
 # The source state is recorded once, because the first step of a job rewrites tracked files
@@ -48,7 +50,7 @@ grids: venv
 # CI sample: netlists from the committed calibration, then both CI corners' Liberty
 ci-sample: venv
 	@scripts/timed_step ci-sample $(SHELL) -c '$(BIN)/python -m pinmargin $(JOBS_OPTION) age --cells DFFHQNx1_ASAP7_75t_R && \
-	$(BIN)/python -m pinmargin $(JOBS_OPTION) characterize --sample ci --lib-dir build/lib/ci --unseen $(UNSEEN) $(REPORT_OPTION)'
+	$(BIN)/python -m pinmargin $(JOBS_OPTION) characterize --sample ci --lib-dir build/lib/ci --unseen $(UNSEEN) $(REPORT_OPTION) $(SIGNOFF_REPORT_OPTION)'
 
 # Tests: the CI sample, signoff whole, then pytest even when signoff failed, then the open items
 test: venv

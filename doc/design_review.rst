@@ -5,7 +5,8 @@ Each row is a case in which the design failed or could fail, with its severity, 
 or run that covers it. R1 to R11 come from the first review of the plan, S1 to S7 from the work on Release 1, T1 to T5
 from the review of the Release 2 plan, U1 to U5 from the review of the remaining cells and the surrogate, and
 V1 and V2 from the work on the falling-edge and x3 flops, X1 to X3 from the work on the scan flop, W7
-from the review of the CI budget, and Y1 from the work on it.
+from the review of the CI budget, Y1 from the work on it, and Y2 to Y5 from the review of the scan
+flop and the CI budget.
 "Not built yet" means the part comes in a later release and the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -331,3 +332,37 @@ from the review of the CI budget, and Y1 from the work on it.
      - Brent's method compares the signs of the two margins instead of testing their product.
      - ``tests/test_constraint_search.py`` (a margin of one ulp against a small negative one, and two
        margins of one sign, which still fail).
+   * - Y2
+     - Signoff gave the CI sample's fresh constraint median against the kit as 24.1% and the sample
+       report 16.4% for the same tables, with nothing to say why. The report looks up pinmargin's
+       tables at the kit's 196 index points and leaves out the kit's zeros; signoff looks up the kit's
+       tables at the 88 index points of pinmargin's grids, and a kit zero counts as the largest error
+       (its reference CSV reproduces 24.1%).
+     - low
+     - Both reports say how each figure is formed and give signoff's figure beside their own, read from
+       its ``report.json`` only where it judged the same Liberty files.
+     - ``tests/test_signoff_figures.py`` (the two formations on one table by hand, a mismatched, missing
+       or garbled report), ``tests/test_report_runs.py`` (both reports with and without the figure).
+   * - Y3
+     - The header of an aged netlist names the commit, and the deck key hashed it, so every commit
+       emptied the cache for every deck that reads a netlist.
+     - medium
+     - The key hashes an included file without its comment lines. The provenance stays in the header.
+     - ``tests/test_ageing.py`` (a new commit alone keeps the key, one changed shift changes it).
+   * - Y4
+     - The wall time of the CI sample report and of the library report had no test against given
+       clock readings: a draw of single-token changes found ``time.monotonic() - started`` turned into
+       ``+ started`` passing every test, in both reports.
+     - low
+     - One stopwatch with a clock that can be given serves both reports, and the library run takes
+       its kit corners from the configuration instead of a constant.
+     - ``tests/test_report_runs.py`` (given readings, a clock that goes back, both reports' wall-time
+       figures, a configuration whose fresh corner is unlike the kit).
+   * - Y5
+     - The first round of grid growth was said to be unseeded. It draws nothing at random; its
+       searches start from the configured bracket without a guessed value, which costs runs but does
+       not change which points it picks.
+     - low
+     - None needed for the points. The growth is checked to pick the same points in two runs.
+     - ``tests/test_characterize_grid.py`` (two processes with other string hash seeds ask for the same
+       points and write the same grid).

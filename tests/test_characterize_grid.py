@@ -1,6 +1,10 @@
 # Grid growth on synthetic surfaces
 
 import math
+import os
+import subprocess
+import sys
+import textwrap
 
 import pytest
 
@@ -207,6 +211,46 @@ def test_short_simulation_result():
 def test_simulation_result_not_finite():
     with pytest.raises(GridError, match="not finite"):
         grow_grid((0.0, 10.0), (0.0, 1.0), lambda points: [float("inf")] * len(points))
+
+
+# Two runs pick the same points
+
+GROWTH_SCRIPT = textwrap.dedent("""
+    import sys
+    from pinmargin.characterize.grid import grow_grid, write_grid
+
+    asked = []
+
+    def simulate(points):
+        asked.extend(points)
+        return {"setup fall_constraint": [0.004 * x * x - 0.1 * y for x, y in points],
+                "setup rise_constraint when !SE": [30 - 9 * (x * y) ** 0.5 / 10 for x, y in points],
+                "setup rise_constraint when SE": [20 + 0.0003 * y * y * (1 + x / 320) for x, y in points]}
+
+    grid = grow_grid((5.0, 40.0, 320.0), (5.0, 40.0, 320.0), simulate)
+    write_grid(sys.argv[1], grid, "SDFHx1_ASAP7_75t_R", "test", axes="constraint")
+    print(asked)
+""")
+
+
+def run_growth(tmp_path, hash_seed: str) -> tuple[str, str]:
+    path = tmp_path / f"grid_{hash_seed}.toml"
+    environment = dict(os.environ, PYTHONHASHSEED=hash_seed)
+    done = subprocess.run([sys.executable, "-c", GROWTH_SCRIPT, str(path)], capture_output=True, text=True,
+                          env=environment, check=True)
+    return path.read_text(), done.stdout
+
+
+def test_two_runs_pick_the_same_points(tmp_path):
+    """The growth draws nothing at random: two processes with other string hash seeds ask for the same points
+    in the same order and write the same grid."""
+    first_grid, first_asked = run_growth(tmp_path, "1")
+    second_grid, second_asked = run_growth(tmp_path, "2")
+    print(first_grid)
+
+    assert "[[added]]" in first_grid
+    assert first_asked == second_asked
+    assert first_grid == second_grid
 
 
 # Grid file

@@ -203,7 +203,7 @@ def _signoff_median_lines(result, signoff, own_points: int) -> list[str]:
              f"medians differ."]
     if isinstance(signoff, SignoffFigure):
         lines.append(f"Signoff's figure for this Liberty file is {signoff.value:.1f}%, read from `{signoff.report}` "
-                     f"(verdict {signoff.verdict}), whose inputs hold the same file.")
+                     f"(verdict {signoff.verdict}), which judged the same tables in this file.")
     else:
         lines.append(f"Signoff's figure is not given here: {signoff}.")
     return lines + [""]

@@ -235,6 +235,20 @@ into `build/lib/ci/pinmargin_asap7_{corner}.lib`. `make ci-sample REPORT=doc/rep
 also rewrites the committed report, with the unseen-point errors of every constraint table. The report compares with the kit's tables every fresh corner of the run whose `[[corner]]` in the configuration has no `unlike_kit`, as signoff does, and it fails when such a corner lacks either kit section. Copies of both libraries are committed under `lib/ci/`, and
 signoff's `[[rebuilt]]` check compares them with the ones just built.
 
+The report's setup and hold median against the kit and signoff's figure
+`kit_median_error_tt_0p70v_25c_constraints_pct` are formed on different points. The report looks up
+pinmargin's pushout tables at the kit's 7x7 index points (196 values for DFFHQNx1) and takes each error
+in percent of the kit's value, leaving out the kit values of zero. Signoff takes the index points of
+pinmargin's own tables (88 for DFFHQNx1 on its 4 x 5 and 4 x 6 grids), looks up the kit's table there
+and takes each error in percent of the kit's value, where a kit value of zero counts as the largest
+error. Its `models/reference.tt_0p70v_25c.csv` lists those points, and their median reproduces its figure
+of 24.1% (CI sample and signoff at commit 64f4deb, against 16.4% in the report). Run after `make signoff`,
+`make ci-sample REPORT=doc/reports/ci_sample.md UNSEEN=8 SIGNOFF_REPORT=build/signoff/pinmargin/report.json`
+gives signoff's figure beside the report's own. The report first checks that signoff judged the very
+libraries in `build/lib/ci`, and then that the libraries written again keep their tables; either
+mismatch fails the run. The library report gives signoff's figure of the whole library in the same way,
+read after its sign-off.
+
 | corner | netlist | VDD | temperature |
 |---|---|---|---|
 | tt_0p70v_25c | fresh, every gate source at 0 V | 0.70 V | 25 C |
