@@ -1,6 +1,5 @@
 # Characterisation sample report
 
-import statistics
 from pathlib import Path
 
 from ..characterize.grid import grid_path, read_grid
