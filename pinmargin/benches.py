@@ -21,11 +21,13 @@ def run_bench(bench: str, setup: Setup, condition: Condition, points: int, sampl
 
         figures = path_figures(setup, condition, sample_name)
     elif bench in ("ring_pbti", "ring_nbti"):
-        from .ring.study import run_ring_study
+        from .ring.study import bench_configuration, run_ring_study
 
         kind = bench.split("_")[1]
         ring_cell = setup.cell(setup.config["ring"][kind]["cell"])
-        study = run_ring_study(kind, setup.config, ring_cell, setup.models, condition, setup.runner, log=log)
+        configured, stride = bench_configuration(setup.config)
+        study = run_ring_study(kind, configured, ring_cell, setup.models, condition, setup.runner, log=log,
+                               series_stride=stride)
         figures = study.figures()
     else:
         from .inverter import run_inverter_check

@@ -1,37 +1,22 @@
 #!/usr/bin/env python3
 # Ring series length study
 
-import datetime
-import os
-import platform
-import subprocess
 import sys
 import time
 
-# The window study puts the repository on the path and gives the bounds of a bench change
-from ring_window_study import (LINK_RESOLUTION_PCT_PER_MV, N_ERROR_GROWTH, RECOVERY_RESOLUTION_PCT, ROOT,
-                               bench_changes, ring_figures, study_arguments)
+# The window study puts the repository on the path and gives the wobble draws and the report pieces
+from ring_window_study import (KINDS, LIMITS, asked, bench_figures, identity_line, study_arguments, wobble_draws,
+                               worst_change)
 
 from pinmargin import config as config_module
 from pinmargin.jobs import Runner
 from pinmargin.kit import open_kit
 from pinmargin.ring.oscillator import Condition
+from pinmargin.ring.resolution import judge_change, ring_limits
 from pinmargin.ring.study import n_label, series_indexes
 from pinmargin.spice import Simulator
 
 MIN_SERIES_TIMES = 4
-
-
-class CountingRunner:
-    """Counts the distinct decks that each study asks for, whether simulated or read from the cache."""
-
-    def __init__(self, runner: Runner):
-        self.runner = runner
-        self.texts: set[str] = set()
-
-    def run(self, decks, label: str = "ngspice"):
-        self.texts.update(deck.text for deck in decks)
-        return self.runner.run(decks, label=label)
 
 
 def strides_of(config: dict) -> list[int]:
@@ -42,7 +27,7 @@ def strides_of(config: dict) -> list[int]:
 
 
 def main() -> int:
-    args = study_arguments("n errors of the ring benches over subsets of the series times", "series")
+    args = study_arguments("figures of the ring benches over subsets of the series times", "series")
 
     config = config_module.load(None)
     kit = open_kit(config.get("kit", "asap7"))
@@ -51,63 +36,54 @@ def main() -> int:
     points = config["ring"]["series_points"]
     strides = strides_of(config)
     planted = [n_label(n) for n in config["ring"]["planted_n"]]
+    limits = ring_limits(LIMITS)
     started = time.monotonic()
 
-    # Run both benches at every stride; the full series first, so that a stride reads its decks from the cache
-    figures, asked = {}, {}
+    # Run the wobble draws, then both benches at every stride, whose decks are a subset of the first draw's
+    figures, decks = {}, {}
     with Runner(Simulator(str(kit.osdi())), build=args.build, jobs=args.jobs) as runner:
+        draws, _ = wobble_draws(config, models, condition, runner)
         for stride in strides:
-            figures[stride] = {}
-            counting = CountingRunner(runner)
-            for kind in ("pbti", "nbti"):
-                print(f"ring series: {kind}, stride {stride}", flush=True)
-                figures[stride][kind] = ring_figures(kind, config, models, condition, counting, quiet=True,
-                                                     series_stride=stride)
-            asked[stride] = len(counting.texts) / 2
+            before = asked(runner)
+            figures[stride] = bench_figures(config, models, condition, runner, f"stride {stride}",
+                                            series_stride=stride)
+            decks[stride] = asked(runner) - before
         simulated, cached, cpu_s = runner.simulated, runner.cached, runner.ngspice_cpu_s()
     wall_s = time.monotonic() - started
 
     # Judge each stride against the full series
-    base = figures[1]
     lines, within = [], []
     for stride in strides:
-        rows = figures[stride]
-        growth, link, recovery, passes = bench_changes(rows, base, planted)
-        single = min(rows[kind]["single_ring_n_error_min"] for kind in rows)
-        errors = " | ".join(f"{rows[kind][f'n_error_{label}']:.4f}" for kind in ("pbti", "nbti") for label in planted)
+        changes = judge_change(figures[stride], figures[1], draws, planted, limits)
+        ratio, figure = worst_change(changes)
+        passes = all(change.within for change in changes)
+        single = min(figures[stride][kind]["single_ring_n_error_min"] for kind in KINDS)
+        errors = " | ".join(f"{figures[stride][kind][f'n_error_{label}']:.4f}" for kind in KINDS for label in planted)
         if passes and stride > 1:
             within.append(stride)
         count = len(series_indexes(config, stride)) - 1
-        lines.append(f"| {stride} | {count} | {asked[stride]:.0f} | {errors} | {growth:+.4f} | {link:.5f} | "
-                     f"{recovery:.3f} | {single:.4f} | {'within' if passes else 'outside'} |")
-        print(f"ring series: stride {stride}, n error growth {growth:+.4f}, recovery change {recovery:.3f} %, "
+        lines.append(f"| {stride} | {count} | {decks[stride]} | {errors} | {single:.4f} | {ratio:.2f} | {figure} | "
+                     f"{'within' if passes else 'outside'} |")
+        print(f"ring series: stride {stride}, worst move over spread {ratio:.2f} ({figure}), "
               f"{'within' if passes else 'outside'}", flush=True)
 
-    commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "no commit"
-    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    labels = " | ".join(f"{kind.upper()} {label}" for kind in ("pbti", "nbti") for label in planted)
+    labels = " | ".join(f"{kind.upper()} {label}" for kind in KINDS for label in planted)
     text = (
         "# Ring series length\n\n"
-        f"This file is generated by `scripts/ring_series_study.py`; edit the generator, not the file. It was made at "
-        f"commit {commit} on {date} ({platform.machine()}, {os.cpu_count()} cores, {args.jobs} ngspice workers), "
-        f"at {args.vdd:g} V and {args.temp:g} C, the condition of the ring benches. It simulated {simulated} decks "
-        f"and read {cached} from the cache, in {wall_s:.0f} s wall time and {cpu_s:.0f} CPU-seconds of ngspice.\n\n"
-        f"The ring study fits planted series of t = 0 and {points} stress times from "
+        + identity_line("ring_series_study.py", args, simulated, cached, wall_s, cpu_s) + "\n\n"
+        f"The ring benches fit planted series of t = 0 and {points} stress times from "
         f"{config['ring']['series_first_s']:g} to {config['ring']['series_last_s']:g} s, evenly spaced on a log "
         "scale. A stride keeps t = 0 and every stride-th time, the first and the last included, each with its own "
         "supply and temperature draw, so a stride's decks are a subset of the full series' decks and only the "
-        "fit sees fewer points. A stride is within bounds when no n error grows by more than "
-        f"{N_ERROR_GROWTH} against the full series, the link moves by at most {LINK_RESOLUTION_PCT_PER_MV} %/mV "
-        f"and the largest shift-recovery error by at most {RECOVERY_RESOLUTION_PCT} percentage points. The "
-        "sensitive ring fitted alone must still miss n (its least error is bounded below in the sign-off "
-        "limits). "
+        "fit sees fewer points. A stride is within bounds when every figure stays inside its limit and moves by "
+        "at most its spread over the wobble draws of `doc/reports/ring_window.md`, the link by at most the "
+        "relative spread of the fitted amplitude. "
         + (f"Strides {', '.join(map(str, within))} stay within bounds." if within else
-           "No shorter series stays within bounds, so the ring benches fit the full series.")
+           "No shorter series stays within bounds.")
         + "\n\n"
-        f"| stride | series times | decks a bench | {labels} | largest n error growth | link change (%/mV) | "
-        "recovery change (%) | least single-ring n error | bounds |\n"
-        "|---|---|---|" + "---|" * len(planted) * 2 + "---|---|---|---|---|\n"
+        f"| stride | series times | decks asked | {labels} | least single-ring n error | worst move over spread | "
+        "at | bounds |\n"
+        "|---|---|---|" + "---|" * len(planted) * 2 + "---|---|---|---|\n"
         + "\n".join(lines) + "\n"
     )
     args.output.write_text(text)

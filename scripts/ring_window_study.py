@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Ring measurement window study
+# Ring bench window and series study
 
 import argparse
 import datetime
@@ -20,27 +20,27 @@ from pinmargin.jobs import Runner  # noqa: E402
 from pinmargin.kit import cell_vt, open_kit  # noqa: E402
 from pinmargin.netlist import CellNetlist  # noqa: E402
 from pinmargin.ring.oscillator import Condition  # noqa: E402
-from pinmargin.ring.study import n_label, run_ring_study, transient_stop_s  # noqa: E402
+from pinmargin.ring.resolution import (LINK, Candidate, cheapest_within, judge_change, judged_names,  # noqa: E402
+                                       relative_amplitude_spread, ring_limits, spreads)
+from pinmargin.ring.study import n_label, run_ring_study, series_indexes, transient_stop_s  # noqa: E402
 from pinmargin.spice import Deck, Simulator  # noqa: E402
 
 MEASURE_LINE = re.compile(r"^\.measure tran (tper|freq) .*$", re.MULTILINE)
-TRAN_LINE = re.compile(r"^\.tran (\S+) (\S+)$", re.MULTILINE)
-LINK_RESOLUTION_PCT_PER_MV = 1e-4
-RECOVERY_RESOLUTION_PCT = 1e-2
-N_ERROR_GROWTH = 0.002
+KINDS = ("pbti", "nbti")
+DRAWS = 4
+LIMITS = ROOT / "signoff" / "pinmargin.limits.toml"
 
 
 @dataclass(frozen=True)
 class Window:
-    """A measurement window: settling periods, measured periods and the stop time in periods."""
+    """A measurement window: settling periods and measured periods."""
 
     settle: int
     periods: int
-    stop_periods: float
 
     @property
     def label(self) -> str:
-        return f"settle {self.settle}, measure {self.periods}, stop {self.stop_periods:g} periods"
+        return f"settle {self.settle}, measure {self.periods}"
 
 
 class WindowRunner:
@@ -91,148 +91,207 @@ def ring_figures(kind: str, config: dict, models: str, condition: Condition, run
     kit = open_kit(config.get("kit", "asap7"))
     name = config["ring"][kind]["cell"]
     cell = CellNetlist.from_file(kit.netlist(cell_vt(name)), name)
-    log = (lambda message: None) if quiet else (lambda message: print(f"ring window: {message}", flush=True))
+    log = (lambda message: None) if quiet else (lambda message: print(f"ring study: {message}", flush=True))
     study = run_ring_study(kind, config, cell, models, condition, runner, log=log, series_stride=series_stride)
     if study.failures:
         raise RuntimeError(f"{kind}: {'; '.join(study.failures)}")
     return study.figures()
 
 
-def bench_changes(figures: dict, base: dict, planted: list[str]) -> tuple[float, float, float, bool]:
-    """Largest n error growth, link change and shift-recovery change of both benches against a base, and
-    whether all three stay within bounds."""
-    growth = max(figures[kind][f"n_error_{label}"] - base[kind][f"n_error_{label}"]
-                 for kind in figures for label in planted)
-    link = max(abs(figures[kind]["link_pct_per_mv"] - base[kind]["link_pct_per_mv"]) for kind in figures)
-    recovery = max(abs(figures[kind]["shift_recovery_error_pct_max"] - base[kind]["shift_recovery_error_pct_max"])
-                   for kind in figures)
-    within = growth <= N_ERROR_GROWTH and link <= LINK_RESOLUTION_PCT_PER_MV and recovery <= RECOVERY_RESOLUTION_PCT
-    return growth, link, recovery, within
+def bench_figures(config: dict, models: str, condition: Condition, runner, label: str,
+                  series_stride: int = 1) -> dict:
+    """Figures of both ring benches."""
+    figures = {}
+    for kind in KINDS:
+        print(f"ring study: {kind}, {label}", flush=True)
+        figures[kind] = ring_figures(kind, config, models, condition, runner, quiet=True,
+                                     series_stride=series_stride)
+    return figures
+
+
+def asked(runner) -> int:
+    return runner.simulated + runner.cached
+
+
+def wobble_draws(config: dict, models: str, condition: Condition, runner) -> tuple[list[dict], int]:
+    """The configured benches with the configured wobble seed and the next DRAWS - 1 seeds, and the decks
+    that the first draw asked for."""
+    draws, first_decks = [], 0
+    for number in range(DRAWS):
+        before = asked(runner)
+        draws.append(bench_figures(dict(config, seed=config["seed"] + number), models, condition, runner,
+                                   f"wobble seed {config['seed'] + number}"))
+        first_decks = first_decks or asked(runner) - before
+    return draws, first_decks
+
+
+def bench_cost(config: dict, window: Window, stride: int, step_ps: float, probe_periods: float) -> float:
+    """Transient periods of one bench, over the time step: the probe, the link and enable sweeps and the
+    planted series (the unshifted t = 0 pair once)."""
+    ring = dict(config["ring"], settle_periods=window.settle, measure_periods=window.periods)
+    stop = transient_stop_s(ring, 1.0)
+    times = len(series_indexes(config, stride)) - 1
+    decks = 2 * len(ring["link_shifts_mv"]) + 2 + 2 * len(ring["planted_n"]) * times
+    return (probe_periods + decks * stop) / step_ps
+
+
+def worst_change(changes) -> tuple[float, str]:
+    """The largest ratio of a move to its spread, and the figure that has it."""
+    def ratio(change):
+        if change.allowed > 0:
+            return change.move / change.allowed
+        return 0.0 if change.move == 0 else float("inf")
+
+    worst = max(changes, key=ratio)
+    return ratio(worst), f"{worst.kind} {worst.name}"
 
 
 def study_arguments(description: str, name: str) -> argparse.Namespace:
-    """Options of a ring bench study, with its build folder and report named after it."""
+    """Options of a ring bench study; both studies share one build folder, so each reads the other's runs."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
-    parser.add_argument("--build", type=Path, default=ROOT / "build" / f"ring_{name}")
+    parser.add_argument("--build", type=Path, default=ROOT / "build" / "ring_studies")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "reports" / f"ring_{name}.md")
     parser.add_argument("--vdd", type=float, default=1.0)
     parser.add_argument("--temp", type=float, default=125.0)
     return parser.parse_args()
 
 
+def identity_line(name: str, args, simulated: int, cached: int, wall_s: float, cpu_s: float) -> str:
+    commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "no commit"
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return (f"This file is generated by `scripts/{name}`; edit the generator, not the file. It was made at "
+            f"commit {commit} on {date} ({platform.machine()}, {os.cpu_count()} cores, {args.jobs} ngspice "
+            f"workers), at {args.vdd:g} V and {args.temp:g} C, the condition of the ring benches. It simulated "
+            f"{simulated} decks and read {cached} from the cache, in {wall_s:.0f} s wall time and {cpu_s:.0f} "
+            "CPU-seconds of ngspice.")
+
+
+def spread_section(config: dict, draws: list[dict], planted: list[str]) -> str:
+    """The figures of every wobble draw and their spread."""
+    names = judged_names(planted) + [LINK]
+    spread = spreads(draws, KINDS, names)
+    seeds = [config["seed"] + number for number in range(DRAWS)]
+    lines = []
+    for kind in KINDS:
+        for name in names:
+            values = " | ".join(f"{draw[kind][name]:.6g}" for draw in draws)
+            lines.append(f"| {kind.upper()} {name} | {values} | {spread[kind, name]:.4g} |")
+    relative = " and ".join(f"{relative_amplitude_spread(draws, kind, planted):.4f} ({kind.upper()})"
+                            for kind in KINDS)
+    return (
+        "## Wobble spread\n\n"
+        f"The configured benches are run with the configured wobble seed and the next {DRAWS - 1}, and the spread "
+        "of a figure is its greatest minus its least value over the draws. A cheaper bench may move a figure by "
+        "at most its spread, and must keep it inside its limit of the sign-off specification. The link sweep "
+        "runs without wobble, so no draw moves the link. It scales the fitted amplitude and not n, so its "
+        "relative move is bounded by the least relative spread of the fitted amplitude (greatest minus least "
+        f"over the mean), here {relative}.\n\n"
+        "| figure | " + " | ".join(f"seed {seed}" for seed in seeds) + " | spread |\n"
+        "|---|" + "---|" * DRAWS + "---|\n" + "\n".join(lines) + "\n"
+    )
+
+
+def change_table(changes) -> str:
+    lines = [f"| {change.kind.upper()} {change.name} | {change.base:.6g} | {change.value:.6g} | {change.move:.4g} | "
+             f"{change.allowed:.4g} | {'yes' if change.inside_limit else 'no'} | "
+             f"{'yes' if change.within else 'no'} |" for change in changes]
+    return ("| figure | configured | candidate | move | spread | inside its limit | within |\n"
+            "|---|---|---|---|---|---|---|\n" + "\n".join(lines) + "\n")
+
+
 def main() -> int:
-    args = study_arguments("n errors of the ring benches for shorter measurement windows", "window")
+    args = study_arguments("figures of cheaper ring benches against their spread over wobble draws", "window")
 
     config = config_module.load(None)
     kit = open_kit(config.get("kit", "asap7"))
     models = str(kit.models("tt"))
     condition = Condition(args.vdd, args.temp)
     settings = config["ring"]
-    earlier = dict(settings, stop_margin_periods=3, stop_factor=1.25)
-    shipped = Window(settings["settle_periods"], settings["measure_periods"],
-                     transient_stop_s(earlier, 1.0))
-    windows = [shipped, Window(1, 4, shipped.stop_periods), Window(2, 3, shipped.stop_periods),
-               Window(2, 2, shipped.stop_periods), Window(1, 3, shipped.stop_periods),
-               Window(1, 2, shipped.stop_periods)]
-    steps = [settings["step_ps"], 2 * settings["step_ps"]]
     planted = [n_label(n) for n in settings["planted_n"]]
+    limits = ring_limits(LIMITS)
+    shipped = Window(settings["settle_periods"], settings["measure_periods"])
+    windows = [shipped, Window(1, 4), Window(2, 3), Window(2, 2), Window(1, 3), Window(1, 2)]
     started = time.monotonic()
     with Runner(Simulator(str(kit.osdi())), build=args.build, jobs=args.jobs) as runner:
 
-        # Run the benches as they are, with the earlier stop rule and with the configured one
-        stops = []
-        for label, ring_settings in (("earlier", earlier), ("configured", settings)):
-            before = runner.simulated, runner.ngspice_cpu_s()
-            figures = {}
-            for kind in ("pbti", "nbti"):
-                print(f"ring window: {kind}, {label} stop rule", flush=True)
-                figures[kind] = ring_figures(kind, dict(config, ring=ring_settings), models, condition, runner,
-                                             quiet=True)
-            stops.append((label, ring_settings, figures, runner.simulated - before[0],
-                          runner.ngspice_cpu_s() - before[1]))
+        # Run the configured benches over the wobble draws
+        draws, configured_decks = wobble_draws(config, models, condition, runner)
 
-        # Simulate each step once with every window measured, under the earlier stop, which reaches the
-        # last rise of every window; each window is read from the same runs
-        rows = []
-        for step_ps in steps:
-            stepped = dict(config, ring=dict(earlier, step_ps=step_ps))
-            for window in windows if step_ps == settings["step_ps"] else windows[:1]:
-                figures = {}
-                for kind in ("pbti", "nbti"):
-                    print(f"ring window: {kind}, step {step_ps:g} ps, {window.label}", flush=True)
-                    windowed = WindowRunner(runner, windows, window, shipped)
-                    figures[kind] = ring_figures(kind, stepped, models, condition, windowed, quiet=True)
-                rows.append((step_ps, window, figures))
+        # Measure every window in one set of runs at each step, with the configured stop, which reaches the
+        # last rise of every window; a stride reads a subset of the same runs
+        plans = [(window, 1, settings["step_ps"]) for window in windows]
+        plans += [(shipped, 1, 2 * settings["step_ps"]), (shipped, 3, settings["step_ps"]),
+                  (shipped, 5, settings["step_ps"]), (Window(1, 2), 3, settings["step_ps"])]
+        measured = {}
+        for window, stride, step_ps in plans:
+            stepped = dict(config, ring=dict(settings, step_ps=step_ps))
+            measured[window, stride, step_ps] = bench_figures(
+                stepped, models, condition, WindowRunner(runner, windows, window, shipped),
+                f"{window.label}, stride {stride}, step {step_ps:g} ps", series_stride=stride)
+
+        # Judge every plan against the configured window measured the same way
+        base = measured[shipped, 1, settings["step_ps"]]
+        probe_periods = settings["probe_stop_ns"] * min(draws[0][kind]["fresh_freq_ghz"] for kind in KINDS)
+        full_cost = bench_cost(config, shipped, 1, settings["step_ps"], probe_periods)
+        candidates, plan_of = [], {}
+        for (window, stride, step_ps), figures in measured.items():
+            if (window, stride, step_ps) == (shipped, 1, settings["step_ps"]):
+                continue
+            label = f"{window.label}, stride {stride}, step {step_ps:g} ps"
+            plan_of[label] = (window, stride, step_ps)
+            candidates.append(Candidate(label, bench_cost(config, window, stride, step_ps, probe_periods) / full_cost,
+                                        tuple(judge_change(figures, base, draws, planted, limits))))
+        chosen = cheapest_within(candidates)
+
+        # Run the chosen bench as its own decks and judge it against the configured bench
+        confirmed = None
+        if chosen is not None:
+            window, stride, step_ps = plan_of[chosen.label]
+            cheaper = dict(config, ring=dict(settings, settle_periods=window.settle, measure_periods=window.periods,
+                                             step_ps=step_ps))
+            before = asked(runner)
+            figures = bench_figures(cheaper, models, condition, runner, f"chosen bench, {chosen.label}",
+                                    series_stride=stride)
+            confirmed = (judge_change(figures, draws[0], draws, planted, limits), asked(runner) - before)
         simulated, cached, cpu_s = runner.simulated, runner.cached, runner.ngspice_cpu_s()
     wall_s = time.monotonic() - started
 
-    # Compare the two stop rules figure by figure
-    names = [f"n_error_{label}" for label in planted] + ["single_ring_n_error_min", "link_pct_per_mv",
-                                                         "shift_recovery_error_pct_max"]
-    stop_lines = []
-    for name in names:
-        cells = " | ".join(f"{stop[2][kind][name]:.6g}" for kind in ("pbti", "nbti") for stop in stops)
-        same = all(stops[0][2][kind][name] == stops[1][2][kind][name] for kind in ("pbti", "nbti"))
-        stop_lines.append(f"| {name} | {cells} | {'yes' if same else 'no'} |")
-    earlier_stop = transient_stop_s(earlier, 1.0)
-    cost_lines = [f"| {label} | {transient_stop_s(ring_settings, 1.0):g} | "
-                  f"{transient_stop_s(ring_settings, 1.0) / earlier_stop:.3f} |"
-                  for label, ring_settings, _, _, _ in stops]
-
-    # Judge every window and step against the shipped window, which must repeat the earlier benches
-    base = rows[0][2]
-    differences = {f"{kind} {name}": base[kind][name] - stops[0][2][kind][name]
-                   for kind in base for name in base[kind] if base[kind][name] != stops[0][2][kind][name]}
-    for name, difference in differences.items():
-        print(f"ring window: {name} differs by {difference:+.3g} from the earlier bench", flush=True)
-    moved_n = max((abs(value) for name, value in differences.items() if " n_error_" in name), default=0.0)
-    moved_recovery = max((abs(value) for name, value in differences.items() if "shift_recovery" in name),
-                         default=0.0)
-    lines = []
-    for step_ps, window, figures in rows:
-        growth, link, recovery, passes = bench_changes(figures, base, planted)
-        errors = " | ".join(f"{figures[kind][f'n_error_{label}']:.4f}" for kind in ("pbti", "nbti") for label in planted)
-        lines.append(f"| {step_ps:g} ps | {window.settle} | {window.periods} | {errors} | {growth:+.4f} | "
-                     f"{link:.5f} | {recovery:.3f} | {'within' if passes else 'outside'} |")
-
-    commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "no commit"
-    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    labels = " | ".join(f"{kind.upper()} {label}" for kind in ("pbti", "nbti") for label in planted)
+    # Write the report
+    rows = []
+    for candidate in candidates:
+        ratio, figure = worst_change(candidate.changes)
+        inside = all(change.inside_limit for change in candidate.changes)
+        rows.append(f"| {candidate.label} | {candidate.cost:.3f} | {ratio:.2f} | {figure} | "
+                    f"{'yes' if inside else 'no'} | {'within' if candidate.within else 'outside'} |")
     text = (
-        "# Ring measurement window\n\n"
-        f"This file is generated by `scripts/ring_window_study.py`; edit the generator, not the file. It was made at "
-        f"commit {commit} on {date} ({platform.machine()}, {os.cpu_count()} cores, {args.jobs} ngspice workers), "
-        f"at {args.vdd:g} V and {args.temp:g} C, the condition of the ring benches. It simulated {simulated} decks "
-        f"and read {cached} from the cache of earlier runs of the same decks, in {wall_s:.0f} s wall time and "
-        f"{cpu_s:.0f} CPU-seconds of ngspice.\n\n"
-        "## Stop time\n\n"
-        "A timed ring stops at (settle + measure + margin) fresh periods times a factor. The earlier rule "
-        "(margin 3, factor 1.25) is run beside the configured one, and both benches are compared figure by figure. "
-        "The time step is bounded by the 1 ps step of `.tran`, so a shorter stop leaves every step before it "
-        "as it was.\n\n"
-        "| figure | PBTI earlier | PBTI configured | NBTI earlier | NBTI configured | equal |\n"
-        "|---|---|---|---|---|---|\n" + "\n".join(stop_lines) + "\n\n"
-        "| stop rule | stop in fresh periods | transient length against the earlier rule |\n|---|---|---|\n"
-        + "\n".join(cost_lines) + "\n\n"
-        "The CI budget report gives the benches' decks and ngspice CPU-seconds on 2 cores.\n\n"
-        "## Measurement window and step\n\n"
-        "Each transient of the ring benches (probe, link sweep and planted series) is run once a step, under the "
-        "earlier stop rule, with the period of every window measured as a `trig`/`targ` pair, so the windows of "
-        "one step differ in the measurement alone. The extra measures move the configured window's figures "
-        f"against the benches' own by up to {moved_n:.2g} in an n error and {moved_recovery:.3f} percentage points "
-        "in the largest shift-recovery error, so every row is compared with the first row, the configured "
-        "window measured the same way. A window is within "
-        "bounds when no n error grows by "
-        f"more than {N_ERROR_GROWTH}, the link moves by at most {LINK_RESOLUTION_PCT_PER_MV} %/mV and the largest "
-        f"shift-recovery error by at most {RECOVERY_RESOLUTION_PCT} percentage points, the resolution that "
-        "the ring study report prints them with.\n\n"
-        f"| step | settle | measure | {labels} | largest n error growth | link change (%/mV) | "
-        "recovery change (%) | bounds |\n"
-        "|---|---|---|" + "---|" * len(planted) * 2 + "---|---|---|---|\n"
-        + "\n".join(lines) + "\n"
+        "# Ring bench window and series\n\n"
+        + identity_line("ring_window_study.py", args, simulated, cached, wall_s, cpu_s) + "\n\n"
+        + spread_section(config, draws, planted) + "\n"
+        "## Cheaper benches\n\n"
+        "Each transient of the benches (probe, link sweep and planted series) is run once a time step with the "
+        "configured stop, with the period of every window measured as a `trig`/`targ` pair, so the windows of "
+        "one step differ in the measurement alone, and a stride fits a subset of the same runs. Every row is "
+        "judged against the configured window measured the same way. The cost is the bench's transient "
+        "periods over the time step, against the configured bench. The worst move is the largest ratio of a "
+        "figure's move to its spread, and a bench is within bounds when it is at most 1 and every figure stays "
+        "inside its limit.\n\n"
+        "| bench | cost | worst move over spread | at | inside limits | bounds |\n"
+        "|---|---|---|---|---|---|\n" + "\n".join(rows) + "\n\n"
+        "## Chosen bench\n\n"
     )
+    if chosen is None:
+        text += "No cheaper bench stays within bounds, so the benches keep the configured window and series.\n"
+    else:
+        changes, chosen_decks = confirmed
+        verdict = "stays" if all(change.within for change in changes) else "does not stay"
+        text += (
+            f"The cheapest bench within bounds is {chosen.label} (cost {chosen.cost:.3f}). Run as its own decks with "
+            f"the configured wobble seed, it {verdict} within bounds against the configured bench. Its two benches "
+            f"ask for {chosen_decks} decks, against {configured_decks} for the configured benches.\n\n"
+            + change_table(changes)
+        )
     args.output.write_text(text)
     print(text)
     return 0

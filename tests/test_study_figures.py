@@ -88,6 +88,7 @@ def test_per_series_figures():
 
     assert figures["n_error_n0p167"] == pytest.approx(0.003, abs=1e-12)
     assert figures["n_fit_n0p167"] == pytest.approx(1 / 6 + 0.003, abs=1e-12)
+    assert figures["a_fit_n0p167"] == 2.0
     assert figures["n_error_n0p250"] == pytest.approx(0.001, abs=1e-12)
     assert figures["single_ring_n_error_n0p250"] == pytest.approx(0.04, abs=1e-12)
 
@@ -99,6 +100,7 @@ def test_missing_fit_left_out():
 
     assert "n_error_n0p200" not in figures
     assert "n_fit_n0p200" not in figures
+    assert "a_fit_n0p200" not in figures
     assert "shift_recovery_error_pct_max" not in figures
     assert figures["n_error_n0p167"] == pytest.approx(0.002, abs=1e-12)
     assert "n_error_n0p250" in figures

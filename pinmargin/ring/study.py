@@ -49,6 +49,31 @@ def series_indexes(config: dict, stride: int = 1) -> list[int]:
     return [0, *range(1, points + 1, stride)]
 
 
+BENCH_KEYS = ("settle_periods", "measure_periods", "series_stride")
+
+
+def bench_configuration(config: dict) -> tuple[dict, int]:
+    """The configuration that the ring benches run and their series stride: [ring] with [ring.bench] over it.
+
+    The supply study and calibration keep [ring] as it stands.
+    """
+    bench = config["ring"].get("bench", {})
+    if not isinstance(bench, dict):
+        raise ConfigError("[ring.bench] must be a table")
+    unknown = sorted(set(bench) - set(BENCH_KEYS))
+    if unknown:
+        raise ConfigError(f"[ring.bench] has unknown keys {', '.join(unknown)}; keys: {', '.join(BENCH_KEYS)}")
+    for key, value in bench.items():
+        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+            raise ConfigError(f"[ring.bench] {key} = {value!r} must be a whole number of at least 1")
+    ring = {key: value for key, value in config["ring"].items() if key != "bench"}
+    ring.update({key: value for key, value in bench.items() if key != "series_stride"})
+    stride = bench.get("series_stride", 1)
+    configured = dict(config, ring=ring)
+    series_indexes(configured, stride)
+    return configured, stride
+
+
 def planted_laws(config: dict, n: float) -> dict[str, BtiLaw]:
     bti = config["bti"]
     return {
@@ -131,6 +156,7 @@ class RingStudy:
             if result.fit is not None:
                 figures[f"n_error_{label}"] = result.n_error
                 figures[f"n_fit_{label}"] = result.fit.n
+                figures[f"a_fit_{label}"] = result.fit.amplitude
             if result.single is not None:
                 figures[f"single_ring_n_error_{label}"] = result.single_n_error
         if self.series and all(result.single is not None for result in self.series):
