@@ -24,9 +24,12 @@ SAMPLE_RUNS = re.compile(r"simulated (\d+) decks and read (\d+) from the cache, 
                          r"CPU-seconds of ngspice on (\d+) workers")
 SAMPLE_POINTS = re.compile(r"took ([\d.]+) runs a point over (\d+) points, with the pass-fail boundary searched")
 UNSEEN_ROW = re.compile(r"^\| \S+ \| \S+ \S+ \| [\d.]+ \| .* \| ([\d.]+) \|$")
-BUDGET_S = 20 * 60
+BUDGET_S = 50 * 60
 CORES = 2
 SURROGATE_BISECTIONS = 4 * (48 + 8)
+
+# CPU-seconds a constraint deck of ngspice on the slowest host of this kind seen (0.62 to 0.66)
+SLOWEST_CPU_A_DECK = 0.64
 
 
 class BudgetError(RuntimeError):
@@ -176,6 +179,11 @@ class SampleCost:
     def cpu_a_deck(self) -> float:
         return self.cpu_s / self.decks
 
+    @property
+    def scale(self) -> float:
+        """The factor that takes a time on this host to the slowest host."""
+        return SLOWEST_CPU_A_DECK / self.cpu_a_deck
+
 
 def read_sample(path: Path) -> SampleCost:
     """Decks, CPU-seconds and runs a point of the CI sample from its report."""
@@ -204,27 +212,40 @@ def unseen_runs_a_point(sample: SampleCost, benches: list[Bench]) -> tuple[float
     return float("nan"), ""
 
 
-def additions(sample: SampleCost, log: CiLog, checks: dict, benches: list[Bench]) -> list[tuple[str, float, str]]:
-    """The 2-core seconds that the planned parts of the CI sample would add, from this run's costs."""
+@dataclass(frozen=True)
+class Cold:
+    """Runs a point of a constraint search that starts from the bracket, and the run that measured it."""
+
+    runs_a_point: float
+    source: str
+
+
+def additions(sample: SampleCost, log: CiLog, checks: dict, benches: list[Bench],
+              cold: Cold) -> list[tuple[str, float, str]]:
+    """The 2-core seconds on this host that the planned parts of the CI sample would add, in the order they
+    join CI, each new cell with signoff's replay of its arcs and its cold start."""
     step = log.steps["ci-sample"]
     unseen = [bench for bench in benches if bench.name == "constraints_unseen"]
     unseen_s = sum(bench.ngspice.wall_s or 0 for bench in unseen) / max(1, len(unseen))
     arcs_s = checks.get("arcs", ("", 0.0, 0))[1] / 2
-    cell_s = step.wall_s / 2 + unseen_s + arcs_s
+    cold_s = max(0.0, cold.runs_a_point - sample.runs_a_point) * sample.points / 2 * sample.cpu_a_deck / CORES
+    cell_s = step.wall_s / 2 + unseen_s + arcs_s + cold_s
+
     # Take the CI sample's rate where no unseen points were judged
     unseen_runs, source = unseen_runs_a_point(sample, benches)
     unseen_rate = not math.isnan(unseen_runs)
     pushout_runs = unseen_runs if unseen_rate else sample.runs_a_point
     rate = f"the rate of {source}" if unseen_rate else "the CI sample's rate, for want of unseen points"
     surrogate_s = SURROGATE_BISECTIONS * pushout_runs * sample.cpu_a_deck / CORES
-    basis = (f"half the CI sample step, one constraints_unseen bench ({unseen_s:.0f} s) and half the arcs check "
-             f"({arcs_s:.0f} s), DFFHQNx1 at one corner")
+    basis = (f"half the CI sample step, one constraints_unseen bench ({unseen_s:.0f} s), half the arcs check "
+             f"({arcs_s:.0f} s) and a cold start ({cold_s:.0f} s: {cold.runs_a_point:.1f} runs a point from "
+             f"{cold.source} against {sample.runs_a_point:.1f}), DFFHQNx1 at one corner")
     return [
-        ("DHLx1 at tt_0p70v_125c_10y_held1, four tables", cell_s, basis),
-        ("ICGx1 at tt_0p70v_125c_10y_held1, four ENA tables", cell_s, basis),
         ("surrogate of DFFHQNx1 held at 1, four tables", surrogate_s,
          f"{SURROGATE_BISECTIONS} bisections at {pushout_runs:.1f} runs ({rate}) "
          f"and {sample.cpu_a_deck:.2f} CPU-s a deck on {CORES} cores"),
+        ("DHLx1 at tt_0p70v_125c_10y_held1, four tables", cell_s, basis),
+        ("ICGx1 at tt_0p70v_125c_10y_held1, four ENA tables", cell_s, basis),
     ]
 
 
@@ -242,24 +263,24 @@ def ngspice_cells(ngspice: Ngspice) -> str:
     return f"{ngspice.decks} | {ngspice.cpu_s:.0f}"
 
 
-def budget_section(log: CiLog, planned: list[tuple[str, float, str]]) -> str:
-    total = log.total_s + sum(seconds for _, seconds, _ in planned)
-    rows = [f"| {name} | {seconds:.0f} | {basis} |" for name, seconds, basis in planned]
-    text = ("| part | 2-core s | estimated from |\n|---|---|---|\n" + "\n".join(rows) + "\n\n"
-            f"With these parts CI would take about {total:.0f} s on 2 cores of this machine, against the budget of "
+def budget_section(log: CiLog, planned: list[tuple[str, float, str]], scale: float) -> str:
+    """The planned parts scaled to the slowest host, each joining CI in turn while CI stays within the plan."""
+    rows = [f"| {name} | {seconds:.0f} | {seconds * scale:.0f} | {basis} |" for name, seconds, basis in planned]
+    text = ("| part | 2-core s here | scaled s | estimated from |\n|---|---|---|---|\n" + "\n".join(rows) + "\n\n"
+            f"The CI of this commit takes {log.total_s * scale:.0f} s scaled to the slowest host, against the plan of "
             f"{BUDGET_S} s. ")
-    if total <= BUDGET_S:
-        return text + "It fits.\n"
-    if log.total_s > BUDGET_S:
-        return text + (f"The CI of this commit alone takes {log.total_s} s, {log.total_s / BUDGET_S:.1f} times the "
-                       "budget, so it does not fit even with every planned part in the library job.\n")
-    moved, remaining = [], total
-    for name, seconds, _ in sorted(planned, key=lambda part: -part[1]):
-        if remaining <= BUDGET_S:
-            break
-        moved.append(f"{name} ({seconds:.0f} s)")
-        remaining -= seconds
-    return text + f"To fit, these would move to the library job: {', '.join(moved)}.\n"
+    if log.total_s * scale > BUDGET_S:
+        return text + (f"That is {log.total_s * scale / BUDGET_S:.2f} times the plan, so no part fits, and every "
+                       "planned part goes to the library job.\n")
+    joined, moved, total = [], [], log.total_s * scale
+    for name, seconds, _ in planned:
+        if not moved and total + seconds * scale <= BUDGET_S:
+            joined.append(name)
+            total += seconds * scale
+        else:
+            moved.append(f"{name} ({seconds * scale:.0f} s)")
+    text += f"With {', '.join(joined)} it would take {total:.0f} s. " if joined else ""
+    return text + (f"The library job takes {', '.join(moved)}.\n" if moved else "Every planned part fits.\n")
 
 
 def before_section(log: CiLog, before: CiLog | None, before_conditions: str) -> str:
@@ -279,17 +300,19 @@ def before_section(log: CiLog, before: CiLog | None, before_conditions: str) -> 
 
 
 def write_report(log: CiLog, checks: dict, benches: list[Bench], faults: dict[str, list[Bench]], log_name: str,
-                 machine: str, sample: SampleCost, conditions: str, before: CiLog | None = None,
+                 machine: str, sample: SampleCost, conditions: str, cold: Cold, before: CiLog | None = None,
                  before_conditions: str = "") -> str:
     # Count the benches' and faults' runs in the signoff step, because they print into their own logs
     for bench in benches + [bench for fault in faults.values() for bench in fault]:
         log.steps["signoff"].ngspice.decks += bench.ngspice.decks
         log.steps["signoff"].ngspice.cpu_s += bench.ngspice.cpu_s
-    rows = [f"| python venv | {log.venv_s} | | | |"]
+    scale = sample.scale
+    rows = [f"| python venv | {log.venv_s} | {log.venv_s * scale:.0f} | | | |"]
     for name in STEPS:
         step = log.steps[name]
-        rows.append(f"| {name} | {step.wall_s} | {step.cpu_s:.0f} | {ngspice_cells(step.ngspice)} |")
-    rows.append(f"| CI total | {log.total_s} | | | |")
+        rows.append(f"| {name} | {step.wall_s} | {step.wall_s * scale:.0f} | {step.cpu_s:.0f} | "
+                    f"{ngspice_cells(step.ngspice)} |")
+    rows.append(f"| CI total | {log.total_s} | {log.total_s * scale:.0f} | | | |")
     check_rows = [f"| {name} | {status} | {seconds:.0f} | {items} |" for name, (status, seconds, items) in checks.items()]
     bench_rows = [f"| {bench.name} | {bench.corner} | {bench.ngspice.wall_s or 0:.0f} | {ngspice_cells(bench.ngspice)} |"
                   for bench in benches]
@@ -305,10 +328,13 @@ def write_report(log: CiLog, checks: dict, benches: list[Bench], faults: dict[st
         f"`build/signoff/pinmargin`; edit the generator, not the file. The machine is {machine} "
         f"(the run saw {log.cores}). {conditions.strip().rstrip('.')}.\n\n"
         "## Steps\n\n"
-        "CPU-seconds count every process a step ran. The ngspice columns count the decks that the project's own "
-        "commands simulated and their ngspice CPU-seconds; signoff's own simulations (the arcs check) are in the "
-        "step's CPU-seconds only.\n\n"
-        "| step | wall s | CPU-s | ngspice decks | ngspice CPU-s |\n|---|---|---|---|---|\n"
+        f"The CI sample ran {sample.cpu_a_deck:.2f} CPU-seconds of ngspice a deck, most of them constraint decks, "
+        f"against {SLOWEST_CPU_A_DECK} on the slowest host of this kind seen, so the scaled column multiplies the "
+        f"wall time by {scale:.2f}. CI is planned to {BUDGET_S / 60:.0f} minutes scaled. CPU-seconds count every "
+        "process a step ran. The ngspice columns count the decks that the project's own commands simulated and "
+        "their ngspice CPU-seconds; signoff's own simulations (the arcs check) are in the step's CPU-seconds "
+        "only.\n\n"
+        "| step | wall s | scaled s | CPU-s | ngspice decks | ngspice CPU-s |\n|---|---|---|---|---|---|\n"
         + "\n".join(rows) + "\n\n"
         f"pytest: {log.pytest_summary}.\n\n"
         + before_section(log, before, before_conditions) +
@@ -326,8 +352,9 @@ def write_report(log: CiLog, checks: dict, benches: list[Bench], faults: dict[st
         f"The CI sample took {sample.runs_a_point:.1f} runs a point over {sample.points} points"
         + ("" if math.isnan(unseen_runs) else f", and {unseen_source} {unseen_runs:.1f} runs a point")
         + f", at {sample.cpu_a_deck:.2f} CPU-seconds a deck. Each new cell is taken to cost what DFFHQNx1 costs at one "
-        "corner, until its own search is measured.\n\n"
-        + budget_section(log, additions(sample, log, checks, benches)) + "\n"
+        "corner, until its own search is measured. The surrogate joins CI first, then DHLx1, then ICGx1 if the "
+        "room allows.\n\n"
+        + budget_section(log, additions(sample, log, checks, benches, cold), scale) + "\n"
         "## Slowest tests\n\n"
         "| test | phase | s |\n|---|---|---|\n" + "\n".join(test_rows) + "\n"
     )
@@ -344,8 +371,15 @@ def main() -> int:
     parser.add_argument("--before", type=Path, help="output of an earlier 2-core CI run, to set the steps against")
     parser.add_argument("--before-conditions", default="",
                         help="what else ran on the machine during the earlier run, as a sentence for the report")
+    parser.add_argument("--cold-runs-a-point", type=float, required=True,
+                        help="runs a point of a CI sample search that started from the bracket")
+    parser.add_argument("--cold-source", required=True,
+                        help="the run that measured --cold-runs-a-point, as the report names it")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "reports" / "ci_budget.md")
     args = parser.parse_args()
+    if not args.cold_runs_a_point > 0 or not args.cold_source.strip():
+        print("ci budget: --cold-runs-a-point must be positive and --cold-source must name its run", file=sys.stderr)
+        return 1
     if args.before is not None and not args.before_conditions.strip():
         print("ci budget: --before needs --before-conditions", file=sys.stderr)
         return 1
@@ -357,8 +391,9 @@ def main() -> int:
     except BudgetError as error:
         print(f"ci budget: {error}", file=sys.stderr)
         return 1
+    cold = Cold(args.cold_runs_a_point, args.cold_source.strip())
     args.output.write_text(write_report(log, checks, benches, faults, args.log.name, cpu_model(), sample,
-                                        args.conditions, before, args.before_conditions))
+                                        args.conditions, cold, before, args.before_conditions))
     print(f"ci budget: written to {args.output}")
     return 0
 

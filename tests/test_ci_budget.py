@@ -13,11 +13,14 @@ CASE = ROOT / "tests" / "cases" / "ci_budget"
 SCRIPT = ROOT / "scripts" / "ci_budget.py"
 
 
-def budget(tmp_path, log=CASE / "ci.log", signoff=CASE / "signoff", sample=CASE / "ci_sample.md"):
+COLD = ["--cold-runs-a-point", "12.3", "--cold-source", "a cold test run"]
+
+
+def budget(tmp_path, log=CASE / "ci.log", signoff=CASE / "signoff", sample=CASE / "ci_sample.md", cold=COLD):
     output = tmp_path / "ci_budget.md"
     result = subprocess.run([sys.executable, str(SCRIPT), "--log", str(log), "--signoff", str(signoff),
                              "--sample-report", str(sample), "--conditions", "Nothing else ran on the machine.",
-                             "--output", str(output)], capture_output=True, text=True)
+                             "--output", str(output), *cold], capture_output=True, text=True)
     print(result.stdout, result.stderr)
     return result, output
 
@@ -36,9 +39,13 @@ def test_report_from_a_ci_log(tmp_path):
     assert result.returncode == 0
     text = output.read_text()
     assert "commit 0123456789ab" in text and "Nothing else ran on the machine." in text
-    assert "| ci-sample | 795 | 1460 | 2663 | 1412 |" in text
-    assert "| signoff | 1155 | 2211 | 113 | 1130 |" in text
-    assert "| pytest | 814 | 1580 | 812 | 401 |" in text
+    # Scale by 0.64 over 1890 / 3025 = 0.6248 CPU-seconds a deck, 1.0243: 795 s is 814 s, 2830 s is 2899 s
+    assert "multiplies the wall time by 1.02" in text
+    assert "| ci-sample | 795 | 814 | 1460 | 2663 | 1412 |" in text
+    assert "| signoff | 1155 | 1183 | 2211 | 113 | 1130 |" in text
+    assert "| pytest | 814 | 834 | 1580 | 812 | 401 |" in text
+    assert "| CI total | 2830 | 2899 | | | |" in text
+    assert "a cold start (" in text and "12.3 runs a point from a cold test run against 10.3" in text
     assert "| ring_pbti | tt_0p70v_25c_temp_125_vdd_1.0 | 619 | 113 | 1130 |" in text
     assert "| swapped_subtraction_pbti | ring_pbti | 2 | 0 | 0 |" in text
     assert "1235 passed, 1 xfailed in 810 s" in text
@@ -126,25 +133,56 @@ def test_sample_report_missing_or_garbled_fails(tmp_path):
 def test_surrogate_by_hand(generator):
     sample = generator.SampleCost(decks=1000, cpu_s=500.0, runs_a_point=13.0, points=176, unseen_runs_a_point=12.0)
     log = generator.read_log(CASE / "ci.log")
-    planned = generator.additions(sample, log, {"arcs": ("pass", 600.0, 35)}, [])
-    surrogate = planned[2][1]
-    assert surrogate == pytest.approx(224 * 12.0 * 0.5 / 2)
-    assert planned[0][1] == pytest.approx(795 / 2 + 0 + 300)
+    planned = generator.additions(sample, log, {"arcs": ("pass", 600.0, 35)}, [], generator.Cold(9.3, "a run"))
+    assert [name.split()[0] for name, _, _ in planned] == ["surrogate", "DHLx1", "ICGx1"]
+    assert planned[0][1] == pytest.approx(224 * 12.0 * 0.5 / 2)
+    assert planned[1][1] == pytest.approx(795 / 2 + 0 + 300)
+
+
+def test_cold_start_by_hand(generator):
+    """15 against 13 runs a point over half of 176 points at 0.5 CPU-s a deck on 2 cores: 2 * 88 * 0.25 = 44 s."""
+    sample = generator.SampleCost(decks=1000, cpu_s=500.0, runs_a_point=13.0, points=176, unseen_runs_a_point=12.0)
+    log = generator.read_log(CASE / "ci.log")
+    planned = generator.additions(sample, log, {"arcs": ("pass", 600.0, 35)}, [], generator.Cold(15.0, "a run"))
+    assert planned[1][1] == pytest.approx(795 / 2 + 300 + 44)
+    assert planned[2][1] == planned[1][1]
+
+
+def test_scale_to_the_slowest_host(generator):
+    sample = generator.SampleCost(decks=1000, cpu_s=320.0, runs_a_point=10.0, points=176, unseen_runs_a_point=5.0)
+    assert sample.scale == pytest.approx(2.0)
 
 
 def test_budget_verdicts(generator):
     log = generator.read_log(CASE / "ci.log")
+    parts = [("surrogate", 500.0, ""), ("DHLx1", 400.0, ""), ("ICGx1", 400.0, "")]
 
-    # Fit, just past the budget, and a CI that is over the budget alone
-    log.total_s = 1000
-    assert "It fits" in generator.budget_section(log, [("a", 100.0, ""), ("b", 100.0, "")])
-    over = generator.budget_section(log, [("small", 90.0, ""), ("large", 111.0, "")])
-    assert "would move to the library job: large (111 s)." in over
-    over = generator.budget_section(log, [("large", 111.0, ""), ("small", 90.0, "")])
-    assert "would move to the library job: large (111 s)." in over
-    log.total_s = 1201
-    assert "1201 s, 1.0 times the budget, so it does not fit even with every planned part" in \
-        generator.budget_section(log, [("a", 1.0, "")])
+    # Join in order while CI stays within 3000 s, and move the rest
+    log.total_s = 2000
+    text = generator.budget_section(log, parts, 1.0)
+    assert "With surrogate, DHLx1 it would take 2900 s. The library job takes ICGx1 (400 s)." in text
+    assert "Every planned part fits." in generator.budget_section(log, parts[:2], 1.0)
+
+    # Expect a part after one that does not fit to move as well
+    text = generator.budget_section(log, [("large", 1100.0, ""), ("small", 10.0, "")], 1.0)
+    assert "The library job takes large (1100 s), small (10 s)." in text
+
+    # Just within and just past the plan
+    assert "Every planned part fits." in generator.budget_section(log, [("a", 1000.0, "")], 1.0)
+    assert "The library job takes a (1000 s)." in generator.budget_section(log, [("a", 1000.5, "")], 1.0)
+
+    # Scale every time to the slowest host
+    assert "The library job takes a (2 s)." in generator.budget_section(log, [("a", 1.0, "")], 1.5)
+    log.total_s = 3001
+    assert "3001 s scaled to the slowest host" in generator.budget_section(log, parts, 1.0)
+    assert "1.00 times the plan, so no part fits" in generator.budget_section(log, parts, 1.0)
+
+
+def test_cold_options_needed(tmp_path):
+    result, _ = budget(tmp_path, cold=[])
+    assert result.returncode == 2 and "--cold-runs-a-point" in result.stderr
+    result, _ = budget(tmp_path, cold=["--cold-runs-a-point", "-1", "--cold-source", "a run"])
+    assert result.returncode == 1 and "must be positive" in result.stderr
 
 
 def test_command_total_reads_back(tmp_path, generator):
@@ -192,7 +230,8 @@ def test_surrogate_without_unseen_points_takes_the_sample_rate(generator):
     sample = generator.SampleCost(decks=1000, cpu_s=500.0, runs_a_point=10.0, points=176,
                                   unseen_runs_a_point=float("nan"))
     log = generator.read_log(CASE / "ci.log")
-    name, seconds, basis = generator.additions(sample, log, {"arcs": ("pass", 600.0, 35)}, [])[2]
+    name, seconds, basis = generator.additions(sample, log, {"arcs": ("pass", 600.0, 35)}, [],
+                                               generator.Cold(12.0, "a run"))[0]
     assert seconds == pytest.approx(224 * 10.0 * 0.5 / 2) and "for want of unseen points" in basis
 
 
@@ -208,12 +247,13 @@ def test_surrogate_takes_the_unseen_benches_rate(generator, tmp_path):
             "pinmargin: ngspice: 170 decks simulated, 0 read from the cache, 100.0 CPU-s in 60 s\n")
     benches = generator.read_benches(tmp_path)
     assert [bench.runs_a_point for bench in benches] == [6.0, 5.0]
-    name, seconds, basis = generator.additions(sample, log, {"arcs": ("pass", 600.0, 35)}, benches)[2]
+    cold = generator.Cold(12.0, "a run")
+    name, seconds, basis = generator.additions(sample, log, {"arcs": ("pass", 600.0, 35)}, benches, cold)[0]
     assert seconds == pytest.approx(224 * 5.5 * 0.5 / 2) and "the rate of the unseen benches" in basis
 
     # Expect the sample report's own unseen points to come first
     sample.unseen_runs_a_point = 7.0
-    assert generator.additions(sample, log, {}, benches)[2][1] == pytest.approx(224 * 7.0 * 0.5 / 2)
+    assert generator.additions(sample, log, {}, benches, cold)[0][1] == pytest.approx(224 * 7.0 * 0.5 / 2)
 
 
 def test_report_against_an_earlier_run(tmp_path):
@@ -223,7 +263,7 @@ def test_report_against_an_earlier_run(tmp_path):
     output = tmp_path / "ci_budget.md"
     command = [sys.executable, str(SCRIPT), "--log", str(CASE / "ci.log"), "--signoff", str(CASE / "signoff"),
                "--sample-report", str(CASE / "ci_sample.md"), "--conditions", "Nothing else ran on the machine.",
-               "--before", str(earlier), "--output", str(output)]
+               "--before", str(earlier), "--output", str(output), *COLD]
 
     # Expect the earlier run's conditions to be asked for, then both runs' steps side by side
     result = subprocess.run(command, capture_output=True, text=True)
