@@ -162,7 +162,11 @@ def read_sample(values: dict[str, float], bench: Testbench, kind: str, edge: str
 
 @dataclass(frozen=True)
 class ArcTables:
-    """Both constraint tables of one arc with the search of every point, row by row."""
+    """Both constraint tables of one arc with the search of every point, row by row.
+
+    abandoned says why the guesses of a written table were dropped and the table searched again from the
+    bracket, and abandoned_runs counts the runs spent before that, which count with the table.
+    """
 
     kind: str
     edge: str
@@ -172,10 +176,12 @@ class ArcTables:
     nominal_ps: tuple[tuple[float, float], ...]
     pin: str = ""
     when: str | None = None
+    abandoned: str | None = None
+    abandoned_runs: int = 0
 
     @property
     def runs(self) -> int:
-        return sum(result.runs for result in self.points)
+        return sum(result.runs for result in self.points) + self.abandoned_runs
 
 
 def nominal_clock_to_q(runner: Runner, bench: Testbench, arcs, clocks, settings: Settings) -> dict:
@@ -271,20 +277,55 @@ def search_tables(runner: Runner, netlist_path, models, vdd: float, temp: float,
     return {(kind, edge): tables for (_, kind, edge), tables in found.items()}
 
 
+def guided_table_search(index_1, index_2, labels, settings: Settings, reference: ArcTables | ConstraintTable | None,
+                        name: str, log=print):
+    """Search one table from the guesses of its reference. The result is the rows of point results, why the
+    guesses were dropped (None when they were kept) and the runs spent before that.
+
+    A written table can hold a value far from the cell's own, and the difference carried from it can then
+    put a neighbour's guess beyond the widening limit. Such a search is started again from the settings'
+    bracket instead of failing the run, and the runs spent before it count with the table.
+    """
+    guide = None if reference is None else functools.partial(seed_guess, reference)
+    steps = table_search(index_1, index_2, labels, settings, guide)
+    if not isinstance(reference, ConstraintTable):
+        rows = yield from steps
+        return rows, None, 0
+
+    # Follow the written table until a point cannot bracket its boundary
+    spent = 0
+    try:
+        probes = next(steps)
+        while True:
+            spent += len(probes)
+            probes = steps.send((yield probes))
+    except StopIteration as stop:
+        return stop.value, None, 0
+    except ConstraintError as error:
+        reason = str(error)
+    log(f"{name}: {reason}; the guesses of the written table are dropped after {spent} runs and the table is "
+        f"searched again from the bracket")
+
+    # Search the table again without guesses
+    rows = yield from table_search(index_1, index_2, labels, settings)
+    return rows, reason, spent
+
+
 def search_cell_tables(runner: Runner, netlist_path, models, vdd: float, temp: float, jobs, settings: Settings,
                        edges=EDGES, *, cell: str, log=print,
-                       references: dict[tuple[int, str, str], ArcTables] | None = None
+                       references: dict[tuple[int, str, str], ArcTables | ConstraintTable] | None = None
                        ) -> dict[tuple[int, str, str], ArcTables]:
     """Search the tables of several constrained pins, side states and kinds of one cell side by side.
 
     The result is keyed by (job number, kind, edge). Within an arc the rows advance together, each
     point starting from a guess made of the finished points before it in its row and column. An arc
-    with a reference (its tables at another corner, by the same key) guesses from the difference to
-    it, every side state alike. Every side state is checked before anything is simulated.
+    with a reference (its tables at another corner, or its written pushout table, by the same key)
+    guesses from the difference to it, every side state alike. Every side state is checked before
+    anything is simulated.
     """
     references = references or {}
     for (number, kind, edge), reference in references.items():
-        if (reference.kind, reference.edge) != (kind, edge):
+        if isinstance(reference, ArcTables) and (reference.kind, reference.edge) != (kind, edge):
             raise ValueError(f"a {arc_name(reference.kind, reference.edge)} table cannot be the reference of "
                              f"{arc_name(kind, edge)}")
     base = open_testbench(netlist_path, models, vdd, temp, cell)
@@ -303,34 +344,37 @@ def search_cell_tables(runner: Runner, netlist_path, models, vdd: float, temp: f
             nominal = nominal_clock_to_q(runner, bench, arcs, index_2, settings)
             for kind, edge in arcs:
                 labels = [[point_label(bench, kind, edge, (data, clock)) for clock in index_2] for data in index_1]
-                reference = references.get((number, kind, edge))
-                guide = None if reference is None else functools.partial(seed_guess, reference)
-                searches.append(arc_search(f"{bench.data_pin} {arc_name(kind, edge)}",
-                                           table_search(index_1, index_2, labels, settings, guide), bench, kind,
-                                           edge, nominal, settings))
+                name = f"{bench.data_pin} {arc_name(kind, edge)}"
+                state = f" ({bench.state_label})" if bench.side else ""
+                steps = guided_table_search(index_1, index_2, labels, settings, references.get((number, kind, edge)),
+                                            f"{base.cell} {name}{state}", log)
+                searches.append(arc_search(name, steps, bench, kind, edge, nominal, settings))
                 keys.append((number, kind, edge, nominal))
     found = run_searches(runner, searches, log, label=f"{base.cell} constraint search")
 
     # Take the slowest side state at every point
     states: dict[tuple[int, str, str], list] = {}
-    for (number, kind, edge, nominal), rows in zip(keys, found):
-        states.setdefault((number, kind, edge), []).append((rows, nominal))
+    for (number, kind, edge, nominal), outcome in zip(keys, found):
+        states.setdefault((number, kind, edge), []).append((*outcome, nominal))
     tables = {}
     for (number, kind, edge), searched in states.items():
         job, _, index_1, index_2 = prepared[number]
         entry = job.entry or base.description.constraints[0]
-        rows = [[slowest_point(results) for results in zip(*(rows[row] for rows, _ in searched))]
+        rows = [[slowest_point(results) for results in zip(*(rows[row] for rows, *_ in searched))]
                 for row in range(len(index_1))]
         results = tuple(result for row in rows for result in row)
         pushout = ConstraintTable(index_1, index_2, tuple(tuple(result.pushout for result in row) for row in rows))
         pass_fail = ConstraintTable(index_1, index_2, tuple(tuple(result.pass_fail for result in row) for row in rows))
-        arc_nominal = tuple((clock, max(nominal[kind, edge, clock] for _, nominal in searched)) for clock in index_2)
+        arc_nominal = tuple((clock, max(nominal[kind, edge, clock] for *_, nominal in searched)) for clock in index_2)
+        reasons = [reason for _, reason, _, _ in searched if reason is not None]
+        abandoned_runs = sum(spent for _, _, spent, _ in searched)
         tables[number, kind, edge] = ArcTables(kind, edge, pushout, pass_fail, results, arc_nominal, entry.pin,
-                                               entry.when)
-        runs = sum(result.runs for result in results)
+                                               entry.when, "; ".join(reasons) or None, abandoned_runs)
+        runs = tables[number, kind, edge].runs
         state = "" if entry.when is None else f" when {entry.when}"
+        dropped = f", {abandoned_runs} of them before the written table's guesses were dropped" if reasons else ""
         log(f"{entry.pin}{state} {arc_name(kind, edge)}: {len(results)} points, {counted(len(searched), 'side state')}, "
-            f"{runs} runs, {runs / len(results):.2f} per point, "
+            f"{runs} runs{dropped}, {runs / len(results):.2f} per point, "
             f"{sum(result.failed_first for result in results)} fail before the pushout, "
             f"{sum(result.stopped for result in results)} stopped at the step limit")
     return tables

@@ -11,8 +11,9 @@ from ..report.signoff_figures import JudgedLibraries
 from ..report.ci_sample import write_sample_report
 from ..session import Setup, log
 from .grid import configured_grid_dir
-from .sample import (characterize_corner, constraint_settings, failed_replays, first_arc, generator_lines,
-                     judge_unseen, library_path, replay_table, sample_selection, sweep_values, unseen_seed)
+from .sample import (characterize_corner, committed_lib_dir, constraint_settings, failed_replays, first_arc,
+                     generator_lines, judge_unseen, library_path, replay_table, sample_selection, sweep_values,
+                     unseen_seed)
 
 
 def characterize_sample(config: dict, sample: str | None, cells: list[str] | None, corners: list[str] | None,
@@ -30,6 +31,7 @@ def characterize_sample(config: dict, sample: str | None, cells: list[str] | Non
     for name in names:
         load_description(name)
     folder = lib_dir or build / "lib" / (sample or "cells")
+    committed = committed_lib_dir(config, sample)
     judged = None
     if signoff_report is not None:
         kit_names = kit_corners(config, [corner["name"] for corner in corner_list])
@@ -41,7 +43,8 @@ def characterize_sample(config: dict, sample: str | None, cells: list[str] | Non
     results = []
     for corner in corner_list:
         results += characterize_corner(setup.kit, setup.runner, build, corner, names, folder, generator,
-                                       settings, log=log, grid_dir=configured_grid_dir(config), previous=results)
+                                       settings, log=log, grid_dir=configured_grid_dir(config), previous=results,
+                                       committed=committed)
 
     # Replay one table a corner, sweep one setup and one hold value, and judge unseen points on request
     replays, sweeps, unseen = {}, {}, {}

@@ -5,7 +5,7 @@ from pathlib import Path
 from ..characterize.grid import grid_path, read_grid
 from ..characterize.sample import (SECOND_POINT, compare_with_kit, constraint_kit_points, find_corner, first_arc,
                                    fresh_subset, kit_point_medians, kit_tables, netlist_path, ratio_ranges,
-                                   second_simulation)
+                                   second_simulation, table_name)
 from ..cells import load as load_description
 from ..config import kit_corners
 from ..kit import cell_vt
@@ -289,6 +289,33 @@ def runs_lines(runner, wall_s: float, results) -> list[str]:
         lines.append(f"The setup and hold search took {constraint_runs / constraint_points:.1f} runs a point over "
                      f"{constraint_points} points, with the pass-fail boundary searched beside the pushout root "
                      f"at {where}.")
+    return lines + [""] + start_lines(results)
+
+
+def start_lines(results) -> list[str]:
+    """The first guesses of each corner's setup and hold search, and every table that did without them."""
+    rows = [result for result in results if result.constraints]
+    if not rows:
+        return []
+    lines = ["Each search guesses its first runs from the committed Liberty of the corner (warm), from the "
+             "corner before it (following) or not at all (cold, from the configured bracket). A guess only "
+             "places the first runs, and every value is bracketed by ngspice runs.", "",
+             "| corner | cell | start | runs a point |", "|---|---|---|---|"]
+    notes = []
+    for result in rows:
+        arcs = list(result.constraints.values())
+        runs = sum(arc.runs for arc in arcs) / sum(len(arc.points) for arc in arcs)
+        start = "not recorded" if result.start is None else str(result.start).replace("|", "\\|")
+        lines.append(f"| {result.corner['name']} | {result.cell} | {start} | {runs:.1f} |")
+        if result.start is not None:
+            notes += [f"- {result.corner['name']}, {result.cell} {name}: cold because {reason}"
+                      for name, reason in result.start.cold_tables]
+        description = load_description(result.cell)
+        notes += [f"- {result.corner['name']}, {result.cell} "
+                  f"{table_name(description, arc.pin, arc.when, arc.kind, arc.edge)}: guesses dropped after "
+                  f"{arc.abandoned_runs} runs because {arc.abandoned}" for arc in arcs if arc.abandoned]
+    if notes:
+        lines += ["", "These tables were searched from the configured bracket instead:", "", *notes]
     return lines + [""]
 
 

@@ -305,6 +305,17 @@ runs, so a value found this way differs from one found without it by less than t
 Liberty carries the pushout tables as `setup_rising` and `hold_rising` of
 D, with `related_pin : "CLK"`. Constraint decks run at a 2 ps step (`[constraint] step_ps`).
 
+At the first corner of a CI sample run, the search follows the committed Liberty of the same corner
+in the same way. The folder is `[sample.ci] committed_lib_dir` (`lib/ci`), and both boundaries of a
+point are guessed at the written pushout value. When the file is missing or cannot be parsed, the
+cell is searched cold from the configured bracket, and so is a table that the file lacks. A written
+value far from the cell's own can carry a neighbour's guess past the widening limit, and such a
+table is then searched again from the bracket, its earlier runs counted with it. The log names the
+reason for every cold table, and the Runs section of the sample report gives the start of each
+corner. `[sample.library]` names no committed folder, so the library run starts cold. An unseen
+point starts from the table under judgement, interpolated at the point. At tt_0p70v_25c the CI
+sample took 6.7 runs a point from the committed Liberty against 10.2 from the bracket.
+
 The CI sample searches the pass-fail boundary at the first, a middle and the last index value of each
 axis (`[sample.ci] pass_fail_points = "subset"`) and the pushout root alone at the other points. Where
 the run at the root fails the pass-fail criterion there, the boundary lies above the root, so it is
