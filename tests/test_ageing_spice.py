@@ -16,7 +16,12 @@ from pinmargin.structure import cross_check
 pytestmark = pytest.mark.spice
 
 CONDITION = Condition(0.7, 125.0)
-ONE_GHZ = Clock(1e-9, 20e-12, 3, 5e-12)
+
+# Sample every 10 ps, half as often as `pinmargin age`, because printing the samples costs a stress deck
+# more than its transient. The time step stays at 5 ps (a quarter of the slew), so these are every
+# other sample of the 5 ps run and give the same classes.
+ONE_GHZ = Clock(1e-9, 20e-12, 3, 10e-12)
+
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 CLOCK_INVERTERS = ("M0", "M12", "M1", "M13")
 UNSTRESSED = {0: ("M5", "M21"), 1: ("M9", "M17")}

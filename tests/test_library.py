@@ -36,10 +36,16 @@ def small_library(tmp_path_factory, kit):
     folder = tmp_path_factory.mktemp("library")
     grids = folder / "grids"
     command = "tests/test_library.py small_library"
+
+    # Span the kit's delay index, because the report reads the delay tables at every kit point
     write_grid(grid_path(CELL, folder=grids), Grid((5.0, 320.0), (0.72, 46.08), ()), CELL, command)
+
+    # Place the constraint grid at the kit's two fastest transitions. The boundary moves little between
+    # neighbours there, so each guessed point needs few widenings.
     for group in ("setup_rising", "hold_rising"):
-        write_grid(grid_path(CELL, group, grids), Grid((5.0, 40.0), (5.0, 40.0), ()), CELL, command,
+        write_grid(grid_path(CELL, group, grids), Grid((5.0, 10.0), (5.0, 10.0), ()), CELL, command,
                    axes="constraint")
+
     text = (ROOT / "config" / "asap7.toml").read_text()
     text = text.replace("[characterize]\n", f'[characterize]\ngrid_dir = "{grids}"\n', 1)
     text = text.replace('calibration/asap7_tt_125c.toml', str(ROOT / "calibration" / "asap7_tt_125c.toml"))
@@ -49,6 +55,11 @@ def small_library(tmp_path_factory, kit):
     write_netlist(build / "netlists" / CORNER / f"{CELL}.sp", CellNetlist.from_file(kit.netlist("R"), CELL), {},
                   ["fresh netlist of the library tests"])
     return folder, config, build
+
+
+def ngspice_line(stderr: str) -> str:
+    """The decks and ngspice CPU-seconds that a pinmargin command prints at its end."""
+    return next((line for line in reversed(stderr.splitlines()) if "ngspice:" in line), "no ngspice line")
 
 
 def library_command(config: Path, build: Path, *extra) -> list[str]:
@@ -77,6 +88,7 @@ def test_library_resumes_from_the_cache(small_library):
     _, stderr = process.communicate(timeout=300)
     assert process.returncode == 130, stderr[-2000:]
     kept = ResultCache(cache).count()
+    print(f"interrupted run: {ngspice_line(stderr)}")
     assert not report.exists()
 
     # Run again: every kept result is read, only the rest is simulated
@@ -87,6 +99,7 @@ def test_library_resumes_from_the_cache(small_library):
     found = re.search(r"simulated (\d+) decks and read (\d+) from the cache", finished.stderr)
     assert found, finished.stderr[-2000:]
     simulated, cached = int(found[1]), int(found[2])
+    print(f"second run: {ngspice_line(finished.stderr)}")
     # A deck asked for twice is read from the cache the second time, so more can be read than were kept
     assert simulated == ResultCache(cache).count() - kept
     assert cached >= kept

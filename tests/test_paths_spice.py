@@ -16,9 +16,10 @@ VDD = 0.7
 TEMP = 25.0
 CLOCK_SLEW_PS = 20.0
 
-# A bracket that holds all four boundaries at this corner (setup -0.1 to 9.2 ps, hold -3.9 to 12.6
-# ps), narrower than the default to save runs
-SETTINGS = Settings(bracket_ps=(-20.0, 30.0))
+# Search at the 2 ps step of the paths bench, which takes about 40% less CPU time than 1 ps and moved
+# every figure by under 0.06 ps. The 25 ps bracket holds all four boundaries at this corner
+# (setup -0.1 to 9.2 ps, hold -3.9 to 12.6 ps) with 4 ps to spare and closes to 0.1 ps in 8 halvings.
+SETTINGS = Settings(bracket_ps=(-8.0, 17.0), step_ps=2.0)
 
 # The capture D loads the launch QN a little less than its charge capacitance does, so the arrival
 # runs about 2% short of the clock-to-QN. The gap between the edges cancels that offset, and a swapped

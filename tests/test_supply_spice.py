@@ -19,9 +19,15 @@ SUPPLIES = [0.8, 1.0]
 # and S read 0.1% above the four-point sweep at both supplies.
 LINK_SHIFTS_MV = [0, 40]
 
-# Stop the probe at 2.5 ns. It measures up to the seventh rising edge of the ring, which comes 1.33 ns
-# into the run at 0.8 V. A supply below 0.8 V needs the default 4 ns.
-PROBE_STOP_NS = 2.5
+# Time each ring over one settling and two measured periods, not two and four, so that every transient
+# stops at 4.4 fresh periods instead of 7.7. The fitted m and the two-point amplitude moved by less
+# than 0.01 and 0.1% against the longer window.
+SETTLE_PERIODS = 1
+MEASURE_PERIODS = 2
+
+# Stop the probe at 1.2 ns. It measures up to the fourth rising edge of the ring, which comes 0.67 ns
+# into the run at 0.8 V.
+PROBE_STOP_NS = 1.2
 
 
 @pytest.fixture(scope="module")
@@ -32,6 +38,8 @@ def short_study(kit, tmp_path_factory):
     settings["ring"]["planted_n"] = [settings["calibration"]["pbti_n"]]
     settings["ring"]["link_shifts_mv"] = LINK_SHIFTS_MV
     settings["ring"]["probe_stop_ns"] = PROBE_STOP_NS
+    settings["ring"]["settle_periods"] = SETTLE_PERIODS
+    settings["ring"]["measure_periods"] = MEASURE_PERIODS
     settings["bti"]["voltage_exponent"] = PLANTED_M
     name = settings["ring"]["pbti"]["cell"]
     cells = {"pbti": CellNetlist.from_file(kit.netlist("R"), name)}
