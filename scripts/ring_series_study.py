@@ -5,8 +5,8 @@ import sys
 import time
 
 # The window study puts the repository on the path and gives the wobble draws and the report pieces
-from ring_window_study import (KINDS, LIMITS, asked, bench_figures, identity_line, study_arguments, wobble_draws,
-                               worst_change)
+from ring_window_study import (KINDS, LIMITS, asked, bench_figures, identity_line, start_identity, study_arguments,
+                               wobble_draws, worst_change)
 
 from pinmargin import config as config_module
 from pinmargin.jobs import Runner
@@ -37,7 +37,7 @@ def main() -> int:
     strides = strides_of(config)
     planted = [n_label(n) for n in config["ring"]["planted_n"]]
     limits = ring_limits(LIMITS)
-    started = time.monotonic()
+    started, identity = time.monotonic(), start_identity()
 
     # Run the wobble draws, then both benches at every stride, whose decks are a subset of the first draw's
     figures, decks = {}, {}
@@ -70,7 +70,7 @@ def main() -> int:
     labels = " | ".join(f"{kind.upper()} {label}" for kind in KINDS for label in planted)
     text = (
         "# Ring series length\n\n"
-        + identity_line("ring_series_study.py", args, simulated, cached, wall_s, cpu_s) + "\n\n"
+        + identity_line("ring_series_study.py", args, identity, simulated, cached, wall_s, cpu_s) + "\n\n"
         f"The ring benches fit planted series of t = 0 and {points} stress times from "
         f"{config['ring']['series_first_s']:g} to {config['ring']['series_last_s']:g} s, evenly spaced on a log "
         "scale. A stride keeps t = 0 and every stride-th time, the first and the last included, each with its own "
@@ -78,7 +78,8 @@ def main() -> int:
         "fit sees fewer points. A stride is within bounds when every figure stays inside its limit and moves by "
         "at most its spread over the wobble draws of `doc/reports/ring_window.md`, the link by at most the "
         "relative spread of the fitted amplitude. "
-        + (f"Strides {', '.join(map(str, within))} stay within bounds." if within else
+        + (f"Stride {within[0]} stays within bounds." if len(within) == 1 else
+           f"Strides {', '.join(map(str, within))} stay within bounds." if within else
            "No shorter series stays within bounds.")
         + "\n\n"
         f"| stride | series times | decks asked | {labels} | least single-ring n error | worst move over spread | "
