@@ -5,8 +5,8 @@ Each row is a case in which the design failed or could fail, with its severity, 
 or run that covers it. R1 to R11 come from the first review of the plan, S1 to S7 from the work on Release 1, T1 to T5
 from the review of the Release 2 plan, U1 to U5 from the review of the remaining cells and the surrogate, and
 V1 and V2 from the work on the falling-edge and x3 flops, X1 to X3 from the work on the scan flop, W7
-from the review of the CI budget, Y1 from the work on it, and Y2 to Y5 from the review of the scan
-flop and the CI budget.
+from the review of the CI budget, Y1 from the work on it, Y2 to Y5 from the review of the scan
+flop and the CI budget, and Z1 and Z3 from the review of the 50-minute CI plan.
 "Not built yet" means the part comes in a later release and the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -310,20 +310,20 @@ flop and the CI budget.
        took 913 s on one machine of this kind and 2960 s on another, alone, so the latch, the clock
        gate and the surrogate would take CI past 60 minutes on the slower one.
      - high
-     - CI is held to 20 minutes on 2 cores on the machine it is timed on. ``scripts/ci_budget.py``
-       reports every step, check and bench from a 2-core run, against an earlier run. The ring
-       transients stop at 7.7 fresh periods instead of 11.25 with every figure unchanged, and the
-       t = 0 decks are simulated once for the three n; shorter windows, a 2 ps step and a series of
-       every third or fifth time moved a figure past its resolution and were refused. The CI sample
-       searches pass-fail at a 3x3 subset of each table and unseen points for the pushout alone, the
-       aged corner's search follows the fresh corner's tables, a Liberty text is parsed once a process,
-       and pytest runs one process a CPU. The issue's 12 minutes is not met on the machine of the
-       report (see ``plan:ci_budget``).
+     - CI is planned to 50 minutes under ``taskset -c 0,1`` on the slowest host, and a faster host
+       scales its 2-core time by 0.64 over the CPU-seconds of a CI sample deck.
+       ``scripts/ci_budget.py`` reports every step, check and bench from a 2-core run with the scaled
+       time beside the measured one. The ring transients stop at 7.7 fresh periods instead of 11.25
+       with every figure unchanged, and the t = 0 decks are simulated once for the three n. The ring
+       benches time one settling and two measured periods over every third series time (Z3). The CI
+       sample searches pass-fail at a 3x3 subset of each table and unseen points for the pushout
+       alone, its first corner starts from the committed Liberty (Z1), the aged corner's search
+       follows the fresh corner's tables, a Liberty text is parsed once a process, pytest runs one
+       process a CPU, and the four slowest tests run smaller decks.
      - ``tests/test_ci_budget.py``, ``tests/test_ring_stop.py``, ``tests/test_constraint_search.py``
        (guesses from a reference corner), ``tests/test_constraint_spice.py`` (an off-grid point under
        the subset), ``tests/test_liberty_reader.py``; ``doc/reports/ring_window.md`` and
-       ``doc/reports/ring_series.md`` (figures before and after each change);
-       ``doc/reports/ci_budget.md`` from a ``taskset -c 0,1`` run.
+       ``doc/reports/ring_series.md``; ``doc/reports/ci_budget.md`` from a ``taskset -c 0,1`` run.
    * - Y1
      - A run exactly at the pushout root passes with a margin of 0, which Brent's method takes as one
        ulp. Its product with the other end's margin underflowed to 0, so a valid bracket was refused
@@ -366,3 +366,29 @@ flop and the CI budget.
      - None needed for the points. The growth is checked to pick the same points in two runs.
      - ``tests/test_characterize_grid.py`` (two processes with other string hash seeds ask for the same
        points and write the same grid).
+   * - Z1
+     - The estimates for DHLx1, ICGx1 and the surrogate put CI past 60 minutes on the slowest host,
+       and they left out signoff's replay of each new cell's arcs and the cold start of a cell at one
+       corner. Adding the latch and clock gate first would move the surrogate to the library job, so
+       a surrogate that misses its bound could land with CI green.
+     - high
+     - The surrogate joins CI first, then DHLx1, then ICGx1 if the measured room allows. Each estimate
+       includes its arcs replay and its cold start. The CI sample's first corner starts its search
+       from the committed Liberty of the same corner. A guess only places the first runs, every value
+       is still bracketed by a passing and a failing ngspice run, and a written table whose guesses
+       fail to bracket a point is searched again from the bracket.
+     - ``tests/test_constraint_warm_start.py`` (a committed value moved by 20 ps, a missing and a
+       garbled file), ``tests/test_ci_budget.py`` (the cold start by hand, the order of joining, a
+       part just past the plan); ``doc/reports/ci_sample.md`` (the start of each corner);
+       ``doc/reports/ci_budget.md`` from a ``taskset -c 0,1`` run.
+   * - Z3
+     - A rule that a cheaper ring bench moves every figure by less than its spread over four wobble
+       draws refuses every bench, because the link sweep runs without wobble: its spread is 0, and a
+       stride leaves it exactly unchanged.
+     - medium
+     - A figure may move by at most its spread. The link scales the fitted amplitude and not n, so its
+       relative move must stay within the least relative spread of the fitted amplitude over the
+       draws. Every figure must also stay inside its limit.
+     - ``tests/test_ring_resolution.py`` (an unmoved figure of zero spread, a move just past each
+       spread, the link against the amplitude spread, a limit, a missing figure);
+       ``doc/reports/ring_window.md`` from four wobble seeds.

@@ -146,12 +146,28 @@ over 4 rising crossings of the first stage output after 2 of settling. It stops 
 periods times 1.1 (`[ring] stop_margin_periods` and `stop_factor`), because the seventh rise of the
 slowest ring of the benches came 6.27 fresh periods after the start. The time step is bounded by the
 1 ps of `.tran`, so a later stop leaves every figure as it is. The unshifted decks of t = 0 are
-simulated once for the three n. `scripts/ring_window_study.py` compares the earlier stop with this
-one, figure by figure, and shorter windows and a 2 ps step against the configured ones, and writes
-`doc/reports/ring_window.md`. `scripts/ring_series_study.py` fits the benches over every third and
-every fifth time of the series, whose decks are a subset of the full series' decks, and writes
-`doc/reports/ring_series.md`. Both move the largest shift-recovery error by more than half a
-percentage point, far past its 0.01 resolution, so the benches fit all 16 times.
+simulated once for the three n.
+
+The signoff benches `ring_pbti` and `ring_nbti` run a cheaper form of this study, set in
+`[ring.bench]`: one settling and two measured periods, so a transient stops at 4.4 fresh periods,
+and every third series time (t = 0 and 6 of the 16). The supply study and the calibration keep the
+full window and series. `scripts/ring_window_study.py` chose this form. It runs the full benches with
+the configured wobble seed and the next three, and takes the spread of each figure (the six n errors,
+the least single-ring n error, the largest shift-recovery error and the fitted amplitudes) as the
+greatest minus the least over the four draws. A cheaper bench is taken when every figure stays inside
+its limit of the specification and moves by at most its spread. No draw moves the link, which is
+simulated without wobble. It scales the fitted amplitude and not n, so its relative move must stay
+within the least relative spread of the fitted amplitude. The rule is `pinmargin/ring/resolution.py`.
+The study measures shorter windows, a 2 ps step, strides of 3 and 5 and a window with a stride, and
+writes `doc/reports/ring_window.md`. At commit 3ca3504 the window of one and two periods over every
+third time cost 0.267 of the full bench and moved no figure by more than 0.29 of its spread, and the
+benches ask for 98 decks instead of 218. A stride of 5 takes the PBTI single-ring n error to 0.0095,
+under its limit of 0.02. `scripts/ring_series_study.py` judges the strides alone in the same way and
+writes `doc/reports/ring_series.md`.
+
+Two of the four wobble draws put the least single-ring n error of one bench under 0.02 (PBTI 0.0115
+with seed 20261220, NBTI 0.0052 with seed 20261222), so that locked row holds for the configured seed
+and not for every seed.
 
 ## Supply study and calibration
 
@@ -507,7 +523,8 @@ DC shift, must make `pinmargin check-stress` fail.
 | `doc/reports/ci_sample.md` | the CI sample's tables beside the kit's, the grid, pin capacitance, leakage and the ageing ratios |
 | `lib/ci/*.lib` | the CI sample's Liberty |
 | `doc/reports/ci_budget.md` | wall time, CPU-seconds and decks of each CI step, signoff check and bench on 2 cores, the slowest tests, and the budget for the parts to come |
-| `doc/reports/ring_window.md` | the ring benches' figures under the earlier and the configured stop, and under shorter windows and a 2 ps step |
+| `doc/reports/ring_window.md` | the ring benches' figures over four wobble draws, and the cheaper windows, step and strides judged by their spread |
+| `doc/reports/ring_series.md` | the ring benches' figures over strides of the series, judged by the same spread |
 | `doc/design_review.rst` | failing cases of the design and the tests that cover them |
 
 ## CI budget
