@@ -132,7 +132,8 @@ def command_characterize(args) -> int:
     return characterize_sample(config, args.sample, args.cells, args.corners, Path(args.build),
                                Path(args.lib_dir) if args.lib_dir else None, args.unseen,
                                _report_path(args, f"{args.sample or 'cells'}_sample.md"), partial(Setup, args),
-                               Path(args.signoff_report) if args.signoff_report else None)
+                               Path(args.signoff_report) if args.signoff_report else None,
+                               Path(args.earlier_report) if args.earlier_report else None)
 
 
 def command_library(args) -> int:
@@ -264,6 +265,9 @@ def parser() -> argparse.ArgumentParser:
     characterize.add_argument("--signoff-report", default=None,
                               help="signoff's report.json of a run on the same Liberty files, whose constraint "
                                    "median against the kit the report gives beside its own")
+    characterize.add_argument("--earlier-report", default=None,
+                              help="an earlier sample report of the same tables, whose runs a point the report "
+                                   "gives beside its own")
     characterize.set_defaults(handler=command_characterize)
 
     library = commands.add_parser("library", help="the whole library at every corner of [sample.library], "

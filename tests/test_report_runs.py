@@ -329,3 +329,59 @@ def test_library_report_without_signoff_median_fails(kit, shipped_flop_tables, t
     assert code == 1
     assert ("Signoff's figure is not given here: it could not be read (signoff report build/signoff/stub/report.json "
             "has no figure kit_median_error_tt_0p70v_25c_constraints_pct)") in text
+
+
+# Runs a point against an earlier sample report
+
+EARLIER = """# Characterisation sample
+
+It was made at commit 465cfa240666 on 2026-12-21 13:17 UTC (x86_64, 8 cores, 8 usable).
+
+## Setup and hold of DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c
+
+### setup, D falls (`fall_constraint`), 12.0 runs a point
+
+### setup, D rises (`rise_constraint`), 10.8 runs a point
+
+## Setup and hold against the kit at tt_0p70v_25c
+
+### setup rise_constraint (ps), pinmargin / kit (error %)
+"""
+
+
+def earlier_result() -> CornerResult:
+    return CornerResult({"name": "tt_0p70v_25c"}, CELL, None, None, None, None,
+                        {("D", None, "setup", "rise"): arc(7), ("D", None, "setup", "fall"): replace(arc(8), edge="fall")})
+
+
+def test_runs_against_an_earlier_report(tmp_path):
+    earlier = tmp_path / "earlier.md"
+    earlier.write_text(EARLIER)
+    text = "\n".join(runs_lines(StubRunner(8, 3, 2, 18.4), 61.2, [earlier_result()], earlier))
+    print(text)
+    assert f"Against the sample report made at commit 465cfa240666 (`{earlier}`):" in text
+    assert f"| tt_0p70v_25c | {CELL} | setup fall_constraint | 12.0 | 8.0 |" in text
+    assert f"| tt_0p70v_25c | {CELL} | setup rise_constraint | 10.8 | 7.0 |" in text
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "does not exist"),
+    (EARLIER.replace("It was made at commit", "It was written at"), "names no commit"),
+    (EARLIER.replace("runs a point", "runs"), "gives no runs a point of a table"),
+    (EARLIER.replace("### setup, D falls (`fall_constraint`), 12.0 runs a point", ""),
+     "has no setup fall_constraint of DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c"),
+])
+def test_earlier_report_missing_or_garbled_fails(tmp_path, text, message):
+    earlier = tmp_path / "earlier.md"
+    if text is not None:
+        earlier.write_text(text)
+    with pytest.raises(ReportError, match=message):
+        runs_lines(StubRunner(8, 3, 2, 18.4), 61.2, [earlier_result()], earlier)
+
+
+def test_kit_section_tables_are_not_read_as_runs(tmp_path):
+    """The kit section's table headings follow a heading of another section, so they count for no corner."""
+    earlier = tmp_path / "earlier.md"
+    earlier.write_text(EARLIER + "### setup, D falls (`fall_constraint`), 99.0 runs a point\n")
+    text = "\n".join(runs_lines(StubRunner(8, 3, 2, 18.4), 61.2, [earlier_result()], earlier))
+    assert "| 12.0 | 8.0 |" in text and "99.0" not in text

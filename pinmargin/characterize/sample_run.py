@@ -18,7 +18,8 @@ from .sample import (characterize_corner, committed_lib_dir, constraint_settings
 
 def characterize_sample(config: dict, sample: str | None, cells: list[str] | None, corners: list[str] | None,
                         build: Path, lib_dir: Path | None, unseen_count: int, report: Path,
-                        open_setup: Callable[[], Setup], signoff_report: Path | None = None) -> int:
+                        open_setup: Callable[[], Setup], signoff_report: Path | None = None,
+                        earlier_report: Path | None = None) -> int:
     """Characterise the cells at each corner, replay and sweep written values, and write the sample report.
 
     The kit and runner are opened only after the cells and corners check out. A signoff report.json of a
@@ -64,7 +65,7 @@ def characterize_sample(config: dict, sample: str | None, cells: list[str] | Non
     report.parent.mkdir(parents=True, exist_ok=True)
     write_sample_report(report, identity, config, setup, build, results, stopwatch, replays,
                         sweeps, unseen, unseen_count, log=log, corners=[corner["name"] for corner in corner_list],
-                        judged=judged)
+                        judged=judged, earlier=earlier_report)
     log(f"report written to {report}")
 
     # Fail on a replayed value that does not hold or is not broken 1 ps short

@@ -1,5 +1,6 @@
 # Characterisation sample report
 
+import re
 from pathlib import Path
 
 from ..characterize.grid import grid_path, read_grid
@@ -11,6 +12,10 @@ from ..config import kit_corners
 from ..kit import cell_vt
 from ..liberty.table import interpolate
 from .signoff_figures import SignoffFigure, SignoffReportError, constraint_median_name
+
+EARLIER_COMMIT = re.compile(r"^It was made at commit (\S+) on ", re.MULTILINE)
+EARLIER_CORNER = re.compile(r"^## Setup and hold of (\S+) at (\S+)$")
+EARLIER_TABLE = re.compile(r"^### (setup|hold), .*\(`(rise|fall)_constraint`\), ([\d.]+) runs a point$")
 
 TABLE_TITLES = {"cell_rise": "QN rise delay", "cell_fall": "QN fall delay",
                 "rise_transition": "QN rise transition", "fall_transition": "QN fall transition"}
@@ -273,7 +278,7 @@ def check_kit_sections(lines: list[str], cells, corners) -> None:
                                       f"so it must be characterised and reported")
 
 
-def runs_lines(runner, wall_s: float, results) -> list[str]:
+def runs_lines(runner, wall_s: float, results, earlier: Path | None = None) -> list[str]:
     """Decks, wall time and ngspice CPU time of the run, and the runs a point of the setup and hold search."""
     cpu_s = runner.ngspice_cpu_s()
     constraint_runs = sum(arc.runs for result in results for arc in result.constraints.values())
@@ -289,7 +294,49 @@ def runs_lines(runner, wall_s: float, results) -> list[str]:
         lines.append(f"The setup and hold search took {constraint_runs / constraint_points:.1f} runs a point over "
                      f"{constraint_points} points, with the pass-fail boundary searched beside the pushout root "
                      f"at {where}.")
-    return lines + [""] + start_lines(results)
+    return lines + [""] + start_lines(results) + earlier_lines(results, earlier)
+
+
+def read_earlier_runs(path: Path) -> tuple[str, dict[tuple[str, str, str, str], float]]:
+    """The commit of an earlier sample report and its runs a point by (corner, cell, kind, edge)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"earlier sample report {path} does not exist")
+    text = path.read_text()
+    commit = EARLIER_COMMIT.search(text)
+    if commit is None:
+        raise ReportError(f"earlier sample report {path} names no commit")
+    runs, section = {}, None
+    for line in text.splitlines():
+        if match := EARLIER_CORNER.match(line):
+            section = (match.group(2), match.group(1))
+        elif line.startswith("## "):
+            section = None
+        elif section and (match := EARLIER_TABLE.match(line)):
+            runs[(*section, match.group(1), match.group(2))] = float(match.group(3))
+    if not runs:
+        raise ReportError(f"earlier sample report {path} gives no runs a point of a table")
+    return commit.group(1), runs
+
+
+def earlier_lines(results, earlier: Path | None) -> list[str]:
+    """Runs a point of every table against an earlier sample report of the same tables."""
+    if earlier is None:
+        return []
+    commit, before = read_earlier_runs(earlier)
+    rows = []
+    for result in results:
+        for arc in sorted(result.constraints.values(), key=lambda arc: (arc.kind, arc.edge)):
+            kind, edge = arc.kind, arc.edge
+            key = (result.corner["name"], result.cell, kind, edge)
+            if key not in before:
+                raise ReportError(f"earlier sample report {earlier} has no {kind} {edge}_constraint of "
+                                  f"{result.cell} at {result.corner['name']}")
+            rows.append(f"| {key[0]} | {result.cell} | {kind} {edge}_constraint | {before[key]:.1f} | "
+                        f"{arc.runs / len(arc.points):.1f} |")
+    return [f"Against the sample report made at commit {commit} (`{earlier}`):", "",
+            "| corner | cell | table | runs a point before | runs a point now |", "|---|---|---|---|---|",
+            *rows, ""]
 
 
 def start_lines(results) -> list[str]:
@@ -333,10 +380,11 @@ def _signoff_median(judged, result, results) -> SignoffFigure | str:
 
 def write_sample_report(path: Path, identity: dict, config: dict, setup, build: Path, results, stopwatch,
                         replays: dict, sweeps: dict, unseen: dict, unseen_count: int,
-                        log=print, corners=None, judged=None) -> None:
+                        log=print, corners=None, judged=None, earlier: Path | None = None) -> None:
     """Write the sample report. corners are the corners the run was asked for, by default those of the
     results; each of them that the kit describes must get both kit sections of every cell. Libraries that
-    a signoff run judged (JudgedLibraries) give signoff's constraint median beside the report's own."""
+    a signoff run judged (JudgedLibraries) give signoff's constraint median beside the report's own, and an
+    earlier sample report gives each table's runs a point before."""
     names = sorted({result.cell for result in results})
     corner_names = list(dict.fromkeys(result.corner["name"] for result in results))
     kit_names = kit_corners(config, corners if corners is not None else corner_names)
@@ -391,6 +439,6 @@ def write_sample_report(path: Path, identity: dict, config: dict, setup, build: 
             lines += _ageing_section(config, setup, build, result, find_corner(config, reference), log)
 
     # Record runs and times
-    lines += runs_lines(setup.runner, stopwatch.elapsed_s(), results)
+    lines += runs_lines(setup.runner, stopwatch.elapsed_s(), results, earlier)
     check_kit_sections(lines, names, kit_names)
     Path(path).write_text("\n".join(lines).rstrip() + "\n")
