@@ -262,7 +262,8 @@ of 24.1% (CI sample and signoff at commit 64f4deb, against 16.4% in the report).
 `make ci-sample REPORT=doc/reports/ci_sample.md UNSEEN=8 SIGNOFF_REPORT=build/signoff/pinmargin/report.json`
 gives signoff's figure beside the report's own. The report first checks that signoff judged the very
 libraries in `build/lib/ci`, and then that the libraries written again keep their tables; either
-mismatch fails the run. The library report gives signoff's figure of the whole library in the same way,
+mismatch fails the run. The second run reads its decks from the cache, so its report counts no decks
+or CPU time of its own unless the cache is emptied before it. The library report gives signoff's figure of the whole library in the same way,
 read after its sign-off.
 
 | corner | netlist | VDD | temperature |
@@ -329,8 +330,10 @@ value far from the cell's own can carry a neighbour's guess past the widening li
 table is then searched again from the bracket, its earlier runs counted with it. The log names the
 reason for every cold table, and the Runs section of the sample report gives the start of each
 corner. `[sample.library]` names no committed folder, so the library run starts cold. An unseen
-point starts from the table under judgement, interpolated at the point. At tt_0p70v_25c the CI
-sample took 6.7 runs a point from the committed Liberty against 10.2 from the bracket.
+point starts from the table under judgement, interpolated at the point. With `--earlier-report`, the
+sample report sets the runs a point of every table beside those of an earlier sample report. At
+tt_0p70v_25c the CI sample took 6.7 runs a point from the committed Liberty against 10.2 from the
+bracket (`doc/reports/ci_sample.md` at commit 4631010 against the report made at commit 465cfa2).
 
 The CI sample searches the pass-fail boundary at the first, a middle and the last index value of each
 axis (`[sample.ci] pass_fail_points = "subset"`) and the pushout root alone at the other points. Where
