@@ -333,7 +333,7 @@ corner. `[sample.library]` names no committed folder, so the library run starts 
 point starts from the table under judgement, interpolated at the point. With `--earlier-report`, the
 sample report sets the runs a point of every table beside those of an earlier sample report. At
 tt_0p70v_25c the CI sample took 6.7 runs a point from the committed Liberty against 10.2 from the
-bracket (`doc/reports/ci_sample.md` at commit 4631010 against the report made at commit 465cfa2).
+bracket (`doc/reports/ci_sample.md` made at commit 65c5996 against the report made at commit 465cfa2).
 
 The CI sample searches the pass-fail boundary at the first, a middle and the last index value of each
 axis (`[sample.ci] pass_fail_points = "subset"`) and the pushout root alone at the other points. Where
