@@ -69,6 +69,7 @@ class CiLog:
     steps: dict[str, Step]
     durations: list[tuple[float, str, str]]
     pytest_summary: str
+    cpu_a_deck: float | None = None
 
 
 def read_log(path: Path) -> CiLog:
@@ -123,6 +124,50 @@ def read_log(path: Path) -> CiLog:
     if missing:
         raise BudgetError(f"{path}: the CI log has no {', '.join(missing)}")
     return CiLog(commit, cores, venv_s, total_s, steps, durations, summary)
+
+
+REPORT_COMMIT = re.compile(r"on a clean clone at commit (\S+), and from")
+REPORT_CORES = re.compile(r"\(the run saw ([^)]+)\)")
+REPORT_PYTEST = re.compile(r"^pytest: (.+)\.$", re.MULTILINE)
+REPORT_HEADER = re.compile(r"^\| step \| wall s \|")
+REPORT_DECK = re.compile(r"at ([\d.]+) CPU-seconds a deck")
+
+
+def read_report(path: Path) -> CiLog:
+    """The steps of an earlier CI budget report, for a run whose log is no longer at hand."""
+    if not path.is_file():
+        raise BudgetError(f"{path}: no earlier CI budget report")
+    text = path.read_text()
+    commit, cores, summary = REPORT_COMMIT.search(text), REPORT_CORES.search(text), REPORT_PYTEST.search(text)
+    lines = text.splitlines()
+    start = next((number for number, line in enumerate(lines) if REPORT_HEADER.match(line)), None)
+    if not commit or not cores or not summary or start is None:
+        raise BudgetError(f"{path}: the earlier report has no commit, cores, pytest line or steps table")
+
+    # Read the steps table by its column names
+    names = [cell.strip() for cell in lines[start].strip("|").split("|")]
+    steps, venv_s, total_s = {}, None, None
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        cells = dict(zip(names, (cell.strip() for cell in line.strip("|").split("|"))))
+        try:
+            wall_s = int(cells["wall s"])
+            if cells["step"] == "python venv":
+                venv_s = wall_s
+            elif cells["step"] == "CI total":
+                total_s = wall_s
+            else:
+                steps[cells["step"]] = Step(cells["step"], wall_s, float(cells["CPU-s"]), 0)
+        except (KeyError, ValueError) as error:
+            raise BudgetError(f"{path}: unreadable step row {line!r} ({error})") from None
+    missing = [name for name in STEPS if name not in steps]
+    if venv_s is None or total_s is None or missing:
+        raise BudgetError(f"{path}: the earlier report's steps table lacks "
+                          f"{', '.join(missing + [name for name, value in (('python venv', venv_s), ('CI total', total_s)) if value is None])}")
+    deck = REPORT_DECK.search(text)
+    return CiLog(commit.group(1), cores.group(1), venv_s, total_s, steps, [], summary.group(1),
+                 float(deck.group(1)) if deck else None)
 
 
 @dataclass
@@ -283,20 +328,29 @@ def budget_section(log: CiLog, planned: list[tuple[str, float, str]], scale: flo
     return text + (f"The library job takes {', '.join(moved)}.\n" if moved else "Every planned part fits.\n")
 
 
-def before_section(log: CiLog, before: CiLog | None, before_conditions: str) -> str:
+def before_section(log: CiLog, before: CiLog | None, before_conditions: str, scale: float) -> str:
+    """Each step against an earlier run, and both scaled to the slowest host where the earlier run's CPU-seconds
+    a deck are known."""
     if before is None:
         return ""
-    rows = [f"| python venv | {before.venv_s} | {log.venv_s} | | |"]
+    before_scale = None if before.cpu_a_deck is None else SLOWEST_CPU_A_DECK / before.cpu_a_deck
+
+    def row(name: str, earlier: int, now: int, earlier_cpu: str = "", now_cpu: str = "") -> str:
+        scaled = ["", ""] if before_scale is None else [f"{earlier * before_scale:.0f}", f"{now * scale:.0f}"]
+        return f"| {name} | {earlier} | {now} | {scaled[0]} | {scaled[1]} | {earlier_cpu} | {now_cpu} |"
+
+    rows = [row("python venv", before.venv_s, log.venv_s)]
     for name in STEPS:
         earlier, now = before.steps[name], log.steps[name]
-        rows.append(f"| {name} | {earlier.wall_s} | {now.wall_s} | {earlier.cpu_s:.0f} | {now.cpu_s:.0f} |")
-    rows.append(f"| CI total | {before.total_s} | {log.total_s} | | |")
+        rows.append(row(name, earlier.wall_s, now.wall_s, f"{earlier.cpu_s:.0f}", f"{now.cpu_s:.0f}"))
+    rows.append(row("CI total", before.total_s, log.total_s))
+    deck = ("" if before.cpu_a_deck is None else
+            f" Its CI sample ran {before.cpu_a_deck:.2f} CPU-seconds a deck, which scales its times by {before_scale:.2f}.")
     return ("## Against the earlier run\n\n"
-            f"The earlier run is a clean clone at commit {before.commit} under `taskset -c 0,1` on the same machine "
-            f"(the run saw {before.cores}). {before_conditions.strip().rstrip('.')}. pytest: {before.pytest_summary}."
-            "\n\n"
-            "| step | wall s before | wall s now | CPU-s before | CPU-s now |\n|---|---|---|---|---|\n"
-            + "\n".join(rows) + "\n\n")
+            f"The earlier run is a clean clone at commit {before.commit} under `taskset -c 0,1` (the run saw "
+            f"{before.cores}). {before_conditions.strip().rstrip('.')}.{deck} pytest: {before.pytest_summary}.\n\n"
+            "| step | wall s before | wall s now | scaled s before | scaled s now | CPU-s before | CPU-s now |\n"
+            "|---|---|---|---|---|---|---|\n" + "\n".join(rows) + "\n\n")
 
 
 def write_report(log: CiLog, checks: dict, benches: list[Bench], faults: dict[str, list[Bench]], log_name: str,
@@ -337,7 +391,7 @@ def write_report(log: CiLog, checks: dict, benches: list[Bench], faults: dict[st
         "| step | wall s | scaled s | CPU-s | ngspice decks | ngspice CPU-s |\n|---|---|---|---|---|---|\n"
         + "\n".join(rows) + "\n\n"
         f"pytest: {log.pytest_summary}.\n\n"
-        + before_section(log, before, before_conditions) +
+        + before_section(log, before, before_conditions, scale) +
         "## Signoff checks\n\n"
         "Signoff runs its checks side by side, so their wall times overlap and add up to more than the step.\n\n"
         "| check | status | wall s | items |\n|---|---|---|---|\n" + "\n".join(check_rows) + "\n\n"
@@ -369,6 +423,8 @@ def main() -> int:
     parser.add_argument("--conditions", required=True,
                         help="what else ran on the machine during the CI run, as a sentence for the report")
     parser.add_argument("--before", type=Path, help="output of an earlier 2-core CI run, to set the steps against")
+    parser.add_argument("--before-report", type=Path,
+                        help="an earlier CI budget report, to set the steps against when its run's output is gone")
     parser.add_argument("--before-conditions", default="",
                         help="what else ran on the machine during the earlier run, as a sentence for the report")
     parser.add_argument("--cold-runs-a-point", type=float, required=True,
@@ -380,12 +436,16 @@ def main() -> int:
     if not args.cold_runs_a_point > 0 or not args.cold_source.strip():
         print("ci budget: --cold-runs-a-point must be positive and --cold-source must name its run", file=sys.stderr)
         return 1
-    if args.before is not None and not args.before_conditions.strip():
+    if args.before is not None and args.before_report is not None:
+        print("ci budget: give --before or --before-report, not both", file=sys.stderr)
+        return 1
+    if (args.before is not None or args.before_report is not None) and not args.before_conditions.strip():
         print("ci budget: --before needs --before-conditions", file=sys.stderr)
         return 1
     try:
         log = read_log(args.log)
-        before = None if args.before is None else read_log(args.before)
+        before = (read_log(args.before) if args.before is not None else
+                  read_report(args.before_report) if args.before_report is not None else None)
         checks, benches, faults = read_signoff(args.signoff)
         sample = read_sample(args.sample_report)
     except BudgetError as error:

@@ -273,9 +273,52 @@ def test_report_against_an_earlier_run(tmp_path):
     assert result.returncode == 0, result.stderr
     text = output.read_text()
     assert "commit 00000000beef" in text and "A second run shared the machine." in text
-    assert "| ci-sample | 900 | 795 | 1460 | 1460 |" in text
+    assert "| ci-sample | 900 | 795 |  |  | 1460 | 1460 |" in text
 
     # Expect an earlier log without its steps to fail
     earlier.write_text((CASE / "ci.log").read_text().replace("step pytest:", "pytest took"))
     result = subprocess.run(command + ["--before-conditions", "Alone."], capture_output=True, text=True)
     assert result.returncode == 1 and "step pytest" in result.stderr
+
+
+def report_against(tmp_path, *options):
+    output = tmp_path / "ci_budget.md"
+    command = [sys.executable, str(SCRIPT), "--log", str(CASE / "ci.log"), "--signoff", str(CASE / "signoff"),
+               "--sample-report", str(CASE / "ci_sample.md"), "--conditions", "Nothing else ran on the machine.",
+               "--output", str(output), *COLD, *options]
+    result = subprocess.run(command, capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    return result, output
+
+
+def test_report_against_an_earlier_report(tmp_path):
+    """The earlier report ran 0.66 CPU-seconds a deck, so 747 s scale by 0.64 / 0.66 to 724 s; this run's
+    795 s scale by 1.0243 to 814 s."""
+    result, output = report_against(tmp_path, "--before-report", str(CASE / "earlier_budget.md"),
+                                    "--before-conditions", "Nothing else ran on the machine.")
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert "clean clone at commit c74543073f90" in text and "scales its times by 0.97" in text
+    assert "| ci-sample | 747 | 795 | 724 | 814 | 1396 | 1460 |" in text
+    assert "| CI total | 2438 | 2830 | 2364 | 2899 |  |  |" in text
+    assert "pytest: 1290 passed, 1 xfailed in 639 s." in text
+
+
+def test_earlier_report_missing_or_garbled_fails(tmp_path):
+    result, _ = report_against(tmp_path, "--before-report", str(tmp_path / "none.md"), "--before-conditions", "Alone.")
+    assert result.returncode == 1 and "no earlier CI budget report" in result.stderr
+
+    garbled = tmp_path / "earlier.md"
+    garbled.write_text((CASE / "earlier_budget.md").read_text().replace("| ci-sample | 747 |", "| ci-sample | soon |"))
+    result, _ = report_against(tmp_path, "--before-report", str(garbled), "--before-conditions", "Alone.")
+    assert result.returncode == 1 and "unreadable step row" in result.stderr
+
+    garbled.write_text((CASE / "earlier_budget.md").read_text().replace("| pytest | 643 |", "| tests | 643 |"))
+    result, _ = report_against(tmp_path, "--before-report", str(garbled), "--before-conditions", "Alone.")
+    assert result.returncode == 1 and "lacks pytest" in result.stderr
+
+
+def test_earlier_log_and_report_together_fail(tmp_path):
+    result, _ = report_against(tmp_path, "--before", str(CASE / "ci.log"), "--before-report",
+                               str(CASE / "earlier_budget.md"), "--before-conditions", "Alone.")
+    assert result.returncode == 1 and "not both" in result.stderr
