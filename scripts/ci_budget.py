@@ -24,6 +24,7 @@ SAMPLE_RUNS = re.compile(r"simulated (\d+) decks and read (\d+) from the cache, 
                          r"CPU-seconds of ngspice on (\d+) workers")
 SAMPLE_POINTS = re.compile(r"took ([\d.]+) runs a point over (\d+) points, with the pass-fail boundary searched")
 UNSEEN_ROW = re.compile(r"^\| \S+ \| \S+ \S+ \| [\d.]+ \| .* \| ([\d.]+) \|$")
+WARM_ROW = re.compile(r"^\| \S+ \| \S+ \| warm from \S+ \| ([\d.]+) \|$")
 BUDGET_S = 50 * 60
 CORES = 2
 SURROGATE_BISECTIONS = 4 * (48 + 8)
@@ -219,6 +220,7 @@ class SampleCost:
     runs_a_point: float
     points: int
     unseen_runs_a_point: float
+    warm_runs_a_point: float = float("nan")
 
     @property
     def cpu_a_deck(self) -> float:
@@ -238,12 +240,14 @@ def read_sample(path: Path) -> SampleCost:
     runs = SAMPLE_RUNS.search(text)
     points = SAMPLE_POINTS.search(text)
     unseen = [float(match.group(1)) for line in text.splitlines() if (match := UNSEEN_ROW.match(line))]
+    warm = [float(match.group(1)) for line in text.splitlines() if (match := WARM_ROW.match(line))]
     if not runs or not points:
         raise BudgetError(f"{path}: the CI sample report gives no runs or no runs a point")
     if int(runs.group(1)) == 0:
         raise BudgetError(f"{path}: the CI sample simulated no decks")
     return SampleCost(int(runs.group(1)), float(runs.group(4)), float(points.group(1)), int(points.group(2)),
-                      sum(unseen) / len(unseen) if unseen else float("nan"))
+                      sum(unseen) / len(unseen) if unseen else float("nan"),
+                      sum(warm) / len(warm) if warm else float("nan"))
 
 
 def unseen_runs_a_point(sample: SampleCost, benches: list[Bench]) -> tuple[float, str]:
@@ -273,7 +277,10 @@ def additions(sample: SampleCost, log: CiLog, checks: dict, benches: list[Bench]
     unseen = [bench for bench in benches if bench.name == "constraints_unseen"]
     unseen_s = sum(bench.ngspice.wall_s or 0 for bench in unseen) / max(1, len(unseen))
     arcs_s = checks.get("arcs", ("", 0.0, 0))[1] / 2
-    cold_s = max(0.0, cold.runs_a_point - sample.runs_a_point) * sample.points / 2 * sample.cpu_a_deck / CORES
+    # Set the cold start against the warm corners where the report gives them, else the whole sample
+    warm_runs = sample.runs_a_point if math.isnan(sample.warm_runs_a_point) else sample.warm_runs_a_point
+    warm_source = "the whole sample" if math.isnan(sample.warm_runs_a_point) else "the sample's warm corners"
+    cold_s = max(0.0, cold.runs_a_point - warm_runs) * sample.points / 2 * sample.cpu_a_deck / CORES
     cell_s = step.wall_s / 2 + unseen_s + arcs_s + cold_s
 
     # Take the CI sample's rate where no unseen points were judged
@@ -284,7 +291,7 @@ def additions(sample: SampleCost, log: CiLog, checks: dict, benches: list[Bench]
     surrogate_s = SURROGATE_BISECTIONS * pushout_runs * sample.cpu_a_deck / CORES
     basis = (f"half the CI sample step, one constraints_unseen bench ({unseen_s:.0f} s), half the arcs check "
              f"({arcs_s:.0f} s) and a cold start ({cold_s:.0f} s: {cold.runs_a_point:.1f} runs a point from "
-             f"{cold.source} against {sample.runs_a_point:.1f}), DFFHQNx1 at one corner")
+             f"{cold.source} against {warm_runs:.1f} at {warm_source}), DFFHQNx1 at one corner")
     return [
         ("surrogate of DFFHQNx1 held at 1, four tables", surrogate_s,
          f"{SURROGATE_BISECTIONS} bisections at {pushout_runs:.1f} runs ({rate}) "

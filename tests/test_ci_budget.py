@@ -45,7 +45,7 @@ def test_report_from_a_ci_log(tmp_path):
     assert "| signoff | 1155 | 1183 | 2211 | 113 | 1130 |" in text
     assert "| pytest | 814 | 834 | 1580 | 812 | 401 |" in text
     assert "| CI total | 2830 | 2899 | | | |" in text
-    assert "a cold start (" in text and "12.3 runs a point from a cold test run against 10.3" in text
+    assert "a cold start (" in text and "12.3 runs a point from a cold test run against 10.3 at the whole sample" in text
     assert "| ring_pbti | tt_0p70v_25c_temp_125_vdd_1.0 | 619 | 113 | 1130 |" in text
     assert "| swapped_subtraction_pbti | ring_pbti | 2 | 0 | 0 |" in text
     assert "1235 passed, 1 xfailed in 810 s" in text
@@ -146,6 +146,21 @@ def test_cold_start_by_hand(generator):
     planned = generator.additions(sample, log, {"arcs": ("pass", 600.0, 35)}, [], generator.Cold(15.0, "a run"))
     assert planned[1][1] == pytest.approx(795 / 2 + 300 + 44)
     assert planned[2][1] == planned[1][1]
+
+
+def test_cold_start_against_the_warm_corners(generator, tmp_path):
+    """The report's warm corner took 6.5 runs a point: (10.2 - 6.5) * 88 points * 0.5 CPU-s / 2 cores = 81.4 s."""
+    report = tmp_path / "ci_sample.md"
+    report.write_text((CASE / "ci_sample.md").read_text() + "\n| corner | cell | start | runs a point |\n"
+                      "|---|---|---|---|\n| tt_0p70v_25c | DFFHQNx1_ASAP7_75t_R | warm from lib/ci/x.lib | 6.5 |\n"
+                      "| tt_0p70v_125c_10y_held1 | DFFHQNx1_ASAP7_75t_R | following tt_0p70v_25c | 8.2 |\n")
+    sample = generator.read_sample(report)
+    assert sample.warm_runs_a_point == 6.5
+    sample.cpu_s = 0.5 * sample.decks
+    log = generator.read_log(CASE / "ci.log")
+    planned = generator.additions(sample, log, {"arcs": ("pass", 600.0, 35)}, [], generator.Cold(10.2, "a run"))
+    assert planned[1][1] == pytest.approx(795 / 2 + 300 + 3.7 * 88 * 0.25)
+    assert "against 6.5 at the sample's warm corners" in planned[1][2]
 
 
 def test_scale_to_the_slowest_host(generator):

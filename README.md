@@ -533,7 +533,9 @@ DC shift, must make `pinmargin check-stress` fail.
 ## CI budget
 
 CI must end within 60 minutes on a 2-core machine, and machines of this kind differ in speed by about
-3 times, so it is held to 20 minutes under `taskset -c 0,1` on the machine it is timed on. Each step
+3 times, so it is planned to 50 minutes under `taskset -c 0,1` on the slowest host seen, whose CI
+sample ran 0.64 CPU-seconds of ngspice a deck. A faster host scales its 2-core time by 0.64 over its
+own CPU-seconds a deck. Each step
 of `make test` runs under `scripts/timed_step`, which prints its wall time and the CPU time of every
 process it ran, every `pinmargin` command ends with its decks and ngspice CPU-seconds, and pytest
 prints its 20 slowest tests and the ngspice total of its in-process runners. pytest runs one test
@@ -544,14 +546,19 @@ clean 2-core run and that clone's signoff folder and CI sample report,
     taskset -c 0,1 bash .ci/run 2>&1 | tee ci.log
     .venv/bin/python scripts/ci_budget.py --log ci.log --signoff build/signoff/pinmargin \
         --sample-report build/reports/ci_sample.md --conditions "Nothing else ran on the machine." \
+        --cold-runs-a-point 10.2 --cold-source "the first corner of the CI sample report made at commit 465cfa2" \
         --output doc/reports/ci_budget.md
 
-writes `doc/reports/ci_budget.md`, which also estimates what DHLx1, ICGx1 and the surrogate will add
-from the measured costs. With `--before` (the output of an earlier 2-core run) and
-`--before-conditions`, it sets each step's wall time and CPU-seconds against that run.
+writes `doc/reports/ci_budget.md` with every step's wall time beside its scaled time, and estimates
+what the surrogate, DHLx1 and ICGx1 will add from the measured costs, each cell with half the arcs
+check (its own arcs replayed) and a cold start at the given runs a point. The parts join in that
+order while the scaled CI stays within 50 minutes. With `--before` (the output of an earlier 2-core
+run) or `--before-report` (an earlier budget report) and `--before-conditions`, it sets each step
+against that run, both scaled.
 
-The committed report comes from a clean clone at commit c745430, alone on 2 cores of a host whose
-ngspice ran 0.66 CPU-seconds a deck: 2438 s, against 2706 s at commit 3a884c0 on the same host. The
-ring benches, the arcs check and the tests keep CI above 20 minutes on such a host, which stands in
-`signoff/pending` as `plan:ci_budget`. Signoff's own simulations (the arcs check) count in the step's CPU-seconds
-only.
+The committed report comes from a clean clone at commit b9514f9, alone on 2 cores of a host whose CI
+sample ran 0.51 CPU-seconds a deck: 1367 s, 1728 s scaled, against 2438 s (2364 s scaled) at commit
+c745430. The ring benches went from 1098 to 184 ngspice CPU-seconds, the CI sample step from 1396 to
+889 CPU-seconds and pytest from 1261 to 838. With the surrogate and DHLx1 the estimate is 2725 s
+scaled, and ICGx1 (626 s) would take it past 50 minutes, which stands in `signoff/pending` as
+`plan:ci_budget`. Signoff's own simulations (the arcs check) count in the step's CPU-seconds only.
