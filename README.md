@@ -556,7 +556,7 @@ order while the scaled CI stays within 50 minutes. With `--before` (the output o
 run) or `--before-report` (an earlier budget report) and `--before-conditions`, it sets each step
 against that run, both scaled.
 
-The committed report comes from a clean clone at commit b9514f9, alone on 2 cores of a host whose CI
+The committed report comes from a clean clone at commit b9514f9 on 2 cores, beside two short test runs (about 10 s of one core), on a host whose CI
 sample ran 0.51 CPU-seconds a deck: 1367 s, 1728 s scaled, against 2438 s (2364 s scaled) at commit
 c745430. The ring benches went from 1098 to 184 ngspice CPU-seconds, the CI sample step from 1396 to
 889 CPU-seconds and pytest from 1261 to 838. With the surrogate and DHLx1 the estimate is 2725 s
