@@ -163,9 +163,9 @@ def read_report(path: Path) -> CiLog:
         except (KeyError, ValueError) as error:
             raise BudgetError(f"{path}: unreadable step row {line!r} ({error})") from None
     missing = [name for name in STEPS if name not in steps]
-    if venv_s is None or total_s is None or missing:
-        raise BudgetError(f"{path}: the earlier report's steps table lacks "
-                          f"{', '.join(missing + [name for name, value in (('python venv', venv_s), ('CI total', total_s)) if value is None])}")
+    missing += [name for name, value in (("python venv", venv_s), ("CI total", total_s)) if value is None]
+    if missing:
+        raise BudgetError(f"{path}: the earlier report's steps table lacks {', '.join(missing)}")
     deck = REPORT_DECK.search(text)
     return CiLog(commit.group(1), cores.group(1), venv_s, total_s, steps, [], summary.group(1),
                  float(deck.group(1)) if deck else None)

@@ -11,7 +11,8 @@ from ..cells import load as load_description
 from ..config import kit_corners
 from ..kit import cell_vt
 from ..liberty.table import interpolate
-from .signoff_figures import SignoffFigure, SignoffReportError, constraint_median_name
+from .signoff_figures import (SignoffFigure, SignoffReportError, constraint_median_formation,
+                              constraint_median_name)
 
 EARLIER_COMMIT = re.compile(r"^It was made at commit (\S+) on ", re.MULTILINE)
 EARLIER_CORNER = re.compile(r"^## Setup and hold of (\S+) at (\S+)$")
@@ -201,10 +202,7 @@ def _signoff_median_lines(result, signoff, own_points: int) -> list[str]:
     corner = result.corner["name"]
     lines = [f"The figure above is the report's own: it is taken at the kit's index points, with pinmargin's "
              f"table interpolated there, in percent of the kit's value over the values that are not zero. "
-             f"Signoff's figure `{constraint_median_name(corner)}` is taken at the {own_points} index points of "
-             f"pinmargin's own tables, with the kit's table interpolated there, in percent of the kit's value, "
-             f"where a kit value of zero counts as the largest error. The two sets of points differ, so the two "
-             f"medians differ."]
+             + constraint_median_formation(constraint_median_name(corner), own_points)]
     if isinstance(signoff, SignoffFigure):
         lines.append(f"Signoff's figure for this Liberty file is {signoff.value:.1f}%, read from `{signoff.report}` "
                      f"(verdict {signoff.verdict}), which judged the same tables in this file.")

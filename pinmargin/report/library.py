@@ -9,6 +9,7 @@ from ..characterize.grid import grid_path, read_grid
 from ..characterize.sample import constraint_grid_path, constraint_groups, constraint_key, kit_medians
 from ..characterize.unseen import ABSOLUTE_PS, RELATIVE
 from .ageing import RATIO, ageing_pairs, ageing_rows
+from .signoff_figures import constraint_median_formation
 
 
 @dataclass(frozen=True)
@@ -154,10 +155,8 @@ def _kit_medians(kit, results, kit_corners, signoff_figures) -> list[str]:
         medians = kit_medians(kit, result)
         lines.append(f"| {medians.corner} | {medians.cell} | {medians.delay_pct:.2f} | {medians.delay_points} | "
                      f"{medians.constraint_pct:.2f} | {medians.constraint_ps:.2f} | {medians.constraint_points} |")
-    lines += ["", "Signoff's setup and hold figure (`kit_median_error_CORNER_constraints_pct`) is one for the whole "
-              "library at a corner. It is taken at the index points of pinmargin's own tables, with the kit's table "
-              "interpolated there, in percent of the kit's value, where a kit value of zero counts as the largest "
-              "error. The two sets of points differ, so the two medians differ."]
+    lines += ["", "Signoff gives one setup and hold figure for the whole library at a corner. "
+              + constraint_median_formation("kit_median_error_CORNER_constraints_pct")]
     if isinstance(signoff_figures, str):
         lines.append(f"Signoff's figure is not given here: {signoff_figures}.")
     else:

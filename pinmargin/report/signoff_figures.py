@@ -27,6 +27,14 @@ def constraint_median_name(corner: str) -> str:
     return f"kit_median_error_{corner}_constraints_pct"
 
 
+def constraint_median_formation(name: str, own_points: int | None = None) -> str:
+    """How signoff forms its constraint median, as read from its reference CSV."""
+    points = "the index points" if own_points is None else f"the {own_points} index points"
+    return (f"Signoff's figure `{name}` is taken at {points} of pinmargin's own tables, with the kit's table "
+            "interpolated there, in percent of the kit's value, where a kit value of zero counts as the largest "
+            "error. The two sets of points differ, so the two medians differ.")
+
+
 def signoff_report_path(configuration: str) -> Path:
     """Where signoff keeps the report of a configuration named after its file."""
     return Path("build") / "signoff" / Path(configuration).stem / "report.json"
