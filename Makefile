@@ -15,6 +15,9 @@ REPORT_OPTION := $(if $(REPORT),--report $(REPORT))
 SIGNOFF_REPORT ?=
 SIGNOFF_REPORT_OPTION := $(if $(SIGNOFF_REPORT),--signoff-report $(SIGNOFF_REPORT))
 UNSEEN ?= 0
+# An earlier library report to set make library's decks and times against; copy it out of doc/reports first
+EARLIER_REPORT ?=
+EARLIER_OPTION := $(if $(EARLIER_REPORT),--earlier-report $(EARLIER_REPORT))
 JOBS_OPTION := $(if $(JOBS),--jobs $(JOBS))
 # The source state is recorded once, because the first step of a job rewrites tracked files
 JOB_STATE = PINMARGIN_JOB_STATE="$$($(BIN)/python -c 'from pinmargin.report import source_state; print(source_state())')"
@@ -41,7 +44,7 @@ library: venv
 	export $(JOB_STATE); \
 	$(BIN)/python -m pinmargin $(JOBS_OPTION) age --sample library && \
 	$(BIN)/python -m pinmargin $(JOBS_OPTION) library --report doc/reports/library.md \
-		--signoff signoff/pinmargin_library.toml
+		--signoff signoff/pinmargin_library.toml $(EARLIER_OPTION)
 
 # Delay and constraint grids of the CI sample, or of CELLS, grown at the fresh corner and committed; never run in CI
 grids: venv

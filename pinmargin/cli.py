@@ -141,7 +141,8 @@ def command_library(args) -> int:
 
     config = config_module.load(args.config)
     return run_library(config, args.cells, args.corners, Path(args.lib_dir) if args.lib_dir else None, args.unseen,
-                       _report_path(args, "library.md"), args.signoff, Path(args.build), partial(Setup, args))
+                       _report_path(args, "library.md"), args.signoff, Path(args.build), partial(Setup, args),
+                       earlier=Path(args.earlier_report) if args.earlier_report else None)
 
 
 def command_grids(args) -> int:
@@ -282,6 +283,10 @@ def parser() -> argparse.ArgumentParser:
                               "make library writes doc/reports/library.md)")
     library.add_argument("--signoff", default=None,
                          help="signoff configuration to run whole at the end, its verdict going into the report")
+    library.add_argument("--earlier-report", default=None,
+                         help="an earlier library report, read before anything is simulated, whose decks, times and "
+                              "runs a point the report gives beside its own (copy it first: the run writes its "
+                              "report at the end)")
     library.set_defaults(handler=command_library)
 
     grids = commands.add_parser("grids", help="grow the delay grid of each cell and write pinmargin/grids/CELL.toml",

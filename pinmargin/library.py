@@ -10,11 +10,11 @@ from pathlib import Path
 from . import config as config_module
 from .cells import load as load_description
 from .characterize.grid import configured_grid_dir
-from .characterize.sample import (characterize_corner, constraint_settings, generator_lines, judge_delay_unseen,
-                                  judge_unseen, sample_selection, unseen_seed)
+from .characterize.sample import (characterize_corner, committed_lib_dir, constraint_settings, generator_lines,
+                                  judge_delay_unseen, judge_unseen, sample_selection, unseen_seed)
 from .kit import KitError
 from .report import Stopwatch, run_identity
-from .report.library import CornerRun, write_library_report
+from .report.library import CornerRun, read_earlier_library, write_library_report
 from .report.signoff_figures import JudgedLibraries, SignoffReportError, constraint_median_name, signoff_report_path
 from .session import Setup, log
 
@@ -55,10 +55,17 @@ def corner_run(corner: str, before: tuple[int, int, float], after: tuple[int, in
 
 def run_library(config: dict, cells: list[str] | None, corners: list[str] | None, lib_dir: Path | None,
                 unseen_count: int | None, report: Path, signoff: str | None, build: Path,
-                open_setup: Callable[[], Setup], clock: Callable[[], float] = time.monotonic) -> int:
+                open_setup: Callable[[], Setup], clock: Callable[[], float] = time.monotonic,
+                earlier: Path | None = None) -> int:
     """Characterise the library at every corner of [sample.library], judge it at unseen points, write the
     report and, when a signoff configuration is named, run it and add its verdict. clock gives the wall
     times of the report.
+
+    The first corner's constraint search of each cell starts from the corner's Liberty in the sample's
+    committed folder, or in the output folder where that file is newer; later corners follow the one before.
+
+    An earlier library report, when given, is read before anything is simulated, and the report sets
+    its decks, times and runs a point beside this run's.
 
     The kit and runner are opened only after the configuration and the cells check out.
     """
@@ -75,8 +82,10 @@ def run_library(config: dict, cells: list[str] | None, corners: list[str] | None
     folder = lib_dir or Path(config_module.require(sample, "lib_dir", "sample.library"))
     grid_dir = configured_grid_dir(config)
     kit_names = config_module.kit_corners(config, [corner["name"] for corner in corner_list])
+    earlier_run = None if earlier is None else read_earlier_library(earlier)
     setup = open_setup()
     settings = constraint_settings(config, "library")
+    committed = committed_lib_dir(config, "library")
     generator = generator_lines(identity)
 
     # Characterise each corner, then judge its tables at unseen points
@@ -86,7 +95,7 @@ def run_library(config: dict, cells: list[str] | None, corners: list[str] | None
         log(f"corner {number} of {len(corner_list)}: {corner['name']}")
         stopwatch, before = Stopwatch(clock), run_counts(runner)
         found = characterize_corner(setup.kit, runner, build, corner, names, folder, generator, settings,
-                                    log=log, grid_dir=grid_dir, previous=results)
+                                    log=log, grid_dir=grid_dir, previous=results, committed=committed, built=folder)
         models = str(setup.kit.models(corner["process"]))
         vdd, temp = float(corner["vdd"]), float(corner["temp"])
         for result in found:
@@ -108,7 +117,8 @@ def run_library(config: dict, cells: list[str] | None, corners: list[str] | None
 
     def write(verdict, signoff_s=None, figures=None):
         write_library_report(report, identity, names, results, unseen, runs, count, seed, runner.jobs, verdict,
-                             signoff, grid_dir, setup.kit, signoff_s, kit_names, figures)
+                             signoff, grid_dir, setup.kit, signoff_s, kit_names, figures, settings.pass_fail_points,
+                             earlier_run)
 
     write(None)
     log(f"report written to {report}")

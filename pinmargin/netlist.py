@@ -433,3 +433,27 @@ def header_includes(text: str) -> list[str]:
     if not kept:
         raise NetlistError("the header includes no model file")
     return kept
+
+
+def included_netlist(path: Path) -> Path:
+    """The one file that a netlist only includes, or the netlist itself.
+
+    signoff hands a command bench a file whose only line, beside comments, includes the netlist that a
+    [[cell]] names. Simulating that file by its own path gives decks whose text, and so whose results,
+    are those of the characterisation run on the same netlist. A file with any other line, or whose
+    include does not exist, is kept as it is.
+    """
+    path = Path(path)
+    if not path.is_file():
+        return path
+    lines = [line.strip() for line in path.read_text().splitlines()
+             if line.strip() and not line.lstrip().startswith("*")]
+    if len(lines) != 1:
+        return path
+    words = lines[0].split(None, 1)
+    if len(words) != 2 or words[0].lower() not in (".include", ".inc"):
+        return path
+    target = Path(words[1].strip().strip("\"'"))
+    if not target.is_absolute():
+        target = path.parent / target
+    return target if target.is_file() else path

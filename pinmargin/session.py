@@ -7,7 +7,7 @@ from pathlib import Path
 from . import config as config_module
 from .jobs import Runner
 from .kit import KitError, cell_vt, check_condition, open_kit
-from .netlist import CellNetlist, NetlistError, header_includes
+from .netlist import CellNetlist, NetlistError, header_includes, included_netlist
 from .ring.oscillator import Condition
 from .spice import Simulator
 
@@ -41,7 +41,7 @@ class Setup:
             if len(includes) != 1 or not includes[0].lower().startswith(".include"):
                 raise NetlistError(f"{header}: expected one model .include, found {includes}")
             self.models = includes[0].split(None, 1)[1].strip("\"'")
-            self.netlist_path = Path(environment("SIGNOFF_NETLIST"))
+            self.netlist_path = included_netlist(Path(environment("SIGNOFF_NETLIST")))
         else:
             self.models = str(self.kit.models(getattr(args, "process", "tt")))
             self.netlist_path = None

@@ -125,7 +125,7 @@ def test_pass_fail_points_of_each_sample():
 
     config = config_module.load()
     assert constraint_settings(config, "ci").pass_fail_points == "subset"
-    assert constraint_settings(config, "library").pass_fail_points == "every"
+    assert constraint_settings(config, "library").pass_fail_points == "subset"
     assert constraint_settings(config).pass_fail_points == "every"
 
     config["sample"]["ci"]["pass_fail_points"] = "some"

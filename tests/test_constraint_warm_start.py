@@ -183,7 +183,7 @@ def test_committed_folder_must_be_a_name():
     config = config_module.load()
     print(f"[sample.ci] committed_lib_dir = {committed_lib_dir(config, 'ci')}")
     assert committed_lib_dir(config, "ci") == Path("lib/ci")
-    assert committed_lib_dir(config, "library") is None
+    assert committed_lib_dir(config, "library") == Path("lib/library")
     assert committed_lib_dir(config, None) is None
     config["sample"]["ci"]["committed_lib_dir"] = 3
     with pytest.raises(config_module.ConfigError, match="committed_lib_dir must name a folder"):

@@ -459,3 +459,12 @@ def test_slowest_point_of_different_points_fails():
         constraint.slowest_point([point_result((5.0, 5.0), 1.0, 1), point_result((5.0, 40.0), 1.0, 1)])
     with pytest.raises(ConstraintError, match="no single point"):
         constraint.slowest_point([])
+
+
+def test_slowest_state_gives_the_position_of_the_greater_pushout_in_either_order():
+    low, high = point_result((5.0, 180.0), -27.7, 12), point_result((5.0, 180.0), -25.6, 14)
+    assert constraint.slowest_state([low, high]) == 1
+    assert constraint.slowest_state([high, low]) == 0
+    assert constraint.slowest_state([low, low]) == 0
+    with pytest.raises(ConstraintError, match="no single point"):
+        constraint.slowest_state([])

@@ -11,7 +11,7 @@ from ..liberty.table import interpolate
 from ..report import counted
 from ..spice import Deck, SpiceError, render
 from .constraint_search import (ConstraintError, Guess, Point, PointResult, Probe, Sample, Search, Settings,
-                                point_search, run_naming_failure, run_searches, table_search)
+                                point_search, run_naming_failure, run_searches, subset_indexes, table_search)
 from .delay import (DATA_CHANGE_PS, DATA_RAMP_PS, EDGE_PS, REWRITE_END_PS, REWRITE_RAMP_PS, REWRITE_START_PS,
                     clock_to_q_deck, clock_wave, read_edge)
 from .grid import check_index
@@ -178,10 +178,41 @@ class ArcTables:
     when: str | None = None
     abandoned: str | None = None
     abandoned_runs: int = 0
+    # The side state whose search gave each point, row by row; empty where the when allows one state alone
+    slowest: tuple[str, ...] = ()
 
     @property
     def runs(self) -> int:
         return sum(result.runs for result in self.points) + self.abandoned_runs
+
+    def slowest_counts(self) -> list[tuple[str, int]]:
+        """The side states that set this table's points and how many each set, in the order first met."""
+        counts: dict[str, int] = {}
+        for label in self.slowest:
+            counts[label] = counts.get(label, 0) + 1
+        return list(counts.items())
+
+
+def subset_gaps(arc: ArcTables) -> list[float]:
+    """Pushout minus pass-fail in ps at the points of the arc's 3x3 subset (the first, a middle and the
+    last index value of each axis), row by row.
+
+    A point outside the subset whose pass-fail boundary was searched after all, because the run at its
+    pushout root failed, is left out, so that the gap of every arc comes from the same points. A subset
+    point without a pass-fail value is an error."""
+    index_1, index_2 = arc.pushout.index_1, arc.pushout.index_2
+    if len(arc.points) != len(index_1) * len(index_2):
+        raise ConstraintError(f"{arc_name(arc.kind, arc.edge)}: {len(arc.points)} point results for a "
+                              f"{len(index_1)} x {len(index_2)} table")
+    gaps = []
+    for row in subset_indexes(len(index_1)):
+        for column in subset_indexes(len(index_2)):
+            result = arc.points[row * len(index_2) + column]
+            if not result.pass_fail_searched or math.isnan(result.pass_fail):
+                raise ConstraintError(f"{arc_name(arc.kind, arc.edge)}: the subset point {result.point} has no "
+                                      f"pass-fail value")
+            gaps.append(result.pushout - result.pass_fail)
+    return gaps
 
 
 def nominal_clock_to_q(runner: Runner, bench: Testbench, arcs, clocks, settings: Settings) -> dict:
@@ -244,15 +275,21 @@ def entry_benches(bench: Testbench, entry: Constrained | None) -> list[Testbench
     return [entry_bench(bench, entry, side) for side in entry.sides]
 
 
-def slowest_point(results) -> PointResult:
-    """The result with the greatest pushout value of one point over several side states, the first on a tie,
-    counting the runs of all of them."""
+def slowest_state(results) -> int:
+    """The position of the result with the greatest pushout value of one point over several side states,
+    the first on a tie."""
     results = list(results)
     if not results or len({result.point for result in results}) != 1:
         raise ConstraintError(f"no single point to take the slowest side state of: "
                               f"{[result.point for result in results]}")
-    slowest = max(range(len(results)), key=lambda number: (results[number].pushout, -number))
-    return replace(results[slowest], runs=sum(result.runs for result in results))
+    return max(range(len(results)), key=lambda number: (results[number].pushout, -number))
+
+
+def slowest_point(results) -> PointResult:
+    """The result with the greatest pushout value of one point over several side states, the first on a tie,
+    counting the runs of all of them."""
+    results = list(results)
+    return replace(results[slowest_state(results)], runs=sum(result.runs for result in results))
 
 
 @dataclass(frozen=True)
@@ -349,27 +386,31 @@ def search_cell_tables(runner: Runner, netlist_path, models, vdd: float, temp: f
                 steps = guided_table_search(index_1, index_2, labels, settings, references.get((number, kind, edge)),
                                             f"{base.cell} {name}{state}", log)
                 searches.append(arc_search(name, steps, bench, kind, edge, nominal, settings))
-                keys.append((number, kind, edge, nominal))
+                keys.append((number, kind, edge, nominal, bench.state_label))
     found = run_searches(runner, searches, log, label=f"{base.cell} constraint search")
 
     # Take the slowest side state at every point
     states: dict[tuple[int, str, str], list] = {}
-    for (number, kind, edge, nominal), outcome in zip(keys, found):
-        states.setdefault((number, kind, edge), []).append((*outcome, nominal))
+    for (number, kind, edge, nominal, label), outcome in zip(keys, found):
+        states.setdefault((number, kind, edge), []).append((*outcome, nominal, label))
     tables = {}
     for (number, kind, edge), searched in states.items():
         job, _, index_1, index_2 = prepared[number]
         entry = job.entry or base.description.constraints[0]
-        rows = [[slowest_point(results) for results in zip(*(rows[row] for rows, *_ in searched))]
-                for row in range(len(index_1))]
-        results = tuple(result for row in rows for result in row)
+        by_point = [results for row in range(len(index_1)) for results in zip(*(rows[row] for rows, *_ in searched))]
+        chosen = [slowest_state(results) for results in by_point]
+        results = tuple(replace(found_at[position], runs=sum(result.runs for result in found_at))
+                        for found_at, position in zip(by_point, chosen))
+        slowest = tuple(searched[position][4] for position in chosen) if len(searched) > 1 else ()
+        rows = [results[row * len(index_2):(row + 1) * len(index_2)] for row in range(len(index_1))]
         pushout = ConstraintTable(index_1, index_2, tuple(tuple(result.pushout for result in row) for row in rows))
         pass_fail = ConstraintTable(index_1, index_2, tuple(tuple(result.pass_fail for result in row) for row in rows))
-        arc_nominal = tuple((clock, max(nominal[kind, edge, clock] for *_, nominal in searched)) for clock in index_2)
-        reasons = [reason for _, reason, _, _ in searched if reason is not None]
-        abandoned_runs = sum(spent for _, _, spent, _ in searched)
+        arc_nominal = tuple((clock, max(nominal[kind, edge, clock] for _, _, _, nominal, _ in searched))
+                            for clock in index_2)
+        reasons = [reason for _, reason, _, _, _ in searched if reason is not None]
+        abandoned_runs = sum(spent for _, _, spent, _, _ in searched)
         tables[number, kind, edge] = ArcTables(kind, edge, pushout, pass_fail, results, arc_nominal, entry.pin,
-                                               entry.when, "; ".join(reasons) or None, abandoned_runs)
+                                               entry.when, "; ".join(reasons) or None, abandoned_runs, slowest)
         runs = tables[number, kind, edge].runs
         state = "" if entry.when is None else f" when {entry.when}"
         dropped = f", {abandoned_runs} of them before the written table's guesses were dropped" if reasons else ""

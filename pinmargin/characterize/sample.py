@@ -220,18 +220,45 @@ def table_name(description, pin: str, when: str | None, kind: str, edge: str) ->
     return f"{pin} {kind}_{description.active} {edge}_constraint{condition}"
 
 
-def committed_tables(path: Path, description) -> tuple[dict[tuple, ConstraintTable], SearchStart]:
-    """The pushout tables of one cell in a committed Liberty file by (pin, when, kind, edge), and the start
+def corner_mismatch(path: Path, corner: dict) -> str | None:
+    """Why a Liberty file does not describe the corner (its library name, nom_voltage and nom_temperature),
+    or None when it does."""
+    from ..liberty.reader import read_library_conditions
+
+    name, vdd, temp = read_library_conditions(path)
+    expected = library_path(Path(), corner["name"]).stem
+    if name != expected:
+        return f"it is the library {name}, not {expected}"
+    if "vdd" in corner and abs(vdd - float(corner["vdd"])) > 1e-9:
+        return f"its nom_voltage is {vdd:g} V, not the corner's {float(corner['vdd']):g} V"
+    if "temp" in corner and abs(temp - float(corner["temp"])) > 1e-9:
+        return f"its nom_temperature is {temp:g} C, not the corner's {float(corner['temp']):g} C"
+    return None
+
+
+def committed_tables(path: Path, description, corner: dict | None = None
+                     ) -> tuple[dict[tuple, ConstraintTable], SearchStart]:
+    """The pushout tables of one cell in a written Liberty file by (pin, when, kind, edge), and the start
     they give its search.
 
-    A file that does not exist or does not parse gives no table and a cold start. A table that cannot be
-    read is left out, and the search of that table alone starts cold.
+    A file that does not exist or does not parse gives no table and a cold start, as does a file of
+    another corner than the one given, or one without the cell. A table that cannot be read is left out,
+    and the search of that table alone starts cold.
     """
     from ..liberty.reader import ReaderError, read_constraint_tables
 
     path = Path(path)
     if not path.is_file():
         return {}, SearchStart("cold", reason=f"the committed Liberty {path} does not exist")
+
+    # Refuse a file of another corner
+    if corner is not None:
+        try:
+            mismatch = corner_mismatch(path, corner)
+        except ReaderError as error:
+            return {}, SearchStart("cold", reason=str(error))
+        if mismatch:
+            return {}, SearchStart("cold", reason=f"{path} does not describe {corner['name']}: {mismatch}")
 
     # Read every table that the search will make
     tables, missing = {}, []
@@ -251,6 +278,21 @@ def committed_tables(path: Path, description) -> tuple[dict[tuple, ConstraintTab
     if not tables:
         return {}, SearchStart("cold", reason="; ".join(dict.fromkeys(reason for _, reason in missing)))
     return tables, SearchStart("warm", str(path), cold_tables=tuple(missing))
+
+
+def warm_candidates(corner: str, committed: Path | None, built: Path | None) -> list[Path]:
+    """The Liberty files that can guide a corner's first search, in the order they are tried: the last
+    built one where it is newer than the committed one (or there is none), then the committed one."""
+    committed_file = None if committed is None else library_path(committed, corner)
+    built_file = None if built is None else library_path(built, corner)
+    candidates = []
+    if built_file is not None and built_file.is_file() and built_file != committed_file:
+        if committed_file is None or not committed_file.is_file() or (
+                built_file.stat().st_mtime_ns > committed_file.stat().st_mtime_ns):
+            candidates.append(built_file)
+    if committed_file is not None:
+        candidates.append(committed_file)
+    return candidates
 
 
 def search_constraints(runner, description, netlist: Path, models: str, vdd: float, temp: float,
@@ -281,19 +323,28 @@ def search_constraints(runner, description, netlist: Path, models: str, vdd: flo
 
 
 def search_start(corner: dict, description, earlier: list[CornerResult], committed: Path | None,
-                 log=print) -> tuple[dict | None, SearchStart]:
+                 log=print, built: Path | None = None) -> tuple[dict | None, SearchStart]:
     """The reference tables of a cell's constraint search at a corner and where they come from.
 
     The cell follows its tables at the last earlier corner. At its first corner it starts from the
-    corner's Liberty in the committed folder, when one is configured, or else cold.
+    corner's Liberty in the built folder where that is newer than the committed one, or else from the
+    committed one, when either holds the cell and describes the corner; or else cold.
     """
     if earlier:
         log(f"{corner['name']}: {description.name} constraint guesses follow {earlier[-1].corner['name']}")
         return earlier[-1].constraints, SearchStart("following", earlier[-1].corner["name"])
-    if committed is None:
+    candidates = warm_candidates(corner["name"], committed, built)
+    if not candidates:
         tables, start = {}, SearchStart("cold", reason="no committed Liberty folder is configured")
     else:
-        tables, start = committed_tables(library_path(committed, corner["name"]), description)
+        reasons = []
+        for path in candidates:
+            tables, start = committed_tables(path, description, corner)
+            if start.origin == "warm":
+                break
+            reasons.append(start.reason)
+        else:
+            start = SearchStart("cold", reason="; ".join(reasons))
 
     # Name every table that starts cold
     for name, reason in start.cold_tables:
@@ -304,11 +355,13 @@ def search_start(corner: dict, description, earlier: list[CornerResult], committ
 
 def characterize_corner(kit: Kit, runner, build: Path, corner: dict, names, folder: Path, generator: list[str],
                         settings: Settings, log=print, grid_dir: Path | None = None,
-                        previous: list[CornerResult] = (), committed: Path | None = None) -> list[CornerResult]:
+                        previous: list[CornerResult] = (), committed: Path | None = None,
+                        built: Path | None = None) -> list[CornerResult]:
     """Simulate every cell at one corner and write the corner's library.
 
     The constraint search of a cell starts from its tables at the last corner of previous that holds it,
-    and at its first corner from the corner's Liberty in the committed folder when one is given."""
+    and at its first corner from the corner's Liberty in the committed folder when one is given, or in
+    the built folder where that file is newer (see search_start)."""
     models = str(kit.models(corner["process"]))
     vdd, temp = float(corner["vdd"]), float(corner["temp"])
     results = []
@@ -321,7 +374,7 @@ def characterize_corner(kit: Kit, runner, build: Path, corner: dict, names, fold
         pins = measure_capacitance(runner, netlist, models, vdd, temp, name)
         leakage = measure_leakage(runner, netlist, models, vdd, temp, name)
         earlier = [result for result in previous if result.cell == name]
-        reference, start = search_start(corner, description, earlier, committed, log)
+        reference, start = search_start(corner, description, earlier, committed, log, built)
         constraints = search_constraints(runner, description, netlist, models, vdd, temp, settings, log=log,
                                          grid_dir=grid_dir, reference=reference)
         model = cell_model(kit, description, grid, clock_to_q, pins, leakage, constraints)

@@ -155,3 +155,21 @@ def read_delay_tables(path: Path, cell: str, pin: str, related_pin: str, timing_
     path = Path(path)
     library, timing, where = _timing(path, cell, pin, related_pin, timing_type, when)
     return {name: _table(library, timing, name, path, where) for name in DELAY_NAMES}
+
+
+def read_library_conditions(path: Path) -> tuple[str, float, float]:
+    """The library name, nom_voltage and nom_temperature of a Liberty file."""
+    path = Path(path)
+    library = _library(path)
+    if len(library.args) != 1:
+        raise ReaderError(f"{path}: the library group has {len(library.args)} names, not one")
+    values = []
+    for name in ("nom_voltage", "nom_temperature"):
+        value = library.get(name)
+        if value is None:
+            raise ReaderError(f"{path}: no {name}")
+        try:
+            values.append(float(_text(value)))
+        except ValueError:
+            raise ReaderError(f"{path}: {name} {_text(value)!r} is not a number") from None
+    return _text(library.args[0]), values[0], values[1]

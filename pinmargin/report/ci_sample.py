@@ -337,14 +337,17 @@ def earlier_lines(results, earlier: Path | None) -> list[str]:
             *rows, ""]
 
 
-def start_lines(results) -> list[str]:
+START_INTRO = ("Each search guesses its first runs from the committed Liberty of the corner (warm), from the "
+               "corner before it (following) or not at all (cold, from the configured bracket). A guess only "
+               "places the first runs, and every value is bracketed by ngspice runs.")
+
+
+def start_lines(results, intro: str = START_INTRO) -> list[str]:
     """The first guesses of each corner's setup and hold search, and every table that did without them."""
     rows = [result for result in results if result.constraints]
     if not rows:
         return []
-    lines = ["Each search guesses its first runs from the committed Liberty of the corner (warm), from the "
-             "corner before it (following) or not at all (cold, from the configured bracket). A guess only "
-             "places the first runs, and every value is bracketed by ngspice runs.", "",
+    lines = [intro, "",
              "| corner | cell | start | runs a point |", "|---|---|---|---|"]
     notes = []
     for result in rows:
