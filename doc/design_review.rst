@@ -392,3 +392,50 @@ flop and the CI budget, and Z1 and Z3 from the review of the 50-minute CI plan.
      - ``tests/test_ring_resolution.py`` (an unmoved figure of zero spread, a move just past each
        spread, the link against the amplitude spread, a limit, a missing figure);
        ``doc/reports/ring_window.md`` from four wobble seeds.
+   * - Z4
+     - The library run searched the pass-fail boundary at every grid point and at every unseen point,
+       and started its first corner from the bracket: 80,578 decks and 4 h 13 min at commit e2c12a8,
+       too long to record within one session.
+     - high
+     - ``make library`` searches the pass-fail boundary at the 3x3 subset of each table and the
+       pushout alone elsewhere and at the unseen points, as CI does; a run at a pushout root that
+       fails pass-fail searches that boundary after all and stars the entry. Its first corner starts
+       from the committed Liberty of the corner, or from the last built one where that is newer.
+     - ``tests/test_library_search.py`` (a start 20 ps off on every value, the newer file first);
+       ``doc/reports/library.md`` (decks and times against the e2c12a8 run).
+   * - Z5
+     - A Liberty of another corner, copied under the name of the first corner, would guide its search
+       with the other corner's values.
+     - low
+     - A file whose library name, ``nom_voltage`` or ``nom_temperature`` is not the corner's is
+       refused, and the next file or the bracket is used. A guess only places the first runs.
+     - ``tests/test_library_search.py`` (another corner, supply and temperature; a file without the
+       cell; a garbled newer file).
+   * - Z6
+     - The gap of an arc taken over every point with a pass-fail value mixes the subset with points
+       searched after all because their root failed pass-fail, so arcs with such points report a
+       gap drawn from other points than the rest.
+     - low
+     - The gap is read from the subset points only; a subset point without a pass-fail value fails
+       the report.
+     - ``tests/test_library_search.py`` (a point outside the subset with a gap far above the rest).
+   * - Z7
+     - signoff hands a command bench a netlist file that only includes the corner's netlist, so the
+       unseen-point bench's decks named another file than the library run's and missed the cache: at
+       commit e2c12a8 the sign-off's spec rows took 3465 s, and the sign-off 3467 s of wall time.
+     - medium
+     - A bench simulates the one file that such a wrapper includes, so its decks are those of the
+       library run on the same netlist. A wrapper with any other line is simulated as it is.
+     - ``tests/test_library_search.py`` (one include, relative and absolute; two includes, an own
+       line, a missing file); the sign-off time in ``doc/reports/library.md``.
+   * - Z8
+     - A table that follows the corner before had no fallback: at commit b012b51 the library run
+       stopped at tt_0p70v_125c_10y_held1, where DFFHQNx3's hold fall_constraint at D 320 ps, CLK
+       5 ps lay at 51.77 ps against -0.58 ps at tt_0p70v_125c_10y_held0, beyond the widening limit of
+       the guess carried from it.
+     - high
+     - A table whose guesses from the corner before fail to bracket a point is searched again from
+       the bracket, as one following a written table is, its earlier runs counted with it, and the
+       report names it.
+     - ``tests/test_library_search.py`` (a corner before 60 ps off at one point, both signs); the
+       library run of ``doc/reports/library.md``.

@@ -115,6 +115,8 @@ def test_library_resumes_from_the_cache(small_library):
         assert cells[3] == "2 x 2"
         assert float(cells[4]) >= 0
     assert f"| {CORNER} | {simulated} | {cached} |" in text
+    # The first corner starts from the committed Liberty of the library sample, which holds the cell
+    assert f"| {CORNER} | {CELL} | warm from lib/library/pinmargin_asap7_{CORNER}.lib |" in text
     assert "The library sign-off was not run by this command." in text
     assert "No aged corner was characterised by this run" in text
 

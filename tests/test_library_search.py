@@ -337,3 +337,29 @@ def test_earlier_library_lines_by_hand():
     assert f"| c1 | {CELL} | 12.0 | 7.0 |" in text
     assert f"| c2 | {CELL} | not in that run | 7.0 |" in text
     assert earlier_library_lines(results, runs, None, 120.0) == []
+
+
+# A corner before whose value lies beyond the widening limit
+
+@pytest.mark.parametrize("shift_ps", [60.0, -60.0])
+def test_following_a_corner_far_off_at_one_point_searches_again_from_the_bracket(committed_path, description,
+                                                                                 shift_ps):
+    tables, _ = committed_tables(committed_path, description, CORNER)
+    truth = tables[KEY]
+    flop = true_flop(truth)
+
+    # The same table at the corner before, equal to this corner's but at its last row and first column
+    last = len(truth.index_1) - 1
+    values = [list(row) for row in truth.values]
+    values[last][0] += shift_ps
+    before_table = ConstraintTable(truth.index_1, truth.index_2, tuple(tuple(row) for row in values))
+    points = tuple(point((x, y), values[row][column], values[row][column] - 1.5)
+                   for row, x in enumerate(truth.index_1) for column, y in enumerate(truth.index_2))
+    before = ArcTables("setup", "rise", before_table, before_table, points, ())
+
+    rows, reason, runs = search_table(truth, before, flop)
+    print(f"corner before {shift_ps:+g} ps off at one point: {runs} runs; guesses dropped: {reason}")
+    assert reason is not None and "widening" in reason
+    for row in rows:
+        for result in row:
+            assert straddles(result.pushout_bracket, flop(result.point).root), result.point

@@ -319,17 +319,20 @@ def guided_table_search(index_1, index_2, labels, settings: Settings, reference:
     """Search one table from the guesses of its reference. The result is the rows of point results, why the
     guesses were dropped (None when they were kept) and the runs spent before that.
 
-    A written table can hold a value far from the cell's own, and the difference carried from it can then
-    put a neighbour's guess beyond the widening limit. Such a search is started again from the settings'
-    bracket instead of failing the run, and the runs spent before it count with the table.
+    A written table, or the same table at the corner before, can hold a value far from the cell's own
+    here, and the difference carried from it can then put a neighbour's guess beyond the widening
+    limit. (DFFHQNx3's hold fall_constraint at D 320 ps, CLK 5 ps lay at -0.58 ps at
+    tt_0p70v_125c_10y_held0 against 34.01 ps at tt_0p70v_125c, in the library run at commit b012b51.)
+    Such a search is started again from the settings' bracket instead of failing the run, and the runs
+    spent before it count with the table.
     """
     guide = None if reference is None else functools.partial(seed_guess, reference)
     steps = table_search(index_1, index_2, labels, settings, guide)
-    if not isinstance(reference, ConstraintTable):
+    if reference is None:
         rows = yield from steps
         return rows, None, 0
 
-    # Follow the written table until a point cannot bracket its boundary
+    # Follow the reference until a point cannot bracket its boundary
     spent = 0
     try:
         probes = next(steps)
@@ -340,7 +343,8 @@ def guided_table_search(index_1, index_2, labels, settings: Settings, reference:
         return stop.value, None, 0
     except ConstraintError as error:
         reason = str(error)
-    log(f"{name}: {reason}; the guesses of the written table are dropped after {spent} runs and the table is "
+    what = "written table" if isinstance(reference, ConstraintTable) else "corner before"
+    log(f"{name}: {reason}; the guesses of the {what} are dropped after {spent} runs and the table is "
         f"searched again from the bracket")
 
     # Search the table again without guesses
@@ -413,7 +417,7 @@ def search_cell_tables(runner: Runner, netlist_path, models, vdd: float, temp: f
                                                entry.when, "; ".join(reasons) or None, abandoned_runs, slowest)
         runs = tables[number, kind, edge].runs
         state = "" if entry.when is None else f" when {entry.when}"
-        dropped = f", {abandoned_runs} of them before the written table's guesses were dropped" if reasons else ""
+        dropped = f", {abandoned_runs} of them before the reference's guesses were dropped" if reasons else ""
         log(f"{entry.pin}{state} {arc_name(kind, edge)}: {len(results)} points, {counted(len(searched), 'side state')}, "
             f"{runs} runs{dropped}, {runs / len(results):.2f} per point, "
             f"{sum(result.failed_first for result in results)} fail before the pushout, "

@@ -329,7 +329,9 @@ cell is searched cold from the configured bracket, and so is a table that the fi
 value far from the cell's own can carry a neighbour's guess past the widening limit, and such a
 table is then searched again from the bracket, its earlier runs counted with it. The log names the
 reason for every cold table, and the Runs section of the sample report gives the start of each
-corner. `[sample.library]` names no committed folder, so the library run starts cold. An unseen
+corner. The library run does the same from `[sample.library] committed_lib_dir` (`lib/library`,
+which holds tt_0p70v_25c), or from the file of that corner in its output folder where that one is
+newer (see "Library run"). An unseen
 point starts from the table under judgement, interpolated at the point. With `--earlier-report`, the
 sample report sets the runs a point of every table beside those of an earlier sample report. At
 tt_0p70v_25c the CI sample took 6.7 runs a point from the committed Liberty against 10.2 from the
@@ -340,7 +342,7 @@ axis (`[sample.ci] pass_fail_points = "subset"`) and the pushout root alone at t
 the run at the root fails the pass-fail criterion there, the boundary lies above the root, so it is
 searched after all and gives the value. The report gives the gap where the boundary was searched.
 Unseen points lie off every grid, so under the subset they are searched for the pushout root alone,
-with the same fallback. `make library` searches both at every point, unseen points included.
+with the same fallback. `make library` does the same (`[sample.library] pass_fail_points`).
 
 The grid of each timing group starts at 5, 40 and 320 ps of D and CLK transition, and `make grids`
 adds index values at tt_0p70v_25c as for the delay grid. The grids are committed as
@@ -439,8 +441,20 @@ Every delay and transition table is simulated again at 16 points that no grid he
 and hold table is bisected at 16 such points, drawn from the same Sobol stream as the CI bench.
 Progress goes to the terminal, and an interrupted run resumes from the cache.
 
-`doc/reports/library.md` lists every cell, corner and arc with its grid, its worst unseen-point ratio
-and the gap between the pushout and the pass-fail value, each cell's median errors against the kit's
+As in CI, the pass-fail boundary is searched at the 3x3 subset of each setup and hold table (the
+first, a middle and the last index value of each axis) and the pushout root alone elsewhere and at
+the unseen points; where the run at a root fails pass-fail, the boundary is searched after all and
+the entry is starred. The first corner's search of each cell starts from the Liberty of that corner
+in `lib/library` where it holds the cell, or from `build/lib` where the file there is newer; a file
+whose library name, supply or temperature is another corner's is refused, and a missing or garbled
+one leaves the cell to the bracket. Later corners follow the corner before. With
+`EARLIER_REPORT=PATH` (a copy of an earlier `doc/reports/library.md`, since the run writes that file
+at its end), the report sets its decks, times and runs a point beside the earlier run's.
+
+`doc/reports/library.md` lists every cell, corner and arc with its grid, its worst unseen-point ratio,
+the gap between the pushout and the pass-fail value over the subset points and its runs a point, the
+start of each cell's search, at how many points each side state set a setup or hold table of the
+scan flop, each cell's median errors against the kit's
 tables at tt_0p70v_25c, what ageing does to every table at 125 C, and the decks, CPU time and wall
 time of each corner. The ageing table gives, for every cell, held state and table, the least and
 greatest aged-to-fresh ratio of the delay and transition tables and the least and greatest aged
@@ -448,7 +462,9 @@ minus fresh value in ps of the setup and hold tables, whose values cross zero, e
 The run ends with `signoff run signoff/pinmargin_library.toml`, which includes the locked
 `signoff/pinmargin_library.limits.toml`, replays the four libraries on their netlists and bounds the
 unseen-point ratios of every cell at 1 with one bench a cell
-(`constraints_unseen --points 16 --sample library --cell CELL`).
+(`constraints_unseen --points 16 --sample library --cell CELL`). signoff hands the bench a file that
+only includes the corner's netlist; the bench simulates that netlist by its own path, so its decks
+are those of the run's unseen points and are read from the cache.
 Its last line is written into the report. Run it before a release and after any change to the
 characterisation. The grids are not grown again by this run; `make grids CELLS="CELL ..."` does that (by default for the cells of `[sample.ci]`).
 
