@@ -37,33 +37,15 @@ on their first run.
 Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`.
 
-Measured run times:
+Measured run times, the latest of each kind:
 
 | run | machine | time |
 |---|---|---|
-| `taskset -c 0,1 bash .ci/run` at commit c745430, clean clone, empty HOME, alone | 2 cores, a host whose ngspice ran 0.66 CPU-s a deck | 2438 s: venv 90 s, CI sample 747 s (1991 decks), signoff 958 s (SIGNOFF PASS; unseen benches 189 and 205 decks, ring benches 109 each), pytest 643 s (1290 passed, 1 xfailed, 2 test processes); `doc/reports/ci_budget.md` |
-| `taskset -c 0,1 bash .ci/run` at commit 3a884c0, clean clone, empty HOME, alone | 2 cores, the same host, 0.62 CPU-s a deck | 2706 s: venv 96 s, CI sample 770 s (2169 decks), signoff 1016 s (SIGNOFF PASS; unseen benches 430 and 428 decks), pytest 824 s (1272 passed, 1 xfailed, one process) |
-| `characterize --sample ci --jobs 8 --unseen 8` at commit 17d41e5, alone | 8 cores | 308 s, 2383 decks (3025 at 3443a56): 9.3 runs a point with the aged corner's search following the fresh corner, 5.1 to 6.2 runs an unseen point for the pushout alone |
-| `make library JOBS=8` at commit 5b4301d10d3e, the three flip-flops, empty cache for the new netlists | 8 cores, 8 ngspice workers | 1337 s: characterisation and unseen points 1056 s (25044 decks, 5010 CPU-s of ngspice), library sign-off 266 s, SIGNOFF PASS |
-| `characterize --sample ci --jobs 2` under `taskset -c 6,7`, fresh build, one process pool a job (at a7a8d89 a pool a batch) | 2 cores | 322 s (317 s with a pool a batch), 2663 decks |
-| `make library JOBS=6` at commit 096c83fcb102, empty cache, a CI run on the two other cores | 8 cores, 6 ngspice workers | 1034 s: characterisation and unseen points 829 s (8731 decks, 3358 CPU-s), library sign-off about 270 s (the sum of its check times) |
+| `make library JOBS=8 EARLIER_REPORT=tests/cases/library/library_at_e2c12a8.md` at commit 839d365, the four cells at the four TT corners, empty cache, alone | 8 cores, 8 ngspice workers | about 88.5 min (17:28 to 18:57 UTC): characterisation and unseen points 5096 s (46299 decks, 33857 CPU-s of ngspice), library sign-off 196 s, SIGNOFF PASS with every unseen row met; against the run at commit e2c12a8 (beside other runs): 57% of its 80578 decks, 55% of its 61494 CPU-s, 5096 s against 11640 s and 196 s against 3467 s of sign-off; `doc/reports/library.md` |
+| `taskset -c 0,1 bash .ci/run` at commit b9514f9, clean clone, empty HOME, alone | 2 cores, a host whose CI sample ran 0.51 CPU-s a deck | 1367 s, 1728 s scaled to 0.64 CPU-s a deck: venv 65 s, CI sample 477 s (1659 decks), signoff 399 s (SIGNOFF PASS), pytest 426 s (1394 passed, 1 xfailed); `doc/reports/ci_budget.md` |
+| `bash .ci/run` at commit 9669d5d, clean clone, empty HOME, `CI=true` | 8 cores | 517 s in all: SIGNOFF PASS 9 of 9, pytest 1398 passed, 1 xfailed |
+| `characterize --sample ci --jobs 8 --unseen 8` at commit 65c5996 | 8 cores, 8 ngspice workers | 216 s, 2073 decks, 1132 CPU-s of ngspice: 6.7 runs a point at tt_0p70v_25c from the committed Liberty, 8.2 at tt_0p70v_125c_10y_held1 following it; `doc/reports/ci_sample.md` |
 | `make study JOBS=6` at commit a444db99afff, empty cache | 8 cores, 6 ngspice workers | ring study 620 s (499 decks), then `age` about 8 min |
-| `taskset -c 0,1 bash .ci/run` at commit 03798d4, clean clone, beside `make library JOBS=8` on all 8 cores | 2 cores | 3061 s: venv 104 s, CI sample 1040 s (2169 decks; with 8 unseen points a table the sample took 3025 decks at 3443a56 against 3554 at c11a9d1, before the pass-fail subset), signoff 1057 s (ring benches 109 decks each), pytest 860 s; `doc/reports/ci_budget.md` |
-| `bash .ci/run` at commit bb1f170, clean clone, beside the same library run | 8 cores | 1796 s: venv 104 s, CI sample 546 s, signoff 406 s, pytest 740 s |
-| `taskset -c 0,1 bash .ci/run` at commit f43c5b6, clean clone, alone until its signoff step, then beside a 6-core run | 2 cores, a host whose ngspice ran 0.53 CPU-s a deck against 0.20 at c11a9d1 | about 2830 s: venv 66 s, CI sample 795 s, signoff 1155 s, pytest 814 s (one test failed, mended in 5aa940d) |
-| `taskset -c 2-7 bash .ci/run` at commit 7dbd25c, clean clone, beside the 2-core run | 6 cores, the same host | venv 68 s, CI sample 359 s, signoff 453 s, pytest 636 s (the same test failed) |
-| `make library JOBS=8` at commit e2c12a8, the four cells, empty cache, beside the other runs of its session | 8 cores, 8 ngspice workers | 4 h 13 min: characterisation and unseen points 11640 s (80578 decks, 61494 CPU-s), library sign-off SIGNOFF PASS (arcs 387 of 387 in 1496 s, spec 12 of 12 in 3465 s) |
-| `make library JOBS=8` at commit e55d717, the four cells, stopped in its second corner for time | 8 cores, 8 ngspice workers | tt_0p70v_25c 1919 s (15449 decks) before the stop |
-| `pinmargin library --corners tt_0p70v_25c` at commit 9d1b9e9, the four cells, with `signoff run` on that corner | 8 cores, 8 ngspice workers | 2439 s in all, SIGNOFF PASS (arcs 97 of 97, SDFHx1 unseen worst 0.801) |
-| `taskset -c 0,1 bash .ci/run` at commit c3b5f2b, clean clone, another CI run on the remaining cores | 2 cores | 913 s: venv 38 s, CI sample 270 s, signoff 346 s, pytest 259 s |
-| `taskset -c 2-7 bash .ci/run` at commit c3b5f2b, clean clone, beside the 2-core run | 6 cores | 500 s: venv 39 s, CI sample 121 s, signoff 136 s, pytest 204 s |
-| `taskset -c 0,1 bash .ci/run` at commit 519708d, clean clone, another CI run on the remaining cores | 2 cores | 1537 s: venv 46 s, CI sample 563 s, signoff 542 s, pytest 386 s |
-| `taskset -c 2-7 bash .ci/run` at commit 519708d, clean clone, beside the 2-core run | 6 cores | 867 s: venv 46 s, CI sample 279 s, signoff 257 s, pytest 285 s |
-| `taskset -c 0,1 bash .ci/run` at commit 664fec4, clean clone, another CI run on the remaining cores | 2 cores | 2365 s: venv 71 s, CI sample 952 s, signoff 921 s, pytest 420 s |
-| `taskset -c 2-7 bash .ci/run` at commit 664fec4, clean clone, beside the 2-core run | 6 cores | 1274 s: venv 71 s, CI sample 448 s, signoff 448 s, pytest 307 s |
-| `taskset -c 0,1 bash .ci/run` at commit b7f52d9, before setup and hold, clean clone | 2 cores | 979 s: venv 60 s, CI sample 85 s, signoff 501 s, pytest 333 s |
-| `.ci/run` at commit eaae639 (Release 1), clean clone | 8 cores | 499 s: venv 71 s, signoff 234 s, pytest 194 s |
-| `taskset -c 0,1 bash .ci/run` at Release 1 | 2 cores | 25 min: venv 92 s, signoff 1001 s, pytest 389 s |
 
 Results are cached in `BUILD/cache.sqlite` by the deck text and every file it reads, so a repeated
 or interrupted run simulates only what is missing. The comment lines of an included file are left out
