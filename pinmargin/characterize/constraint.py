@@ -13,7 +13,7 @@ from ..spice import Deck, SpiceError, render
 from .constraint_search import (ConstraintError, Guess, Point, PointResult, Probe, Sample, Search, Settings,
                                 point_search, run_naming_failure, run_searches, subset_indexes, table_search)
 from .delay import (DATA_CHANGE_PS, DATA_RAMP_PS, EDGE_PS, REWRITE_END_PS, REWRITE_RAMP_PS, REWRITE_START_PS,
-                    clock_to_q_deck, clock_wave, read_edge)
+                    clock_to_q_deck, clock_wave, label_counts, read_edge)
 from .grid import check_index
 from .testbench import CharacterizationError, Testbench, check_level, open_testbench, pwl, ramp_ps, time_text
 
@@ -186,11 +186,8 @@ class ArcTables:
         return sum(result.runs for result in self.points) + self.abandoned_runs
 
     def slowest_counts(self) -> list[tuple[str, int]]:
-        """The side states that set this table's points and how many each set, in the order first met."""
-        counts: dict[str, int] = {}
-        for label in self.slowest:
-            counts[label] = counts.get(label, 0) + 1
-        return list(counts.items())
+        """The side states that set this table's points and how many each set, most first."""
+        return label_counts(self.slowest)
 
 
 def subset_gaps(arc: ArcTables) -> list[float]:

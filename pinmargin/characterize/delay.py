@@ -49,10 +49,15 @@ class ClockToQ:
 
     def slowest_counts(self, name: str) -> list[tuple[str, int]]:
         """Each side state that set entries of a table with the number of entries it set, most first."""
-        counts: dict[str, int] = {}
-        for label in self.slowest.get(name, ()):
-            counts[label] = counts.get(label, 0) + 1
-        return sorted(counts.items(), key=lambda item: -item[1])
+        return label_counts(self.slowest.get(name, ()))
+
+
+def label_counts(labels) -> list[tuple[str, int]]:
+    """Each label with the number of times it appears, most first, the first met first on a tie."""
+    counts: dict[str, int] = {}
+    for label in labels:
+        counts[label] = counts.get(label, 0) + 1
+    return sorted(counts.items(), key=lambda item: -item[1])
 
 
 def clock_to_q_deck(bench: Testbench, transition_ps: float, load_ff: float, qn_edge: str,

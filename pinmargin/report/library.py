@@ -8,6 +8,7 @@ from pathlib import Path
 from ..cells import load as load_description
 from ..characterize.grid import grid_path, read_grid
 from ..characterize.constraint import subset_gaps
+from ..characterize.delay import label_counts
 from ..characterize.sample import constraint_grid_path, constraint_groups, constraint_key, kit_medians
 from ..characterize.unseen import ABSOLUTE_PS, RELATIVE
 from .ageing import RATIO, ageing_pairs, ageing_rows
@@ -194,7 +195,8 @@ def side_state_counts(description, constraints: dict) -> list[tuple[str, list[tu
     """For every setup and hold table of a cell that takes the slowest of several side states, the states
     that set its points and how many each set: first the tables with a when whose when allows several
     levels of the other inputs, then each pin's table without when where the pin has several whens.
-    A table that was not searched is left out, as in the arcs of the report. Each item is (table, [(side state, points)], points of the table)."""
+    A table that was not searched is left out, as in the arcs of the report. Each item is (table,
+    [(side state, points)] most first, points of the table)."""
     found = []
     for pin in description.constrained:
         entries = description.entries(pin)
@@ -212,16 +214,16 @@ def side_state_counts(description, constraints: dict) -> list[tuple[str, list[tu
                         found.append((f"{pin} {kind} {edge}_constraint{condition}", arc.slowest_counts(),
                                       len(arc.points)))
                 if len(arcs) > 1:
-                    counts: dict[str, int] = {}
+                    # The when whose table is greatest at each point, the first on a tie, as the table without when
                     tables = [arc.pushout for _, arc in arcs]
+                    labels = []
                     for row in range(len(tables[0].index_1)):
                         for column in range(len(tables[0].index_2)):
                             values = [table.values[row][column] for table in tables]
                             chosen = max(range(len(values)), key=lambda number: (values[number], -number))
-                            label = f"when {arcs[chosen][0].when}"
-                            counts[label] = counts.get(label, 0) + 1
-                    points = len(tables[0].index_1) * len(tables[0].index_2)
-                    found.append((f"{pin} {kind} {edge}_constraint without when", list(counts.items()), points))
+                            labels.append(f"when {arcs[chosen][0].when}")
+                    found.append((f"{pin} {kind} {edge}_constraint without when", label_counts(labels),
+                                  len(labels)))
     return found
 
 
