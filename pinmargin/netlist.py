@@ -119,6 +119,12 @@ def _parse_file(path: str, mtime: float) -> dict[str, Subckt]:
 _INCLUDE_LINE = re.compile(r"^\s*\.(?:include|inc)\s+(\"[^\"]+\"|'[^']+'|\S+)", re.IGNORECASE | re.MULTILINE)
 
 
+def _include_target(match: re.Match, path: Path) -> Path:
+    """The file that an include line of the netlist at path names, relative to that netlist's folder."""
+    name = Path(match.group(1).strip("\"'"))
+    return name if name.is_absolute() else path.parent / name
+
+
 def read_library(path: Path, depth: int = 0) -> dict[str, Subckt]:
     """Subcircuits of a netlist and of the files it includes, as a wrapper from signoff does."""
     path = Path(path)
@@ -128,9 +134,7 @@ def read_library(path: Path, depth: int = 0) -> dict[str, Subckt]:
         raise NetlistError(f"{path}: includes nest more than 8 deep")
     library = dict(_parse_file(str(path), path.stat().st_mtime))
     for match in _INCLUDE_LINE.finditer(path.read_text()):
-        name = Path(match.group(1).strip("\"'"))
-        included = name if name.is_absolute() else path.parent / name
-        for subckt_name, subckt in read_library(included, depth + 1).items():
+        for subckt_name, subckt in read_library(_include_target(match, path), depth + 1).items():
             library.setdefault(subckt_name, subckt)
     return library
 
@@ -448,12 +452,8 @@ def included_netlist(path: Path) -> Path:
         return path
     lines = [line.strip() for line in path.read_text().splitlines()
              if line.strip() and not line.lstrip().startswith("*")]
-    if len(lines) != 1:
+    match = _INCLUDE_LINE.fullmatch(lines[0]) if len(lines) == 1 else None
+    if match is None:
         return path
-    words = lines[0].split(None, 1)
-    if len(words) != 2 or words[0].lower() not in (".include", ".inc"):
-        return path
-    target = Path(words[1].strip().strip("\"'"))
-    if not target.is_absolute():
-        target = path.parent / target
+    target = _include_target(match, path)
     return target if target.is_file() else path
