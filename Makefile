@@ -13,6 +13,8 @@ SAMPLE_RUN ?= $(MAKE) --no-print-directory ci-sample
 REPORT ?=
 REPORT_OPTION := $(if $(REPORT),--report $(REPORT))
 SIGNOFF_REPORT ?=
+SURROGATE_REPORT ?=
+SURROGATE_REPORT_OPTION := $(if $(SURROGATE_REPORT),--report $(SURROGATE_REPORT))
 SIGNOFF_REPORT_OPTION := $(if $(SIGNOFF_REPORT),--signoff-report $(SIGNOFF_REPORT))
 UNSEEN ?= 0
 # An earlier library report to set make library's decks and times against; copy it out of doc/reports first
@@ -22,7 +24,7 @@ JOBS_OPTION := $(if $(JOBS),--jobs $(JOBS))
 # The source state is recorded once, because the first step of a job rewrites tracked files
 JOB_STATE = PINMARGIN_JOB_STATE="$$($(BIN)/python -c 'from pinmargin.report import source_state; print(source_state())')"
 
-.PHONY: venv study library grids ci-sample test signoff pytest pending
+.PHONY: venv study library grids ci-sample surrogate test signoff pytest pending
 
 venv: $(STAMP)
 
@@ -55,10 +57,16 @@ ci-sample: venv
 	@scripts/timed_step ci-sample $(SHELL) -c '$(BIN)/python -m pinmargin $(JOBS_OPTION) age --cells DFFHQNx1_ASAP7_75t_R && \
 	$(BIN)/python -m pinmargin $(JOBS_OPTION) characterize --sample ci --lib-dir build/lib/ci --unseen $(UNSEEN) $(REPORT_OPTION) $(SIGNOFF_REPORT_OPTION)'
 
-# Tests: the CI sample, signoff whole, then pytest even when signoff failed, then the open items
+# Surrogate of [surrogate] cell and corner on the CI sample's netlists; SURROGATE_REPORT=doc/reports/surrogate.md
+# writes the committed report
+surrogate: venv
+	@scripts/timed_step surrogate $(SHELL) -c '$(BIN)/python -m pinmargin $(JOBS_OPTION) surrogate $(SURROGATE_REPORT_OPTION)'
+
+# Tests: the CI sample and the surrogate, whose decks signoff then reads from the cache, signoff whole, then pytest even when signoff failed, then the open items
 test: venv
 	@status=0; \
 	$(SAMPLE_RUN) || status=1; \
+	$(MAKE) --no-print-directory surrogate || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory pending; \

@@ -4,8 +4,8 @@ Design review
 Each row is a case in which the design failed or could fail, with its severity, the fix and the test
 or run that covers it. R1 to R11 come from the first review of the plan, S1 to S7 from the work on Release 1, T1 to T5
 from the review of the Release 2 plan, U1 to U5 from the review of the remaining cells and the surrogate, and
-V1 and V2 from the work on the falling-edge and x3 flops, X1 to X3 from the work on the scan flop, W7
-from the review of the CI budget, Y1 from the work on it, Y2 to Y5 from the review of the scan
+V1 and V2 from the work on the falling-edge and x3 flops, X1 to X3 from the work on the scan flop, W6
+from the review of the surrogate, W7 from the review of the CI budget, Y1 from the work on it, Y2 to Y5 from the review of the scan
 flop and the CI budget, and Z1 and Z3 from the review of the 50-minute CI plan.
 "Not built yet" means the part comes in a later release and the case stands in ``signoff/pending``.
 
@@ -85,8 +85,10 @@ flop and the CI budget, and Z1 and Z3 from the review of the 50-minute CI plan.
    * - R9
      - The surrogate's all-arc proof is 6144 bisections, too long for CI.
      - high
-     - The CI sample carries the surrogate gate, and the library run gives the all-arc figure.
-     - Not built yet (``plan:surrogate``).
+     - CI runs the surrogate of DFFHQNx1 held at 1 (four tables, 8 unseen points each), and the
+       library run is to give the all-arc figure (``plan:surrogate``).
+     - ``make surrogate`` in ``.ci/run`` and the rows ``dffhqnx1_held1_surrogate_setup`` and
+       ``dffhqnx1_held1_surrogate_hold``; ``doc/reports/surrogate.md``.
    * - R10
      - The flop-latch-flop path check needs a latch that CI does not characterise.
      - high
@@ -222,17 +224,19 @@ flop and the CI budget, and Z1 and Z3 from the review of the 50-minute CI plan.
        supply input, and the supply moves clock-to-QN more than ten years of ageing.
      - high
      - The cell is timed at the corner's supply and temperature, and an ageing state is a mission
-       time and a stress supply that only set the PBTI and NBTI amplitudes. Not built yet
-       (``plan:surrogate``).
-     - The surrogate report's state table, and a test that two states of equal amplitudes give
-       equal tables.
+       time and a stress supply that only set the largest NMOS and PMOS shift. Every device keeps
+       its share of the largest of its kind, and a point scales the held state's aged netlist.
+     - The state table of ``doc/reports/surrogate.md``; ``tests/test_surrogate_states.py`` (two
+       states of equal shifts write the same netlist and the same tables, the shifts by hand).
    * - U3
      - The unseen points judged the Gaussian process rather than the written tables, so a fit error
        of 0.4 ps could pass both rows while the written table missed.
      - medium
      - The written table, interpolated as OpenSTA does, is judged at the unseen points, with the
-       fit's own error beside it. Not built yet (``plan:surrogate``).
-     - The surrogate unseen rows in CI and in the library run.
+       fit's own error beside it.
+     - The rows ``dffhqnx1_held1_surrogate_setup`` and ``dffhqnx1_held1_surrogate_hold`` in CI;
+       the unseen section of ``doc/reports/surrogate.md``. The library run's rows wait for
+       ``plan:surrogate``.
    * - U4
      - The table without ``when`` is the pointwise greatest of conditional tables that cross, and
        bilinear interpolation of the greatest overstates it between points by up to 2.63 ps.
@@ -305,6 +309,18 @@ flop and the CI budget, and Z1 and Z3 from the review of the 50-minute CI plan.
      - ``tests/test_scan_flop.py`` (the side states of each entry, the slowest point in both orders),
        ``signoff run`` on the tt_0p70v_25c library written after the fix, and the library sign-off of
        the ``make library`` run at commit e2c12a8 at the four TT corners.
+   * - W6
+     - The surrogate's guard against a flipped gate-source sign asked that each sample's nominal
+       clock-to-output grow with the shift, but at held 0 a correctly aged DFFHQNx1 has a slightly
+       faster QN fall (54.37 against 54.46 ps fresh at CLK 10 ps and 1 fF, in
+       ``tests/test_surrogate_spice.py``), so good samples would fail.
+     - high
+     - Each sample times both output edges at its clock slew, aged and with no shift, and the sum
+       must grow. The check runs before any bisection, after the stress cross-check.
+     - ``tests/test_surrogate_spice.py`` (the held-0 sample passes with QN fall faster; the
+       flipped sign applied to a copy fails it at held 0); the faults
+       ``flipped_shift_sign_surrogate`` and ``clock_path_dc_surrogate`` on ``pinmargin surrogate``
+       at held 1.
    * - W7
      - The CI budget assumed one machine's 2-core speed. A clean 2-core CI of the three-flop release
        took 913 s on one machine of this kind and 2960 s on another, alone, so the latch, the clock
@@ -372,7 +388,7 @@ flop and the CI budget, and Z1 and Z3 from the review of the 50-minute CI plan.
        corner. Adding the latch and clock gate first would move the surrogate to the library job, so
        a surrogate that misses its bound could land with CI green.
      - high
-     - The surrogate joins CI first, then DHLx1, then ICGx1 if the measured room allows. Each estimate
+     - The surrogate joins CI first (done), then DHLx1, then ICGx1 if the measured room allows. Each estimate
        includes its arcs replay and its cold start. The CI sample's first corner starts its search
        from the committed Liberty of the same corner. A guess only places the first runs, every value
        is still bracketed by a passing and a failing ngspice run, and a written table whose guesses
@@ -380,7 +396,8 @@ flop and the CI budget, and Z1 and Z3 from the review of the 50-minute CI plan.
      - ``tests/test_constraint_warm_start.py`` (a committed value moved by 20 ps, a missing and a
        garbled file), ``tests/test_ci_budget.py`` (the cold start by hand, the order of joining, a
        part just past the plan); ``doc/reports/ci_sample.md`` (the start of each corner);
-       ``doc/reports/ci_budget.md`` from a ``taskset -c 0,1`` run.
+       ``doc/reports/ci_budget.md`` from a ``taskset -c 0,1`` run, with the surrogate step and its
+       bench.
    * - Z3
      - A rule that a cheaper ring bench moves every figure by less than its spread over four wobble
        draws refuses every bench, because the link sweep runs without wobble: its spread is 0, and a

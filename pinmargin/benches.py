@@ -16,6 +16,10 @@ def run_bench(bench: str, setup: Setup, condition: Condition, points: int, sampl
         from .characterize.unseen_bench import unseen_figures
 
         figures = unseen_figures(setup, condition, points, sample_name, cell)
+    elif bench == "surrogate":
+        from .surrogate.command import surrogate_bench
+
+        figures = surrogate_bench(setup, condition.vdd, condition.temp, points)
     elif bench == "paths":
         from .paths.bench import path_figures
 

@@ -145,6 +145,15 @@ def command_library(args) -> int:
                        earlier=Path(args.earlier_report) if args.earlier_report else None)
 
 
+def command_surrogate(args) -> int:
+    from .surrogate.command import surrogate_command
+
+    config = config_module.load(args.config)
+    return surrogate_command(config, args.cell, args.corner, args.unseen, Path(args.build),
+                             _report_path(args, "surrogate.md"), partial(Setup, args),
+                             Path(args.values) if args.values else None)
+
+
 def command_grids(args) -> int:
     from .characterize.grid_growth import grow_grids
 
@@ -289,6 +298,20 @@ def parser() -> argparse.ArgumentParser:
                               "report at the end)")
     library.set_defaults(handler=command_library)
 
+    surrogate = commands.add_parser("surrogate", help="the Gaussian-process surrogate of one cell's setup and hold "
+                                    "over slews and shifts, judged at unseen points", parents=[common])
+    surrogate.add_argument("--cell", default=None, help="cell (default: [surrogate] cell)")
+    surrogate.add_argument("--corner", default=None, help="aged corner whose held state is scaled "
+                           "(default: [surrogate] corner)")
+    surrogate.add_argument("--unseen", type=int, default=None,
+                           help="unseen points a table (default: [surrogate] unseen_points)")
+    surrogate.add_argument("--report", default=None,
+                           help="Markdown report to write (default: BUILD/reports/surrogate.md; "
+                                "make surrogate SURROGATE_REPORT=doc/reports/surrogate.md writes the committed one)")
+    surrogate.add_argument("--values", default=None,
+                           help="also write every bisected plan and unseen point to this CSV file")
+    surrogate.set_defaults(handler=command_surrogate)
+
     grids = commands.add_parser("grids", help="grow the delay grid of each cell and write pinmargin/grids/CELL.toml",
                                 parents=[common])
     grids.add_argument("--cells", nargs="+", default=None, help="cells (default: those of [sample.ci])")
@@ -303,7 +326,7 @@ def parser() -> argparse.ArgumentParser:
     inverter.set_defaults(handler=command_inverter)
 
     bench = commands.add_parser("bench", help="a signoff command bench; reads the SIGNOFF_* variables", parents=[common])
-    bench.add_argument("bench", choices=("ring_pbti", "ring_nbti", "inverter", "constraints_unseen", "paths"),
+    bench.add_argument("bench", choices=("ring_pbti", "ring_nbti", "inverter", "constraints_unseen", "paths", "surrogate"),
                        help="bench to run")
     bench.add_argument("--points", type=int, default=8,
                        help="unseen points a constraint table (default: 8, as in CI; the library run takes 16)")

@@ -19,7 +19,9 @@ NGSPICE_LINE = re.compile(r"ngspice: (\d+) decks simulated, (\d+) read from the 
 DURATION_LINE = re.compile(r"^([\d.]+)s (setup|call|teardown)\s+(\S+)$")
 PYTEST_SUMMARY = re.compile(r"^=*\s*(.*\d+ passed.*) in ([\d.]+)s")
 RUNS_A_POINT = re.compile(r"^runs_per_point = ([\d.eE+-]+)$")
-STEPS = ("ci-sample", "signoff", "pytest")
+STEPS = ("ci-sample", "surrogate", "signoff", "pytest")
+# Steps that an earlier run may predate
+NEW_STEPS = ("surrogate",)
 SAMPLE_RUNS = re.compile(r"simulated (\d+) decks and read (\d+) from the cache, in (\d+) s wall time and (\d+) "
                          r"CPU-seconds of ngspice on (\d+) workers")
 SAMPLE_POINTS = re.compile(r"took ([\d.]+) runs a point over (\d+) points, with the pass-fail boundary searched")
@@ -27,7 +29,6 @@ UNSEEN_ROW = re.compile(r"^\| \S+ \| \S+ \S+ \| [\d.]+ \| .* \| ([\d.]+) \|$")
 WARM_ROW = re.compile(r"^\| \S+ \| \S+ \| warm from \S+ \| ([\d.]+) \|$")
 BUDGET_S = 50 * 60
 CORES = 2
-SURROGATE_BISECTIONS = 4 * (48 + 8)
 
 # CPU-seconds a constraint deck of ngspice on the slowest host of this kind seen (0.62 to 0.66)
 SLOWEST_CPU_A_DECK = 0.64
@@ -73,8 +74,9 @@ class CiLog:
     cpu_a_deck: float | None = None
 
 
-def read_log(path: Path) -> CiLog:
-    """Step times, ngspice totals and the slowest tests from the output of .ci/run."""
+def read_log(path: Path, earlier: bool = False) -> CiLog:
+    """Step times, ngspice totals and the slowest tests from the output of .ci/run. An earlier run may lack the
+    new steps."""
     if not path.is_file():
         raise BudgetError(f"{path}: no CI log")
     lines = path.read_text(errors="replace").splitlines()
@@ -119,7 +121,7 @@ def read_log(path: Path) -> CiLog:
 
     missing = [name for name, value in (("commit", commit), ("cores", cores), ("python venv step", venv_s),
                                         ("CI total", total_s), ("pytest summary", summary)) if value is None]
-    missing += [f"step {name}" for name in STEPS if name not in steps]
+    missing += [f"step {name}" for name in STEPS if name not in steps and not (earlier and name in NEW_STEPS)]
     if not durations:
         missing.append("slowest durations")
     if missing:
@@ -162,7 +164,7 @@ def read_report(path: Path) -> CiLog:
                 steps[cells["step"]] = Step(cells["step"], wall_s, float(cells["CPU-s"]), 0)
         except (KeyError, ValueError) as error:
             raise BudgetError(f"{path}: unreadable step row {line!r} ({error})") from None
-    missing = [name for name in STEPS if name not in steps]
+    missing = [name for name in STEPS if name not in steps and name not in NEW_STEPS]
     missing += [name for name, value in (("python venv", venv_s), ("CI total", total_s)) if value is None]
     if missing:
         raise BudgetError(f"{path}: the earlier report's steps table lacks {', '.join(missing)}")
@@ -179,24 +181,53 @@ class Bench:
     runs_a_point: float | None = None
 
 
+@dataclass
+class Fault:
+    name: str
+    bench: str
+    ngspice: Ngspice | None
+    command: bool = False
+
+
+def read_total(log: Path) -> Ngspice | None:
+    """The sum of a command log's ngspice lines, or None when it printed none."""
+    matches = [match for line in log.read_text(errors="replace").splitlines()
+               if (match := NGSPICE_LINE.search(line))]
+    if not matches:
+        return None
+    total = Ngspice()
+    for match in matches:
+        total.add(match)
+    return total
+
+
 def read_benches(folder: Path) -> list[Bench]:
     """The ngspice total of every command bench run under a signoff output folder."""
     benches = []
     for log in sorted(folder.glob("spec/*/*/command.log")):
-        matches = [match for line in log.read_text(errors="replace").splitlines()
-                   if (match := NGSPICE_LINE.search(line))]
-        if not matches:
+        total = read_total(log)
+        if total is None:
             raise BudgetError(f"{log}: the bench printed no ngspice total")
-        total = Ngspice()
-        for match in matches:
-            total.add(match)
         runs = [float(match.group(1)) for line in log.read_text(errors="replace").splitlines()
                 if (match := RUNS_A_POINT.match(line.strip()))]
         benches.append(Bench(log.parent.parent.name, log.parent.name, total, runs[-1] if runs else None))
     return benches
 
 
-def read_signoff(folder: Path) -> tuple[dict, list[Bench], dict[str, list[Bench]]]:
+def read_faults(folder: Path) -> list[Fault]:
+    """The benches that each fault ran again, and the commands that command faults ran."""
+    faults = []
+    for fault in sorted(path for path in folder.glob("faults/*") if path.is_dir()):
+        if (fault / "run").is_dir():
+            faults += [Fault(fault.name, bench.name, bench.ngspice) for bench in read_benches(fault / "run")]
+
+        # Keep a command fault that ended before its first deck, with blank cells
+        elif (fault / "command.log").is_file():
+            faults.append(Fault(fault.name, "command", read_total(fault / "command.log"), command=True))
+    return faults
+
+
+def read_signoff(folder: Path) -> tuple[dict, list[Bench], list[Fault]]:
     report = folder / "report.json"
     if not report.is_file():
         raise BudgetError(f"{report}: no signoff report")
@@ -209,8 +240,7 @@ def read_signoff(folder: Path) -> tuple[dict, list[Bench], dict[str, list[Bench]
     benches = read_benches(folder)
     if not benches:
         raise BudgetError(f"{folder}: no bench logs under spec/")
-    faults = {run.parent.name: read_benches(run) for run in sorted(folder.glob("faults/*/run"))}
-    return checks, benches, faults
+    return checks, benches, read_faults(folder)
 
 
 @dataclass
@@ -250,15 +280,18 @@ def read_sample(path: Path) -> SampleCost:
                       sum(warm) / len(warm) if warm else float("nan"))
 
 
+def bench_runs_a_point(benches: list[Bench], name: str) -> float:
+    """The mean runs a point that the benches of one name printed, or NaN when none did."""
+    rates = [bench.runs_a_point for bench in benches if bench.name == name and bench.runs_a_point is not None]
+    return sum(rates) / len(rates) if rates else float("nan")
+
+
 def unseen_runs_a_point(sample: SampleCost, benches: list[Bench]) -> tuple[float, str]:
     """Runs a point of the unseen searches, from the sample report or else the unseen benches, and its source."""
     if not math.isnan(sample.unseen_runs_a_point):
         return sample.unseen_runs_a_point, "the CI sample report's unseen points"
-    rates = [bench.runs_a_point for bench in benches if bench.name == "constraints_unseen"
-             and bench.runs_a_point is not None]
-    if rates:
-        return sum(rates) / len(rates), "the unseen benches"
-    return float("nan"), ""
+    rate = bench_runs_a_point(benches, "constraints_unseen")
+    return (float("nan"), "") if math.isnan(rate) else (rate, "the unseen benches")
 
 
 @dataclass(frozen=True)
@@ -282,20 +315,10 @@ def additions(sample: SampleCost, log: CiLog, checks: dict, benches: list[Bench]
     warm_source = "the whole sample" if math.isnan(sample.warm_runs_a_point) else "the sample's warm corners"
     cold_s = max(0.0, cold.runs_a_point - warm_runs) * sample.points / 2 * sample.cpu_a_deck / CORES
     cell_s = step.wall_s / 2 + unseen_s + arcs_s + cold_s
-
-    # Take the CI sample's rate where no unseen points were judged
-    unseen_runs, source = unseen_runs_a_point(sample, benches)
-    unseen_rate = not math.isnan(unseen_runs)
-    pushout_runs = unseen_runs if unseen_rate else sample.runs_a_point
-    rate = f"the rate of {source}" if unseen_rate else "the CI sample's rate, for want of unseen points"
-    surrogate_s = SURROGATE_BISECTIONS * pushout_runs * sample.cpu_a_deck / CORES
     basis = (f"half the CI sample step, one constraints_unseen bench ({unseen_s:.0f} s), half the arcs check "
              f"({arcs_s:.0f} s) and a cold start ({cold_s:.0f} s: {cold.runs_a_point:.1f} runs a point from "
              f"{cold.source} against {warm_runs:.1f} at {warm_source}), DFFHQNx1 at one corner")
     return [
-        ("surrogate of DFFHQNx1 held at 1, four tables", surrogate_s,
-         f"{SURROGATE_BISECTIONS} bisections at {pushout_runs:.1f} runs ({rate}) "
-         f"and {sample.cpu_a_deck:.2f} CPU-s a deck on {CORES} cores"),
         ("DHLx1 at tt_0p70v_125c_10y_held1, four tables", cell_s, basis),
         ("ICGx1 at tt_0p70v_125c_10y_held1, four ENA tables", cell_s, basis),
     ]
@@ -313,6 +336,21 @@ def cpu_model() -> str:
 
 def ngspice_cells(ngspice: Ngspice) -> str:
     return f"{ngspice.decks} | {ngspice.cpu_s:.0f}"
+
+
+def fault_row(fault: Fault) -> str:
+    if fault.ngspice is None:
+        return f"| {fault.name} | {fault.bench} | | | |"
+    wall_s = fault.ngspice.wall_s
+    wall = "" if fault.command and wall_s is None else f"{wall_s or 0:.0f}"
+    return f"| {fault.name} | {fault.bench} | {wall} | {ngspice_cells(fault.ngspice)} |"
+
+
+def surrogate_paragraph(step: Step, benches: list[Bench]) -> str:
+    runs = bench_runs_a_point(benches, "surrogate")
+    rate = "" if math.isnan(runs) else f", and the surrogate bench of signoff took {runs:.1f} runs a point"
+    return (f"The surrogate step simulated {step.ngspice.decks} decks in {step.ngspice.cpu_s:.0f} CPU-seconds of "
+            f"ngspice{rate}.\n\n")
 
 
 def budget_section(log: CiLog, planned: list[tuple[str, float, str]], scale: float) -> str:
@@ -342,14 +380,20 @@ def before_section(log: CiLog, before: CiLog | None, before_conditions: str, sca
         return ""
     before_scale = None if before.cpu_a_deck is None else SLOWEST_CPU_A_DECK / before.cpu_a_deck
 
-    def row(name: str, earlier: int, now: int, earlier_cpu: str = "", now_cpu: str = "") -> str:
-        scaled = ["", ""] if before_scale is None else [f"{earlier * before_scale:.0f}", f"{now * scale:.0f}"]
-        return f"| {name} | {earlier} | {now} | {scaled[0]} | {scaled[1]} | {earlier_cpu} | {now_cpu} |"
+    # Leave a step's earlier cells blank where the earlier run predates it
+    def row(name: str, earlier: int | None, now: int, earlier_cpu: str = "", now_cpu: str = "") -> str:
+        scaled = ["", ""] if before_scale is None else [
+            "" if earlier is None else f"{earlier * before_scale:.0f}", f"{now * scale:.0f}"]
+        wall = "" if earlier is None else earlier
+        return f"| {name} | {wall} | {now} | {scaled[0]} | {scaled[1]} | {earlier_cpu} | {now_cpu} |"
 
     rows = [row("python venv", before.venv_s, log.venv_s)]
     for name in STEPS:
-        earlier, now = before.steps[name], log.steps[name]
-        rows.append(row(name, earlier.wall_s, now.wall_s, f"{earlier.cpu_s:.0f}", f"{now.cpu_s:.0f}"))
+        earlier, now = before.steps.get(name), log.steps[name]
+        if earlier is None:
+            rows.append(row(name, None, now.wall_s, "", f"{now.cpu_s:.0f}"))
+        else:
+            rows.append(row(name, earlier.wall_s, now.wall_s, f"{earlier.cpu_s:.0f}", f"{now.cpu_s:.0f}"))
     rows.append(row("CI total", before.total_s, log.total_s))
     deck = ("" if before.cpu_a_deck is None else
             f" Its CI sample ran {before.cpu_a_deck:.2f} CPU-seconds a deck, which scales its times by {before_scale:.2f}.")
@@ -360,13 +404,13 @@ def before_section(log: CiLog, before: CiLog | None, before_conditions: str, sca
             "|---|---|---|---|---|---|---|\n" + "\n".join(rows) + "\n\n")
 
 
-def write_report(log: CiLog, checks: dict, benches: list[Bench], faults: dict[str, list[Bench]], log_name: str,
+def write_report(log: CiLog, checks: dict, benches: list[Bench], faults: list[Fault], log_name: str,
                  machine: str, sample: SampleCost, conditions: str, cold: Cold, before: CiLog | None = None,
                  before_conditions: str = "") -> str:
     # Count the benches' and faults' runs in the signoff step, because they print into their own logs
-    for bench in benches + [bench for fault in faults.values() for bench in fault]:
-        log.steps["signoff"].ngspice.decks += bench.ngspice.decks
-        log.steps["signoff"].ngspice.cpu_s += bench.ngspice.cpu_s
+    for ngspice in [bench.ngspice for bench in benches] + [fault.ngspice for fault in faults if fault.ngspice]:
+        log.steps["signoff"].ngspice.decks += ngspice.decks
+        log.steps["signoff"].ngspice.cpu_s += ngspice.cpu_s
     scale = sample.scale
     rows = [f"| python venv | {log.venv_s} | {log.venv_s * scale:.0f} | | | |"]
     for name in STEPS:
@@ -377,8 +421,7 @@ def write_report(log: CiLog, checks: dict, benches: list[Bench], faults: dict[st
     check_rows = [f"| {name} | {status} | {seconds:.0f} | {items} |" for name, (status, seconds, items) in checks.items()]
     bench_rows = [f"| {bench.name} | {bench.corner} | {bench.ngspice.wall_s or 0:.0f} | {ngspice_cells(bench.ngspice)} |"
                   for bench in benches]
-    fault_rows = [f"| {fault} | {bench.name} | {bench.ngspice.wall_s or 0:.0f} | {ngspice_cells(bench.ngspice)} |"
-                  for fault, fault_benches in faults.items() for bench in fault_benches]
+    fault_rows = [fault_row(fault) for fault in faults]
     slowest = sorted(log.durations, reverse=True)[:20]
     unseen_runs, unseen_source = unseen_runs_a_point(sample, benches)
     test_rows = [f"| {test} | {phase} | {seconds:.1f} |" for seconds, phase, test in slowest]
@@ -397,6 +440,7 @@ def write_report(log: CiLog, checks: dict, benches: list[Bench], faults: dict[st
         "only.\n\n"
         "| step | wall s | scaled s | CPU-s | ngspice decks | ngspice CPU-s |\n|---|---|---|---|---|---|\n"
         + "\n".join(rows) + "\n\n"
+        + surrogate_paragraph(log.steps["surrogate"], benches) +
         f"pytest: {log.pytest_summary}.\n\n"
         + before_section(log, before, before_conditions, scale) +
         "## Signoff checks\n\n"
@@ -406,15 +450,17 @@ def write_report(log: CiLog, checks: dict, benches: list[Bench], faults: dict[st
         "Each command bench of the spec check, at each signoff condition. Wall time is the bench command's own.\n\n"
         "| bench | condition | wall s | ngspice decks | ngspice CPU-s |\n|---|---|---|---|---|\n"
         + "\n".join(bench_rows) + "\n\n"
-        "The fault check runs a bench again on a patched copy:\n\n"
+        "The fault check runs a bench or a command again on a patched copy, and a command fault shows `command` as "
+        "its bench. A command fault whose log has no ngspice total stopped before its first deck, and its cells are "
+        "left blank.\n\n"
         "| fault | bench | wall s | ngspice decks | ngspice CPU-s |\n|---|---|---|---|---|\n"
         + ("\n".join(fault_rows) if fault_rows else "| none | | | | |") + "\n\n"
         "## Budget for what comes\n\n"
         f"The CI sample took {sample.runs_a_point:.1f} runs a point over {sample.points} points"
         + ("" if math.isnan(unseen_runs) else f", and {unseen_source} {unseen_runs:.1f} runs a point")
         + f", at {sample.cpu_a_deck:.2f} CPU-seconds a deck. Each new cell is taken to cost what DFFHQNx1 costs at one "
-        "corner, until its own search is measured. The surrogate joins CI first, then DHLx1, then ICGx1 if the "
-        "room allows.\n\n"
+        "corner, until its own search is measured. The surrogate is measured in its own step, and DHLx1 joins "
+        "CI next, then ICGx1 if the room allows.\n\n"
         + budget_section(log, additions(sample, log, checks, benches, cold), scale) + "\n"
         "## Slowest tests\n\n"
         "| test | phase | s |\n|---|---|---|\n" + "\n".join(test_rows) + "\n"
@@ -450,9 +496,14 @@ def main() -> int:
         print("ci budget: --before needs --before-conditions", file=sys.stderr)
         return 1
     try:
+        print(f"ci budget: reading {args.log}")
         log = read_log(args.log)
-        before = (read_log(args.before) if args.before is not None else
+        earlier = args.before or args.before_report
+        if earlier is not None:
+            print(f"ci budget: reading the earlier run from {earlier}")
+        before = (read_log(args.before, earlier=True) if args.before is not None else
                   read_report(args.before_report) if args.before_report is not None else None)
+        print(f"ci budget: reading {args.signoff} and {args.sample_report}")
         checks, benches, faults = read_signoff(args.signoff)
         sample = read_sample(args.sample_report)
     except BudgetError as error:

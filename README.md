@@ -32,7 +32,7 @@ on their first run.
 |---|---|
 | `make study` | The main job on the embedded default `config/asap7.toml`: the planted ring series at 0.7, 0.8, 0.9 and 1.0 V and 125 C, the calibration `calibration/asap7_tt_125c.toml`, the inverter check and the report `doc/reports/ring_study.md` (plots in `build/reports/`), then the stress classes of the six cells, their netlists in `build/netlists/` and the report `doc/reports/stress_classification.md`. |
 | `make library` | The main job for the timing models: ages the cells of `[sample.library]` from the committed calibration, characterises them at tt_0p70v_25c, tt_0p70v_125c, tt_0p70v_125c_10y_held0 and tt_0p70v_125c_10y_held1 into `build/lib/pinmargin_asap7_{corner}.lib`, judges every table at 16 unseen points, writes `doc/reports/library.md` and ends with `signoff run signoff/pinmargin_library.toml`, whose verdict goes into the report. CI does not run it. |
-| `make test` | Builds the CI sample (`make ci-sample`), runs `signoff run signoff/pinmargin.toml` and then pytest even when an earlier step failed, and prints `signoff/pending`. It fails when any step failed. |
+| `make test` | Builds the CI sample (`make ci-sample`) and the surrogate of DFFHQNx1 held at 1 (`make surrogate`), runs `signoff run signoff/pinmargin.toml` and then pytest even when an earlier step failed, and prints `signoff/pending`. It fails when any step failed. |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`.
@@ -493,6 +493,53 @@ launch flop's clock-to-QN simulated alone at the D pin's capacitance (`tests/tes
 so the D pin, whose Liberty capacitance is the charge over the full swing, loads the launch QN less
 at its 50% point.
 
+## Surrogate
+
+Direct search of a setup or hold table at every ageing state costs a full table of bisections per
+state. The surrogate instead predicts each constraint table of one cell and held state over four
+inputs: data slew, clock slew, the largest NMOS shift and the largest PMOS shift. An ageing state is a
+mission time and a stress supply, and it only sets those two shifts. The cell is always timed at its
+corner's own supply and temperature (0.70 V and 125 C), because the supply moves clock-to-QN by more
+than ten years of ageing. Every device keeps its share of the largest shift of its kind, from the held
+state's stress class (DC whole, AC half, unstressed none) and its overdrive, so a point with given
+shifts scales the NMOS and PMOS gate sources of the held state's aged netlist.
+
+`make surrogate` runs `python -m pinmargin surrogate` on `[surrogate]` of `config/asap7.toml`
+(DFFHQNx1_ASAP7_75t_R at tt_0p70v_125c_10y_held1). It runs in this order:
+
+1. The stress classes of the held state are simulated again and must pass the structural
+   cross-check. The held netlist must carry the shifts that those classes give at its own state
+   (10 years at 0.70 V).
+2. The box spans each table's slew index (log scale) and each shift from 0 to `box_factor` (1.2)
+   times the largest of the 12 states: 1, 5, 10 and 15 years at 0.63, 0.70 and 0.77 V.
+3. Each table takes the box's 16 corners and 32 points of a scrambled Sobol sequence (`plan_seed`), 48
+   points, and 8 unseen points from a second stream (`unseen_seed`) whose slews lie off the grid.
+4. Every point times the nominal clock-to-QN of both output edges at its clock slew, aged and with no
+   shift. The sum of both edges must grow at every shifted point; otherwise the command prints
+   `ageing check failed` and stops. One edge alone may get faster with correct ageing.
+5. Every point is bisected under the pushout criterion, starting from the committed Liberty's table.
+6. Each table gets a Gaussian process (scikit-learn `GaussianProcessRegressor`, anisotropic Matern
+   kernel with white noise, `random_state` and `restarts` fixed) on the log slews and the shifts. The
+   white noise is held at the spread of a value in the bisection's last 0.1 ps bracket, and a free
+   hyperparameter at its bound fails the fit, as do fewer points than the plan or a point without a
+   value.
+7. At each unseen point the surrogate fills the table's committed grid at the point's shifts, and
+   that written table, interpolated as OpenSTA does, is compared with the bisection. The ratio is
+   |table - bisection| over the larger of 5% and 2 ps, and the fit's own ratio is given beside it.
+
+The netlist of each point is handed to ngspice beside the deck under a name made of its shifts, so
+the cache key holds its text and not a path. A copy of the project in another folder, such as
+signoff's fault copies, reads the same results from its cache.
+
+`make surrogate SURROGATE_REPORT=doc/reports/surrogate.md` writes the committed report: the states and
+their shifts with the greatest value of each written table, the plan, the bisections against a direct
+search of the same tables over the 12 states, the fit, every unseen point, a histogram of the ratios
+for setup and hold (the plot goes to `build/reports`) with every miss, and the ageing check. In CI
+the signoff bench `surrogate` runs the same command at tt_0p70v_125c_10y_held1 (its decks come from
+the cache of `make surrogate`), and the rows `dffhqnx1_held1_surrogate_setup` and
+`dffhqnx1_held1_surrogate_hold` bound the worst written ratio of each at 1. The surrogate across the
+library, with one Liberty file a state, stands in `signoff/pending` as `plan:surrogate`.
+
 ## Inverter check
 
 INVx1 is swept in DC at 0.5 mV steps, fresh and with a 50 mV PMOS shift. The maximum-gain point is
@@ -504,7 +551,7 @@ at the fresh switching point with the output held at VDD/2.
 
 `signoff/pinmargin.toml` includes the locked specification `signoff/pinmargin.limits.toml`, gives
 each CI corner its Liberty file and DFFHQNx1 its corner netlist (`[[cell]] netlist`), and defines the
-command benches `ring_pbti`, `ring_nbti`, `inverter`, `constraints_unseen` and `paths`, which run
+command benches `ring_pbti`, `ring_nbti`, `inverter`, `constraints_unseen`, `paths` and `surrogate`, which run
 `python -m pinmargin bench NAME` on the netlist that signoff hands over. The locked rows include two
 that bound the fitted shift at the last stress time to within 10% of the planted one, because the n
 rows cannot see the size of the shift. On the Liberty, signoff checks that OpenSTA and Yosys read it,
@@ -512,8 +559,9 @@ replays every delay and slew table in ngspice at a grid point and between points
 pin capacitance and leakage within a factor of 1.35, simulates the logic of QN against the written
 function, and bounds the median error against the kit's tables at tt_0p70v_25c at 25%. The fault `tests/faults/swapped_subtraction.patch` must fail the n rows,
 and `tests/faults/flipped_shift_sign.patch`, which makes every aged device stronger, must fail the
-inverter row and the PBTI link row. `tests/faults/clock_path_dc.patch`, which gives the clock path the
-DC shift, must make `pinmargin check-stress` fail.
+inverter row and the PBTI link row, and make `pinmargin surrogate` fail its ageing check.
+`tests/faults/clock_path_dc.patch`, which gives the clock path the DC shift, must make
+`pinmargin check-stress` and `pinmargin surrogate` fail the structural cross-check.
 
 | document | contents |
 |---|---|
@@ -523,6 +571,7 @@ DC shift, must make `pinmargin check-stress` fail.
 | `doc/reports/library.md` | the last `make library` run: every arc at every TT corner, its runs and times, and the library sign-off verdict |
 | `doc/reports/ci_sample.md` | the CI sample's tables beside the kit's, the grid, pin capacitance, leakage and the ageing ratios |
 | `lib/ci/*.lib` | the CI sample's Liberty |
+| `doc/reports/surrogate.md` | the surrogate of DFFHQNx1 held at 1: states, plan, bisections against direct search, fit, unseen points and histogram |
 | `doc/reports/ci_budget.md` | wall time, CPU-seconds and decks of each CI step, signoff check and bench on 2 cores, the slowest tests, and the budget for the parts to come |
 | `doc/reports/ring_window.md` | the ring benches' figures over four wobble draws, and the cheaper windows, step and strides judged by their spread |
 | `doc/reports/ring_series.md` | the ring benches' figures over strides of the series, judged by the same spread |
