@@ -10,6 +10,7 @@ SIGNOFF_RUN ?= signoff run signoff/pinmargin.toml
 PYTEST_WORKERS ?= $(shell nproc)
 PYTEST_RUN ?= $(BIN)/python -m pytest -q -p no:cacheprovider -n $(PYTEST_WORKERS) --dist loadfile --durations=20 tests
 SAMPLE_RUN ?= $(MAKE) --no-print-directory ci-sample
+SURROGATE_RUN ?= $(MAKE) --no-print-directory surrogate
 REPORT ?=
 REPORT_OPTION := $(if $(REPORT),--report $(REPORT))
 SIGNOFF_REPORT ?=
@@ -66,11 +67,11 @@ surrogate: venv
 test: venv
 	@status=0; \
 	$(SAMPLE_RUN) || status=1; \
-	$(MAKE) --no-print-directory surrogate || status=1; \
+	$(SURROGATE_RUN) || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory pending; \
-	if [ $$status -ne 0 ]; then echo "make test: the CI sample, signoff or pytest failed"; fi; \
+	if [ $$status -ne 0 ]; then echo "make test: the CI sample, the surrogate, signoff or pytest failed"; fi; \
 	exit $$status
 
 signoff: venv

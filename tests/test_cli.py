@@ -75,7 +75,7 @@ def test_default_jobs_follow_cpu_affinity():
 
 @pytest.mark.parametrize("signoff_run, pytest_run", [("false", "true"), ("true", "false"), ("false", "false")])
 def test_make_test_runs_pytest_after_a_failed_signoff(signoff_run, pytest_run):
-    result = subprocess.run(["make", "--no-print-directory", "test", "SAMPLE_RUN=true", f"SIGNOFF_RUN={signoff_run}",
+    result = subprocess.run(["make", "--no-print-directory", "test", "SAMPLE_RUN=true", "SURROGATE_RUN=true", f"SIGNOFF_RUN={signoff_run}",
                              f"PYTEST_RUN=echo pytest step reached; {pytest_run}"],
                             cwd=ROOT, capture_output=True, text=True)
     print(result.stdout)
@@ -85,18 +85,35 @@ def test_make_test_runs_pytest_after_a_failed_signoff(signoff_run, pytest_run):
 
 
 def test_make_test_passes_when_both_pass():
-    result = subprocess.run(["make", "--no-print-directory", "test", "SAMPLE_RUN=true", "SIGNOFF_RUN=true",
+    result = subprocess.run(["make", "--no-print-directory", "test", "SAMPLE_RUN=true", "SURROGATE_RUN=true", "SIGNOFF_RUN=true",
                              "PYTEST_RUN=true"],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0
 
 
 def test_make_test_runs_signoff_and_pytest_after_a_failed_sample():
-    result = subprocess.run(["make", "--no-print-directory", "test", "SAMPLE_RUN=false",
+    result = subprocess.run(["make", "--no-print-directory", "test", "SAMPLE_RUN=false", "SURROGATE_RUN=true",
                              "SIGNOFF_RUN=echo signoff step reached", "PYTEST_RUN=echo pytest step reached"],
                             cwd=ROOT, capture_output=True, text=True)
     assert "signoff step reached" in result.stdout and "pytest step reached" in result.stdout
     assert result.returncode != 0
+
+
+def test_make_test_runs_signoff_and_pytest_after_a_failed_surrogate():
+    result = subprocess.run(["make", "--no-print-directory", "test", "SAMPLE_RUN=true", "SURROGATE_RUN=false",
+                             "SIGNOFF_RUN=echo signoff step reached", "PYTEST_RUN=echo pytest step reached"],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout)
+    assert "signoff step reached" in result.stdout and "pytest step reached" in result.stdout
+    assert result.returncode != 0
+
+
+def test_make_surrogate_passes_jobs_and_report():
+    result = subprocess.run(["make", "-n", "surrogate", "JOBS=4", "SURROGATE_REPORT=doc/reports/surrogate.md"],
+                            cwd=ROOT, capture_output=True, text=True)
+    commands = [line for line in result.stdout.splitlines() if "-m pinmargin" in line]
+    print(commands)
+    assert len(commands) == 1 and "--jobs 4 surrogate --report doc/reports/surrogate.md" in commands[0]
 
 
 def test_make_study_passes_jobs():
