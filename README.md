@@ -42,8 +42,9 @@ Measured run times, the latest of each kind:
 | run | machine | time |
 |---|---|---|
 | `make library JOBS=8 EARLIER_REPORT=tests/cases/library/library_at_e2c12a8.md` at commit 839d365, the four cells at the four TT corners, empty cache, alone | 8 cores, 8 ngspice workers | about 88.5 min (17:28 to 18:57 UTC): characterisation and unseen points 5096 s (46299 decks, 33857 CPU-s of ngspice), library sign-off 196 s, SIGNOFF PASS with every unseen row met; against the run at commit e2c12a8 (beside other runs): 57% of its 80578 decks, 55% of its 61494 CPU-s, 5096 s against 11640 s and 196 s against 3467 s of sign-off; `doc/reports/library.md` |
-| `taskset -c 0,1 bash .ci/run` at commit b9514f9, clean clone, empty HOME, alone | 2 cores, a host whose CI sample ran 0.51 CPU-s a deck | 1367 s, 1728 s scaled to 0.64 CPU-s a deck: venv 65 s, CI sample 477 s (1659 decks), signoff 399 s (SIGNOFF PASS), pytest 426 s (1394 passed, 1 xfailed); `doc/reports/ci_budget.md` |
-| `bash .ci/run` at commit 9669d5d, clean clone, empty HOME, `CI=true` | 8 cores | 517 s in all: SIGNOFF PASS 9 of 9, pytest 1398 passed, 1 xfailed |
+| `taskset -c 0,1 bash .ci/run` at commit 637090e, clean clone, empty HOME, alone | 2 cores, a host whose CI sample ran 0.48 CPU-s a deck | 1942 s, 2587 s scaled to 0.64 CPU-s a deck: venv 65 s, CI sample 451 s (1659 decks), surrogate 524 s (2059 decks), signoff 462 s (SIGNOFF PASS), pytest 440 s (1735 passed, 1 xfailed); `doc/reports/ci_budget.md` |
+| `bash .ci/run` at commit d5a2961, clean clone, empty HOME, `CI=true` | 8 cores | 701 s in all: CI sample 198 s, surrogate 161 s, signoff 138 s (SIGNOFF PASS 9 of 9), pytest 139 s (1733 passed, 1 xfailed) |
+| `surrogate --values tests/cases/surrogate/dffhqnx1_held1_ci.csv` at commit e119987, empty cache | 8 cores, 8 ngspice workers | 151 s, 2059 decks, 1025 CPU-s of ngspice, 8.4 runs a point; `doc/reports/surrogate.md` |
 | `characterize --sample ci --jobs 8 --unseen 8` at commit 65c5996 | 8 cores, 8 ngspice workers | 216 s, 2073 decks, 1132 CPU-s of ngspice: 6.7 runs a point at tt_0p70v_25c from the committed Liberty, 8.2 at tt_0p70v_125c_10y_held1 following it; `doc/reports/ci_sample.md` |
 | `make study JOBS=6` at commit a444db99afff, empty cache | 8 cores, 6 ngspice workers | ring study 620 s (499 decks), then `age` about 8 min |
 
@@ -597,15 +598,16 @@ clean 2-core run and that clone's signoff folder and CI sample report,
         --output doc/reports/ci_budget.md
 
 writes `doc/reports/ci_budget.md` with every step's wall time beside its scaled time, and estimates
-what the surrogate, DHLx1 and ICGx1 will add from the measured costs, each cell with half the arcs
-check (its own arcs replayed) and a cold start at the given runs a point. The parts join in that
-order while the scaled CI stays within 50 minutes. With `--before` (the output of an earlier 2-core
+what DHLx1 and ICGx1 will add from the measured costs, each cell with half the arcs check (its own
+arcs replayed) and a cold start at the given runs a point. The surrogate has its own measured step.
+The parts join in that order while the scaled CI stays within 50 minutes. With `--before` (the output of an earlier 2-core
 run) or `--before-report` (an earlier budget report) and `--before-conditions`, it sets each step
 against that run, both scaled.
 
-The committed report comes from a clean clone at commit b9514f9 on 2 cores, beside two short test runs (about 10 s of one core), on a host whose CI
-sample ran 0.51 CPU-seconds a deck: 1367 s, 1728 s scaled, against 2438 s (2364 s scaled) at commit
-c745430. The ring benches went from 1098 to 184 ngspice CPU-seconds, the CI sample step from 1396 to
-889 CPU-seconds and pytest from 1261 to 838. With the surrogate and DHLx1 the estimate is 2725 s
-scaled, and ICGx1 (626 s) would take it past 50 minutes, which stands in `signoff/pending` as
-`plan:ci_budget`. Signoff's own simulations (the arcs check) count in the step's CPU-seconds only.
+The committed report comes from a clean clone at commit 637090e on 2 cores, alone, on a host whose CI
+sample ran 0.48 CPU-seconds a deck: 1942 s, 2587 s scaled, against 1367 s (1715 s scaled) at commit
+b9514f9 before the surrogate. The surrogate step took 524 s (698 s scaled, 2059 decks), and its
+signoff bench read every deck from that step's cache. DHLx1 is estimated at 656 s scaled, which would
+take CI to 3243 s, past 50 minutes, so neither DHLx1 nor ICGx1 fits yet; this stands in
+`signoff/pending` as `plan:ci_budget`. Signoff's own simulations (the arcs check) count in the step's
+CPU-seconds only.
