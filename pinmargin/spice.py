@@ -85,7 +85,7 @@ class Simulator:
 _INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)", re.IGNORECASE | re.MULTILINE)
 
 
-def _included(text: str) -> list[str]:
+def included_files(text: str) -> list[str]:
     return [match.group(1).strip("\"'") for match in _INCLUDE.finditer(text)]
 
 
@@ -123,7 +123,7 @@ def deck_key(deck: Deck, simulator: Simulator) -> str:
     digest = hashlib.sha256()
     digest.update(deck.text.encode())
     local = dict(deck.files)
-    pending = [(name, None) for name in _included(deck.text)]
+    pending = [(name, None) for name in included_files(deck.text)]
     seen: set[str] = set()
     while pending:
         name, parent = pending.pop(0)
@@ -132,7 +132,7 @@ def deck_key(deck: Deck, simulator: Simulator) -> str:
                 continue
             seen.add(name)
             digest.update(f"\0file {name}\0".encode() + local[name].encode())
-            pending.extend((child, None) for child in _included(local[name]))
+            pending.extend((child, None) for child in included_files(local[name]))
             continue
         path = Path(name) if os.path.isabs(name) else (parent or Path.cwd()) / name
         key = str(path)
@@ -143,7 +143,7 @@ def deck_key(deck: Deck, simulator: Simulator) -> str:
             raise SpiceError(f"deck {deck.name} includes {name}, which does not exist")
         hexdigest, content = include_digest(path)
         digest.update(f"\0include {key}\0{hexdigest}".encode())
-        pending.extend((child, path.parent) for child in _included(content))
+        pending.extend((child, path.parent) for child in included_files(content))
     for name, content in deck.files:
         if name not in seen:
             digest.update(f"\0file {name}\0".encode() + content.encode())

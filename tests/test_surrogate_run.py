@@ -102,7 +102,7 @@ def test_override_skips_a_broken_unseen_key(config):
 
 
 @pytest.mark.parametrize("key", ["cell", "corner", "years", "stress_vdds", "box_factor", "plan_points", "plan_seed",
-                                 "unseen_seed", "unseen_points", "random_state", "restarts"])
+                                 "unseen_seed", "unseen_points", "random_state", "restarts", "committed_lib_dir"])
 def test_missing_key_fails(config, key):
     broken = copy.deepcopy(config)
     del broken["surrogate"][key]
@@ -127,6 +127,14 @@ def test_plan_points_past_the_corners(config):
     assert surrogate_settings(section(config, plan_points=17)).plan_points == 17
     with pytest.raises(config_module.ConfigError, match="plan_points must be a whole number of at least 17, not 16"):
         surrogate_settings(section(config, plan_points=16))
+
+
+@pytest.mark.parametrize("bad", ["", 3, None])
+def test_garbled_committed_lib_dir_fails(config, bad):
+    print(f"expecting committed_lib_dir = {bad!r} to fail")
+
+    with pytest.raises(config_module.ConfigError, match="committed_lib_dir must name a folder"):
+        surrogate_settings(section(config, committed_lib_dir=bad))
 
 
 @pytest.mark.parametrize("key, bad", [

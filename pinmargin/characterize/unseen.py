@@ -21,21 +21,25 @@ class UnseenError(ValueError):
     pass
 
 
-def _whole(value, name: str) -> int:
+def whole_number(value, name: str, error: type[Exception] = UnseenError, least: int | None = None) -> int:
+    """A whole number (not a bool), at least least where given; error is raised otherwise."""
     if not isinstance(value, Integral) or isinstance(value, bool):
-        raise UnseenError(f"{name} = {value!r} must be a whole number")
+        raise error(f"{name} = {value!r} must be a whole number")
+    if least is not None and value < least:
+        raise error(f"{name} = {value} must be {least} or more")
     return int(value)
 
 
-def _check_axis(axis, name: str) -> None:
+def check_axis(axis, name: str, error: type[Exception] = UnseenError) -> None:
+    """A transition index: at least 2 positive numbers, strictly increasing; error is raised otherwise."""
     if not isinstance(axis, (tuple, list)) or len(axis) < 2:
-        raise UnseenError(f"{name} needs at least 2 points, has {axis!r}")
+        raise error(f"{name} needs at least 2 points, has {axis!r}")
     for value in axis:
         if not is_number(value) or not value > 0:
-            raise UnseenError(f"{name} holds {value!r}, but a transition must be a positive number")
+            raise error(f"{name} holds {value!r}, but a transition must be a positive number")
     for low, high in zip(axis, axis[1:]):
         if not low < high:
-            raise UnseenError(f"{name} is not strictly increasing at {low!r}, {high!r}")
+            raise error(f"{name} is not strictly increasing at {low!r}, {high!r}")
 
 
 def unseen_points(count: int, index_1, index_2, seed: int) -> list[tuple[float, float]]:
@@ -46,14 +50,14 @@ def unseen_points(count: int, index_1, index_2, seed: int) -> list[tuple[float, 
     0.01 ps and is skipped for the next one in the stream when either coordinate lands on a grid value
     of its index, falls outside the box or repeats an earlier point.
     """
-    count = _whole(count, "count")
-    seed = _whole(seed, "seed")
+    count = whole_number(count, "count")
+    seed = whole_number(seed, "seed")
     if count < 1:
         raise UnseenError(f"count = {count} must be at least 1")
     if seed < 0:
         raise UnseenError(f"seed = {seed} must be 0 or more")
-    _check_axis(index_1, "index_1")
-    _check_axis(index_2, "index_2")
+    check_axis(index_1, "index_1")
+    check_axis(index_2, "index_2")
 
     # Set up the box in log scale
     low = np.log([index_1[0], index_2[0]])

@@ -3,7 +3,6 @@
 import math
 import warnings
 from dataclasses import dataclass
-from numbers import Integral
 
 import numpy as np
 from sklearn.exceptions import ConvergenceWarning
@@ -11,6 +10,7 @@ from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
 from threadpoolctl import threadpool_limits
 
+from ..characterize.unseen import check_axis, whole_number
 from ..liberty.model import ConstraintTable
 from ..liberty.table import is_number
 from .plan import Box
@@ -30,25 +30,6 @@ RELATIVE_TOLERANCE = 1e-9
 
 class SurrogateError(ValueError):
     pass
-
-
-def _whole(value, name: str, least: int = 0) -> int:
-    if not isinstance(value, Integral) or isinstance(value, bool):
-        raise SurrogateError(f"{name} = {value!r} must be a whole number")
-    if value < least:
-        raise SurrogateError(f"{name} = {value} must be {least} or more")
-    return int(value)
-
-
-def _check_axis(axis, name: str) -> None:
-    if not isinstance(axis, (tuple, list)) or len(axis) < 2:
-        raise SurrogateError(f"{name} needs at least 2 points, has {axis!r}")
-    for value in axis:
-        if not is_number(value) or not value > 0:
-            raise SurrogateError(f"{name} holds {value!r}, but a transition must be a positive number")
-    for low, high in zip(axis, axis[1:]):
-        if not low < high:
-            raise SurrogateError(f"{name} is not strictly increasing at {low!r}, {high!r}")
 
 
 def features(box: Box, coordinates) -> np.ndarray:
@@ -116,8 +97,8 @@ class Surrogate:
         return self.regressor.predict(features(self.box, coordinates))
 
     def table(self, index_1, index_2, nmos_mv: float, pmos_mv: float) -> ConstraintTable:
-        _check_axis(index_1, "index_1")
-        _check_axis(index_2, "index_2")
+        check_axis(index_1, "index_1", SurrogateError)
+        check_axis(index_2, "index_2", SurrogateError)
         for name, value in (("nmos_mv", nmos_mv), ("pmos_mv", pmos_mv)):
             if not is_number(value):
                 raise SurrogateError(f"{name} = {value!r} is not a finite number")
@@ -169,9 +150,9 @@ def fit_surrogate(points, values_ps, box: Box, expected: int, random_state: int,
     """
     if not is_number(noise_ps) or not noise_ps > 0:
         raise SurrogateError(f"noise_ps = {noise_ps!r} must be a positive number")
-    expected = _whole(expected, "expected", 1)
-    random_state = _whole(random_state, "random_state")
-    restarts = _whole(restarts, "restarts")
+    expected = whole_number(expected, "expected", SurrogateError, 1)
+    random_state = whole_number(random_state, "random_state", SurrogateError, 0)
+    restarts = whole_number(restarts, "restarts", SurrogateError, 0)
     if not isinstance(points, (tuple, list)):
         raise SurrogateError(f"points = {points!r} must be a list")
     if len(points) < expected:

@@ -2,11 +2,11 @@
 
 import math
 from dataclasses import dataclass
-from numbers import Integral
 
 import numpy as np
 from scipy.stats import qmc
 
+from ..characterize.unseen import check_axis, whole_number
 from ..liberty.table import is_number
 
 SLEW_DECIMALS = 2
@@ -20,23 +20,6 @@ MAX_DRAWS = 1 << 16
 
 class PlanError(ValueError):
     pass
-
-
-def _whole(value, name: str) -> int:
-    if not isinstance(value, Integral) or isinstance(value, bool):
-        raise PlanError(f"{name} = {value!r} must be a whole number")
-    return int(value)
-
-
-def _check_axis(axis, name: str) -> None:
-    if not isinstance(axis, (tuple, list)) or len(axis) < 2:
-        raise PlanError(f"{name} needs at least 2 points, has {axis!r}")
-    for value in axis:
-        if not is_number(value) or not value > 0:
-            raise PlanError(f"{name} holds {value!r}, but a transition must be a positive number")
-    for low, high in zip(axis, axis[1:]):
-        if not low < high:
-            raise PlanError(f"{name} is not strictly increasing at {low!r}, {high!r}")
 
 
 @dataclass(frozen=True)
@@ -158,8 +141,8 @@ def sampling_plan(box: Box, count: int, seed: int) -> list[PlanPoint]:
     The same seed and box always give the same points. A Sobol point is skipped for the next one in
     the stream when after rounding it lies outside the box or repeats a point before it.
     """
-    count = _whole(count, "count")
-    seed = _whole(seed, "seed")
+    count = whole_number(count, "count", PlanError)
+    seed = whole_number(seed, "seed", PlanError)
     if count <= CORNERS:
         raise PlanError(f"count = {count} must be at least {CORNERS + 1}, the {CORNERS} corners and one Sobol point")
     if seed < 0:
@@ -184,14 +167,14 @@ def unseen_plan(box: Box, count: int, seed: int, index_1, index_2, taken=()) -> 
     its clock slew rounds onto an index_2 value, it lies outside the box, or it repeats an earlier
     unseen point or a point of taken.
     """
-    count = _whole(count, "count")
-    seed = _whole(seed, "seed")
+    count = whole_number(count, "count", PlanError)
+    seed = whole_number(seed, "seed", PlanError)
     if count < 1:
         raise PlanError(f"count = {count} must be at least 1")
     if seed < 0:
         raise PlanError(f"seed = {seed} must be 0 or more")
-    _check_axis(index_1, "index_1")
-    _check_axis(index_2, "index_2")
+    check_axis(index_1, "index_1", PlanError)
+    check_axis(index_2, "index_2", PlanError)
     for name, axis, (low, high) in (("index_1", index_1, box.data_ps), ("index_2", index_2, box.clock_ps)):
         if not (low <= axis[0] and axis[-1] <= high):
             raise PlanError(f"{name} runs from {axis[0]!r} to {axis[-1]!r} ps, outside the box {low} to {high} ps")

@@ -15,14 +15,14 @@ from ..characterize.constraint import (EDGES, arc_name, arc_search, entry_benche
 from ..characterize.constraint_search import PointResult, Settings, point_search, run_searches
 from ..characterize.delay import clock_to_q_deck, read_edge
 from ..characterize.grid import read_grid
-from ..characterize.sample import (committed_lib_dir, committed_tables, constraint_grid_path, constraint_groups,
+from ..characterize.sample import (committed_tables, constraint_grid_path, constraint_groups,
                                    constraint_key, constraint_settings, find_corner, library_path)
 from ..characterize.testbench import CharacterizationError, open_testbench
 from ..characterize.unseen import unseen_error
 from ..liberty.model import ConstraintTable
 from ..liberty.table import interpolate
 from ..netlist import CellNetlist
-from ..spice import Deck, _included
+from ..spice import Deck, included_files
 from ..structure import cross_check
 from .model import Surrogate, fit_surrogate
 from .plan import Box, PlanPoint, sampling_plan, unseen_plan
@@ -60,6 +60,7 @@ class SurrogateSettings:
     unseen_points: int
     random_state: int
     restarts: int
+    committed_lib_dir: str = "lib/ci"
 
 
 def surrogate_settings(config: dict, unseen: int | None = None, cell: str | None = None,
@@ -87,12 +88,15 @@ def surrogate_settings(config: dict, unseen: int | None = None, cell: str | None
     factor = value("box_factor")
     if isinstance(factor, bool) or not isinstance(factor, (int, float)) or not factor >= 1:
         raise config_module.ConfigError(f"[surrogate] box_factor must be a number of at least 1, not {factor!r}")
+    folder = value("committed_lib_dir")
+    if not isinstance(folder, str) or not folder:
+        raise config_module.ConfigError(f"[surrogate] committed_lib_dir must name a folder, not {folder!r}")
     settings = SurrogateSettings(
         cell=cell or value("cell"), corner=corner or value("corner"), years=numbers("years"),
         stress_vdds=numbers("stress_vdds"), box_factor=float(factor), plan_points=whole("plan_points", 17),
         plan_seed=whole("plan_seed", 0), unseen_seed=whole("unseen_seed", 0),
         unseen_points=whole("unseen_points", 1) if unseen is None else unseen, random_state=whole("random_state", 0),
-        restarts=whole("restarts", 0))
+        restarts=whole("restarts", 0), committed_lib_dir=folder)
     points = settings.unseen_points
     if isinstance(points, bool) or not isinstance(points, int) or points < 1:
         raise config_module.ConfigError(f"the surrogate needs a whole number of unseen points of at least 1, "
@@ -115,7 +119,7 @@ class LocalNetlists:
         self.files = files
 
     def attach(self, deck: Deck) -> Deck:
-        names = [name for name in _included(deck.text) if name in self.files]
+        names = [name for name in included_files(deck.text) if name in self.files]
         files = dict(deck.files)
         files.update((name, self.files[name]) for name in names)
         return Deck(deck.name, deck.text, deck.measures, tuple(sorted(files.items())))
@@ -280,8 +284,7 @@ def _c2q_key(netlist: str, state: str, clock_ps: float, edge: str) -> tuple:
 def plan_tables(config: dict, description, corner: dict, settings: SurrogateSettings, top: tuple[float, float],
                 log=print) -> tuple[list[TableSpec], str]:
     """Every constraint table of the cell on its committed grid, with the committed Liberty's table to guide it."""
-    folder = committed_lib_dir(config, "ci") or Path("lib/ci")
-    committed_path = library_path(folder, corner["name"])
+    committed_path = library_path(Path(settings.committed_lib_dir), corner["name"])
     committed, start = committed_tables(committed_path, description, corner)
     log(f"{description.name} surrogate searches start {start}")
     specs = []
@@ -294,6 +297,8 @@ def plan_tables(config: dict, description, corner: dict, settings: SurrogateSett
                     key = constraint_key(entry, kind, edge)
                     guide = committed.get(key)
                     if guide is not None and (guide.index_1, guide.index_2) != (grid.index_1, grid.index_2):
+                        log(f"{description.name} {pin} {arc_name(kind, edge)}: the committed table is not on the "
+                            f"committed grid, so its searches start from the bracket")
                         guide = None
                     specs.append(TableSpec(key, kind, edge, pin, entry.when, tuple(grid.index_1),
                                            tuple(grid.index_2), box, guide))
