@@ -5,8 +5,9 @@ import warnings
 
 import pytest
 
+from pinmargin.characterize.unseen import MAX_DRAWS
 from pinmargin.surrogate.plan import (
-    CORNERS, MAX_DRAWS, Box, PlanError, PlanPoint, box_corners, sampling_plan, unit_point, unseen_plan,
+    CORNERS, Box, PlanError, PlanPoint, box_corners, sampling_plan, unit_point, unseen_plan,
 )
 
 DATA = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)

@@ -42,6 +42,19 @@ def check_axis(axis, name: str, error: type[Exception] = UnseenError) -> None:
             raise error(f"{name} is not strictly increasing at {low!r}, {high!r}")
 
 
+def sobol_blocks(dimensions: int, seed: int, count: int):
+    """Blocks of one scrambled Sobol stream in the unit cube, the first of 2^ceil(log2(count)) rows and each
+    later one doubling the rows drawn, so the first count rows are those of random(count) without the
+    balance warning. The stream ends once MAX_DRAWS rows are drawn."""
+    sampler = qmc.Sobol(d=dimensions, scramble=True, seed=seed)
+    block = sampler.random_base2(math.ceil(math.log2(count)))
+    while True:
+        yield block
+        if sampler.num_generated >= MAX_DRAWS:
+            return
+        block = sampler.random_base2(int(math.log2(sampler.num_generated)))
+
+
 def unseen_points(count: int, index_1, index_2, seed: int) -> list[tuple[float, float]]:
     """Points off the table grid, spread over the slew box in log scale, the same for the same seed.
 
@@ -66,11 +79,11 @@ def unseen_points(count: int, index_1, index_2, seed: int) -> list[tuple[float, 
     boxes = ((index_1[0], index_1[-1]), (index_2[0], index_2[-1]))
 
     # Draw until count points are kept
-    sampler = qmc.Sobol(d=2, scramble=True, seed=seed)
-    block = sampler.random_base2(math.ceil(math.log2(count)))
     points = []
     taken = set()
-    while True:
+    drawn = 0
+    for block in sobol_blocks(2, seed, count):
+        drawn += len(block)
         for mapped in np.exp(low + block * (high - low)).tolist():
             point = (round(mapped[0], DECIMALS), round(mapped[1], DECIMALS))
             on_grid = any(value in grid for value, grid in zip(point, grids))
@@ -81,10 +94,8 @@ def unseen_points(count: int, index_1, index_2, seed: int) -> list[tuple[float, 
             taken.add(point)
             if len(points) == count:
                 return points
-        if sampler.num_generated >= MAX_DRAWS:
-            raise UnseenError(f"only {len(points)} of {count} points off the grid after {sampler.num_generated} "
-                              f"draws in the box {boxes[0]} by {boxes[1]} ps")
-        block = sampler.random_base2(int(math.log2(sampler.num_generated)))
+    raise UnseenError(f"only {len(points)} of {count} points off the grid after {drawn} draws in the box "
+                      f"{boxes[0]} by {boxes[1]} ps")
 
 
 def unseen_error(table_value: float, bisection_value: float, relative: float = RELATIVE,

@@ -4,18 +4,14 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.stats import qmc
 
-from ..characterize.unseen import check_axis, whole_number
+from ..characterize.unseen import check_axis, sobol_blocks, whole_number
 from ..liberty.table import is_number
 
 SLEW_DECIMALS = 2
 SHIFT_DECIMALS = 3
 CORNERS = 16
 ORIGINS = ("corner", "sobol", "unseen")
-
-# Stop drawing after this many Sobol points, which only a box with almost no rounding steps free reaches
-MAX_DRAWS = 1 << 16
 
 
 class PlanError(ValueError):
@@ -109,11 +105,10 @@ def box_corners(box: Box) -> list[PlanPoint]:
 
 
 def _draw(box: Box, count: int, seed: int, origin: str, keep) -> list[PlanPoint]:
-    # Draw in blocks of a power of 2, so the first points are those of random(count) without the balance warning
-    sampler = qmc.Sobol(d=4, scramble=True, seed=seed)
-    block = sampler.random_base2(math.ceil(math.log2(count)))
     points = []
-    while True:
+    drawn = 0
+    for block in sobol_blocks(4, seed, count):
+        drawn += len(block)
         for unit in block.tolist():
             point = unit_point(box, unit, origin)
             if not keep(point):
@@ -121,10 +116,7 @@ def _draw(box: Box, count: int, seed: int, origin: str, keep) -> list[PlanPoint]
             points.append(point)
             if len(points) == count:
                 return points
-        if sampler.num_generated >= MAX_DRAWS:
-            raise PlanError(f"only {len(points)} of {count} {origin} points after {sampler.num_generated} draws "
-                            f"in the box {box}")
-        block = sampler.random_base2(int(math.log2(sampler.num_generated)))
+    raise PlanError(f"only {len(points)} of {count} {origin} points after {drawn} draws in the box {box}")
 
 
 def _coordinates(point, name: str) -> tuple:
