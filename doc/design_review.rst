@@ -456,3 +456,9 @@ flop and the CI budget, and Z1 and Z3 from the review of the 50-minute CI plan.
        report names it.
      - ``tests/test_library_search.py`` (a corner before 60 ps off at one point, both signs); the
        library run of ``doc/reports/library.md``.
+   * - Z9
+     - The README's hold timing of D differed from the deck's, and SDFHx1 hold checked at it
+       missed the tables. It named no aged library for flops of unknown stored value.
+     - low
+     - README corrected.
+     - None, documents only.

@@ -222,6 +222,9 @@ Netlists are written to `build/netlists/{corner}/{cell}.sp`:
 | tt_0p70v_125c_10y_held0 | 0.70 V | 125 C | aged, stored value 0 |
 | tt_0p70v_125c_10y_held1 | 0.70 V | 125 C | aged, stored value 1 |
 
+An aged library times only the flops that stored its value for the whole mission. Time a flop whose
+stored value is not known with both aged libraries, and take the worse slack of each check.
+
 The kit's extraction links two ports of a parasitic subcircuit with 10 uOhm in every sequential
 cell. ngspice cannot converge the current through such a link in SDFHx1, so the transformer treats a
 link below 1 mOhm as a short and merges its two nets.
@@ -283,8 +286,11 @@ on that grid without growing it.
 
 Setup and hold of D are found by a search on the skew between the 50% points of the D and CLK
 ramps, one run serving two criteria. The flop starts in the state opposite to the one the edge must
-capture. For setup, D moves to the new value at the skew before the edge. For hold, D has held the
-value to capture since long before the edge and leaves it at the skew after the edge.
+capture. For setup, D moves to the new value at the skew before the edge. For hold, D reaches the
+value to capture 120 ps before the CLK ramp starts, as in the delay deck, and holds it for at least
+40 ps (the edge moves later where a slow D ramp needs it). It leaves the value at the skew after the
+edge. The hold tables are for this timing, and a D that has held its value for longer can need less
+hold time.
 `rise_constraint` is for D rising.
 
 | criterion | measure | holds when |
