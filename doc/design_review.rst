@@ -225,7 +225,8 @@ flop and the CI budget, and Z1 and Z3 from the review of the 50-minute CI plan.
      - high
      - The cell is timed at the corner's supply and temperature, and an ageing state is a mission
        time and a stress supply that only set the largest NMOS and PMOS shift. Every device keeps
-       its share of the largest of its kind, and a point scales the held state's aged netlist.
+       its share of the largest of its kind, and a point scales the held state's aged netlist. A
+       state's shifts are rounded to 12 significant digits, so states of equal amplitude are equal.
      - The state table of ``doc/reports/surrogate.md``; ``tests/test_surrogate_states.py`` (two
        states of equal shifts write the same netlist and the same tables, the shifts by hand).
    * - U3

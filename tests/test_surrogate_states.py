@@ -441,9 +441,8 @@ def test_states_of_equal_amplitude_write_the_same_netlist_and_tables():
     second_shifts = state_shifts(cal, shares, second)
     print(f"{first.label}: {first_shifts}, {second.label}: {second_shifts}")
 
-    # Compare to 1e-12 only, because the two states reach the amplitude by different powers and land an ulp apart
     assert second.years == pytest.approx(2.39392, abs=1e-5)
-    assert second_shifts == pytest.approx(first_shifts, rel=1e-12, abs=0)
+    assert second_shifts == first_shifts
 
     # Write the held state's netlist and scale it to both states
     held_mv = device_shifts_mv(shares, *first_shifts)
@@ -460,8 +459,7 @@ def test_states_of_equal_amplitude_write_the_same_netlist_and_tables():
     second_table = surrogate.table(index_1, index_2, *second_shifts)
     print(f"setup rise at {first.label}: {first_table.values[0]}, at {second.label}: {second_table.values[0]}")
     assert (first_table.index_1, first_table.index_2) == (second_table.index_1, second_table.index_2)
-    for first_row, second_row in zip(first_table.values, second_table.values):
-        assert second_row == pytest.approx(first_row, rel=1e-12, abs=1e-12)
+    assert second_table == first_table
 
 
 def test_states_of_equal_amplitude_need_one_exponent_ratio():

@@ -14,6 +14,11 @@ CLASS_FACTOR = {"DC": 1.0, "AC": 0.5, "unstressed": 0.0}
 # The aged netlist writes each gate source to 9 significant digits, far below this
 NETLIST_TOLERANCE_MV = 1e-3
 
+# Round a state's shifts to 12 significant digits. States of equal amplitude reach it by different
+# powers and land an ulp apart, which the surrogate's kernel sums (terms near 1e5 ps) turn into table
+# values 1.6e-11 ps apart.
+SHIFT_DIGITS = 12
+
 
 class StateError(ValueError):
     pass
@@ -98,7 +103,8 @@ def state_shifts(calibration: Calibration, shares: Shares, state: AgeingState) -
     shifts = []
     for kind in KINDS:
         overdrive = shares.reference(kind) * state.stress_vdd / shares.classification_vdd
-        shifts.append(calibration.dc_shift_mv(law_kind(kind), state.years, state.stress_vdd, overdrive))
+        shift_mv = calibration.dc_shift_mv(law_kind(kind), state.years, state.stress_vdd, overdrive)
+        shifts.append(float(f"{shift_mv:.{SHIFT_DIGITS}g}"))
     return shifts[0], shifts[1]
 
 
